@@ -1,0 +1,40 @@
+PYTHON ?= python3
+KLAYOUT ?= klayout
+SIZES ?= design/sizes.toml
+BUILD ?= build
+
+export PDK ?= ihp-sg13g2
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+LAYOUTS = bitcell bitcell_2x2
+
+.PHONY: all netlists layouts test check demo signoff lock clean
+
+all: netlists layouts
+
+netlists:
+	$(PYTHON) -m samsize.cli render --sizes $(SIZES) --build $(BUILD)
+
+layouts: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/common.py $(SIZES) FORCE
+	@mkdir -p $(BUILD)/gds
+	$(KLAYOUT) -zz -rd sizes=$(SIZES) -rd out=$@ -r $<
+
+FORCE:
+
+test check:
+	$(PYTHON) -m pytest -q tests
+
+demo:
+	$(PYTHON) -m samsize.cli demo --sizes $(SIZES) --build $(BUILD)
+
+signoff: all
+	signoff run signoff/slice.toml
+
+# refresh the locked specification from the shared folder
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)

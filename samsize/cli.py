@@ -1,0 +1,35 @@
+"""The samsize command."""
+
+import argparse
+import sys
+
+from samsize import ROOT, netlist, sizes
+from samsize.measure import MeasureError
+from samsize.sim import SimError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="samsize", description="Size and prove a 6T SRAM column slice on IHP SG13G2.")
+    parser.add_argument("--sizes", default=str(ROOT / "design/sizes.toml"), help="sizes file (default: design/sizes.toml)")
+    parser.add_argument("--build", default=str(ROOT / "build"), help="build folder (default: build)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("render", help="write the cells and benches into the build folder")
+    demo = commands.add_parser("demo", help="butterfly of the bitcell at tt, plotted to build/demo")
+    demo.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "render":
+            for path in netlist.render(args.sizes, args.build):
+                print(path)
+        elif args.command == "demo":
+            from samsize import demo as run_demo
+            print(run_demo.run(args.sizes, args.build, args.corner))
+    except (sizes.SizesError, MeasureError, SimError) as error:
+        print(f"samsize: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+"""The embedded default job: the bitcell's butterfly at one corner."""
+
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from samsize import measure, netlist, sim
+
+
+def run(sizes_path, build, corner="tt"):
+    """Render, simulate the snm bench nominally and plot both butterflies. Returns the PNG's path."""
+    build = Path(build)
+    netlist.render(sizes_path, build)
+    folder = build / "demo" / f"snm_{corner}"
+    sim.run(build / "benches" / "snm.sp", folder, corner)
+
+    figure, axes = plt.subplots(1, 2, figsize=(9, 4.5), sharey=True)
+    for axis, mode in zip(axes, ("read", "hold")):
+        q_to_qb = measure.read_curve(folder / f"snm_{mode}_q.txt")
+        qb_to_q = measure.read_curve(folder / f"snm_{mode}_qb.txt")
+        lobes = measure.butterfly(q_to_qb, qb_to_q)
+        axis.plot(*q_to_qb, label="Q forced")
+        axis.plot(qb_to_q[1], qb_to_q[0], label="QB forced")
+        axis.set_title(f"{mode} SNM {lobes.snm * 1000:.1f} mV at {corner}")
+        axis.set_xlabel("Q (V)")
+        axis.set_aspect("equal")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("QB (V)")
+    axes[0].legend(loc="upper right")
+    figure.tight_layout()
+    path = build / "demo" / f"butterfly_{corner}.png"
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+    return path

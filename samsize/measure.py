@@ -1,0 +1,184 @@
+"""Figures taken from simulation output: the butterfly noise margins."""
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+# separations smaller than this (V, rotated frame) count as touching, so that
+# solver noise where both halves of a hold butterfly meet is not a crossing
+TOUCH_V = 1e-4
+
+# an inverter's output may wander up by solver noise, never more
+RISE_V = 1e-3
+
+GRID_POINTS = 4001
+
+
+class MeasureError(ValueError):
+    pass
+
+
+@dataclass
+class Butterfly:
+    """Largest squares of the two lobes, in V. A lobe that does not exist has a figure at or below 0."""
+
+    low_q: float
+    low_qb: float
+    split_u: float
+
+    @property
+    def snm(self):
+        return min(self.low_q, self.low_qb)
+
+
+def read_curve(path):
+    """A transfer curve written by wrdata: forced node in column 2, driven node in column 3."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            if number == 1 and not rows:
+                continue
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != 3 or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: expected three finite numbers: {line.strip()[:60]}")
+        rows.append(values)
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: {len(rows)} data rows, too few for a transfer curve")
+    data = np.array(rows)
+    return data[:, 1], data[:, 2]
+
+
+def _rotated(x, y):
+    """Rotate by 45 degrees: u along the anti-diagonal, v along the diagonal."""
+    return (x - y) / math.sqrt(2), (x + y) / math.sqrt(2)
+
+
+def _falling(curve, name):
+    forced, driven = (np.asarray(values, float) for values in curve)
+    order = np.argsort(forced, kind="stable")
+    if np.any(np.diff(driven[order]) > RISE_V):
+        raise MeasureError(f"curve {name} rises; a transfer curve must fall")
+    return forced, driven
+
+
+def _along_u(x, y, name):
+    u, v = _rotated(x, y)
+    order = np.argsort(u)
+    u, v = u[order], v[order]
+    if np.any(np.diff(u) <= 0):
+        raise MeasureError(f"curve {name} turns back on itself in the rotated frame; a transfer curve must fall")
+    return u, v
+
+
+def butterfly(q_to_qb, qb_to_q):
+    """Seevinck's rotated-axis method.
+
+    q_to_qb is (Q forced, QB), qb_to_q is (QB forced, Q). Both are drawn in the
+    plane x = Q, y = QB. The lobe with Q low lies where the first curve is above
+    the second along the diagonal, and the two lobes meet at the metastable
+    crossing, where that order reverses.
+    """
+    q_to_qb, qb_to_q = _falling(q_to_qb, "Q to QB"), _falling(qb_to_q, "QB to Q")
+    u_a, v_a = _along_u(*q_to_qb, "Q to QB")
+    u_b, v_b = _along_u(qb_to_q[1], qb_to_q[0], "QB to Q")
+    low, high = max(u_a[0], u_b[0]), min(u_a[-1], u_b[-1])
+    if not high > low:
+        raise MeasureError("the two transfer curves do not overlap")
+    u = np.linspace(low, high, GRID_POINTS)
+    gap = np.interp(u, u_a, v_a) - np.interp(u, u_b, v_b)
+
+    split = _metastable(u, gap)
+    left, right = u < split, u > split
+    if not left.any() or not right.any():
+        raise MeasureError("the curves do not reach both sides of the metastable point")
+    return Butterfly(low_q=gap[left].max() / math.sqrt(2), low_qb=(-gap[right]).max() / math.sqrt(2), split_u=split)
+
+
+def _metastable(u, gap):
+    """The u of the crossing where the gap falls from positive to negative, nearest the middle; 0 if none."""
+    state = np.where(gap > TOUCH_V, 1, np.where(gap < -TOUCH_V, -1, 0))
+    marked = np.flatnonzero(state)
+    found = []
+    for before, after in zip(marked[:-1], marked[1:]):
+        if state[before] == 1 and state[after] == -1:
+            inside = np.arange(before, after + 1)
+            zero = inside[np.argmin(np.abs(gap[inside]))]
+            found.append(u[zero])
+    return min(found, key=abs) if found else 0.0
+
+
+def butterfly_direct(q_to_qb, qb_to_q, split_u):
+    """The same squares found in the plane itself: a lower-left corner on one curve, and the
+    side s at which the upper-right corner meets the other curve, solved by root finding."""
+    q_a, qb_a = map(np.asarray, q_to_qb)
+    qb_b, q_b = map(np.asarray, qb_to_q)
+    order_a, order_b = np.argsort(q_a), np.argsort(qb_b)
+    curve_a = lambda q: np.interp(q, q_a[order_a], qb_a[order_a])
+    curve_b = lambda qb: np.interp(qb, qb_b[order_b], q_b[order_b])
+
+    def largest(corners, reach, span):
+        best = -math.inf
+        for x0, y0 in corners:
+            side = lambda s: reach(x0, y0, s)
+            top = span - max(x0, y0)
+            bottom = -min(x0, y0)
+            if side(bottom) * side(top) > 0:
+                continue
+            best = max(best, brentq(side, bottom, top, xtol=1e-7))
+        return best
+
+    span = max(q_a.max(), qb_b.max())
+    on_b = [(x, y) for x, y in zip(q_b, qb_b) if (x - y) / math.sqrt(2) < split_u]
+    on_a = [(x, y) for x, y in zip(q_a, qb_a) if (x - y) / math.sqrt(2) > split_u]
+    low_q = largest(on_b, lambda x0, y0, s: curve_a(x0 + s) - (y0 + s), span)
+    low_qb = largest(on_a, lambda x0, y0, s: curve_b(y0 + s) - (x0 + s), span)
+    if not (math.isfinite(low_q) and math.isfinite(low_qb)):
+        raise MeasureError("the direct search found no square in one lobe")
+    return Butterfly(low_q=low_q, low_qb=low_qb, split_u=split_u)
+
+
+def snm_folder(folder):
+    """Read and hold SNM in mV from the four curves that the snm bench writes."""
+    folder = Path(folder)
+    figures = {}
+    for mode in ("read", "hold"):
+        q_to_qb = read_curve(folder / f"snm_{mode}_q.txt")
+        qb_to_q = read_curve(folder / f"snm_{mode}_qb.txt")
+        figures[f"{mode}_snm_mv"] = butterfly(q_to_qb, qb_to_q).snm * 1000
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 2 or (argv and argv[0] != "snm"):
+        print("usage: python3 -m samsize.measure snm [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = snm_folder(folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+"""Cells and benches rendered from the Jinja2 templates with a sizes file."""
+
+from pathlib import Path
+
+import jinja2
+
+from samsize import ROOT, sizes
+
+CELLS = ["bitcell", "bitcell_2x2"]
+BENCHES = ["snm"]
+
+
+def um(value):
+    return f"{value:.4g}u"
+
+
+def environment():
+    loader = jinja2.FileSystemLoader(ROOT / "templates")
+    return jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render(sizes_path, build):
+    """Write every cell to build/cells and every bench to build/benches. Returns the written paths."""
+    sized = sizes.load(sizes_path)
+    build = Path(build)
+    env = environment()
+    written = []
+    for kind, names, suffix in (("cells", CELLS, ".spice"), ("benches", BENCHES, ".sp")):
+        folder = build / kind
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in names:
+            text = env.get_template(f"{kind}/{name}{suffix}.j2").render(c=sized["bitcell"], sizes=sized, um=um)
+            path = folder / f"{name}{suffix}"
+            path.write_text(text)
+            written.append(path)
+    return written
