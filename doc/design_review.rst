@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan of the slice was reviewed before design work began, and each finding was worked through a concrete failing case. The plan was corrected for every finding. The table keeps the failing case, its severity, the fix, and the test or run that covers it. A finding whose covering part is not built yet names that part, and the part's row stays in ``signoff/pending`` until it is built.
+
+Findings on the slice plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A write of 0 leaves DL at 0 V. The next read of that column shares about 3.5 fF at 0 V with 6 fF of bitline at 1.2 V, a bias of about 440 mV towards the old value, so the old word is read.
+     - high
+     - A second precharge instance, gated by PRE_N, precharges and equalises DL and DLB.
+     - Not built yet: the slice and its read bench, which reads straight after a write of opposite data at every corner.
+   * - R2
+     - The plain model sections carry no mismatch, so a Monte Carlo of device pairs returns identical devices, a zero Pelgrom fit and a zero offset sigma that passes.
+     - high
+     - Sample runs load ``mos_CORNER_mismatch`` and nominal runs ``mos_CORNER``. A set with zero spread is an error.
+     - Not built yet: the simulation harness and the Pelgrom fit of the hand model. The butterfly bench rows already run through signoff's mismatch samples, whose read SNM sigma is 9 to 10 mV at every corner on the schematic (runs/bitcell.md).
+   * - R3
+     - Symmetric bitcells and the NAND output latch can start at their balanced point, so the write bench finds no crossing and a read of held data never moves DOUT.
+     - high
+     - Every bench opens with untimed write and read cycles or sets Q, QB and the latch with ``.ic``. A timed read always reads the value opposite to the held DOUT.
+     - Not built yet: the read, write, sense-delay and pattern benches. The butterfly bench forces both storage nodes and has no start state.
+   * - R4
+     - With SAE moved 150 ps earlier it fires before WL, DOUT may never move, and a failed access measure voids the whole run, so the bitline row is never judged.
+     - medium
+     - The bitline differential comes from a measurement that no other line uses, and the DOUT measures are in the read bench's ``may_fail``.
+     - Not built yet: the read bench and the ``sae_150ps_early`` fault.
+   * - R5
+     - The optimiser drives the differential to exactly 50 mV on the schematic, and about 4 fF of extracted wire cuts it to about 43 mV. A 40-sample sigma is uncertain by about 11 %.
+     - high
+     - Internal targets (offset estimate 8.5 mV, differential 65 mV, SNM 135 mV, sense delay 200 ps, write time 320 ps), the layout's capacitances fed back into the sizes file, and a re-run on extracted netlists before sizes are adopted.
+     - Not built yet: the optimiser and its re-run report.
+   * - R6
+     - At VDD common mode the input pair has a gain of 1 to 2 ahead of the latch. A trial with a 4.8/0.13 pair gave 31 mV of offset sigma, 26 mV of it from the latch NMOS pair.
+     - high
+     - The offset estimate sums each pair's Pelgrom sigma times a referral factor found by bisection, and the tail is sized for a low input overdrive.
+     - Not built yet: the sense amplifier and the offset estimate, checked against a whole-amplifier Monte Carlo within 25 %.
+   * - R7
+     - A swing budget of 61 uA into 12 fF ignores the wordline rise of 160 to 220 ps at ss_hot and the mux, and is off by more than a factor of 2.
+     - high
+     - The swing is the cell current integrated over the wordline ramp into bitline and data-line capacitance through the mux, and t_sae is budgeted at 100 to 150 ps.
+     - Not built yet: the hand model, compared with the schematic read bench within 20 % at tt and ss_hot.
+   * - R8
+     - The capacitance budget counted the bitline only. A trial gave 9.5 fF on BL and 20.2 fF on DL, so the cell sees about 31 fF, 2.6 times the budget.
+     - high
+     - Separate bitline and data-line budgets, the data line counting four mux legs, write driver, precharge, amplifier gates and wire.
+     - Not built yet: the hand model's two budgets, each compared with ``signoff extract`` within 20 %.
+   * - R9
+     - A pair at 0.62 um2 gives 7.0 mV, and halving its width gives 9.9 mV, under the limit, so the half-width fault is not caught while the clean sigma is under about 7.1 mV.
+     - medium
+     - The hand model gives the half-width sigma beside the clean one. A fault that is still not caught stays listed, and the design is never weakened to catch it.
+     - Not built yet: the sense amplifier and the ``sa_pair_half_width`` fault.
+   * - R10
+     - With the pull-down at the pass-gate width, the read SNM at fs_hot was 114.5 mV in the plan's trial, 5.5 mV under the limit, and every other corner passed.
+     - medium
+     - The patch sets the pull-down width exactly to the pass-gate width and is never redefined. Its read SNM is recorded at every corner with each run.
+     - The ``bitcell_beta_one`` fault of ``signoff/slice.toml`` (``fails = "spec:read_snm"``). Its figures at every corner are in runs/bitcell.md.
+   * - R11
+     - A width under 0.3 um that is not a multiple of 10 nm makes the PCell draw a device without contacts.
+     - low
+     - Every size is stored on the 10 nm grid, and a sizes file with an off-grid width or length is an error that names the key and the file.
+     - ``tests/test_sizes.py``, including a width 5 nm off the grid.
+   * - R12
+     - signoff builds nothing, so a fault that patches a source with no build step leaves the built files as they were and is not caught.
+     - medium
+     - Every ``[[fault]]`` that patches a source has ``build = "make"``.
+     - The ``bitcell_beta_one`` fault entry. Later faults follow the same form.
+   * - R13
+     - The sense-delay bench loads DL with the capacitance held in the sizes file. After a layout change the real load can differ unnoticed.
+     - low
+     - A test compares the capacitances in the sizes file with a fresh ``signoff extract`` within 10 %.
+     - Not built yet: the slice layout and the data-line capacitance in the sizes file.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - COL is held one-hot from the previous cycle. With COL[0] still high, WE and DIN = 0 pull DL and BL0 to 0 V before COL moves to column 1 and WL[r] rises, so cell (r, 0) sees a write condition and can flip.
+     - high
+     - COL is low between accesses. It falls after WL falls and rises only with the next WL, after PRE_N and WE are set. The macro's column decoder is gated the same way.
+     - Not built yet: the column mux, the pattern bench (which must hold COL through the write set-up of the next cycle, not return it to zero) and the column decoder. Their rows in ``signoff/pending`` carry the rule.
+   * - C2
+     - The crossings left out fs at 125 C and 1.08 V, the worst case for read SNM, and sf at -40 C and 1.08 V, the worst for writing.
+     - medium
+     - Both are added to the required crossings. The read SNM at fs, 125 C and 1.08 V is a row of the project's own configuration (``read_snm_low_supply``, 40 samples). Its schematic and extracted figures are in runs/bitcell.md.
+     - ``read_snm_low_supply`` in ``signoff/slice.toml``. The write case is not built yet: the write bench, listed under the crossings study in ``signoff/pending``.

@@ -1,0 +1,68 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from bitcell import draw
+from common import box, load_sizes, new_layout, pin_label, place, via1, via2, write
+
+# ground strap pads, nm
+METAL2_PAD = (300, 480)
+METAL3_WIDTH = 200
+
+
+def tile(layout, sizes):
+    bitcell, geometry = draw(layout, sizes)
+    width, height = geometry["width"], geometry["height"]
+    array = layout.create_cell("bitcell_2x2")
+
+    # rows mirror about the shared supply rail, columns about their common edge
+    placements = {
+        (0, 0): db.Trans(),
+        (0, 1): db.Trans(db.Trans.M90, 2 * width, 0),
+        (1, 0): db.Trans(db.Trans.M0, 0, 2 * height),
+        (1, 1): db.Trans(db.Trans.R180, 2 * width, 2 * height),
+    }
+    for trans in placements.values():
+        place(array, bitcell, trans)
+
+    # the two ground rails joined on metal3 in the middle of each column
+    ground_top = geometry["ground"][3]
+    pad_width, pad_height = METAL2_PAD
+    for column in (0, 1):
+        x = (placements[(0, column)] * db.Point(geometry["middle"], 0)).x
+        for rail_y, inward in ((0, 1), (2 * height, -1)):
+            y = rail_y + inward * (ground_top // 2 - ground_top // 2 % 5)
+            via1(array, x, y)
+            pad_bottom = rail_y if inward > 0 else rail_y - pad_height
+            box(array, "Metal2", x - pad_width // 2, pad_bottom, x + pad_width // 2, pad_bottom + pad_height)
+            via2(array, x, y)
+        box(array, "Metal3", x - METAL3_WIDTH // 2, 0, x + METAL3_WIDTH // 2, 2 * height)
+
+    # ports on the cells' metal
+    for column in (0, 1):
+        trans = placements[(0, column)]
+        for port, x in zip(("BL", "BLB"), geometry["bitlines"]):
+            line = trans * db.Box(x - 100, 0, x + 100, height)
+            pin_label(array, "Metal2", f"{port}{column}", line.left, 0, line.right, 2 * height)
+    for row in (0, 1):
+        pad = placements[(row, 0)] * db.Box(*geometry["word"])
+        pin_label(array, "Metal1", f"WL{row}", pad.left, pad.bottom, pad.right, pad.top)
+    supply = placements[(0, 0)] * db.Box(*geometry["supply"])
+    pin_label(array, "Metal1", "VDD", supply.left, supply.bottom, 2 * width, 2 * height - supply.bottom)
+    ground = db.Box(*geometry["ground"])
+    pin_label(array, "Metal1", "VSS", ground.left, ground.bottom, 2 * width, ground.top)
+    return array, geometry
+
+
+def main(sizes_path, out_path):
+    layout = new_layout()
+    array, geometry = tile(layout, load_sizes(sizes_path))
+    write(layout, array, out_path)
+    print(f"bitcell_2x2 {2 * geometry['width'] / 1000:.3f} x {2 * geometry['height'] / 1000:.3f} um")
+
+
+if __name__ == "__main__":
+    main(globals().get("sizes", "design/sizes.toml"), globals().get("out", "build/gds/bitcell_2x2.gds"))
