@@ -56,14 +56,24 @@ def test_one_missing_lobe_is_negative():
 
 # second method
 
+@pytest.mark.parametrize("case", ["snm_tt", "snm_fs_hot_1v08_sample1"])
 @pytest.mark.parametrize("mode", ["read", "hold"])
-def test_direct_search_agrees_with_rotated_axis(mode):
-    q_to_qb = measure.read_curve(CASES / "snm_tt" / f"snm_{mode}_q.txt")
-    qb_to_q = measure.read_curve(CASES / "snm_tt" / f"snm_{mode}_qb.txt")
+def test_direct_search_agrees_with_rotated_axis(case, mode):
+    q_to_qb = measure.read_curve(CASES / case / f"snm_{mode}_q.txt")
+    qb_to_q = measure.read_curve(CASES / case / f"snm_{mode}_qb.txt")
     rotated = measure.butterfly(q_to_qb, qb_to_q)
     direct = measure.butterfly_direct(q_to_qb, qb_to_q, rotated.split_u)
-    assert abs(rotated.snm - direct.snm) < 0.005
     assert abs(rotated.low_q - direct.low_q) < 0.005
+    assert abs(rotated.low_qb - direct.low_qb) < 0.005
+
+
+def test_mismatch_sample_has_unequal_lobes():
+    figures = measure.snm_folder(CASES / "snm_fs_hot_1v08_sample1")
+    q_to_qb = measure.read_curve(CASES / "snm_fs_hot_1v08_sample1" / "snm_read_q.txt")
+    qb_to_q = measure.read_curve(CASES / "snm_fs_hot_1v08_sample1" / "snm_read_qb.txt")
+    lobes = measure.butterfly(q_to_qb, qb_to_q)
+    assert abs(lobes.low_q - lobes.low_qb) > 0.02
+    assert figures["read_snm_mv"] == pytest.approx(min(lobes.low_q, lobes.low_qb) * 1000)
 
 
 def test_direct_search_on_hand_case():
@@ -118,3 +128,12 @@ def test_command_line_prints_figures(capsys):
     assert measure.main(["snm", str(CASES / "snm_tt")]) == 0
     out = capsys.readouterr().out
     assert "read_snm_mv = " in out and "hold_snm_mv = " in out
+
+
+def test_swapped_curves_give_the_same_smaller_lobe():
+    q_to_qb = measure.read_curve(CASES / "snm_fs_hot_1v08_sample1" / "snm_read_q.txt")
+    qb_to_q = measure.read_curve(CASES / "snm_fs_hot_1v08_sample1" / "snm_read_qb.txt")
+    forward, backward = measure.butterfly(q_to_qb, qb_to_q), measure.butterfly(qb_to_q, q_to_qb)
+    assert forward.low_q == pytest.approx(backward.low_qb, abs=1e-3)
+    assert forward.low_qb == pytest.approx(backward.low_q, abs=1e-3)
+    assert forward.snm == pytest.approx(backward.snm, abs=1e-3)
