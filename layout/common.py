@@ -26,12 +26,10 @@ LAYERS = {
 }
 PIN, LABEL = 2, 25
 
-# cut sizes and enclosures, nm
+# cut sizes, nm
 CONTACT = 160
 CONTACT_SPACE = 180
 VIA = 190
-VIA_ENDCAP = 50
-VIA_SIDE = 10
 
 
 def nm(value_um):

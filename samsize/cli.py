@@ -9,12 +9,13 @@ from samsize.sim import SimError
 
 
 def main(argv=None):
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--sizes", default=str(ROOT / "design/sizes.toml"), help="sizes file (default: design/sizes.toml)")
+    common.add_argument("--build", default=str(ROOT / "build"), help="build folder (default: build)")
     parser = argparse.ArgumentParser(prog="samsize", description="Size and prove a 6T SRAM column slice on IHP SG13G2.")
-    parser.add_argument("--sizes", default=str(ROOT / "design/sizes.toml"), help="sizes file (default: design/sizes.toml)")
-    parser.add_argument("--build", default=str(ROOT / "build"), help="build folder (default: build)")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("render", help="write the cells and benches into the build folder")
-    demo = commands.add_parser("demo", help="butterfly of the bitcell at tt, plotted to build/demo")
+    commands.add_parser("render", parents=[common], help="write the cells and benches into the build folder")
+    demo = commands.add_parser("demo", parents=[common], help="butterfly of the bitcell at tt, plotted to build/demo")
     demo.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
 

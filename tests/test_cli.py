@@ -1,0 +1,11 @@
+from samsize import cli
+
+
+def test_render_takes_its_options_after_the_command(tmp_path, capsys):
+    assert cli.main(["render", "--build", str(tmp_path)]) == 0
+    assert (tmp_path / "cells" / "bitcell.spice").is_file()
+
+
+def test_bad_sizes_file_exits_with_error(tmp_path, capsys):
+    assert cli.main(["render", "--sizes", str(tmp_path / "absent.toml"), "--build", str(tmp_path)]) == 1
+    assert "no such sizes file" in capsys.readouterr().err
