@@ -23,10 +23,15 @@ $(BUILD)/gds/%.gds: layout/%.py layout/common.py $(SIZES) FORCE
 
 FORCE:
 
-test check:
+# python packages, installed once per build folder
+$(BUILD)/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet .
+	@mkdir -p $(BUILD) && touch $@
+
+test check: $(BUILD)/.installed
 	$(PYTHON) -m pytest -q tests
 
-demo:
+demo: $(BUILD)/.installed
 	$(PYTHON) -m samsize.cli demo --sizes $(SIZES) --build $(BUILD)
 
 signoff: all
