@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed before design work began, and each finding was worked through a concrete failing case. The plan was corrected for every finding. The table keeps the failing case, its severity, the fix, and the test or run that covers it. A finding whose covering part is not built yet names that part, and the part's row stays in ``signoff/pending`` until it is built.
+The plan of the slice was read for failures before design work began, and each finding came with a concrete failing case. The plan was corrected for every finding. The table keeps the failing case, its severity, the fix, and the test or run that covers it. A finding whose covering part is not built yet names that part, and the part's row stays in ``signoff/pending`` until it is built.
 
 Findings on the slice plan
 --------------------------
