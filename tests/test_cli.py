@@ -9,3 +9,10 @@ def test_render_takes_its_options_after_the_command(tmp_path, capsys):
 def test_bad_sizes_file_exits_with_error(tmp_path, capsys):
     assert cli.main(["render", "--sizes", str(tmp_path / "absent.toml"), "--build", str(tmp_path)]) == 1
     assert "no such sizes file" in capsys.readouterr().err
+
+
+def test_demo_writes_the_butterfly_plot(tmp_path, capsys):
+    assert cli.main(["demo", "--build", str(tmp_path)]) == 0
+    path = tmp_path / "demo" / "butterfly_tt.png"
+    assert str(path) in capsys.readouterr().out
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
