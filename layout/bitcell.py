@@ -5,8 +5,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from common import (box, contact_row, contacts, device, layer, load_sizes, new_layout, nm, pin_label, place,
-                    via1, write)
+from common import (CONTACT, VIA, box, contact_row, contacts, device, layer, load_sizes, new_layout, nm, pin_label,
+                    place, via1, via2, write)
 
 # spacings used below, nm
 ACTIV_SPACE = 210
@@ -16,11 +16,17 @@ METAL1_SPACE = 180
 CONTACT_PAD = 300
 NWELL_OVER_PACTIV = 310
 NWELL_OVER_NTAP = 240
-PSD_TO_GATE = 300
-PSD_TO_NACTIV = 180
+PSD_TO_NTAP = 30
+CONTACT_TO_PSD = 90
 TIE = 300
-TIE_MARGIN = 105
-PSD_OVER_TIE = 30
+
+# pads and straps, nm
+VIA_PAD = (440, VIA + 20)
+METAL2_LANDING = (480, 300)
+METAL3_STRAP = 300
+
+# smallest implant, nm2
+PSD_AREA = 250000
 
 
 def outline(cell):
@@ -30,6 +36,16 @@ def outline(cell):
     cuts = sorted((shape.box for shape in cell.shapes(layer(layout, "Cont")).each()), key=lambda cut: cut.left)
     found["contacts"] = (cuts[0], cuts[-1])
     return found
+
+
+def via_stack(cell, x, y):
+    """Metal1 pad, via1, metal2 landing and via2, centred on one point."""
+    pad_width, pad_height = VIA_PAD
+    box(cell, "Metal1", x - pad_width // 2, y - pad_height // 2, x + pad_width // 2, y + pad_height // 2)
+    via1(cell, x, y)
+    landing_width, landing_height = METAL2_LANDING
+    box(cell, "Metal2", x - landing_width // 2, y - landing_height // 2, x + landing_width // 2, y + landing_height // 2)
+    via2(cell, x, y)
 
 
 def draw(layout, sizes, name="bitcell"):
@@ -58,27 +74,27 @@ def draw(layout, sizes, name="bitcell"):
 
     middle = max(down_x + down["Activ"].right + ACTIV_SPACE // 2,
                  up_x + up["Activ"].right + ACTIV_SPACE // 2,
-                 ground_right + METAL1_SPACE + 80)
+                 ground_right + 2 * CONTACT_TO_PSD + CONTACT // 2)
     middle += -middle % 10
     width = 2 * middle
 
+    # the bitline pad sits mostly above its contact, which lets the pass gates come down to the cell edge
+    bit_pad = (-150, -105, 150, 195)
+
     # rows
-    substrate_top = TIE_MARGIN + TIE
-    implant_top = substrate_top + PSD_OVER_TIE
-    pass_bottom = max(substrate_top + ACTIV_SPACE, implant_top + PSD_TO_NACTIV)
+    pass_bottom = max(ACTIV_SPACE // 2, METAL1_SPACE // 2 - bit_pad[1] - passing["contacts"][0].center().x)
     pass_bottom += -pass_bottom % 10
     pass_top = pass_bottom + passing["Activ"].right
     line_bottom, line_top = pass_bottom + passing["GatPoly"].left, pass_bottom + passing["GatPoly"].right
     bit_y = pass_bottom + passing["contacts"][0].center().x
     node_y = pass_bottom + passing["contacts"][1].center().x
-    down_y = max(pass_top + ACTIV_SPACE, line_top + POLY_SPACE - down["GatPoly"].bottom,
-                 implant_top + PSD_TO_GATE)
+    down_y = max(pass_top + ACTIV_SPACE, line_top + POLY_SPACE - down["GatPoly"].bottom)
     down_top = down_y + down["Activ"].top
     lower_row = down_top + METAL1_SPACE
     upper_row = lower_row + 160 + METAL1_SPACE
     up_y = upper_row + 160 + METAL1_SPACE - up["Metal1"].bottom
     up_y = max(up_y, upper_row + 230 + POLY_TO_ACTIV - up["Activ"].bottom)
-    tap_bottom = up_y + max(up["Activ"].top + ACTIV_SPACE, up["pSD"].top + 40, up["GatPoly"].top + POLY_TO_ACTIV)
+    tap_bottom = up_y + max(up["Activ"].top + ACTIV_SPACE, up["pSD"].top + PSD_TO_NTAP, up["GatPoly"].top + POLY_TO_ACTIV)
     tap_bottom += -tap_bottom % 10
     tap_top = tap_bottom + TIE
     height = tap_top + NWELL_OVER_NTAP
@@ -93,11 +109,21 @@ def draw(layout, sizes, name="bitcell"):
         place(cell, pull_up, half * db.Trans(up_x, up_y))
         place(cell, pass_gate, half * db.Trans(db.Trans.R90, pass_x + pass_width // 2, pass_bottom))
 
-    # substrate tie and ground rail
-    box(cell, "Activ", TIE_MARGIN, TIE_MARGIN, width - TIE_MARGIN, substrate_top)
-    box(cell, "pSD", 0, 0, width, implant_top)
-    contact_row(cell, 300, width - 300, substrate_top - TIE // 2)
-    box(cell, "Metal1", 0, 0, width, substrate_top)
+    # substrate tie abutted to both pull-down sources, ground rail on metal3
+    tie_left = down_x + down["Activ"].right
+    tie_y = down_y + ground_contact.center().y
+    box(cell, "Activ", tie_left, down_y, width - tie_left, down_top)
+    # the tie implant runs past the pull-downs until it reaches the implant's minimum area
+    implant_left = ground_right + CONTACT_TO_PSD
+    implant_height = max(down["Activ"].height() + 200, -(-PSD_AREA // (width - 2 * implant_left)))
+    implant_height += -implant_height % 20
+    implant_y = (down_y + down_top) // 2
+    box(cell, "pSD", implant_left, implant_y - implant_height // 2, width - implant_left, implant_y + implant_height // 2)
+    contacts(cell, middle, tie_y)
+    box(cell, "Metal1", ground_left, tie_y - VIA_PAD[1] // 2, width - ground_left, tie_y + VIA_PAD[1] // 2)
+    via_stack(cell, middle, tie_y)
+    ground_rail = (0, tie_y - METAL3_STRAP // 2, width, tie_y + METAL3_STRAP // 2)
+    box(cell, "Metal3", *ground_rail)
 
     # well tie and supply rail
     box(cell, "NWell", 0, well_bottom, width, height)
@@ -110,8 +136,9 @@ def draw(layout, sizes, name="bitcell"):
     box(cell, "GatPoly", 0, line_bottom, width, line_top)
     box(cell, "GatPoly", middle - CONTACT_PAD // 2, word_y - CONTACT_PAD // 2, middle + CONTACT_PAD // 2, word_y + CONTACT_PAD // 2)
     contacts(cell, middle, word_y)
-    word_pad = (middle - 80, word_y - 300, middle + 80, word_y + 300)
-    box(cell, "Metal1", *word_pad)
+    via_stack(cell, middle, word_y)
+    word_strap = (0, word_y - METAL3_STRAP // 2, width, word_y + METAL3_STRAP // 2)
+    box(cell, "Metal3", *word_strap)
 
     # inverter gates through the gap
     for half in halves:
@@ -128,13 +155,12 @@ def draw(layout, sizes, name="bitcell"):
     box(cell, "Metal1", strip_left, lower_row, right_tap + 130, lower_row + 160)
     box(cell, "Metal1", left_tap - 130, upper_row, width - strip_left, upper_row + 160)
 
-    # storage nodes, supply and ground straps, bitline pads
+    # storage nodes, supply strap, bitline pads
     for half in halves:
         shapes = [
             db.Box(strip_left, node_y - 80, strip_right, up_y + up["Metal1"].top),
-            db.Box(ground_left, 0, ground_right, down_y + down["Metal1"].top),
             db.Box(supply_left, up_y + up["Metal1"].bottom, supply_right, height),
-            db.Box(pass_x - 150, bit_y - 150, pass_x + 150, bit_y + 150),
+            db.Box(*bit_pad).moved(db.Vector(pass_x, bit_y)),
         ]
         for shape in shapes:
             shape = half * shape
@@ -153,9 +179,9 @@ def draw(layout, sizes, name="bitcell"):
         "height": height,
         "middle": middle,
         "bitlines": (pass_x, width - pass_x),
-        "word": word_pad,
+        "word": word_strap,
         "nodes": ((strip_left, lower_row, strip_right, up_y), (width - strip_right, lower_row, width - strip_left, up_y)),
-        "ground": (0, 0, width, substrate_top),
+        "ground": ground_rail,
         "supply": (0, tap_bottom, width, height),
     }
     return cell, geometry
@@ -167,8 +193,10 @@ def label_ports(cell, geometry, names):
     for port, x in zip(("BL", "BLB"), geometry["bitlines"]):
         if names.get(port):
             pin_label(cell, "Metal2", names[port], x - 100, 0, x + 100, height)
-    places = {"WL": geometry["word"], "VSS": geometry["ground"], "VDD": geometry["supply"],
-              "Q": geometry["nodes"][0], "QB": geometry["nodes"][1]}
+    for port, place in (("WL", geometry["word"]), ("VSS", geometry["ground"])):
+        if names.get(port):
+            pin_label(cell, "Metal3", names[port], *place)
+    places = {"VDD": geometry["supply"], "Q": geometry["nodes"][0], "QB": geometry["nodes"][1]}
     for port, place in places.items():
         if names.get(port):
             pin_label(cell, "Metal1", names[port], *place)

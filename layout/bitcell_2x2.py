@@ -6,11 +6,9 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bitcell import draw
-from common import box, load_sizes, new_layout, pin_label, place, via1, via2, write
+from common import box, load_sizes, new_layout, pin_label, place, via3, write
 
-# ground strap pads, nm
-METAL2_PAD = (300, 480)
-METAL3_WIDTH = 200
+METAL4_WIDTH = 200
 
 
 def tile(layout, sizes):
@@ -28,18 +26,15 @@ def tile(layout, sizes):
     for trans in placements.values():
         place(array, bitcell, trans)
 
-    # the two ground rails joined on metal3 in the middle of each column
-    ground_top = geometry["ground"][3]
-    pad_width, pad_height = METAL2_PAD
+    # the two ground rails joined on metal4 in the middle of each column
+    rail = db.Box(*geometry["ground"])
+    lower, upper = rail.center().y, 2 * height - rail.center().y
     for column in (0, 1):
         x = (placements[(0, column)] * db.Point(geometry["middle"], 0)).x
-        for rail_y, inward in ((0, 1), (2 * height, -1)):
-            y = rail_y + inward * (ground_top // 2 - ground_top // 2 % 5)
-            via1(array, x, y)
-            pad_bottom = rail_y if inward > 0 else rail_y - pad_height
-            box(array, "Metal2", x - pad_width // 2, pad_bottom, x + pad_width // 2, pad_bottom + pad_height)
-            via2(array, x, y)
-        box(array, "Metal3", x - METAL3_WIDTH // 2, 0, x + METAL3_WIDTH // 2, 2 * height)
+        for y in (lower, upper):
+            via3(array, x, y)
+        box(array, "Metal4", x - METAL4_WIDTH // 2, lower - rail.height() // 2,
+            x + METAL4_WIDTH // 2, upper + rail.height() // 2)
 
     # ports on the cells' metal
     for column in (0, 1):
@@ -48,12 +43,11 @@ def tile(layout, sizes):
             line = trans * db.Box(x - 100, 0, x + 100, height)
             pin_label(array, "Metal2", f"{port}{column}", line.left, 0, line.right, 2 * height)
     for row in (0, 1):
-        pad = placements[(row, 0)] * db.Box(*geometry["word"])
-        pin_label(array, "Metal1", f"WL{row}", pad.left, pad.bottom, pad.right, pad.top)
+        strap = placements[(row, 0)] * db.Box(*geometry["word"])
+        pin_label(array, "Metal3", f"WL{row}", strap.left, strap.bottom, 2 * width, strap.top)
     supply = placements[(0, 0)] * db.Box(*geometry["supply"])
     pin_label(array, "Metal1", "VDD", supply.left, supply.bottom, 2 * width, 2 * height - supply.bottom)
-    ground = db.Box(*geometry["ground"])
-    pin_label(array, "Metal1", "VSS", ground.left, ground.bottom, 2 * width, ground.top)
+    pin_label(array, "Metal3", "VSS", rail.left, rail.bottom, 2 * width, rail.top)
     return array, geometry
 
 

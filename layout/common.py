@@ -23,6 +23,8 @@ LAYERS = {
     "Metal2": (10, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
 }
 PIN, LABEL = 2, 25
 
@@ -93,6 +95,10 @@ def via1(cell, x, y):
 
 def via2(cell, x, y):
     cut(cell, "Via2", x, y, VIA)
+
+
+def via3(cell, x, y):
+    cut(cell, "Via3", x, y, VIA)
 
 
 def pin_label(cell, metal, text, left, bottom, right, top):
