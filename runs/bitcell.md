@@ -1,19 +1,19 @@
 # Bitcell
 
-The bitcell keeps the plan's start sizes: pull-down 0.60/0.13 um, pass gate 0.30/0.13 um and pull-up 0.15/0.13 um. The read SNM row holds at every corner with 37 mV to spare at fs_hot, and the layout is DRC and LVS clean at these sizes, so no change was needed.
+The bitcell keeps the plan's start sizes: pull-down 0.60/0.13 um, pass gate 0.30/0.13 um and pull-up 0.15/0.13 um. The read SNM row holds at every corner with 36 mV to spare at fs_hot, and the layout is DRC and LVS clean at these sizes, so no change was needed.
 
-The figures below come from `signoff run signoff/slice.toml` on commit c60fad6 (verdict SIGNOFF OPEN, with drc, lvs, pex, lock and faults passing). The read SNM runs on the netlist extracted from the layout with capacitance only. A DC butterfly is not changed by capacitance, so the nominal extracted figures equal the schematic ones of `signoff sim signoff/slice.toml snm --schematic`, which gave 256.00 mV at tt and 194.13 mV at fs_hot.
+The figures below come from `signoff run signoff/slice.toml` on commit 2063c96 (verdict SIGNOFF OPEN, with drc, lvs, pex, lock and faults passing). The read SNM runs on the netlist extracted from the layout with capacitance only. A DC butterfly is not changed by capacitance, so the nominal extracted figures equal the schematic ones of `signoff sim signoff/slice.toml snm --schematic`, which gave 256.00 mV at tt and 194.13 mV at fs_hot.
 
 ## Layout
 
 | cell | size (um) | area (um2) | devices | extracted wiring (fF) |
 |---|---|---|---|---|
-| bitcell | 2.680 x 4.190 | 11.23 | 6 | 3.21 |
-| bitcell_2x2 | 5.360 x 8.380 | 44.92 | 24 | 12.84 |
+| bitcell | 2.680 x 3.670 | 9.84 | 6 | 3.21 |
+| bitcell_2x2 | 5.360 x 7.340 | 39.34 | 24 | 12.36 |
 
-The wordline is one poly line across the cell with a contacted Metal1 pad in the middle. BL and BLB run on Metal2. VSS and VDD are Metal1 rails at the bottom and top edges, each over its own tie (substrate tie under VSS, n-well tie under VDD), so a lone cell is clean on LU.a and LU.b. The tile mirrors the cell about the shared VDD rail between its rows and about the common edge between its columns, and joins the two VSS rails with a Metal3 strap in each column.
+The wordline is a poly line across the cell under a Metal3 strap of the full cell width, so abutted cells join in metal. The two meet through one stacked column at the centre of the cell (contact, Metal1, Via1, Metal2 landing, Via2). BL and BLB run on Metal2. The substrate tie is an abutted P+ diffusion between the two pull-down sources, and VSS is a Metal3 rail over it, fed by the same kind of stacked column. VDD is a Metal1 rail at the top edge over the n-well tie. A lone cell thus carries both ties and is clean on LU.a and LU.b. The tile mirrors the cell about the shared VDD rail between its rows and about the common edge between its columns, and joins the two VSS rails with a Metal4 strap in each column.
 
-The cell is large for a 6T cell because no diffusion is shared between devices and every cell carries both ties. Sharing the ground and supply diffusions with the mirrored neighbours is the next step towards a smaller slice.
+The first drawing (commit c60fad6) had a poly-only wordline and a separate substrate tie row, and measured 2.680 x 4.190 um (11.23 um2). The width is still set by the two pull-down source contacts and the tie between them. The n-well tie row stays at the top because the kit's pmos PCell draws its P+ implant 180 nm beyond the active area, which leaves no room for a tie abutted to the pull-up sources. Hand-drawn pull-ups are the next step towards a smaller cell.
 
 ## Read SNM after extraction
 
@@ -21,12 +21,12 @@ Mean less 3 sigma over 40 mismatch samples at each corner. Hold SNM is the nomin
 
 | corner | read SNM nominal (mV) | mean (mV) | sigma (mV) | mean less 3 sigma (mV) | least sample (mV) | hold SNM (mV) |
 |---|---|---|---|---|---|---|
-| tt | 256.0 | 246.3 | 9.11 | 219.0 | 223.1 | 472.0 |
-| ss_hot | 245.5 | 235.9 | 8.91 | 209.2 | 214.1 | 458.4 |
-| ff_cold | 259.2 | 249.4 | 9.46 | 221.0 | 225.3 | 472.0 |
-| sf_cold | 296.0 | 285.9 | 9.14 | 258.5 | 261.2 | 502.9 |
-| fs_hot | 194.1 | 185.0 | 9.36 | 156.9 | 163.2 | 413.6 |
-| fs_hot at 1.08 V | | 172.5 | 9.28 | 144.6 | 149.7 | |
+| tt | 256.0 | 248.2 | 10.14 | 217.7 | 220.4 | 472.0 |
+| ss_hot | 245.5 | 237.7 | 9.95 | 207.8 | 211.4 | 458.4 |
+| ff_cold | 259.2 | 251.4 | 10.45 | 220.0 | 221.8 | 472.0 |
+| sf_cold | 296.0 | 287.7 | 10.22 | 257.0 | 261.0 | 502.9 |
+| fs_hot | 194.1 | 186.8 | 10.16 | 156.3 | 158.6 | 413.6 |
+| fs_hot at 1.08 V | | 174.4 | 10.04 | 144.2 | 146.3 | |
 
 The limit is 120 mV. The last line is the project's own row `read_snm_low_supply` (fs at 125 C and 1.08 V), added for the worst read crossing of the supply range.
 
@@ -36,13 +36,13 @@ The patch sets the pull-down width to 0.30 um, equal to the pass gate. signoff r
 
 | corner | mean (mV) | sigma (mV) | mean less 3 sigma (mV) | margin to 120 mV |
 |---|---|---|---|---|
-| tt | 200.6 | 11.87 | 165.0 | 45.0 above |
-| ss_hot | 188.1 | 11.67 | 153.1 | 33.1 above |
-| ff_cold | 204.9 | 12.25 | 168.1 | 48.1 above |
-| sf_cold | 246.3 | 11.78 | 210.9 | 90.9 above |
-| fs_hot | 135.1 | 12.18 | 98.5 | 21.5 below |
+| tt | 202.7 | 10.90 | 170.0 | 50.0 above |
+| ss_hot | 189.9 | 10.88 | 157.3 | 37.3 above |
+| ff_cold | 207.1 | 11.08 | 173.9 | 53.9 above |
+| sf_cold | 248.2 | 10.71 | 216.1 | 96.1 above |
+| fs_hot | 137.2 | 11.20 | 103.6 | 16.4 below |
 
-The catch rests on the fs_hot corner alone, with 21.5 mV to spare. A stronger pull-up chosen later by the optimiser would lower the clean and the faulty figure together, so the margin is to be read again with every change of the cell.
+The catch rests on the fs_hot corner alone, with 16.4 mV to spare. A stronger pull-up chosen later by the optimiser would lower the clean and the faulty figure together, so the margin is to be read again with every change of the cell.
 
 ## Second method
 

@@ -20,6 +20,6 @@ Bench snm, read SNM as mean less 3 sigma over 40 mismatch samples, on the schema
 | sf, -40 C, 1.08 V | sf_cold, vdd=1.08 | 236.9 | 464.2 |
 | fs, 125 C, 1.08 V | fs_hot, vdd=1.08 (row read_snm_low_supply) | 145.0 | 380.8 |
 
-The bitcell meets the row at every crossing. The weakest point is fs at 125 C and 1.08 V, which is kept as the row `read_snm_low_supply` of `signoff/slice.toml` and runs in CI on the extracted cell (144.6 mV there, runs/bitcell.md, whose samples differ slightly from the schematic's). The next is ff at 125 C and 1.08 V (150.2 mV).
+The bitcell meets the row at every crossing. The weakest point is fs at 125 C and 1.08 V, which is kept as the row `read_snm_low_supply` of `signoff/slice.toml` and runs in CI on the extracted cell (144.2 mV there, runs/bitcell.md, whose samples differ slightly from the schematic's). The next is ff at 125 C and 1.08 V (150.2 mV).
 
 The sf line at -40 C and 1.08 V is the read case of design review C2. The write case of C2, at the same point, needs the write bench and is not run yet.
