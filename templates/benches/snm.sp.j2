@@ -10,8 +10,9 @@ vwordline wl 0 dc {vdd}
 vbitline bl 0 dc {vdd}
 vbitline_b blb 0 dc {vdd}
 
-* each storage node is forced through its own switch so that both halves of
-* the butterfly come from the same instance, and so from one mismatch sample
+* each storage node is forced through its own resistor, altered between 1 mohm
+* and 1 tohm, so that both halves of the butterfly come from the same instance
+* and so from one mismatch sample
 vforce_q force_q 0 dc 0
 vforce_qb force_qb 0 dc 0
 rforce_q force_q q 1e12
