@@ -6,7 +6,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from common import (CONTACT, VIA, box, contact_row, contacts, device, layer, load_sizes, new_layout, nm, pin_label,
-                    place, via1, via2, write)
+                    place, via, write)
 
 # spacings used below, nm
 ACTIV_SPACE = 210
@@ -24,6 +24,7 @@ TIE = 300
 VIA_PAD = (440, VIA + 20)
 METAL2_LANDING = (480, 300)
 METAL3_STRAP = 300
+BITLINE_WIDTH = 200
 
 # smallest implant, nm2
 PSD_AREA = 250000
@@ -42,10 +43,10 @@ def via_stack(cell, x, y):
     """Metal1 pad, via1, metal2 landing and via2, centred on one point."""
     pad_width, pad_height = VIA_PAD
     box(cell, "Metal1", x - pad_width // 2, y - pad_height // 2, x + pad_width // 2, y + pad_height // 2)
-    via1(cell, x, y)
+    via(cell, 1, x, y)
     landing_width, landing_height = METAL2_LANDING
     box(cell, "Metal2", x - landing_width // 2, y - landing_height // 2, x + landing_width // 2, y + landing_height // 2)
-    via2(cell, x, y)
+    via(cell, 2, x, y)
 
 
 def draw(layout, sizes, name="bitcell"):
@@ -169,9 +170,9 @@ def draw(layout, sizes, name="bitcell"):
         # implant out to the edge, so that mirrored neighbours merge rather than leave a narrow gap
         implant = half * db.Box(0, up_y + up["pSD"].bottom, up_x + up["pSD"].right, up_y + up["pSD"].top)
         box(cell, "pSD", implant.left, implant.bottom, implant.right, implant.top)
-        via = half * db.Point(pass_x, bit_y)
-        via1(cell, via.x, via.y)
-        line = half * db.Box(pass_x - 100, 0, pass_x + 100, height)
+        point = half * db.Point(pass_x, bit_y)
+        via(cell, 1, point.x, point.y)
+        line = half * db.Box(pass_x - BITLINE_WIDTH // 2, 0, pass_x + BITLINE_WIDTH // 2, height)
         box(cell, "Metal2", line.left, line.bottom, line.right, line.top)
 
     geometry = {
@@ -187,25 +188,20 @@ def draw(layout, sizes, name="bitcell"):
     return cell, geometry
 
 
-def label_ports(cell, geometry, names):
-    """Pin shapes and labels; names maps BL BLB WL Q QB VDD VSS to the net names wanted (None to leave one out)."""
-    height = geometry["height"]
+def label_ports(cell, geometry):
+    height, half = geometry["height"], BITLINE_WIDTH // 2
     for port, x in zip(("BL", "BLB"), geometry["bitlines"]):
-        if names.get(port):
-            pin_label(cell, "Metal2", names[port], x - 100, 0, x + 100, height)
+        pin_label(cell, "Metal2", port, x - half, 0, x + half, height)
     for port, place in (("WL", geometry["word"]), ("VSS", geometry["ground"])):
-        if names.get(port):
-            pin_label(cell, "Metal3", names[port], *place)
-    places = {"VDD": geometry["supply"], "Q": geometry["nodes"][0], "QB": geometry["nodes"][1]}
-    for port, place in places.items():
-        if names.get(port):
-            pin_label(cell, "Metal1", names[port], *place)
+        pin_label(cell, "Metal3", port, *place)
+    for port, place in (("VDD", geometry["supply"]), ("Q", geometry["nodes"][0]), ("QB", geometry["nodes"][1])):
+        pin_label(cell, "Metal1", port, *place)
 
 
 def main(sizes_path, out_path):
     layout = new_layout()
     cell, geometry = draw(layout, load_sizes(sizes_path))
-    label_ports(cell, geometry, {port: port for port in ("BL", "BLB", "WL", "Q", "QB", "VDD", "VSS")})
+    label_ports(cell, geometry)
     write(layout, cell, out_path)
     print(f"bitcell {geometry['width'] / 1000:.3f} x {geometry['height'] / 1000:.3f} um")
 

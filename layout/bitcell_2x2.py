@@ -5,8 +5,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bitcell import draw
-from common import box, load_sizes, new_layout, pin_label, place, via3, write
+from bitcell import BITLINE_WIDTH, draw
+from common import box, load_sizes, new_layout, pin_label, place, via, write
 
 METAL4_WIDTH = 200
 
@@ -32,7 +32,7 @@ def tile(layout, sizes):
     for column in (0, 1):
         x = (placements[(0, column)] * db.Point(geometry["middle"], 0)).x
         for y in (lower, upper):
-            via3(array, x, y)
+            via(array, 3, x, y)
         box(array, "Metal4", x - METAL4_WIDTH // 2, lower - rail.height() // 2,
             x + METAL4_WIDTH // 2, upper + rail.height() // 2)
 
@@ -40,7 +40,7 @@ def tile(layout, sizes):
     for column in (0, 1):
         trans = placements[(0, column)]
         for port, x in zip(("BL", "BLB"), geometry["bitlines"]):
-            line = trans * db.Box(x - 100, 0, x + 100, height)
+            line = trans * db.Box(x - BITLINE_WIDTH // 2, 0, x + BITLINE_WIDTH // 2, height)
             pin_label(array, "Metal2", f"{port}{column}", line.left, 0, line.right, 2 * height)
     for row in (0, 1):
         strap = placements[(row, 0)] * db.Box(*geometry["word"])

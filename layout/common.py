@@ -89,16 +89,8 @@ def contact_row(cell, left, right, y):
         contacts(cell, start + index * pitch, y)
 
 
-def via1(cell, x, y):
-    cut(cell, "Via1", x, y, VIA)
-
-
-def via2(cell, x, y):
-    cut(cell, "Via2", x, y, VIA)
-
-
-def via3(cell, x, y):
-    cut(cell, "Via3", x, y, VIA)
+def via(cell, level, x, y):
+    cut(cell, f"Via{level}", x, y, VIA)
 
 
 def pin_label(cell, metal, text, left, bottom, right, top):
