@@ -1,19 +1,81 @@
-"""Batch ngspice runs, one folder and one thread per run."""
+"""Batch ngspice runs: one folder and one thread per run, one model load per corner."""
 
+import math
 import os
 import re
 import shutil
+import statistics
 import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+from samsize import ROOT
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+LIMITS = ROOT / "signoff" / "slice.limits.toml"
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|could not find a valid modelname|undefined parameter", re.I | re.M)
+                   r"unable to open|could not find a valid modelname|undefined parameter|no such vector|"
+                   r"^\s*meas\w*\s.*failed|out of interval|not available or has zero length", re.I | re.M)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+BEGIN = "samsize-candidate"
+END = "samsize-candidate-end"
 
 
 class SimError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Outcome:
+    """One candidate's figures, or the reason it has none."""
+    parameters: dict
+    figures: dict
+    error: str | None = None
+
+
+def load_corners(path=LIMITS):
+    """The named corners of a limits file, in its order."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SimError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimError(f"{path}: not readable as TOML: {error}") from None
+    table = data.get("corner")
+    if not isinstance(table, list) or not table:
+        raise SimError(f"{path}: no [[corner]] entries")
+    corners = {}
+    for entry in table:
+        name = entry.get("name")
+        try:
+            corner = Corner(str(name), entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SimError(f"{path}: corner {name!r} is incomplete or garbled: {error}") from None
+        if corner.process not in PROCESSES:
+            raise SimError(f"{path}: corner {name!r} has unknown process {corner.process!r}")
+        if not (0.5 < corner.vdd < 2.0 and -60 <= corner.temp <= 200):
+            raise SimError(f"{path}: corner {name!r} has a supply or temperature out of range")
+        corners[corner.name] = corner
+    return corners
+
+
+def corner(name, path=LIMITS):
+    found = load_corners(path)
+    if name not in found:
+        raise SimError(f"unknown corner {name!r}; {path} has {', '.join(found)}")
+    return found[name]
 
 
 def kit_models():
@@ -26,42 +88,217 @@ def kit_models():
     return folder
 
 
-def model_line(corner, mismatch=False):
-    if corner not in CORNERS:
-        raise SimError(f"unknown process corner {corner!r}")
-    return f".lib cornerMOSlv.lib mos_{corner}{'_mismatch' if mismatch else ''}"
+def model_line(process, mismatch=False):
+    if process not in PROCESSES:
+        raise SimError(f"unknown process corner {process!r}")
+    return f".lib cornerMOSlv.lib mos_{process}{'_mismatch' if mismatch else ''}"
 
 
-def prepare(deck, folder, corner, mismatch=False, temp=None):
-    """Copy a deck into its run folder with the corner's model section and the kit's .spiceinit."""
+def as_corner(value):
+    if isinstance(value, Corner):
+        return value
+    if value in PROCESSES:
+        return Corner(value, value, 1.2, 27.0)
+    return corner(value)
+
+
+def prepare(deck, folder, at="tt", mismatch=False, seed=None, control=None):
+    """Copy a deck into its run folder with the corner's model section, supply, temperature and seed.
+
+    control replaces the body of the deck's .control block when given."""
     deck, folder = Path(deck), Path(folder)
+    at = as_corner(at)
     if not deck.is_file():
-        raise SimError(f"{deck}: no such deck")
+        raise SimError(f"{deck}: no such deck (run folder {folder})")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_models() / ".spiceinit", folder / ".spiceinit")
     text = deck.read_text()
-    text, count = re.subn(r"(?im)^\.lib\s+\S*cornerMOSlv\.lib\s+\S+\s*$", model_line(corner, mismatch), text)
+
+    text, count = re.subn(r"(?im)^\.lib\s+\S*cornerMOSlv\.lib\s+\S+\s*$", model_line(at.process, mismatch), text)
     if count != 1:
-        raise SimError(f"{deck}: expected one .lib line of cornerMOSlv.lib, found {count}")
+        raise SimError(f"{deck}: expected one .lib line of cornerMOSlv.lib, found {count} (run folder {folder})")
     text = re.sub(r"(?im)^\.include\s+(\S+)", lambda match: f".include {(deck.parent / match[1]).resolve()}", text)
-    if temp is not None:
-        text = text.replace("\n.control", f"\n.temp {temp}\n.control", 1)
+    text, count = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={at.vdd:g}", text)
+    if count == 0:
+        text = text.replace("\n", f"\n.param vdd={at.vdd:g}\n", 1)
+
+    settings = f".temp {at.temp:g}\n"
+    if seed is not None:
+        settings += f".option seed={int(seed)}\n"
+    if "\n.control" not in text:
+        raise SimError(f"{deck}: no .control block (run folder {folder})")
+    head, rest = text.split("\n.control", 1)
+    if control is not None:
+        if "\n.endc" not in rest:
+            raise SimError(f"{deck}: .control block has no .endc (run folder {folder})")
+        rest = "\n" + control.rstrip("\n") + "\n.endc" + rest.split("\n.endc", 1)[1]
+    text = head + "\n" + settings + ".control" + rest
+
     run_deck = folder / deck.name
     run_deck.write_text(text)
     return run_deck
 
 
-def run(deck, folder, corner="tt", mismatch=False, temp=None):
-    """Run one deck in batch in its folder. Returns the log text; any ngspice error raises SimError naming the folder."""
-    run_deck = prepare(deck, folder, corner, mismatch, temp)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+def control_body(deck):
+    """The lines of a deck's .control block, without quit or exit."""
+    text = Path(deck).read_text()
+    found = re.search(r"(?ms)^\.control\s*\n(.*?)^\.endc", text)
+    if not found:
+        raise SimError(f"{deck}: no .control block")
+    return [line for line in found[1].splitlines() if line.strip().lower() not in ("quit", "exit")]
+
+
+def launch(run_deck):
+    """Start one batch ngspice in the deck's folder and wait for it. Returns its output."""
     if shutil.which("ngspice") is None:
         raise SimError("ngspice is not on PATH")
-    done = subprocess.run(["ngspice", "-b", run_deck.name], cwd=run_deck.parent, env=env, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    # line buffering keeps ngspice's errors between the markers of the candidate that caused them
+    command = ["ngspice", "-b", run_deck.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", "-eL", *command]
+    done = subprocess.run(command, cwd=run_deck.parent, env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    log = done.stdout
     (run_deck.parent / "ngspice.out").write_text(log)
+    return done.returncode, log
+
+
+def parse_figures(lines, figures, where):
+    """Pick each named figure from 'name = value' lines. Returns (figures, error)."""
+    found = {}
+    for line in lines:
+        if ERROR.search(line):
+            return found, f"ngspice error in {where}: {line.strip()}"
+        match = FIGURE.match(line)
+        if not match or match[1] not in figures:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            return found, f"unparsed line in {where}: {line.strip()!r}"
+        if not math.isfinite(value):
+            return found, f"unparsed line in {where}: {line.strip()!r} is not finite"
+        if match[1] in found:
+            return found, f"figure {match[1]} printed twice in {where}"
+        found[match[1]] = value
+    missing = [name for name in figures if name not in found]
+    if missing:
+        return found, f"figure {', '.join(missing)} not printed in {where}"
+    return found, None
+
+
+def run(deck, folder, at="tt", mismatch=False, seed=None, figures=()):
+    """Run one deck in one process. Returns the figures named; any ngspice error or missing figure raises
+    SimError naming the run folder."""
+    run_deck = prepare(deck, folder, at, mismatch, seed)
+    code, log = launch(run_deck)
     found = ERROR.search(log)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
+    if code != 0 or found:
+        reason = found[0].strip() if found else f"exit code {code}"
         raise SimError(f"ngspice failed in {run_deck.parent}: {reason}")
-    return log
+    values, error = parse_figures(log.splitlines(), list(figures), f"run folder {run_deck.parent}")
+    if error:
+        raise SimError(error)
+    return values
+
+
+def alter_lines(parameters):
+    return [f"alterparam {name} = {value:.6g}" for name, value in parameters.items()]
+
+
+def batch(deck, folder, at, candidates, figures, strict=True):
+    """Run every candidate in one ngspice process with one model load.
+
+    The deck's .control block is repeated for each candidate after alterparam and reset. Each candidate's
+    output is bracketed by printed markers, so an error or a missing figure is charged to it alone."""
+    deck, folder = Path(deck), Path(folder)
+    if not deck.is_file():
+        raise SimError(f"{deck}: no such deck (run folder {folder})")
+    body = control_body(deck)
+    lines = []
+    for index, parameters in enumerate(candidates):
+        lines += [f"echo {BEGIN} {index}", *alter_lines(parameters), "reset", *body, f"echo {END} {index}"]
+    lines.append("quit")
+    run_deck = prepare(deck, folder, at, control="\n".join(lines))
+    code, log = launch(run_deck)
+
+    blocks = split_blocks(log, len(candidates))
+    outcomes = []
+    for index, parameters in enumerate(candidates):
+        where = f"candidate {index} in run folder {folder}"
+        if index not in blocks:
+            outcomes.append(Outcome(parameters, {}, f"no output for {where} (ngspice exit code {code})"))
+            continue
+        values, error = parse_figures(blocks[index], list(figures), where)
+        outcomes.append(Outcome(parameters, values, error))
+
+    outside = [line for line in blocks.get(None, []) if ERROR.search(line)]
+    if outside:
+        for outcome in outcomes:
+            outcome.error = outcome.error or f"ngspice error in run folder {folder}: {outside[0].strip()}"
+    if strict:
+        require(outcomes)
+    return outcomes
+
+
+def split_blocks(log, count):
+    """Lines of each candidate's block by index; lines outside every block under None."""
+    blocks = {None: []}
+    current = None
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == BEGIN and words[1].isdigit():
+            current = int(words[1])
+            blocks[current] = []
+        elif len(words) == 2 and words[0] == END and words[1].isdigit():
+            current = None
+        else:
+            blocks[current].append(line)
+    return blocks
+
+
+def require(outcomes):
+    for outcome in outcomes:
+        if outcome.error:
+            raise SimError(outcome.error)
+
+
+def parallel(jobs, workers=None):
+    """Run callables on a pool of threads, each of which starts its own ngspice. Returns results in order."""
+    workers = max(1, workers or os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: job(), jobs))
+
+
+def sweep(deck, folder, corners, candidates, figures, workers=None, strict=True):
+    """Every candidate at every corner, one process per corner. Returns {corner name: [Outcome]}."""
+    corners = [as_corner(item) for item in corners]
+    jobs = [lambda at=at: batch(deck, Path(folder) / at.name, at, candidates, figures, strict) for at in corners]
+    return dict(zip([at.name for at in corners], parallel(jobs, workers)))
+
+
+def samples(deck, folder, at, seeds, figures, workers=None):
+    """Mismatch samples, each a fresh process with its own seed, so the models are parsed again.
+
+    Returns one dict of figures per seed; a set whose figure has zero spread raises."""
+    seeds = list(seeds)
+    if len(seeds) < 2:
+        raise SimError(f"a Monte Carlo set needs two samples or more (run folder {folder})")
+    if len(set(seeds)) != len(seeds):
+        raise SimError(f"repeated seeds in a Monte Carlo set (run folder {folder})")
+    jobs = [lambda seed=seed: run(deck, Path(folder) / f"sample_{seed}", at, True, seed, figures) for seed in seeds]
+    results = parallel(jobs, workers)
+    for name in figures:
+        check_spread([result[name] for result in results], f"{name} in run folder {folder}")
+    return results
+
+
+def check_spread(values, where):
+    """A Monte Carlo set must vary; identical values mean that no mismatch was loaded."""
+    values = list(values)
+    if len(values) < 2:
+        raise SimError(f"{where}: a Monte Carlo set needs two values or more")
+    if statistics.pstdev(values) <= 1e-9 * max(abs(value) for value in values) or max(values) == min(values):
+        raise SimError(f"{where}: Monte Carlo set of {len(values)} values has zero spread")
+    return statistics.stdev(values)
