@@ -47,6 +47,10 @@ def load(path):
         for key in keys:
             if key not in table:
                 raise SizesError(f"{path}: missing key {block}.{key}")
+    for block, table in data.items():
+        # the model's start file carries its search bounds beside the sizes
+        if not isinstance(table, dict) or block == "bounds":
+            continue
         for key, value in table.items():
             name = f"{block}.{key}"
             if isinstance(value, bool) or not isinstance(value, (int, float)):

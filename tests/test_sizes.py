@@ -79,3 +79,14 @@ def test_rendered_array_has_four_cells(tmp_path):
     assert ".subckt bitcell_2x2 BL0 BLB0 BL1 BLB1 WL0 WL1 VDD VSS" in text
     assert re.findall(r"(?m)^Xcell_1_0 BL0 BLB0 WL1 .* bitcell$", text)
     assert len(re.findall(r"(?m)^Xcell_\d_\d ", text)) == 4
+
+
+def test_every_section_is_checked(tmp_path):
+    path = write(tmp_path, GOOD + "\n[sense_amp]\ninput_w = 4.805\ninput_l = 0.13\n")
+    with pytest.raises(SizesError, match="sense_amp.input_w = 4.805 um is off the 10 nm grid"):
+        sizes.load(path)
+
+
+def test_slice_sizes_load():
+    sized = sizes.load(ROOT / "tests" / "cases" / "slice_sizes.toml")
+    assert sized["sense_amp"].input_w == 4.8 and sized["timing"].t_sae_ps == 150
