@@ -1,0 +1,89 @@
+"""Read and write timing budgets, in ps, from drive currents and capacitances at one corner."""
+
+import math
+
+DOUT_LOAD_FF = 10
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def positive(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise BudgetError(f"{name} = {value!r} must be a positive number")
+    return value
+
+
+def charge_time_ps(capacitance_ff, swing_v, current_ua):
+    """Time for a constant current to move a capacitance through a swing: C V / I, with fF, V and uA giving ns."""
+    return positive("capacitance", capacitance_ff) * positive("swing", swing_v) / positive("current", current_ua) * 1e3
+
+
+def gate_ff(gate, kind, width_um, length_um=0.13):
+    """Gate capacitance from a figure per um of width at the shortest length, scaled with the length."""
+    return gate[kind] * width_um * length_um / 0.13
+
+
+def sense_ps(sizes, gate, junction, drive, vdd):
+    """StrongARM decision at a large input: the tail current, split over both sides, pulls one output from VDD to
+    half supply against the output node's gate and junction load.
+
+    gate and junction are fF per um of width by kind; drive is saturated uA per um by kind."""
+    amplifier = sizes["sense_amp"]
+    output_ff = (gate_ff(gate, "nmos", amplifier["latch_nmos_w"], amplifier["latch_nmos_l"])
+                 + gate_ff(gate, "pmos", amplifier["latch_pmos_w"], amplifier["latch_pmos_l"])
+                 + junction["nmos"] * (amplifier["latch_nmos_w"] + amplifier["input_w"])
+                 + junction["pmos"] * (amplifier["latch_pmos_w"] + 2 * amplifier["reset_w"])
+                 + gate["nmos"] * amplifier["nand_nmos_w"] + gate["pmos"] * amplifier["nand_pmos_w"])
+    tail_ua = drive["nmos"] * amplifier["tail_w"]
+    return charge_time_ps(output_ff, vdd / 2, tail_ua / 2)
+
+
+def output_ps(sizes, gate, junction, drive, vdd):
+    """NAND latch and output inverter, each moving its load by half the supply at its saturated current."""
+    amplifier = sizes["sense_amp"]
+    nand_load_ff = (gate["nmos"] * amplifier["inverter_nmos_w"] + gate["pmos"] * amplifier["inverter_pmos_w"]
+                    + junction["nmos"] * amplifier["nand_nmos_w"] + 2 * junction["pmos"] * amplifier["nand_pmos_w"])
+    # two nmos in series pull the nand output down
+    nand_ps = charge_time_ps(nand_load_ff, vdd / 2, drive["nmos"] * amplifier["nand_nmos_w"] / 2)
+    inverter_load_ff = (DOUT_LOAD_FF + junction["nmos"] * amplifier["inverter_nmos_w"]
+                        + junction["pmos"] * amplifier["inverter_pmos_w"])
+    inverter_ps = charge_time_ps(inverter_load_ff, vdd / 2,
+                                 min(drive["nmos"] * amplifier["inverter_nmos_w"],
+                                     drive["pmos"] * amplifier["inverter_pmos_w"]))
+    return nand_ps + inverter_ps
+
+
+def read_budget(wordline_ps, development_ps, sense, output):
+    """Parts of a read in ps. Access (WL at 50 % to DOUT) is everything after the wordline rise."""
+    parts = {"wordline": positive("wordline rise", wordline_ps), "development": positive("development", development_ps),
+             "sense": positive("sense", sense), "output": positive("output", output)}
+    parts["access"] = parts["development"] + parts["sense"] + parts["output"]
+    parts["total"] = parts["wordline"] + parts["access"]
+    return parts
+
+
+def write_budget(sizes, bitline_ff, dataline_ff, gate, junction, drive, resistance, vdd):
+    """Parts of a write in ps: both lines pulled to half supply through the write driver's two stacked devices,
+    the bitline's lag behind the mux, then the cell's storage node pulled down by the pass gate against its
+    pull-up.
+
+    resistance is the on-resistance in ohm um by kind."""
+    driver = sizes["write_driver"]
+    mux = sizes["column_mux"]
+    cell = sizes["bitcell"]
+    stack_ua = drive["nmos"] * min(driver["data_w"], driver["enable_w"]) / 2
+    discharge = charge_time_ps(positive("bitline", bitline_ff) + positive("data line", dataline_ff), vdd / 2, stack_ua)
+    mux_ohm = resistance["nmos"] / mux["nmos_w"]
+    lag = mux_ohm * bitline_ff * 1e-3 * math.log(2)
+
+    storage_ff = (gate["nmos"] * cell["pull_down_w"] + gate["pmos"] * cell["pull_up_w"]
+                  + junction["nmos"] * (cell["pull_down_w"] + cell["pass_gate_w"]) + junction["pmos"] * cell["pull_up_w"])
+    flip_ua = drive["nmos"] * cell["pass_gate_w"] - drive["pmos"] * cell["pull_up_w"]
+    if flip_ua <= 0:
+        raise BudgetError("the pull-up outdrives the pass gate, so the cell never flips")
+    flip = charge_time_ps(storage_ff, vdd / 2, flip_ua)
+    parts = {"discharge": discharge, "mux": lag, "flip": flip}
+    parts["total"] = discharge + lag + flip
+    return parts

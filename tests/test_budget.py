@@ -1,0 +1,61 @@
+import math
+
+import pytest
+
+from samsize import ROOT, sizes
+from samsize.model import budget
+from samsize.model.budget import BudgetError
+
+SIZES = sizes.load(ROOT / "tests" / "cases" / "slice_sizes.toml")
+GATE = {"nmos": 1.0, "pmos": 1.2}
+JUNCTION = {"nmos": 0.5, "pmos": 0.6}
+DRIVE = {"nmos": 500.0, "pmos": 200.0}
+RESISTANCE = {"nmos": 2000.0, "pmos": 4000.0}
+
+
+def test_charge_time_by_hand():
+    # 20 fF through 0.6 V at 100 uA is 120 ps
+    assert budget.charge_time_ps(20, 0.6, 100) == pytest.approx(120)
+
+
+def test_sense_by_hand():
+    # output node: latch n 2.0 um at 0.26 (2 x 2.0 x 1.0 fF), latch p 1.0 um at 0.26 (2 x 1.0 x 1.2),
+    # nmos junctions (2.0 + 4.8) x 0.5, pmos junctions (1.0 + 0.6) x 0.6, nand gates 0.3 x 1.0 + 0.6 x 1.2
+    output_ff = 4.0 + 2.4 + 3.4 + 0.96 + 0.3 + 0.72
+    tail_ua = 500 * 2.0
+    assert budget.sense_ps(SIZES, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(output_ff * 0.6 / (tail_ua / 2) * 1e3)
+
+
+def test_output_by_hand():
+    nand_ff = 0.6 * 1.0 + 1.2 * 1.2 + 0.3 * 0.5 + 2 * 0.6 * 0.6
+    nand = nand_ff * 0.6 / (500 * 0.3 / 2) * 1e3
+    inverter_ff = 10 + 0.6 * 0.5 + 1.2 * 0.6
+    inverter = inverter_ff * 0.6 / min(500 * 0.6, 200 * 1.2) * 1e3
+    assert budget.output_ps(SIZES, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(nand + inverter)
+
+
+def test_read_budget_adds_its_parts():
+    parts = budget.read_budget(150, 120, 80, 60)
+    assert parts["access"] == 260 and parts["total"] == 410
+
+
+def test_write_budget_by_hand():
+    parts = budget.write_budget(SIZES, 10, 20, GATE, JUNCTION, DRIVE, RESISTANCE, 1.2)
+    assert parts["discharge"] == pytest.approx(30 * 0.6 / (500 * 1.2 / 2) * 1e3)
+    assert parts["mux"] == pytest.approx(2000 / 0.6 * 10e-15 * math.log(2) * 1e12)
+    storage_ff = 0.6 * 1.0 + 0.15 * 1.2 + (0.6 + 0.3) * 0.5 + 0.15 * 0.6
+    assert parts["flip"] == pytest.approx(storage_ff * 0.6 / (500 * 0.3 - 200 * 0.15) * 1e3)
+    assert parts["total"] == pytest.approx(parts["discharge"] + parts["mux"] + parts["flip"])
+
+
+def test_a_pull_up_that_wins_never_flips():
+    with pytest.raises(BudgetError, match="never flips"):
+        budget.write_budget(SIZES, 10, 20, GATE, JUNCTION, {"nmos": 100.0, "pmos": 300.0}, RESISTANCE, 1.2)
+
+
+@pytest.mark.parametrize("value", [0, -5.0, math.nan, None])
+def test_garbled_figure_fails(value):
+    with pytest.raises(BudgetError, match="must be a positive number"):
+        budget.read_budget(150, value, 80, 60)
+    with pytest.raises(BudgetError, match="must be a positive number"):
+        budget.write_budget(SIZES, value, 20, GATE, JUNCTION, DRIVE, RESISTANCE, 1.2)
