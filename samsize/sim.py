@@ -111,7 +111,9 @@ def prepare(deck, folder, at="tt", mismatch=False, seed=None, control=None):
     if not deck.is_file():
         raise SimError(f"{deck}: no such deck (run folder {folder})")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_models() / ".spiceinit", folder / ".spiceinit")
+    # ngspice's own num_threads (2 by default) overrides OMP_NUM_THREADS
+    init = (kit_models() / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     text = deck.read_text()
 
     text, count = re.subn(r"(?im)^\.lib\s+\S*cornerMOSlv\.lib\s+\S+\s*$", model_line(at.process, mismatch), text)

@@ -60,7 +60,7 @@ def test_deck_gets_the_corner_section(tmp_path):
     text = deck.read_text()
     assert ".lib cornerMOSlv.lib mos_fs_mismatch" in text and "mos_tt" not in text
     assert ".temp 125" in text and ".option seed=7" in text and ".param vdd=1.2" in text
-    assert (tmp_path / "run" / ".spiceinit").is_file()
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
 
 
 def test_deck_without_model_line_fails(tmp_path):
