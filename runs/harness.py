@@ -14,13 +14,12 @@ from samsize import sim
 CANDIDATES = 50
 
 
-def with_parameter(deck, folder, name, value):
+def with_parameter(deck, index, name, value):
     text = Path(deck).read_text()
     text, count = re.subn(rf"(?m)^(\.param\s.*\b{name}\s*=\s*)\S+", rf"\g<1>{value:.6g}", text)
     if count != 1:
         raise SystemExit(f"{deck}: no single .param line sets {name}")
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / Path(deck).name
+    copy = Path(deck).with_name(f"{Path(deck).stem}_benchmark_{index}.sp")
     copy.write_text(text)
     return copy
 
@@ -37,12 +36,11 @@ def main(argv):
     start = time.perf_counter()
     single = []
     for index, value in enumerate(values):
-        copy = with_parameter(deck, deck.parent / f".benchmark_{index}", name, value)
+        copy = with_parameter(deck, index, name, value)
         try:
             single.append(sim.run(copy, root / f"single_{index}", corner, figures=[figure])[figure])
         finally:
             copy.unlink()
-            copy.parent.rmdir()
     one_each = time.perf_counter() - start
 
     start = time.perf_counter()

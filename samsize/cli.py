@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from samsize import ROOT, netlist, sizes
 from samsize.measure import MeasureError
@@ -17,6 +18,7 @@ def main(argv=None):
     commands.add_parser("render", parents=[common], help="write the cells and benches into the build folder")
     demo = commands.add_parser("demo", parents=[common], help="butterfly of the bitcell at tt, plotted to build/demo")
     demo.add_argument("--corner", default="tt")
+    commands.add_parser("model", parents=[common], help="hand model at every corner; writes build/model/start.toml")
     args = parser.parse_args(argv)
 
     try:
@@ -26,6 +28,17 @@ def main(argv=None):
         elif args.command == "demo":
             from samsize import demo as run_demo
             print(run_demo.run(args.sizes, args.build, args.corner))
+        elif args.command == "model":
+            from samsize.model import hand
+            sized, results, limited = hand.run(args.sizes)
+            print(hand.table(results))
+            print()
+            print(hand.budgets(results))
+            for note in limited:
+                print(f"bound: {note}")
+            print(f"t_sae {sized['timing']['t_sae_ps']} ps, cycle {sized['timing']['cycle_ps']} ps, "
+                  f"data-line load {sized['load']['dataline_ff']} fF")
+            print(hand.write_start(Path(args.build) / "model" / "start.toml", sized, args.sizes, limited))
     except (sizes.SizesError, MeasureError, SimError) as error:
         print(f"samsize: {error}", file=sys.stderr)
         return 1

@@ -220,7 +220,9 @@ def batch(deck, folder, at, candidates, figures, strict=True):
     body = control_body(deck)
     lines = []
     for index, parameters in enumerate(candidates):
-        lines += [f"echo {BEGIN} {index}", *alter_lines(parameters), "reset", *body, f"echo {END} {index}"]
+        # destroy frees the candidate's plots, which would otherwise slow every later analysis
+        lines += [f"echo {BEGIN} {index}", *alter_lines(parameters), "reset", *body, "destroy all",
+                  f"echo {END} {index}"]
     lines.append("quit")
     run_deck = prepare(deck, folder, at, control="\n".join(lines))
     code, log = launch(run_deck)

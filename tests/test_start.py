@@ -6,20 +6,45 @@ from samsize.model import start
 from samsize.model.devices import DEVICES, TIMING
 from samsize.model.start import StartError
 
+
+def device_named(section, name):
+    return next(item for item in DEVICES if (item.section, item.name) == (section, name))
+
 BITCELL = {"pull_down_w": 0.6, "pull_down_l": 0.13, "pass_gate_w": 0.3, "pass_gate_l": 0.13,
            "pull_up_w": 0.15, "pull_up_l": 0.13}
-FIGURES = {"pair_nmos_mv_um": 5.5, "pair_pmos_mv_um": 3.1, "drive_nmos_ua_um": 400.0, "drive_pmos_ua_um": 150.0,
+FIGURES = {"pair_nmos_mv_um": (5.5, 0.0, 0.4), "pair_pmos_mv_um": (3.1, 0.0, 0.4), "drive_nmos_ua_um": 400.0, "drive_pmos_ua_um": 150.0,
            "ron_nmos_ohm_um": 2000.0, "ron_pmos_ohm_um": 4000.0, "bitline_ff": 10.0, "dataline_ff": 20.0}
 
 
-def test_input_pair_by_hand():
-    # (5.5 mV um / (8.5 / sqrt 2) mV)^2 = 0.8374 um2, over 0.13 um
-    assert start.input_width_um(5.5) == pytest.approx(0.8374 / 0.13, rel=1e-3)
+def test_pair_area_by_hand():
+    # with no width or length term every length gives (5.5 mV um / sigma)^2, and the shortest is taken
+    device = device_named("sense_amp", "input")
+    width, length = start.pair_size_um((5.5, 0.0, 0.0), 6.0, device)
+    assert length == pytest.approx(0.13) and width * length == pytest.approx((5.5 / 6.0) ** 2, rel=1e-6)
 
 
-def test_latch_pair_by_hand():
-    # referred share 4.25 mV times a gain of 1.5 is 6.375 mV at the latch
-    assert start.latch_width_um(5.5) == pytest.approx((5.5 / 6.375) ** 2 / 0.26, rel=1e-6)
+def test_pair_length_term_by_hand():
+    # a length term of 0.4 mV um leaves sqrt(6^2 - (0.4 / L)^2) to the area term; the least area is then at the
+    # longest length, 0.5 um, where it is 5.5^2 / (36 - 0.64)
+    device = device_named("sense_amp", "input")
+    width, length = start.pair_size_um((5.5, 0.0, 0.4), 6.0, device)
+    assert length == pytest.approx(0.5) and width * length == pytest.approx(5.5 ** 2 / (36 - 0.64), rel=1e-6)
+    assert start.pair_sigma_mv((5.5, 0.0, 0.4), width, length) == pytest.approx(6.0, rel=1e-6)
+
+
+def test_pair_out_of_reach_is_held_at_its_bound():
+    device = device_named("sense_amp", "latch_pmos")
+    width, length = start.pair_size_um((3.1, 0.0, 1.0), 1.5, device)
+    placed = start.place(device, width, length)
+    assert placed[0].limited == "greatest" and placed[0].value_um == device.width_um[1]
+
+
+def test_garbled_pair_coefficient_fails():
+    device = device_named("sense_amp", "input")
+    with pytest.raises(StartError, match="pair coefficient length"):
+        start.pair_size_um((5.5, 0.0, math.nan), 6.0, device)
+    with pytest.raises(StartError, match="area coefficient"):
+        start.pair_size_um((0.0, 0.0, 0.4), 6.0, device)
 
 
 def test_precharge_by_hand():
@@ -28,13 +53,13 @@ def test_precharge_by_hand():
 
 
 def test_mux_by_hand():
-    # 15 ps on 20 fF is 750 ohm
-    assert start.mux_width_um(3000, 20) == pytest.approx(4.0)
+    # 40 ps on 20 fF is 2000 ohm
+    assert start.mux_width_um(3000, 20) == pytest.approx(1.5)
 
 
 def test_write_driver_by_hand():
-    # 30 fF x 0.9 x 1.2 V in 100 ps is 324 uA, doubled for the stack, at 200 uA per um
-    assert start.write_width_um(10, 20, 400) == pytest.approx(2 * 324 / 200)
+    # 30 fF x 0.6 V in 200 ps is 90 uA, doubled for the stack, at 200 uA per um
+    assert start.write_width_um(10, 20, 400) == pytest.approx(2 * 90 / 200)
 
 
 @pytest.mark.parametrize("device", DEVICES, ids=lambda device: f"{device.section}.{device.name}")
@@ -92,5 +117,6 @@ def test_missing_or_garbled_figure_fails(name):
     missing = {key: value for key, value in FIGURES.items() if key != name}
     with pytest.raises(StartError, match=f"{name} is missing"):
         start.rules(missing, BITCELL)
-    with pytest.raises(StartError, match=f"{name} = nan must be a positive number"):
-        start.rules(dict(FIGURES, **{name: math.nan}), BITCELL)
+    garbled = (1.0, math.nan) if name.startswith("pair") else math.nan
+    with pytest.raises(StartError, match=f"{name} = "):
+        start.rules(dict(FIGURES, **{name: garbled}), BITCELL)

@@ -19,12 +19,14 @@ INPUT_GAIN = 1.5
 
 # windows of the cycle that the rules size for, in ps
 PRECHARGE_PS = 250
-WRITE_DISCHARGE_PS = 100
+WRITE_DISCHARGE_PS = 200
 OUTPUT_PS = 30
-MUX_TIME_CONSTANT_PS = 15
+
+# lag of the data line behind the bitline through one mux leg; a faster mux loads the data line with
+# four larger legs and gains nothing
+MUX_TIME_CONSTANT_PS = 40
 
 DOUT_LOAD_FF = 10
-LATCH_LENGTH_UM = 0.26
 
 
 class StartError(ValueError):
@@ -67,18 +69,51 @@ def positive(name, value):
 
 # sense amplifier
 
-def pelgrom_area_um2(pair_coefficient_mv_um, sigma_mv):
-    """Gate area W L in um2 at which a pair's threshold difference has the given sigma."""
-    return (positive("pair coefficient", pair_coefficient_mv_um) / positive("sigma", sigma_mv)) ** 2
+def pair_sigma_mv(coefficients, width_um, length_um):
+    """Sigma of a pair's threshold difference in mV from (area mV um, width mV um, length mV um) coefficients."""
+    area, width, length = coefficients
+    return math.sqrt(area ** 2 / (width_um * length_um) + (width / width_um) ** 2 + (length / length_um) ** 2)
 
 
-def input_width_um(pair_coefficient_mv_um, length_um=0.13):
-    return pelgrom_area_um2(pair_coefficient_mv_um, INPUT_SHARE_MV) / length_um
+def pair_size_um(coefficients, sigma_mv, device):
+    """Width and length of the least gate area at which a pair's threshold sigma is sigma_mv, over the device's
+    lengths on the grid. Where no length reaches it, the greatest width at the best length is returned, so
+    that place() holds it at the bound."""
+    positive("sigma", sigma_mv)
+    for name, value in zip(("area", "width", "length"), coefficients):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise StartError(f"pair coefficient {name} = {value!r} must be a number of 0 or more")
+    positive("area coefficient", coefficients[0])
+    least_l, greatest_l = device.length_um
+    lengths = [round(least_l + GRID_UM * step, 4) for step in range(int(round((greatest_l - least_l) / GRID_UM)) + 1)]
+    greatest_w = device.width_um[1]
+
+    best = None
+    for length in lengths:
+        if pair_sigma_mv(coefficients, greatest_w, length) > sigma_mv:
+            continue
+        low, high = 1e-3, greatest_w
+        for _ in range(60):
+            middle = (low + high) / 2
+            if pair_sigma_mv(coefficients, middle, length) > sigma_mv:
+                low = middle
+            else:
+                high = middle
+        if best is None or high * length < best[0] * best[1] - 1e-9:
+            best = (high, length)
+    if best is None:
+        length = min(lengths, key=lambda item: pair_sigma_mv(coefficients, greatest_w, item))
+        return greatest_w * 1.5, length
+    return best
 
 
-def latch_width_um(pair_coefficient_mv_um, length_um=LATCH_LENGTH_UM):
+def input_pair_um(coefficients, device):
+    return pair_size_um(coefficients, INPUT_SHARE_MV, device)
+
+
+def latch_pair_um(coefficients, device):
     """A latch pair referred through the input gain may take LATCH_SHARE_MV at the input."""
-    return pelgrom_area_um2(pair_coefficient_mv_um, LATCH_SHARE_MV * INPUT_GAIN) / length_um
+    return pair_size_um(coefficients, LATCH_SHARE_MV * INPUT_GAIN, device)
 
 
 def tail_width_um(input_w_um):
@@ -107,9 +142,9 @@ def mux_width_um(resistance_ohm_um, dataline_ff):
 
 
 def write_width_um(bitline_ff, dataline_ff, drive_ua_per_um):
-    """Each of the two stacked pull-downs, at twice the width that discharges both lines to 10 % in
-    WRITE_DISCHARGE_PS at half the saturated current."""
-    charge_fc = (positive("bitline", bitline_ff) + positive("data line", dataline_ff)) * 0.9 * VDD
+    """Each of the two stacked pull-downs, at twice the width that pulls both lines to half supply, where the
+    cell flips, in WRITE_DISCHARGE_PS at half the saturated current."""
+    charge_fc = (positive("bitline", bitline_ff) + positive("data line", dataline_ff)) * VDD / 2
     current_ua = charge_fc / (WRITE_DISCHARGE_PS * 1e-3)
     return 2 * current_ua / (0.5 * positive("drive", drive_ua_per_um))
 
@@ -135,16 +170,24 @@ def cycle_ps(read_budget_ps):
 def rules(figures, bitcell):
     """Raw widths and lengths of every device, in um, from the figures of the worst corner.
 
-    figures holds: pair coefficients of nmos and pmos (mV um), drive of nmos and pmos (uA/um),
-    on-resistance of nmos and pmos (ohm um), bitline and data-line capacitance (fF)."""
-    needed = ["pair_nmos_mv_um", "pair_pmos_mv_um", "drive_nmos_ua_um", "drive_pmos_ua_um",
-              "ron_nmos_ohm_um", "ron_pmos_ohm_um", "bitline_ff", "dataline_ff"]
-    for name in needed:
+    figures holds: pair threshold coefficients of nmos and pmos as (area, width, length) in mV um,
+    drive of nmos and pmos (uA/um), on-resistance of nmos and pmos (ohm um), bitline and data-line
+    capacitance (fF)."""
+    needed = ["drive_nmos_ua_um", "drive_pmos_ua_um", "ron_nmos_ohm_um", "ron_pmos_ohm_um", "bitline_ff",
+              "dataline_ff"]
+    for name in ["pair_nmos_mv_um", "pair_pmos_mv_um", *needed]:
         if name not in figures:
             raise StartError(f"start-point figure {name} is missing")
+    for name in needed:
         positive(name, figures[name])
+    for name in ("pair_nmos_mv_um", "pair_pmos_mv_um"):
+        if not (isinstance(figures[name], (tuple, list)) and len(figures[name]) == 3):
+            raise StartError(f"start-point figure {name} = {figures[name]!r} is not three coefficients")
 
-    input_w = input_width_um(figures["pair_nmos_mv_um"])
+    device = {(item.section, item.name): item for item in DEVICES}
+    input_w, input_l = input_pair_um(figures["pair_nmos_mv_um"], device[("sense_amp", "input")])
+    latch_n = latch_pair_um(figures["pair_nmos_mv_um"], device[("sense_amp", "latch_nmos")])
+    latch_p = latch_pair_um(figures["pair_pmos_mv_um"], device[("sense_amp", "latch_pmos")])
     precharge_w = precharge_width_um(max(figures["bitline_ff"], figures["dataline_ff"]), figures["drive_pmos_ua_um"])
     write_w = write_width_um(figures["bitline_ff"], figures["dataline_ff"], figures["drive_nmos_ua_um"])
     inverter_n = output_inverter_nmos_um(figures["drive_nmos_ua_um"])
@@ -162,10 +205,10 @@ def rules(figures, bitcell):
         ("write_driver", "enable"): (write_w, 0.13),
         ("write_driver", "inverter_nmos"): (0.30, 0.13),
         ("write_driver", "inverter_pmos"): (0.60, 0.13),
-        ("sense_amp", "input"): (input_w, 0.13),
+        ("sense_amp", "input"): (input_w, input_l),
         ("sense_amp", "tail"): (tail_width_um(input_w), 0.13),
-        ("sense_amp", "latch_nmos"): (latch_width_um(figures["pair_nmos_mv_um"]), LATCH_LENGTH_UM),
-        ("sense_amp", "latch_pmos"): (latch_width_um(figures["pair_pmos_mv_um"]), LATCH_LENGTH_UM),
+        ("sense_amp", "latch_nmos"): latch_n,
+        ("sense_amp", "latch_pmos"): latch_p,
         ("sense_amp", "reset"): (0.30, 0.13),
         ("sense_amp", "nand_nmos"): (0.60, 0.13),
         ("sense_amp", "nand_pmos"): (0.60, 0.13),
