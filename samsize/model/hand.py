@@ -10,7 +10,7 @@ from samsize.model.devices import DEVICES, TIMING
 
 RUNS = ROOT / "build" / "model"
 UNIT_BENCH = "benches/unit_caps.sp.j2"
-UNIT_FIGURES = ["gate_nmos_ff_um", "gate_pmos_ff_um", "junction_nmos_ff_um", "junction_pmos_ff_um",
+UNIT_FIGURES = ["gate_nmos_ff_um", "gate_pmos_ff_um", "gate_off_nmos_ff_um", "junction_nmos_ff_um", "junction_pmos_ff_um",
                 "half_drive_pmos_ua_um"]
 
 TARGET_MV = 65.0
@@ -58,13 +58,19 @@ def device_figures(corner):
         "resistance": {"nmos": current.on_resistance_ohm_um("nmos", at, 0.0),
                        "pmos": current.on_resistance_ohm_um("pmos", at, at.vdd)},
         "half_drive_pmos": unit["half_drive_pmos_ua_um"],
+        "gate_off_nmos": unit["gate_off_nmos_ff_um"],
     }
 
 
 def wordline(corner, figures, bitcell):
-    """Wordline of the reference macro's row: its driver's pull-up into 128 pass gates and the wire."""
+    """Wordline of the reference macro's row: its driver's pull-up into 128 pass gates and the wire.
+
+    In the upper half of the swing, where the cell conducts, the pass gate on the side that holds 0 is on and
+    the one on the side that holds VDD is off, so each cell loads the wordline with one of each."""
     at = sim.as_corner(corner)
-    pass_gate_ff = budget.gate_ff(figures["gate"], "nmos", bitcell["pass_gate_w"], bitcell["pass_gate_l"])
+    on = budget.gate_ff(figures["gate"], "nmos", bitcell["pass_gate_w"], bitcell["pass_gate_l"])
+    off = budget.gate_ff({"nmos": figures["gate_off_nmos"]}, "nmos", bitcell["pass_gate_w"], bitcell["pass_gate_l"])
+    pass_gate_ff = (on + off) / 2
     load_ff = swing.wordline_capacitance_ff(pass_gate_ff)
     return swing.Wordline.from_driver(figures["half_drive_pmos"], figures["resistance"]["pmos"], load_ff, at.vdd)
 
