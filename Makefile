@@ -8,7 +8,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 LAYOUTS = bitcell bitcell_2x2
 
-.PHONY: all netlists layouts test check demo signoff lock clean
+.PHONY: all netlists layouts test check demo model signoff lock clean
 
 all: netlists layouts
 
@@ -33,6 +33,9 @@ test check: $(BUILD)/.installed
 
 demo: $(BUILD)/.installed
 	$(PYTHON) -m samsize.cli demo --sizes $(SIZES) --build $(BUILD)
+
+model: $(BUILD)/.installed
+	$(PYTHON) -m samsize.cli model --sizes $(SIZES) --build $(BUILD)
 
 signoff: all
 	signoff run signoff/slice.toml

@@ -24,7 +24,7 @@ Findings on the slice plan
      - The plain model sections carry no mismatch, so a Monte Carlo of device pairs returns identical devices, a zero Pelgrom fit and a zero offset sigma that passes.
      - high
      - Sample runs load ``mos_CORNER_mismatch`` and nominal runs ``mos_CORNER``. A set with zero spread is an error.
-     - Not built yet: the simulation harness and the Pelgrom fit of the hand model. The butterfly bench rows already run through signoff's mismatch samples, whose read SNM sigma is 9 to 10 mV at every corner on the schematic (runs/bitcell.md).
+     - ``tests/test_sim.py`` (a set of samples from a deck with no mismatch raises, naming its run folder) and ``tests/test_pelgrom.py`` (a pair run on plain ``mos_tt`` raises). The fitted single-device threshold coefficients are 3.70 mV um for sg13_lv_nmos and 2.14 mV um for sg13_lv_pmos, 5.2 % and 2.8 % under the kit's 3.9 and 2.2 mV um (runs/model.md).
    * - R3
      - Symmetric bitcells and the NAND output latch can start at their balanced point, so the write bench finds no crossing and a read of held data never moves DOUT.
      - high
@@ -49,12 +49,12 @@ Findings on the slice plan
      - A swing budget of 61 uA into 12 fF ignores the wordline rise of 160 to 220 ps at ss_hot and the mux, and is off by more than a factor of 2.
      - high
      - The swing is the cell current integrated over the wordline ramp into bitline and data-line capacitance through the mux, and t_sae is budgeted at 100 to 150 ps.
-     - Not built yet: the hand model, compared with the schematic read bench within 20 % at tt and ss_hot.
+     - ``tests/test_hand.py`` holds the model's differential at 60, 100 and 150 ps after WL and its time to 65 mV within 20 % of a transient of 8 bitcells, one mux leg and the macro's wordline load at tt and ss_hot. The largest difference is 13.6 % (runs/model.md). The comparison with the slice's own read bench follows when the slice is built.
    * - R8
      - The capacitance budget counted the bitline only. A trial gave 9.5 fF on BL and 20.2 fF on DL, so the cell sees about 31 fF, 2.6 times the budget.
      - high
      - Separate bitline and data-line budgets, the data line counting four mux legs, write driver, precharge, amplifier gates and wire.
-     - Not built yet: the hand model's two budgets, each compared with ``signoff extract`` within 20 %.
+     - ``tests/test_capacitance.py`` (each budget is the sum of its listed parts). The bitline's cell part is within 1.6 % and 11.3 % of ``signoff extract`` of the bitcell tile scaled to 8 rows (runs/model.md). Not built yet: the data-line comparison, which needs the drawn slice.
    * - R9
      - A pair at 0.62 um2 gives 7.0 mV, and halving its width gives 9.9 mV, under the limit, so the half-width fault is not caught while the clean sigma is under about 7.1 mV.
      - medium

@@ -11,6 +11,8 @@ make test    # the project's tests (pytest)
 
 `make` builds every netlist, bench and layout into `build/`, and `make signoff` runs the sign-off.
 
+`make model` (or `samsize model`) evaluates the hand model at the five corners: read current, bitline and data-line capacitance, the time from WL at 50 % to a 65 mV data-line differential, and the read and write budgets. It writes `build/model/start.toml` with a start size and search bounds for every device of the slice. The comparisons of the model with simulation are in `runs/model.md`.
+
 ## Sign-off
 
 The sign-off command is `signoff`, which must be installed on the machine. `signoff run signoff/slice.toml` runs the kit's DRC, Magic and Netgen LVS, parasitic extraction, and the project's benches on the extracted cells at every corner, with the Monte Carlo rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. The specification's rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
@@ -32,7 +34,7 @@ The sign-off command is `signoff`, which must be installed on the machine. `sign
 
 | path | contents |
 |---|---|
-| samsize/ | the package and the `samsize` command |
+| samsize/ | the package and the `samsize` command; samsize.sim runs ngspice with one model load per corner, samsize.model is the hand model |
 | templates/cells, templates/benches | Jinja2 templates of the cells and benches |
 | layout/ | KLayout generators |
 | design/sizes.toml | the signed-off sizes |
