@@ -6,9 +6,9 @@ BUILD ?= build
 export PDK ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-LAYOUTS = bitcell bitcell_2x2
+LAYOUTS = bitcell bitcell_2x2 sense_amp
 
-.PHONY: all netlists layouts test check demo model signoff lock clean
+.PHONY: all netlists layouts test check demo model guard-ring signoff lock clean
 
 all: netlists layouts
 
@@ -33,6 +33,10 @@ test check: $(BUILD)/.installed
 
 demo: $(BUILD)/.installed
 	$(PYTHON) -m samsize.cli demo --sizes $(SIZES) --build $(BUILD)
+
+# the project's own rule: the input pair inside a closed substrate-tie ring
+guard-ring: $(BUILD)/gds/sense_amp.gds
+	$(PYTHON) layout/rules/guard_ring.py $(BUILD)/gds/sense_amp.gds
 
 model: $(BUILD)/.installed
 	$(PYTHON) -m samsize.cli model --sizes $(SIZES) --build $(BUILD)

@@ -1,4 +1,4 @@
-"""Figures taken from simulation output: the butterfly noise margins."""
+"""Figures taken from simulation output: the butterfly noise margins and the sense-amplifier offset."""
 
 import math
 import os
@@ -161,22 +161,99 @@ def snm_folder(folder):
     return figures
 
 
+# offset search of the sa_offset bench
+OFFSET_RESOLUTION_V = 1e-4
+OFFSET_TRIALS = "sa_offset_trials.txt"
+
+
+def read_trials(path):
+    """Supply and the (input difference, DOUT before the trial, DOUT after it) rows of an offset search, in V.
+    The file gives the input difference in uV."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "supply_v" or lines[1] != ["vdiff_uv", "preset_dout_v",
+                                                                                       "dout_v"]:
+        raise MeasureError(f"{path}: not an offset search (no supply and header lines)")
+    for number, line in enumerate(lines[2:], 3):
+        if len(line) != 3:
+            raise MeasureError(f"{path}:{number}: expected three numbers, found {len(line)} words")
+    try:
+        supply = float(lines[0][1])
+        rows = [(float(vdiff) * 1e-6, float(preset), float(dout)) for vdiff, preset, dout in lines[2:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a line is not a row of numbers") from None
+    if not (math.isfinite(supply) and supply > 0):
+        raise MeasureError(f"{path}: supply {supply!r} V is not positive")
+    for number, row in enumerate(rows, 3):
+        if not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+    return supply, rows
+
+
+def offset_from_trials(supply, rows, resolution_v=OFFSET_RESOLUTION_V, where="offset search"):
+    """Input offset in V from a bisection: the first two trials bracket the search range, every later one sits
+    at the middle of the bracket left so far, and DOUT must be held low before each trial."""
+    if len(rows) < 3:
+        raise MeasureError(f"{where}: {len(rows)} trials, too few for a search")
+    for vdiff, preset, dout in rows:
+        if preset > supply / 10:
+            raise MeasureError(f"{where}: DOUT is at {preset:.3f} V before the trial at {vdiff * 1e3:.3f} mV, "
+                               "not held low")
+    # a trial close to the flip may still be resolving and is taken at half supply; the two ends of the range
+    # must be decided outright
+    for vdiff, _, dout in rows[:2]:
+        if supply / 10 < dout < supply * 9 / 10:
+            raise MeasureError(f"{where}: undecided, DOUT at {dout:.3f} V after the trial at {vdiff * 1e3:.3f} mV")
+    (low, _, low_dout), (high, _, high_dout) = rows[0], rows[1]
+    if not low < high:
+        raise MeasureError(f"{where}: the range runs from {low} to {high} V")
+    if low_dout > supply / 2:
+        raise MeasureError(f"{where}: DOUT flips already at {low * 1e3:.1f} mV, the bottom of the range")
+    if high_dout < supply / 2:
+        raise MeasureError(f"{where}: DOUT never flips in its range, up to {high * 1e3:.1f} mV")
+    for vdiff, _, dout in rows[2:]:
+        middle = (low + high) / 2
+        # the bench prints six digits of a trial in uV
+        if abs(vdiff - middle) > 1e-5 * abs(middle) + 1e-9:
+            raise MeasureError(f"{where}: trial at {vdiff * 1e3:.4f} mV is not at the middle of "
+                               f"{low * 1e3:.4f} to {high * 1e3:.4f} mV")
+        if dout > supply / 2:
+            high = vdiff
+        else:
+            low = vdiff
+    if high - low > resolution_v * (1 + 1e-9):
+        raise MeasureError(f"{where}: the search stops at {(high - low) * 1e3:.4f} mV, wider than "
+                           f"{resolution_v * 1e3:g} mV")
+    return (low + high) / 2
+
+
+def offset_folder(folder):
+    path = Path(folder) / OFFSET_TRIALS
+    supply, rows = read_trials(path)
+    return {"offset_mv": offset_from_trials(supply, rows, where=str(path)) * 1000}
+
+
+MEASURES = {"snm": snm_folder, "offset": offset_folder}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 2 or (argv and argv[0] != "snm"):
-        print("usage: python3 -m samsize.measure snm [FOLDER]", file=sys.stderr)
+    if not argv or len(argv) > 2 or argv[0] not in MEASURES:
+        print("usage: python3 -m samsize.measure snm|offset [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = snm_folder(folder)
+        figures = MEASURES[argv[0]](folder)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.4f}")
     return 0
 
 

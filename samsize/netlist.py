@@ -6,8 +6,8 @@ import jinja2
 
 from samsize import ROOT, sizes
 
-CELLS = ["bitcell", "bitcell_2x2"]
-BENCHES = ["snm"]
+CELLS = ["bitcell", "bitcell_2x2", "sense_amp"]
+BENCHES = ["snm", "sa_offset", "sa_delay"]
 
 
 def um(value):

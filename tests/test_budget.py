@@ -19,19 +19,27 @@ def test_charge_time_by_hand():
 
 
 def test_sense_by_hand():
-    # output node: latch n 2.0 um at 0.26 (2 x 2.0 x 1.0 fF), latch p 1.0 um at 0.26 (2 x 1.0 x 1.2),
-    # nmos junctions (2.0 + 4.8) x 0.5, pmos junctions (1.0 + 0.6) x 0.6, nand gates 0.3 x 1.0 + 0.6 x 1.2
-    output_ff = 4.0 + 2.4 + 3.4 + 0.96 + 0.3 + 0.72
-    tail_ua = 500 * 2.0
-    assert budget.sense_ps(SIZES, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(output_ff * 0.6 / (tail_ua / 2) * 1e3)
+    # input stage: intermediate gate 1.0 um at 0.26 (2 x 1.0 x 1.0 fF), input drains 4.8 x 0.5, reset drain
+    # 0.3 x 0.6, pulled by half of 500 x 2.0 uA
+    first_ff = 2.0 + 2.4 + 0.18
+    first = first_ff * 0.6 / 500 * 1e3
+    # latch: nmos 2.0 at 0.26 (4.0 fF), pmos 1.0 at 0.26 (2.4 fF), nmos drains (2.0 + 1.0) x 0.5, pmos drain
+    # 1.0 x 0.6, buffer gates 1.0 x 1.0 + 1.0 x 1.2, lifted by half of 200 x 2.0 uA
+    latch_ff = 4.0 + 2.4 + 1.5 + 0.6 + 1.0 + 1.2
+    latch = latch_ff * 0.6 / 200 * 1e3
+    assert budget.sense_ps(SIZES, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(first + latch)
 
 
 def test_output_by_hand():
-    nand_ff = 0.6 * 1.0 + 1.2 * 1.2 + 0.3 * 0.5 + 2 * 0.6 * 0.6
-    nand = nand_ff * 0.6 / (500 * 0.3 / 2) * 1e3
-    inverter_ff = 10 + 0.6 * 0.5 + 1.2 * 0.6
-    inverter = inverter_ff * 0.6 / min(500 * 0.6, 200 * 1.2) * 1e3
-    assert budget.output_ps(SIZES, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(nand + inverter)
+    nand_in = 0.3 * 1.0 + 0.6 * 1.2
+    nand_out = 0.3 * 0.5 + 2 * 0.6 * 0.6
+    inverter_in = 0.6 * 1.0 + 1.2 * 1.2
+    buffer = (1.0 * 0.5 + 1.0 * 0.6 + nand_in) * 0.6 / (500 * 1.0) * 1e3
+    first_nand = (nand_out + nand_in) * 0.6 / (200 * 0.6) * 1e3
+    second_nand = (nand_out + nand_in + inverter_in) * 0.6 / (500 * 0.3 / 2) * 1e3
+    inverter = (10 + 0.6 * 0.5 + 1.2 * 0.6) * 0.6 / (200 * 1.2) * 1e3
+    assert budget.output_ps(SIZES, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(buffer + first_nand + second_nand
+                                                                               + inverter)
 
 
 def test_read_budget_adds_its_parts():

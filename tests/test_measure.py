@@ -137,3 +137,100 @@ def test_swapped_curves_give_the_same_smaller_lobe():
     assert forward.low_q == pytest.approx(backward.low_qb, abs=1e-3)
     assert forward.low_qb == pytest.approx(backward.low_q, abs=1e-3)
     assert forward.snm == pytest.approx(backward.snm, abs=1e-3)
+
+
+# offset search
+
+def search_rows(offset_v, halvings=11, low=-0.1, high=0.1, supply=1.2):
+    """Trials of a comparator that flips above offset_v, as the sa_offset bench writes them (six digits in uV)."""
+    def decide(vdiff):
+        return supply if vdiff > offset_v else 0.0
+
+    rows = [(low, 0.0, decide(low)), (high, 0.0, decide(high))]
+    for _ in range(halvings):
+        trial = float(f"{(low + high) / 2 * 1e6:.6g}") * 1e-6
+        rows.append((trial, 0.0, decide(trial)))
+        if decide(trial) > supply / 2:
+            high = trial
+        else:
+            low = trial
+    return rows
+
+
+@pytest.mark.parametrize("offset_v", [0.0123456, -0.0431, 0.0, 0.0999])
+def test_offset_search_finds_the_flip(offset_v):
+    found = measure.offset_from_trials(1.2, search_rows(offset_v))
+    assert abs(found - offset_v) <= measure.OFFSET_RESOLUTION_V / 2 + 1e-9
+
+
+def test_offset_search_just_past_its_resolution_fails():
+    # ten halvings of 200 mV leave 0.195 mV, eleven leave 0.098 mV
+    with pytest.raises(MeasureError, match="wider than 0.1 mV"):
+        measure.offset_from_trials(1.2, search_rows(0.01, halvings=10))
+    # a range of 204.8 mV halved eleven times ends exactly on 0.1 mV
+    rows = search_rows(0.01, low=-0.1024, high=0.1024, halvings=11)
+    assert measure.offset_from_trials(1.2, rows) == pytest.approx(0.01, abs=0.05e-3)
+    with pytest.raises(MeasureError, match="wider than 0.0999 mV"):
+        measure.offset_from_trials(1.2, rows, resolution_v=0.0999e-3)
+
+
+def test_offset_search_that_never_flips_fails():
+    with pytest.raises(MeasureError, match="never flips in its range"):
+        measure.offset_from_trials(1.2, search_rows(0.15))
+    with pytest.raises(MeasureError, match="flips already at -100.0 mV"):
+        measure.offset_from_trials(1.2, search_rows(-0.15))
+
+
+def test_offset_search_needs_a_held_and_decided_dout():
+    rows = search_rows(0.01)
+    vdiff, _, dout = rows[4]
+    with pytest.raises(MeasureError, match="not held low"):
+        measure.offset_from_trials(1.2, rows[:4] + [(vdiff, 0.7, dout)] + rows[5:])
+    with pytest.raises(MeasureError, match="undecided"):
+        measure.offset_from_trials(1.2, [(rows[0][0], 0.0, 0.2)] + rows[1:])
+    with pytest.raises(MeasureError, match="undecided"):
+        measure.offset_from_trials(1.2, rows[:1] + [(rows[1][0], 0.0, 1.0)] + rows[2:])
+    # a trial near the flip that is still resolving is taken at half supply, in both directions
+    resolving_high = rows[:4] + [(vdiff, 0.0, 0.61 if dout > 0.6 else 0.59)] + rows[5:]
+    assert measure.offset_from_trials(1.2, resolving_high) == measure.offset_from_trials(1.2, rows)
+
+
+def test_offset_search_off_the_middle_fails():
+    rows = search_rows(0.01)
+    vdiff, preset, dout = rows[5]
+    with pytest.raises(MeasureError, match="not at the middle"):
+        measure.offset_from_trials(1.2, rows[:5] + [(vdiff + 1e-6, preset, dout)] + rows[6:])
+
+
+def write_trials(path, rows, supply="1.2", header="vdiff_uv preset_dout_v dout_v"):
+    lines = [f"supply_v {supply}", header] + [f"{vdiff * 1e6:.6g} {preset} {dout}" for vdiff, preset, dout in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_offset_folder_prints_the_offset(tmp_path, capsys):
+    write_trials(tmp_path / measure.OFFSET_TRIALS, search_rows(-0.0217))
+    assert measure.main(["offset", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out.strip()
+    assert printed.startswith("offset_mv = ") and abs(float(printed.split()[-1]) + 21.7) <= 0.05
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "supply_v 1.2\nvdiff_v preset_dout_v dout_v\n-100000 0 0\n",
+    "supply_v 1.2\nvdiff_uv preset_dout_v dout_v\n-100000 0\n",
+    "supply_v 1.2\nvdiff_uv preset_dout_v dout_v\n-100000 0 low\n",
+    "supply_v nan\nvdiff_uv preset_dout_v dout_v\n-100000 0 0\n",
+    "supply_v 1.2\nvdiff_uv preset_dout_v dout_v\n-100000 0 inf\n",
+])
+def test_garbled_offset_file_fails(tmp_path, text):
+    path = tmp_path / measure.OFFSET_TRIALS
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.offset_folder(tmp_path)
+
+
+def test_missing_offset_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.offset_folder(tmp_path)
+    assert measure.main(["offset", str(tmp_path)]) == 1

@@ -26,33 +26,46 @@ def gate_ff(gate, kind, width_um, length_um=0.13):
 
 
 def sense_ps(sizes, gate, junction, drive, vdd):
-    """StrongARM decision at a large input: the tail current, split over both sides, pulls one output from VDD to
-    half supply against the output node's gate and junction load.
+    """Double-tail decision at a large input: the input stage's tail current, split over both sides, pulls the
+    first-stage outputs from VDD to half supply, and the latch tail then lifts one latch output from VSS to half
+    supply.
 
     gate and junction are fF per um of width by kind; drive is saturated uA per um by kind."""
     amplifier = sizes["sense_amp"]
+    first_ff = (gate_ff(gate, "nmos", amplifier["intermediate_w"], amplifier["intermediate_l"])
+                + junction["nmos"] * amplifier["input_w"] + junction["pmos"] * amplifier["reset_w"])
+    first = charge_time_ps(first_ff, vdd / 2, drive["nmos"] * amplifier["tail_w"] / 2)
     output_ff = (gate_ff(gate, "nmos", amplifier["latch_nmos_w"], amplifier["latch_nmos_l"])
                  + gate_ff(gate, "pmos", amplifier["latch_pmos_w"], amplifier["latch_pmos_l"])
-                 + junction["nmos"] * (amplifier["latch_nmos_w"] + amplifier["input_w"])
-                 + junction["pmos"] * (amplifier["latch_pmos_w"] + 2 * amplifier["reset_w"])
-                 + gate["nmos"] * amplifier["nand_nmos_w"] + gate["pmos"] * amplifier["nand_pmos_w"])
-    tail_ua = drive["nmos"] * amplifier["tail_w"]
-    return charge_time_ps(output_ff, vdd / 2, tail_ua / 2)
+                 + junction["nmos"] * (amplifier["latch_nmos_w"] + amplifier["intermediate_w"])
+                 + junction["pmos"] * amplifier["latch_pmos_w"]
+                 + gate["nmos"] * amplifier["buffer_nmos_w"] + gate["pmos"] * amplifier["buffer_pmos_w"])
+    latch = charge_time_ps(output_ff, vdd / 2, drive["pmos"] * amplifier["latch_tail_w"] / 2)
+    return first + latch
+
+
+def stage_ps(load_ff, drive_ua, vdd):
+    return charge_time_ps(load_ff, vdd / 2, drive_ua)
 
 
 def output_ps(sizes, gate, junction, drive, vdd):
-    """NAND latch and output inverter, each moving its load by half the supply at its saturated current."""
+    """Buffer, the two NAND gates of the set-reset latch in turn, and the output inverter into DOUT's load, each
+    moving its load by half the supply at its saturated current."""
     amplifier = sizes["sense_amp"]
-    nand_load_ff = (gate["nmos"] * amplifier["inverter_nmos_w"] + gate["pmos"] * amplifier["inverter_pmos_w"]
-                    + junction["nmos"] * amplifier["nand_nmos_w"] + 2 * junction["pmos"] * amplifier["nand_pmos_w"])
-    # two nmos in series pull the nand output down
-    nand_ps = charge_time_ps(nand_load_ff, vdd / 2, drive["nmos"] * amplifier["nand_nmos_w"] / 2)
+    nand_in_ff = gate["nmos"] * amplifier["nand_nmos_w"] + gate["pmos"] * amplifier["nand_pmos_w"]
+    nand_out_ff = junction["nmos"] * amplifier["nand_nmos_w"] + 2 * junction["pmos"] * amplifier["nand_pmos_w"]
+    inverter_in_ff = gate["nmos"] * amplifier["inverter_nmos_w"] + gate["pmos"] * amplifier["inverter_pmos_w"]
+    buffer_out_ff = junction["nmos"] * amplifier["buffer_nmos_w"] + junction["pmos"] * amplifier["buffer_pmos_w"]
+    # two nmos in series pull a nand output down
+    nand_down_ua = drive["nmos"] * amplifier["nand_nmos_w"] / 2
+    nand_up_ua = drive["pmos"] * amplifier["nand_pmos_w"]
+    buffer = stage_ps(buffer_out_ff + nand_in_ff, drive["nmos"] * amplifier["buffer_nmos_w"], vdd)
+    first_nand = stage_ps(nand_out_ff + nand_in_ff, nand_up_ua, vdd)
+    second_nand = stage_ps(nand_out_ff + nand_in_ff + inverter_in_ff, nand_down_ua, vdd)
     inverter_load_ff = (DOUT_LOAD_FF + junction["nmos"] * amplifier["inverter_nmos_w"]
                         + junction["pmos"] * amplifier["inverter_pmos_w"])
-    inverter_ps = charge_time_ps(inverter_load_ff, vdd / 2,
-                                 min(drive["nmos"] * amplifier["inverter_nmos_w"],
-                                     drive["pmos"] * amplifier["inverter_pmos_w"]))
-    return nand_ps + inverter_ps
+    inverter = stage_ps(inverter_load_ff, drive["pmos"] * amplifier["inverter_pmos_w"], vdd)
+    return buffer + first_nand + second_nand + inverter
 
 
 def read_budget(wordline_ps, development_ps, sense, output):

@@ -8,11 +8,11 @@ from samsize.sizes import GRID_UM
 
 VDD = 1.2
 
-# offset allocation of the sense amplifier, in mV: the input pair takes 8.5 / sqrt 2 and the two latch pairs
-# share the rest in quadrature
+# offset allocation of the sense amplifier, in mV: the input pair takes 8.5 / sqrt 2 and the intermediate and
+# latch pairs share the rest in quadrature
 OFFSET_TARGET_MV = 8.5
 INPUT_SHARE_MV = OFFSET_TARGET_MV / math.sqrt(2)
-LATCH_SHARE_MV = OFFSET_TARGET_MV / 2
+LATCH_SHARE_MV = OFFSET_TARGET_MV / math.sqrt(6)
 
 # gain of the input pair ahead of the latch with its inputs at VDD; the latch pairs are referred through it
 INPUT_GAIN = 1.5
@@ -112,12 +112,12 @@ def input_pair_um(coefficients, device):
 
 
 def latch_pair_um(coefficients, device):
-    """A latch pair referred through the input gain may take LATCH_SHARE_MV at the input."""
+    """A pair behind the input stage, referred through its gain, may take LATCH_SHARE_MV at the input."""
     return pair_size_um(coefficients, LATCH_SHARE_MV * INPUT_GAIN, device)
 
 
 def tail_width_um(input_w_um):
-    # a tail a third of the pair keeps the pair near weak inversion, where its gain ahead of the latch is highest
+    # a tail well under the pair keeps the pair's overdrive low, where its gain ahead of the latch is highest
     return positive("input width", input_w_um) / 3
 
 
@@ -188,6 +188,7 @@ def rules(figures, bitcell):
     input_w, input_l = input_pair_um(figures["pair_nmos_mv_um"], device[("sense_amp", "input")])
     latch_n = latch_pair_um(figures["pair_nmos_mv_um"], device[("sense_amp", "latch_nmos")])
     latch_p = latch_pair_um(figures["pair_pmos_mv_um"], device[("sense_amp", "latch_pmos")])
+    intermediate = latch_pair_um(figures["pair_nmos_mv_um"], device[("sense_amp", "intermediate")])
     precharge_w = precharge_width_um(max(figures["bitline_ff"], figures["dataline_ff"]), figures["drive_pmos_ua_um"])
     write_w = write_width_um(figures["bitline_ff"], figures["dataline_ff"], figures["drive_nmos_ua_um"])
     inverter_n = output_inverter_nmos_um(figures["drive_nmos_ua_um"])
@@ -207,11 +208,17 @@ def rules(figures, bitcell):
         ("write_driver", "inverter_pmos"): (0.60, 0.13),
         ("sense_amp", "input"): (input_w, input_l),
         ("sense_amp", "tail"): (tail_width_um(input_w), 0.13),
+        ("sense_amp", "reset"): (0.30, 0.13),
+        ("sense_amp", "intermediate"): intermediate,
         ("sense_amp", "latch_nmos"): latch_n,
         ("sense_amp", "latch_pmos"): latch_p,
-        ("sense_amp", "reset"): (0.30, 0.13),
-        ("sense_amp", "nand_nmos"): (0.60, 0.13),
-        ("sense_amp", "nand_pmos"): (0.60, 0.13),
+        ("sense_amp", "latch_tail"): (latch_p[0], 0.13),
+        ("sense_amp", "enable_nmos"): (0.60, 0.13),
+        ("sense_amp", "enable_pmos"): (1.20, 0.13),
+        ("sense_amp", "buffer_nmos"): (1.00, 0.13),
+        ("sense_amp", "buffer_pmos"): (1.00, 0.13),
+        ("sense_amp", "nand_nmos"): (1.20, 0.13),
+        ("sense_amp", "nand_pmos"): (1.20, 0.13),
         ("sense_amp", "inverter_nmos"): (inverter_n, 0.13),
         ("sense_amp", "inverter_pmos"): (2 * inverter_n, 0.13),
     }

@@ -38,12 +38,24 @@ input_w = 4.80
 input_l = 0.13
 tail_w = 2.00
 tail_l = 0.13
+reset_w = 0.30
+reset_l = 0.13
+intermediate_w = 1.00
+intermediate_l = 0.26
 latch_nmos_w = 2.00
 latch_nmos_l = 0.26
 latch_pmos_w = 1.00
 latch_pmos_l = 0.26
-reset_w = 0.30
-reset_l = 0.13
+latch_tail_w = 2.00
+latch_tail_l = 0.13
+enable_nmos_w = 0.60
+enable_nmos_l = 0.13
+enable_pmos_w = 1.20
+enable_pmos_l = 0.13
+buffer_nmos_w = 1.00
+buffer_nmos_l = 0.13
+buffer_pmos_w = 1.00
+buffer_pmos_l = 0.13
 nand_nmos_w = 0.30
 nand_nmos_l = 0.13
 nand_pmos_w = 0.60

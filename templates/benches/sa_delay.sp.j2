@@ -1,0 +1,74 @@
+* sa_delay: sense delay and kickback of the sense amplifier with 100 mV on loaded data lines
+
+.lib cornerMOSlv.lib mos_tt
+.include ../cells/sense_amp.spice
+.param vdd=1.2
+.param swing=0.1
+.param dataline={{ sizes.load.dataline_ff }}f
+
+* three decisions, 1 ns apart: the first presets DOUT low, the second reads DL high (DOUT rises) and the
+* third reads DLB high (DOUT falls). Each line is set while SAE is low and released 50 ps before SAE rises.
+.param first=300p period=1n
+vsupply vdd 0 dc {vdd}
+vset_dl set_dl 0 pwl(0 {vdd-swing} {first+period-400p} {vdd-swing} {first+period-380p} {vdd} {first+2*period-400p} {vdd} {first+2*period-380p} {vdd-swing})
+vset_dlb set_dlb 0 pwl(0 {vdd} {first+period-400p} {vdd} {first+period-380p} {vdd-swing} {first+2*period-400p} {vdd-swing} {first+2*period-380p} {vdd})
+vrelease release 0 pulse({vdd} 0 {first-50p} 10p 10p {period/2} {period})
+sset_dl set_dl dl release 0 line_switch
+sset_dlb set_dlb dlb release 0 line_switch
+.model line_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+cdl dl 0 {dataline}
+cdlb dlb 0 {dataline}
+
+* SAE through two inverters of kit devices
+vsae_in sae_in 0 pulse(0 {vdd} {first-40p} 20p 20p {period/2} {period})
+xbuffer_p sae_n sae_in vdd vdd sg13_lv_pmos w=2u l=0.13u
+xbuffer_n sae_n sae_in 0 0 sg13_lv_nmos w=1u l=0.13u
+xdriver_p sae sae_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdriver_n sae sae_n 0 0 sg13_lv_nmos w=2u l=0.13u
+
+xsa dl dlb sae dout vdd 0 sense_amp
+cload dout 0 10f
+
+.control
+tran 1p 3300p
+let supply = @vsupply[dc]
+let half = supply / 2
+let low = supply / 10
+let high = supply * 9 / 10
+
+* times of SAE at 50 %: the preset, the rising read and the falling read
+meas tran sae_rise_1 when v(sae)=half rise=2
+meas tran sae_rise_2 when v(sae)=half rise=3
+meas tran dout_before_rise find v(dout) when v(sae)=half rise=2
+meas tran dout_before_fall find v(dout) when v(sae)=half rise=3
+meas tran delay_rise trig v(sae) val=half rise=2 targ v(dout) val=half rise=1 td=sae_rise_1
+meas tran delay_fall trig v(sae) val=half rise=3 targ v(dout) val=half fall=1 td=sae_rise_2
+
+* kickback: the largest excursion of either line within 200 ps after SAE rises
+let kick = 0
+foreach line dl dlb
+  foreach edge 2 3
+    meas tran start find v($line) when v(sae)=half rise=$edge
+    meas tran at when v(sae)=half rise=$edge
+    let stop = at + 200p
+    meas tran most max v($line) from=$&at to=$&stop
+    meas tran least min v($line) from=$&at to=$&stop
+    let kick = max(kick, max(most - start, start - least))
+  end
+end
+
+* each timed decision must start from the opposite value
+if dout_before_rise < low
+  if dout_before_fall > high
+    let sense_delay_ps = max(delay_rise, delay_fall) * 1e12
+    let kickback_mv = kick * 1e3
+    print sense_delay_ps
+    print kickback_mv
+  else
+    echo "sa_delay: DOUT is at $&dout_before_fall V, not high, before the falling read"
+  end
+else
+  echo "sa_delay: DOUT is at $&dout_before_rise V, not low, before the rising read"
+end
+.endc
+.end

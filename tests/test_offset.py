@@ -1,0 +1,68 @@
+import math
+
+import pytest
+
+from samsize import ROOT, sizes
+from samsize.model import offset, pelgrom
+from samsize.model.offset import OffsetError
+
+SIZED = {name: dict(table) for name, table in sizes.load(ROOT / "design" / "sizes.toml").items()}
+COEFFICIENTS = {
+    "nmos": pelgrom.Coefficients("nmos", 5.0, 0.0, 0.0, 0.5, 0.0, 0.0),
+    "pmos": pelgrom.Coefficients("pmos", 3.0, 0.0, 0.0, 0.5, 0.0, 0.0),
+}
+
+
+def rendered(tmp_path, shifted):
+    offset.render(SIZED, tmp_path, shifted, 0.01)
+    return (tmp_path / "cells" / "sense_amp.spice").read_text()
+
+
+def test_clean_cell_has_no_shift(tmp_path):
+    assert "SHIFTED" not in rendered(tmp_path, None) and "VSHIFT" not in rendered(tmp_path, None)
+
+
+@pytest.mark.parametrize("pair, device, net", [
+    ("input", "XIN_A1", "DL"), ("intermediate", "XMI_A", "DIN"), ("latch_nmos", "XLN_A", "OUTP"),
+    ("latch_pmos", "XLP_A", "OUTP"), ("buffer", "XBF_AN", "OUTN"),
+])
+def test_shift_sits_on_one_side_of_its_pair_only(tmp_path, pair, device, net):
+    text = rendered(tmp_path, pair)
+    assert f"VSHIFT {net}_SHIFTED {net} DC 0.01" in text
+    shifted = [line.split()[0] for line in text.splitlines() if f"{net}_SHIFTED" in line.split()[1:3]]
+    assert device in shifted
+    assert not any(name.endswith("_B") or name.endswith("_B1") or name.endswith("_B2") for name in shifted)
+
+
+def test_unknown_pair_fails(tmp_path):
+    with pytest.raises(OffsetError, match="unknown pair 'tail'"):
+        offset.render(SIZED, tmp_path, "tail", 0.01)
+
+
+def test_pair_sigma_by_hand():
+    amplifier = SIZED["sense_amp"]
+    area = amplifier["input_w"] * amplifier["input_l"]
+    assert offset.pair_sigma_mv(SIZED, "input", COEFFICIENTS) == pytest.approx(5.0 / math.sqrt(area))
+    # a buffer inverter moves by half of each device's shift
+    nmos = 5.0 / math.sqrt(amplifier["buffer_nmos_w"] * amplifier["buffer_nmos_l"])
+    pmos = 3.0 / math.sqrt(amplifier["buffer_pmos_w"] * amplifier["buffer_pmos_l"])
+    assert offset.pair_sigma_mv(SIZED, "buffer", COEFFICIENTS) == pytest.approx(math.hypot(nmos, pmos) / 2)
+
+
+def test_estimate_adds_in_quadrature():
+    shares = {"input": offset.Share(1.0, 3.0), "latch_pmos": offset.Share(0.5, 8.0)}
+    assert offset.Estimate("tt", 0.0, shares).sigma_mv == pytest.approx(5.0)
+
+
+def test_half_pair_halves_the_width_only():
+    halved = offset.half_pair(SIZED)
+    assert halved["sense_amp"]["input_w"] == SIZED["sense_amp"]["input_w"] / 2
+    assert halved["sense_amp"]["input_l"] == SIZED["sense_amp"]["input_l"]
+    assert SIZED["sense_amp"]["input_w"] == sizes.load(ROOT / "design" / "sizes.toml")["sense_amp"]["input_w"]
+
+
+def test_input_shift_moves_the_offset_by_itself(tmp_path):
+    # a threshold shift on the input pair is an input offset of the same size, so its factor is 1
+    nominal = offset.offset_mv(SIZED, "tt", tmp_path / "nominal")
+    shifted = offset.offset_mv(SIZED, "tt", tmp_path / "shifted", "input", 0.02)
+    assert abs(shifted - nominal) == pytest.approx(20.0, abs=0.2)
