@@ -44,7 +44,7 @@ Findings on the slice plan
      - At VDD common mode the input pair has a gain of 1 to 2 ahead of the latch. A trial with a 4.8/0.13 pair gave 31 mV of offset sigma, 26 mV of it from the latch NMOS pair.
      - high
      - The offset estimate sums each pair's Pelgrom sigma times a referral factor found by bisection, and the tail is sized for a low input overdrive.
-     - Not built yet: the sense amplifier and the offset estimate, checked against a whole-amplifier Monte Carlo within 25 %.
+     - The StrongARM trials confirmed the finding (19 to 26 mV at fast sizes), so the amplifier is a double-tail latch (runs/sense_amp.md). ``samsize.model.offset`` gives the estimate from referral factors found by bisection, 5.8 to 7.9 mV over the corners. It is 10 to 12 % under a 40-sample Monte Carlo of the whole amplifier at tt and fs_hot, and ``tests/test_offset.py`` checks the input pair's factor of 1 by simulation. The intermediate pair's factor lies inside the hand bracket of the input pair's gm/Id at tt and 19 % above it at fs_hot. The ``sa_offset_sigma`` row of ``signoff run`` on the extracted cell covers the limit.
    * - R7
      - A swing budget of 61 uA into 12 fF ignores the wordline rise of 160 to 220 ps at ss_hot and the mux, and is off by more than a factor of 2.
      - high
@@ -59,7 +59,7 @@ Findings on the slice plan
      - A pair at 0.62 um2 gives 7.0 mV, and halving its width gives 9.9 mV, under the limit, so the half-width fault is not caught while the clean sigma is under about 7.1 mV.
      - medium
      - The hand model gives the half-width sigma beside the clean one. A fault that is still not caught stays listed, and the design is never weakened to catch it.
-     - Not built yet: the sense amplifier and the ``sa_pair_half_width`` fault.
+     - The hand model gives 7.8 to 9.2 mV for the half-width pair beside 5.8 to 7.9 mV for the clean one (runs/sense_amp.md). The ``sa_pair_half_width`` fault of ``signoff/slice.toml`` records whether the row catches it.
    * - R10
      - With the pull-down at the pass-gate width, the read SNM at fs_hot was 114.5 mV in the plan's trial, 5.5 mV under the limit, and every other corner passed.
      - medium
@@ -103,3 +103,38 @@ Cases from a second reading of the plan
      - medium
      - Both are added to the required crossings. The read SNM at fs, 125 C and 1.08 V is a row of the project's own configuration (``read_snm_low_supply``, 40 samples). Its schematic and extracted figures are in runs/bitcell.md.
      - ``read_snm_low_supply`` in ``signoff/slice.toml``. The write case is not built yet: the write bench, listed under the crossings study in ``signoff/pending``.
+
+Review of the sense amplifier
+-----------------------------
+
+The plan's StrongARM latch was replaced by a double-tail latch, so the amplifier was read again for failures, by its trials and by the extracted runs of ``signoff run``. The trials are in runs/sense_amp.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The set-reset latch loads the amplifier according to the value it holds. With the StrongARM outputs on the upper device of each NAND stack, the nominal offset was 36 mV towards the held value, and an offset search that presets DOUT measures the lean rather than the mismatch.
+     - high
+     - Buffer inverters stand between the latch and the NAND gates, and each buffer output drives the lower device of its stack. The nominal offset of the double-tail latch is 0.05 to 0.15 mV at every corner.
+     - The nominal column of the offset estimate (runs/sense_amp.md), and every sample of the ``sa_offset`` bench, which presets DOUT before each trial.
+   * - S2
+     - The sense delay misses its limit. After extraction it is 536 ps at ff_cold to 898 ps at ss_hot against 250 ps. The double-tail decision takes 150 to 250 ps and the buffer, both NAND gates and the output inverter into 10 fF take as long again, slowed further by the cell's long tracks.
+     - high
+     - None yet. Faster sizes raised the offset estimate to 12 to 23 mV and were no faster, and larger output gates gained nothing. A shorter layout and an output path without the buffer stage are the open routes.
+     - ``sense_delay`` stays in ``signoff/pending`` as unmet, with its figures.
+   * - S3
+     - The input pair's gate capacitance couples the tail's fall into the data lines. On the 14.6 fF data-line budget the lines dip by 174 to 257 mV within 200 ps of SAE, which lowers the pair's overdrive during the decision.
+     - medium
+     - None in the amplifier. In the slice the selected bitline adds its capacitance through the mux, and the dip comes after the decision has formed.
+     - The ``kickback`` stretch row of ``signoff run``. The read bench of the slice measures the bitline kickback.
+   * - S4
+     - With a 1 ns cycle the extracted input stage was not fully reset: its outputs were at 1.11 V and 1.00 V, not at VDD, when SAE rose again, a lean towards the previous decision.
+     - medium
+     - The delay bench runs at a 2 ns cycle. The slice's cycle time must leave the resets their time, or the resets must grow.
+     - Not built yet: the slice's read bench, which reads opposite data in consecutive cycles at the cycle time of the sizes file.

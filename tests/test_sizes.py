@@ -82,7 +82,7 @@ def test_rendered_array_has_four_cells(tmp_path):
 
 
 def test_every_section_is_checked(tmp_path):
-    path = write(tmp_path, GOOD + "\n[sense_amp]\ninput_w = 4.805\ninput_l = 0.13\n")
+    path = write(tmp_path, with_value("input_w", "4.805"))
     with pytest.raises(SizesError, match="sense_amp.input_w = 4.805 um is off the 10 nm grid"):
         sizes.load(path)
 

@@ -6,9 +6,9 @@
 .param swing=0.1
 .param dataline={{ sizes.load.dataline_ff }}f
 
-* three decisions, 1 ns apart: the first presets DOUT low, the second reads DL high (DOUT rises) and the
+* three decisions, 2 ns apart: the first presets DOUT low, the second reads DL high (DOUT rises) and the
 * third reads DLB high (DOUT falls). Each line is set while SAE is low and released 50 ps before SAE rises.
-.param first=300p period=1n
+.param first=300p period=2n
 vsupply vdd 0 dc {vdd}
 vset_dl set_dl 0 pwl(0 {vdd-swing} {first+period-400p} {vdd-swing} {first+period-380p} {vdd} {first+2*period-400p} {vdd} {first+2*period-380p} {vdd-swing})
 vset_dlb set_dlb 0 pwl(0 {vdd} {first+period-400p} {vdd} {first+period-380p} {vdd-swing} {first+2*period-400p} {vdd-swing} {first+2*period-380p} {vdd})
@@ -30,7 +30,7 @@ xsa dl dlb sae dout vdd 0 sense_amp
 cload dout 0 10f
 
 .control
-tran 1p 3300p
+tran 1p 5300p
 let supply = @vsupply[dc]
 let half = supply / 2
 let low = supply / 10

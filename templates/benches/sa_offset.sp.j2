@@ -9,10 +9,10 @@
 * the first decision presets DOUT low with 100 mV the other way; the second one is the trial
 .param preset=0.1
 vsupply vdd 0 dc {vdd}
-* a decision near the offset resolves slowly, so SAE stays high for 1 ns
-vdl dl 0 pwl(0 {common-preset/2} 1500p {common-preset/2} 1520p {common+vdiff_uv*0.5e-6})
-vdlb dlb 0 pwl(0 {common+preset/2} 1500p {common+preset/2} 1520p {common-vdiff_uv*0.5e-6})
-vsae sae 0 pulse(0 {vdd} 300p 20p 20p 1000p 2000p)
+* the preset decision has 600 ps; the trial has 1 ns, because a decision near the offset resolves slowly
+vdl dl 0 pwl(0 {common-preset/2} 1100p {common-preset/2} 1120p {common+vdiff_uv*0.5e-6})
+vdlb dlb 0 pwl(0 {common+preset/2} 1100p {common+preset/2} 1120p {common-vdiff_uv*0.5e-6})
+vsae sae 0 pwl(0 0 300p 0 320p {vdd} 900p {vdd} 920p 0 1900p 0 1920p {vdd} 2920p {vdd} 2940p 0)
 xsa dl dlb sae dout vdd 0 sense_amp
 cload dout 0 10f
 
@@ -39,9 +39,10 @@ while index < halvings + 2
   end
   alterparam vdiff_uv = $trial
   reset
-  tran 2p 3700p
-  meas tran preset_dout find v(dout) at=2250p
-  meas tran dout find v(dout) at=3600p
+  * the regenerating latch sets its own time step, so the print step can be coarse
+  tran 20p 3200p
+  meas tran preset_dout find v(dout) at=1850p
+  meas tran dout find v(dout) at=3100p
   echo $trial $&preset_dout $&dout >> sa_offset_trials.txt
   let half = @vsupply[dc] / 2
   if index > 1
