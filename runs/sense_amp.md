@@ -84,7 +84,7 @@ At tt the simulated factor lies inside the hand bracket, and the gain it implies
 |---|---|---|---|---|
 | sa_offset_sigma, sigma of 40 samples | at most 10 mV | 5.45 to 7.80 mV | worst at fs_hot | met |
 | sense_delay | at most 250 ps | 536 to 898 ps | worst at ss_hot | missed |
-| kickback (stretch) | none | 174 to 257 mV | greatest at ff_cold | printed |
+| kickback (stretch) | none | 174 to 257 mV | over the five corners | printed |
 
 The cell is 23.53 x 16.02 um and is clean in drc and lvs. `make guard-ring` prints `guard_ring: PASS largest gap 0.000 um`, and with the guard_ring_gap fault it prints FAIL with a gap of 7.960 um, which the fault entry catches.
 
