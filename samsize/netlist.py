@@ -4,9 +4,9 @@ from pathlib import Path
 
 import jinja2
 
-from samsize import ROOT, sizes
+from samsize import ROOT, sizes, stimulus
 
-CELLS = ["bitcell", "bitcell_2x2", "sense_amp"]
+CELLS = ["bitcell", "bitcell_2x2", "sense_amp", "precharge", "column_mux", "write_driver", "slice"]
 BENCHES = ["snm", "sa_offset", "sa_delay"]
 
 
@@ -29,7 +29,8 @@ def render(sizes_path, build):
         folder = build / kind
         folder.mkdir(parents=True, exist_ok=True)
         for name in names:
-            text = env.get_template(f"{kind}/{name}{suffix}.j2").render(c=sized["bitcell"], sizes=sized, um=um)
+            text = env.get_template(f"{kind}/{name}{suffix}.j2").render(
+                c=sized["bitcell"], sizes=sized, um=um, waveforms=stimulus.waveforms, timing=stimulus.cycle_times)
             path = folder / f"{name}{suffix}"
             path.write_text(text)
             written.append(path)
