@@ -4,10 +4,10 @@ from pathlib import Path
 
 import jinja2
 
-from samsize import ROOT, sizes, stimulus
+from samsize import ROOT, pattern, sizes, stimulus
 
 CELLS = ["bitcell", "bitcell_2x2", "sense_amp", "precharge", "column_mux", "write_driver", "slice"]
-BENCHES = ["snm", "sa_offset", "sa_delay"]
+BENCHES = ["snm", "sa_offset", "sa_delay", "pattern"]
 
 
 def um(value):
@@ -24,13 +24,15 @@ def render(sizes_path, build):
     sized = sizes.load(sizes_path)
     build = Path(build)
     env = environment()
+    vectors = pattern.context()
     written = []
     for kind, names, suffix in (("cells", CELLS, ".spice"), ("benches", BENCHES, ".sp")):
         folder = build / kind
         folder.mkdir(parents=True, exist_ok=True)
         for name in names:
             text = env.get_template(f"{kind}/{name}{suffix}.j2").render(
-                c=sized["bitcell"], sizes=sized, um=um, waveforms=stimulus.waveforms, timing=stimulus.cycle_times)
+                c=sized["bitcell"], sizes=sized, um=um, waveforms=stimulus.waveforms, timing=stimulus.cycle_times,
+                **vectors)
             path = folder / f"{name}{suffix}"
             path.write_text(text)
             written.append(path)
