@@ -19,7 +19,7 @@ Findings on the slice plan
      - A write of 0 leaves DL at 0 V. The next read of that column shares about 3.5 fF at 0 V with 6 fF of bitline at 1.2 V, a bias of about 440 mV towards the old value, so the old word is read.
      - high
      - A second precharge instance, gated by PRE_N, precharges and equalises DL and DLB.
-     - Not built yet: the slice and its read bench, which reads straight after a write of opposite data at every corner.
+     - The read bench writes the opposite data to another cell of the read column before each timed read, so the data lines start from the old value, and the ``read_access`` and ``bl_diff_at_sae`` rows judge it on the schematic at every corner (runs/slice.md). The extracted rows wait for the slice's layout.
    * - R2
      - The plain model sections carry no mismatch, so a Monte Carlo of device pairs returns identical devices, a zero Pelgrom fit and a zero offset sigma that passes.
      - high
@@ -29,12 +29,12 @@ Findings on the slice plan
      - Symmetric bitcells and the NAND output latch can start at their balanced point, so the write bench finds no crossing and a read of held data never moves DOUT.
      - high
      - Every bench opens with untimed write and read cycles or sets Q, QB and the latch with ``.ic``. A timed read always reads the value opposite to the held DOUT.
-     - Not built yet: the read, write, sense-delay and pattern benches. The butterfly bench forces both storage nodes and has no start state.
+     - The read and write benches open with untimed writes and reads of the opposite data and set every other cell with ``.ic`` without ``uic``. Each checks the level its timed edge starts from and prints no figure when it is wrong; ``tests/test_slice_benches.py`` runs each check just inside and just past its limit. The sense-delay bench presets DOUT before each timed decision. The pattern bench's first read starts from the output latch's power-up value, which is low at tt, ss_hot and fs_hot and high at ff_cold and sf_cold.
    * - R4
      - With SAE moved 150 ps earlier it fires before WL, DOUT may never move, and a failed access measure voids the whole run, so the bitline row is never judged.
      - medium
      - The bitline differential comes from a measurement that no other line uses, and the DOUT measures are in the read bench's ``may_fail``.
-     - Not built yet: the read bench and the ``sae_150ps_early`` fault.
+     - The read bench takes the differential from its own measure and lists the DOUT measures in ``may_fail`` (``signoff/slice.toml``). ``tests/test_slice_benches.py`` checks that a read with no decision still prints its differential. The ``sae_150ps_early`` fault of ``signoff run`` fails ``bl_diff_at_sae`` with the row judged.
    * - R5
      - The optimiser drives the differential to exactly 50 mV on the schematic, and about 4 fF of extracted wire cuts it to about 43 mV. A 40-sample sigma is uncertain by about 11 %.
      - high
@@ -49,7 +49,7 @@ Findings on the slice plan
      - A swing budget of 61 uA into 12 fF ignores the wordline rise of 160 to 220 ps at ss_hot and the mux, and is off by more than a factor of 2.
      - high
      - The swing is the cell current integrated over the wordline ramp into bitline and data-line capacitance through the mux, and t_sae is budgeted at 100 to 150 ps.
-     - ``tests/test_hand.py`` holds the model's differential at 60, 100 and 150 ps after WL and its time to 65 mV within 20 % of a transient of 8 bitcells, one mux leg and the macro's wordline load at tt and ss_hot. The largest difference is 13.6 % (runs/model.md). The comparison with the slice's own read bench follows when the slice is built.
+     - ``tests/test_hand.py`` holds the model's differential at 60, 100 and 150 ps after WL and its time to 65 mV within 20 % of a transient of 8 bitcells, one mux leg and the macro's wordline load at tt and ss_hot. The largest difference is 13.6 % (runs/model.md). Against the slice's own read bench the model's differential is 53 to 61 % of the bench's at tt and ss_hot, a listed miss in runs/model.md whose cause was not traced.
    * - R8
      - The capacitance budget counted the bitline only. A trial gave 9.5 fF on BL and 20.2 fF on DL, so the cell sees about 31 fF, 2.6 times the budget.
      - high

@@ -7,7 +7,7 @@ import jinja2
 from samsize import ROOT, pattern, sizes, stimulus
 
 CELLS = ["bitcell", "bitcell_2x2", "sense_amp", "precharge", "column_mux", "write_driver", "slice"]
-BENCHES = ["snm", "sa_offset", "sa_delay", "pattern"]
+BENCHES = ["snm", "sa_offset", "sa_delay", "pattern", "read", "write", "write_trip", "leakage"]
 
 
 def um(value):

@@ -1,10 +1,11 @@
-"""The hand model's data-line differential against the transient swing bench, at the model's own start point."""
+"""The hand model against simulation: its data-line differential against the transient swing bench at the model's
+own start point, and its differential and budgets against the slice's read and write benches."""
 
 import argparse
 import sys
 from pathlib import Path
 
-from samsize import ROOT, sim, sizes
+from samsize import ROOT, netlist, sim, sizes
 from samsize.model import hand, swing
 
 RUNS = ROOT / "build" / "model" / "checks"
@@ -50,13 +51,40 @@ def compare(sizes_path, folder=RUNS):
     return rows
 
 
+SLICE_FIGURES = {"read": ["access_ps", "bl_diff_mv", "wl_to_sae_ps"], "write": ["write_ps"]}
+
+
+def compare_slice(sizes_path, build=ROOT / "build" / "model" / "slice_checks", corners=CORNERS):
+    """The model's differential at the bench's own SAE time, its access and its write budget, against the read and
+    write benches of the slice at the sizes of the design file."""
+    sized = {name: dict(table) for name, table in sizes.load(sizes_path).items()}
+    netlist.render(sizes_path, build)
+    rows = []
+    for corner in corners:
+        at = sim.as_corner(corner)
+        found = {}
+        for bench, figures in SLICE_FIGURES.items():
+            found.update(sim.run(Path(build) / "benches" / f"{bench}.sp", Path(build) / bench / at.name, at,
+                                 figures=figures))
+        result = hand.evaluate(at, sized, hand.device_figures(at))
+        trace = model_trace(result, sized, at)
+        sense = result.read["sense"] + result.read["output"]
+        rows.append((corner, f"differential {found['wl_to_sae_ps']:.0f} ps after WL at 50 % (mV)",
+                     trace.at(found["wl_to_sae_ps"]), found["bl_diff_mv"]))
+        rows.append((corner, "access, WL at 50 % to DOUT (ps)", found["wl_to_sae_ps"] + sense, found["access_ps"]))
+        rows.append((corner, "write, WL at 50 % to the cell's crossing (ps)", result.write["total"], found["write_ps"]))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m samsize.model.checks",
                                      description="Hand model against the transient swing bench at tt and ss_hot.")
     parser.add_argument("--sizes", default=str(ROOT / "design" / "sizes.toml"))
+    parser.add_argument("--slice", action="store_true",
+                        help="compare with the read and write benches of the slice instead of the swing bench")
     args = parser.parse_args(argv)
     try:
-        rows = compare(args.sizes)
+        rows = compare_slice(args.sizes) if args.slice else compare(args.sizes)
     except (sim.SimError, sizes.SizesError, swing.SwingError, hand.ModelError) as error:
         print(f"checks: {error}", file=sys.stderr)
         return 1

@@ -113,3 +113,22 @@ Magic writes the extracted devices with the kit's post-layout overlap, which is 
 | ss_hot | WL 50 % to 65 mV (ps) | 90.0 | 93.2 | 0.965 |
 
 Every row is within the 20 % goal, and `tests/test_hand.py` holds them there. Without the mux resistance the model would give about 1.6 times the differential at 60 ps, and the plan's first budget (61 uA into 12 fF with no wordline ramp) about 10 times. The model runs 4 to 14 % high at later times because it leaves out the wordline's coupling into BL through the accessed pass gate and takes the current's fall with bitline drop from one bias point. The bench holds COL high throughout and has no precharge devices, whose share is inside its line capacitors.
+
+## Against the slice's read and write benches
+
+`python3 -m samsize.model.checks --slice` runs the slice's read and write benches at tt and ss_hot on the schematic, at the sizes of `design/sizes.toml` (t_sae 180 ps), and sets the model beside them. The model's differential is taken at the time from WL at 50 % to SAE at 50 % that the read bench itself measured, and its access is that time plus its sense and output budgets. The run was made on the working tree of the commit that adds this section.
+
+| corner | figure | model | bench | model / bench | goal |
+|---|---|---|---|---|---|
+| tt | differential 103 ps after WL at 50 % (mV) | 128.5 | 209.8 | 0.612 | 20 %, missed |
+| tt | access, WL at 50 % to DOUT (ps) | 300.6 | 468.8 | 0.641 | 20 %, missed |
+| tt | write, WL at 50 % to the cell's crossing (ps) | 110.4 | 178.3 | 0.619 | 20 %, missed |
+| ss_hot | differential 80 ps after WL at 50 % (mV) | 44.0 | 82.8 | 0.532 | 20 %, missed |
+| ss_hot | access, WL at 50 % to DOUT (ps) | 341.2 | 553.9 | 0.616 | 20 %, missed |
+| ss_hot | write, WL at 50 % to the cell's crossing (ps) | 157.5 | 217.4 | 0.725 | 20 %, missed |
+
+All six comparisons miss and are listed misses. Each is within a factor of 2 of its bench, but none within 20 %. The model is optimistic on both timing budgets and pessimistic on the differential.
+
+- The differential is within 14 % of the swing bench (above), whose lines carry the model's own capacitance budgets, but only 53 to 61 % of the read bench's. The read bench's lines start from the write and precharge of the cycles before, and the sense amplifier's input stage begins to turn on while SAE rises. Which of these makes the difference was not traced.
+- The access budget's sense and output parts (197 ps at tt) are about half of what the slice shows after SAE (366 ps at tt). The sense amplifier's own bench gives 373 to 484 ps on its schematic (runs/sense_amp.md), so the budget's one-stage charge estimates of the latch and of the four gates after it are too fast by about a factor of 2.
+- The write budget leaves out the wordline's rise while the cell is already being written and the cell's slow final approach to the crossing.
