@@ -138,3 +138,21 @@ The plan's StrongARM latch was replaced by a double-tail latch, so the amplifier
      - medium
      - The delay bench runs at a 2 ns cycle. The slice's cycle time must leave the resets their time, or the resets must grow.
      - Not built yet: the slice's read bench, which reads opposite data in consecutive cycles at the cycle time of the sizes file.
+
+Case from the review of the extraction plan
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O5
+     - With R and C extraction a net's other pieces are named NET__*. ``.ic`` with ``uic`` sets one piece only, so a latch or cell set that way starts undefined, and a capacitance summed on NET alone counts one piece.
+     - medium
+     - No bench uses ``uic``. The start state comes from untimed cycles or ``.ic`` without ``uic``, and each timed bench checks the level its timed edge starts from and prints no figure when it is wrong, naming the bench and the net. Capacitance read from an extracted netlist is summed over NET and every NET__* piece, coupling between pieces of one net left out and each capacitor counted once.
+     - No template under ``templates/benches`` contains ``uic``. ``tests/test_slice_benches.py`` runs the start-level checks of the read and write benches just inside and past their limits, and the sense-delay bench checks DOUT before each timed decision. ``tests/test_capacitance.py`` sums a hand-written netlist of three pieces to the hand addition and fails on a garbled or missing netlist.

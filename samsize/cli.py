@@ -27,7 +27,9 @@ def main(argv=None):
                 print(path)
         elif args.command == "demo":
             from samsize import demo as run_demo
-            print(run_demo.run(args.sizes, args.build, args.corner))
+            path, margins = run_demo.run(args.sizes, args.build, args.corner)
+            print(f"read SNM {margins['read']:.1f} mV, hold SNM {margins['hold']:.1f} mV at {args.corner}")
+            print(path)
         elif args.command == "model":
             from samsize.model import hand
             sized, results, limited = hand.run(args.sizes)

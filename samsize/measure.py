@@ -25,11 +25,16 @@ class MeasureError(ValueError):
 
 @dataclass
 class Butterfly:
-    """Largest squares of the two lobes, in V. A lobe that does not exist has a figure at or below 0."""
+    """Largest squares of the two lobes, in V. A lobe that does not exist has a figure at or below 0.
+
+    square_q and square_qb are the lower-left and upper-right corners (Q, QB) of each lobe's square, where the
+    rotated-axis method found it."""
 
     low_q: float
     low_qb: float
     split_u: float
+    square_q: tuple = None
+    square_qb: tuple = None
 
     @property
     def snm(self):
@@ -104,7 +109,20 @@ def butterfly(q_to_qb, qb_to_q):
     left, right = u < split, u > split
     if not left.any() or not right.any():
         raise MeasureError("the curves do not reach both sides of the metastable point")
-    return Butterfly(low_q=gap[left].max() / math.sqrt(2), low_qb=(-gap[right]).max() / math.sqrt(2), split_u=split)
+    upper = np.interp(u, u_a, v_a)
+    lower = np.interp(u, u_b, v_b)
+    at_q = np.flatnonzero(left)[np.argmax(gap[left])]
+    at_qb = np.flatnonzero(right)[np.argmax(-gap[right])]
+    return Butterfly(low_q=gap[left].max() / math.sqrt(2), low_qb=(-gap[right]).max() / math.sqrt(2), split_u=split,
+                     square_q=_square(u[at_q], lower[at_q], upper[at_q]),
+                     square_qb=_square(u[at_qb], upper[at_qb], lower[at_qb]))
+
+
+def _square(u, v_low, v_high):
+    """Lower-left and upper-right corners in the (Q, QB) plane of the square whose diagonal runs from v_low to
+    v_high at one u of the rotated frame."""
+    corners = [((v + u) / math.sqrt(2), (v - u) / math.sqrt(2)) for v in (v_low, v_high)]
+    return tuple(sorted(corners))
 
 
 def _metastable(u, gap):

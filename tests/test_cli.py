@@ -14,5 +14,7 @@ def test_bad_sizes_file_exits_with_error(tmp_path, capsys):
 def test_demo_writes_the_butterfly_plot(tmp_path, capsys):
     assert cli.main(["demo", "--build", str(tmp_path)]) == 0
     path = tmp_path / "demo" / "butterfly_tt.png"
-    assert str(path) in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert str(path) in printed
+    assert "read SNM " in printed and "hold SNM " in printed
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from samsize import measure
+from samsize import ROOT, measure
 from samsize.measure import MeasureError
 
 CASES = measure.Path(__file__).parent / "cases"
@@ -234,3 +234,25 @@ def test_missing_offset_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         measure.offset_folder(tmp_path)
     assert measure.main(["offset", str(tmp_path)]) == 1
+
+
+# squares drawn on the butterfly
+
+@pytest.mark.parametrize("mode", ["read", "hold"])
+def test_drawn_squares_are_the_figures_and_touch_both_curves(mode):
+    folder = ROOT / "tests" / "cases" / "snm_tt"
+    q_to_qb = measure.read_curve(folder / f"snm_{mode}_q.txt")
+    qb_to_q = measure.read_curve(folder / f"snm_{mode}_qb.txt")
+    lobes = measure.butterfly(q_to_qb, qb_to_q)
+    step = float(np.min(np.diff(np.sort(q_to_qb[0]))))
+    order = np.argsort(qb_to_q[0])
+    for figure, square in ((lobes.low_q, lobes.square_q), (lobes.low_qb, lobes.square_qb)):
+        (left, bottom), (right, top) = square
+        assert right - left == pytest.approx(figure, abs=1e-9)
+        assert top - bottom == pytest.approx(figure, abs=1e-9)
+        # one corner on each curve: Q forced gives QB, QB forced gives Q
+        corners = [(left, bottom), (right, top)]
+        on_q_forced = [abs(np.interp(x, q_to_qb[0], q_to_qb[1]) - y) for x, y in corners]
+        on_qb_forced = [abs(np.interp(y, qb_to_q[0][order], qb_to_q[1][order]) - x) for x, y in corners]
+        assert min(on_q_forced) <= step and min(on_qb_forced) <= step
+        assert np.argmin(on_q_forced) != np.argmin(on_qb_forced)

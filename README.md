@@ -5,11 +5,13 @@ samsize sizes the read and write path of a small 6T SRAM on IHP SG13G2 at 1.2 V 
 ## Fresh machine
 
 ```
-make demo    # butterfly of the bitcell at tt, written to build/demo/butterfly_tt.png
+make demo    # butterfly of the bitcell at tt with the largest square of each lobe, build/demo/butterfly_tt.png
 make test    # the project's tests (pytest)
 ```
 
 `make` builds every netlist, bench and layout into `build/`, and `make signoff` runs the sign-off.
+
+`make guard-ring` runs the project's own layout rule, which checks the closed substrate-tie ring around the sense amplifier's input pair (doc/layout.rst).
 
 `make model` (or `samsize model`) evaluates the hand model at the five corners: read current, bitline and data-line capacitance, the time from WL at 50 % to a 65 mV data-line differential, and the read and write budgets. It writes `build/model/start.toml` with a start size and search bounds for every device of the slice. The comparisons of the model with simulation are in `runs/model.md`.
 

@@ -78,16 +78,16 @@ At tt the simulated factor lies inside the hand bracket, and the gain it implies
 
 ## Sign-off
 
-`signoff run signoff/slice.toml` on the extracted cell, at the sizes above (the sizes file of the commit that adds this section; the run was made from its working tree before the commit):
+`signoff run signoff/slice.toml` on the extracted cell. The first column is the run with capacitance only, on the working tree of commit 773f6f6 and again in CI on commit 6cbb584. The second is the run with resistance and capacitance, on the working tree of the commit that set `parasitics = "rc"`.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| sa_offset_sigma, sigma of 40 samples | at most 10 mV | 5.45 to 7.80 mV | worst at fs_hot | met |
-| sense_delay | at most 250 ps | 536 to 898 ps | worst at ss_hot | missed |
-| kickback (stretch) | none | 174 to 257 mV | over the five corners | printed |
+| row | limit | capacitance only | R and C | worst corner | status |
+|---|---|---|---|---|---|
+| sa_offset_sigma, sigma of 40 samples | at most 10 mV | 5.45 to 7.80 mV | 5.45 to 7.94 mV | fs_hot | met |
+| sense_delay | at most 250 ps | 536 to 898 ps | 554 to 917 ps | ss_hot | missed |
+| kickback (stretch) | none | 174 to 257 mV | 173 to 253 mV | | printed |
 
 The cell is 23.53 x 16.02 um and is clean in drc and lvs. `make guard-ring` prints `guard_ring: PASS largest gap 0.000 um`, and with the guard_ring_gap fault it prints FAIL with a gap of 7.960 um, which the fault entry catches.
 
-The sa_pair_half_width fault is not caught. With the pair at half width the row gives 8.67 to 9.80 mV, 0.2 mV under the limit at fs_hot, as the hand model's 7.8 to 9.2 mV foretold. It is listed in `signoff/pending`.
+The sa_pair_half_width fault is not caught. With the pair at half width the row gives 8.67 to 9.80 mV with capacitance only and 8.66 to 9.89 mV with R and C, 0.1 to 0.2 mV under the limit at fs_hot, as the hand model's 7.8 to 9.2 mV foretold. It is listed in `signoff/pending`.
 
 The sense delay is 2 to 3.6 times its limit, and the extracted cell is 1.4 to 1.9 times slower than its schematic (373 to 484 ps). At tt the input stage takes about 250 ps to release the latch, the latch output crosses half supply about 300 ps after SAE, and the buffer, both NAND gates and the output inverter take about 100 ps each in the extracted cell. Three routes were tried and recorded above: StrongARM sizes (fast ones miss the offset by a factor of 2, matched ones take 380 to 560 ps on the schematic), double-tail sizes for speed (stronger tails and smaller intermediate devices raise the estimate to 12 to 23 mV with no gain in delay), and larger output gates (no gain). The row stays unmet. A more compact layout with shorter tracks, and an output path without the buffer stage, are the routes not yet tried.
