@@ -41,8 +41,8 @@ class Butterfly:
         return min(self.low_q, self.low_qb)
 
 
-def read_curve(path):
-    """A transfer curve written by wrdata: forced node in column 2, driven node in column 3."""
+def read_columns(path, count, what="curve"):
+    """The rows of a wrdata file with count numbers each; the header line that set wr_vecnames writes is skipped."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such data file")
@@ -57,12 +57,17 @@ def read_curve(path):
             if number == 1 and not rows:
                 continue
             raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != 3 or not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: expected three finite numbers: {line.strip()[:60]}")
+        if len(values) != count or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: expected {count} finite numbers: {line.strip()[:60]}")
         rows.append(values)
     if len(rows) < 10:
-        raise MeasureError(f"{path}: {len(rows)} data rows, too few for a transfer curve")
-    data = np.array(rows)
+        raise MeasureError(f"{path}: {len(rows)} data rows, too few for a {what}")
+    return np.array(rows)
+
+
+def read_curve(path):
+    """A transfer curve written by wrdata: forced node in column 2, driven node in column 3."""
+    data = read_columns(path, 3, "transfer curve")
     return data[:, 1], data[:, 2]
 
 

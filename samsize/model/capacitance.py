@@ -16,6 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from samsize import ROOT, netlist, sim
+from samsize import sizes as sizes_file
 from samsize.sim import SimError
 
 RUNS = ROOT / "build" / "current_caps"
@@ -112,13 +113,10 @@ class Budget:
 def slice_sizes(source):
     """Sizes in um of every device that loads BL or DL, from a sizes file or a {section: {key: um}} table."""
     if isinstance(source, (str, Path)):
-        path = Path(source)
         try:
-            source = tomllib.loads(path.read_text())
-        except FileNotFoundError:
-            raise CapacitanceError(f"{path}: no such sizes file") from None
-        except tomllib.TOMLDecodeError as error:
-            raise CapacitanceError(f"{path}: not readable as TOML: {error}") from None
+            source = sizes_file.load(source)
+        except sizes_file.SizesError as error:
+            raise CapacitanceError(str(error)) from None
     checked = {}
     for section, keys in SIZE_KEYS.items():
         table = source.get(section) if isinstance(source, dict) else None

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from samsize import ROOT, netlist, sim, sizes
+from samsize import ROOT, measure, netlist, sim, sizes
 
 # wordline driver pull-up of the reference macro, over a 2.0 um pull-down (l = 0.13 um), and the row it drives
 DRIVER_PMOS_W_UM = 4.0
@@ -249,26 +249,10 @@ def time_to_differential_ps(target_mv, wordline, current, bitline_ff, dataline_f
 
 def read_table(path):
     """The two columns of a wrdata file: swept wordline voltage and a current in A."""
-    path = Path(path)
-    if not path.is_file():
-        raise SwingError(f"{path}: no such data file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            if number == 1 and not rows:
-                continue
-            raise SwingError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != 2 or not all(map(math.isfinite, values)):
-            raise SwingError(f"{path}:{number}: expected two finite numbers: {line.strip()[:60]}")
-        rows.append(values)
-    if len(rows) < 10:
-        raise SwingError(f"{path}: {len(rows)} data rows, too few for a curve")
-    data = np.array(rows)
+    try:
+        data = measure.read_columns(path, 2)
+    except measure.MeasureError as error:
+        raise SwingError(str(error)) from None
     if np.any(np.diff(data[:, 0]) <= 0):
         raise SwingError(f"{path}: the swept voltage does not rise strictly")
     return data[:, 0], data[:, 1]
