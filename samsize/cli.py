@@ -10,6 +10,15 @@ from samsize.sim import SimError
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    # the optimiser and the re-run parse their own options
+    if argv and argv[0] == "optimise":
+        from samsize import optimise
+        return optimise.main(argv[1:])
+    if argv and argv[0] == "rerun":
+        from samsize import rerun
+        return rerun.main(argv[1:])
+
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--sizes", default=str(ROOT / "design/sizes.toml"), help="sizes file (default: design/sizes.toml)")
     common.add_argument("--build", default=str(ROOT / "build"), help="build folder (default: build)")
@@ -19,6 +28,8 @@ def main(argv=None):
     demo = commands.add_parser("demo", parents=[common], help="butterfly of the bitcell at tt, plotted to build/demo")
     demo.add_argument("--corner", default="tt")
     commands.add_parser("model", parents=[common], help="hand model at every corner; writes build/model/start.toml")
+    commands.add_parser("optimise", help="Optuna search of the sizes (samsize optimise -h)")
+    commands.add_parser("rerun", help="independent re-run of a sizes file (samsize rerun -h)")
     args = parser.parse_args(argv)
 
     try:

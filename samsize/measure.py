@@ -258,6 +258,33 @@ def offset_folder(folder):
     return {"offset_mv": offset_from_trials(supply, rows, where=str(path)) * 1000}
 
 
+SENSES = ("max", "min")
+
+
+def worst(figure, values, sense, valid=None):
+    """The worst of a figure's values over the corners, and its corner.
+
+    values maps corner to value. With sense "max" the greatest value is worst (a delay, a sigma), with "min" the
+    least (a margin, a differential). valid is an open range (low, high), either end None. A tie goes to the
+    corner named first."""
+    if sense not in SENSES:
+        raise MeasureError(f"{figure}: sense {sense!r} is neither max nor min")
+    if not values:
+        raise MeasureError(f"{figure}: no corners to reduce")
+    low, high = valid if valid is not None else (None, None)
+    found = None
+    for corner, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasureError(f"{figure} at {corner}: {value!r} is not a number")
+        if not math.isfinite(value):
+            raise MeasureError(f"{figure} at {corner}: {value!r} is not finite")
+        if (low is not None and value <= low) or (high is not None and value >= high):
+            raise MeasureError(f"{figure} at {corner}: {value:g} is outside its valid range ({low}, {high})")
+        if found is None or (value > found[0] if sense == "max" else value < found[0]):
+            found = (value, corner)
+    return found
+
+
 MEASURES = {"snm": snm_folder, "offset": offset_folder}
 
 

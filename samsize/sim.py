@@ -8,7 +8,7 @@ import statistics
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from samsize import ROOT
@@ -42,6 +42,7 @@ class Outcome:
     parameters: dict
     figures: dict
     error: str | None = None
+    lines: list = field(default_factory=list)
 
 
 def load_corners(path=LIMITS):
@@ -221,7 +222,9 @@ def batch(deck, folder, at, candidates, figures, strict=True):
     lines = []
     for index, parameters in enumerate(candidates):
         # destroy frees the candidate's plots, which would otherwise slow every later analysis
-        lines += [f"echo {BEGIN} {index}", *alter_lines(parameters), "reset", *body, "destroy all",
+        # samsize_candidate names each candidate's own output files
+        lines += [f"echo {BEGIN} {index}", f"set samsize_candidate = {index}", *alter_lines(parameters), "reset",
+                  *body, "destroy all",
                   f"echo {END} {index}"]
     lines.append("quit")
     run_deck = prepare(deck, folder, at, control="\n".join(lines))
@@ -235,7 +238,7 @@ def batch(deck, folder, at, candidates, figures, strict=True):
             outcomes.append(Outcome(parameters, {}, f"no output for {where} (ngspice exit code {code})"))
             continue
         values, error = parse_figures(blocks[index], list(figures), where)
-        outcomes.append(Outcome(parameters, values, error))
+        outcomes.append(Outcome(parameters, values, error, blocks[index]))
 
     outside = [line for line in blocks.get(None, []) if ERROR.search(line)]
     if outside:

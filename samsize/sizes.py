@@ -61,3 +61,25 @@ def load(path):
                 raise SizesError(f"{path}: {name} = {value!r} um is off the {GRID_UM * 1000:g} nm grid")
         sections[block] = Section(table)
     return sections
+
+
+def dump(sized, path, source, note=None):
+    """Write sizes as a sizes file, its source first. Returns the path."""
+    lines = []
+    if note:
+        lines += [f"# {line}" for line in note.splitlines()]
+    lines.append(f"source = {json_string(source)}")
+    for section, table in sized.items():
+        if not isinstance(table, dict) or section == "bounds":
+            continue
+        lines += ["", f"[{section}]"]
+        lines += [f"{key} = {value:g}" for key, value in table.items()]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    load(path)
+    return path
+
+
+def json_string(text):
+    return '"' + str(text).replace("\\", "\\\\").replace('"', '\\"') + '"'

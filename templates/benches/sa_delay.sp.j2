@@ -41,8 +41,20 @@ meas tran sae_rise_1 when v(sae)=half rise=2
 meas tran sae_rise_2 when v(sae)=half rise=3
 meas tran dout_before_rise find v(dout) when v(sae)=half rise=2
 meas tran dout_before_fall find v(dout) when v(sae)=half rise=3
-meas tran delay_rise trig v(sae) val=half rise=2 targ v(dout) val=half rise=1 td=sae_rise_1
-meas tran delay_fall trig v(sae) val=half rise=3 targ v(dout) val=half fall=1 td=sae_rise_2
+
+* each decision must have moved DOUT within 900 ps of SAE, or it has no delay
+let settled_rise = sae_rise_1 + 900p
+let settled_fall = sae_rise_2 + 900p
+meas tran dout_after_rise find v(dout) at=$&settled_rise
+meas tran dout_after_fall find v(dout) at=$&settled_fall
+let dout_ok = dout_after_rise gt high and dout_after_fall lt low
+print dout_ok
+if dout_ok
+  meas tran delay_rise trig v(sae) val=half rise=2 targ v(dout) val=half rise=1 td=sae_rise_1
+  meas tran delay_fall trig v(sae) val=half rise=3 targ v(dout) val=half fall=1 td=sae_rise_2
+else
+  echo "sa_delay: DOUT is at $&dout_after_rise V and $&dout_after_fall V after the rising and falling reads"
+end
 
 * kickback: the largest excursion of either line within 200 ps after SAE rises
 let kick = 0
@@ -58,7 +70,7 @@ foreach line dl dlb
 end
 
 * each timed decision must start from the opposite value
-if dout_before_rise < low
+if dout_ok and dout_before_rise < low
   if dout_before_fall > high
     let sense_delay_ps = max(delay_rise, delay_fall) * 1e12
     let kickback_mv = kick * 1e3
@@ -68,7 +80,9 @@ if dout_before_rise < low
     echo "sa_delay: DOUT is at $&dout_before_fall V, not high, before the falling read"
   end
 else
-  echo "sa_delay: DOUT is at $&dout_before_rise V, not low, before the rising read"
+  if dout_before_rise >= low
+    echo "sa_delay: DOUT is at $&dout_before_rise V, not low, before the rising read"
+  end
 end
 .endc
 .end

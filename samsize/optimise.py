@@ -1,0 +1,974 @@
+"""Optuna search of the slice's device sizes and t_sae for the least worst-corner read access."""
+
+import argparse
+import copy
+import json
+import math
+import os
+import re
+import shutil
+import statistics
+import sys
+import time
+import tomllib
+import warnings
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from samsize import ROOT, measure, netlist, parametric, sim, sizes, stimulus
+from samsize.model import devices, offset
+
+CONFIG = ROOT / "design" / "optimise.toml"
+DESIGN = ROOT / "design" / "sizes.toml"
+START = ROOT / "build" / "model" / "start.toml"
+STUDIES = ROOT / "build" / "optimise"
+SEARCHED = ("bitcell", "precharge", "column_mux", "write_driver", "sense_amp")
+GRID_UM = 0.01
+LOW_SUPPLY = sim.Corner("fs_hot_1v08", "fs", 1.08, 125.0)
+
+# figure: (bench, printed name, sense); the valid range is set per run from the cycle
+FIGURES = {
+    "access_ps": ("read", "access_ps", "max"),
+    "bl_diff_mv": ("read", "bl_diff_mv", "min"),
+    "write_ps": ("write", "write_ps", "max"),
+    "sense_delay_ps": ("sa_delay", "sense_delay_ps", "max"),
+    "offset_estimate_mv": ("offset", None, "max"),
+    "read_snm_signed_mv": ("snm", None, "min"),
+}
+
+# constraint: (figure, target key, sense of the limit)
+CONSTRAINTS = [
+    ("offset", "offset_estimate_mv", "offset_estimate_mv", "max"),
+    ("read_snm", "read_snm_signed_mv", "read_snm_mv", "min"),
+    ("bl_diff", "bl_diff_mv", "bl_diff_mv", "min"),
+    ("sense_delay", "sense_delay_ps", "sense_delay_ps", "max"),
+    ("write", "write_ps", "write_ps", "max"),
+]
+KINDS = ["works", *(name for name, *_ in CONSTRAINTS), "area"]
+
+# the specification's row behind each optimiser figure, for the re-run's table
+ROWS = {
+    "sa_offset_sigma": "offset_estimate_mv",
+    "sense_delay": "sense_delay_ps",
+    "read_access": "access_ps",
+    "write_time": "write_ps",
+    "bl_diff_at_sae": "bl_diff_mv",
+}
+
+
+class OptimiseError(RuntimeError):
+    pass
+
+
+# configuration
+
+def load_config(path=CONFIG):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise OptimiseError(f"{path}: no such configuration") from None
+    except tomllib.TOMLDecodeError as error:
+        raise OptimiseError(f"{path}: not readable as TOML: {error}") from None
+    wanted = {
+        "study": ("trials", "batch", "seed", "startup_trials", "refit_every"),
+        "targets": ("offset_estimate_mv", "read_snm_mv", "bl_diff_mv", "sense_delay_ps", "write_ps"),
+        "offset": ("estimate_ratio",),
+        "confirm": ("candidates", "samples", "first_seed", "max_sigma_mv"),
+        "snm": ("samples", "first_seed"),
+        "area": ("budget_um2", "reason"),
+        "simulation": ("step_limit_ps",),
+    }
+    for section, keys in wanted.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise OptimiseError(f"{path}: missing section [{section}]")
+        for key in keys:
+            value = table.get(key)
+            if key == "reason":
+                if not isinstance(value, str) or not value.strip():
+                    raise OptimiseError(f"{path}: {section}.{key} must give the reason for the budget")
+                continue
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise OptimiseError(f"{path}: {section}.{key} = {value!r} must be a positive number")
+    for section, key in (("study", "trials"), ("study", "batch"), ("study", "seed"), ("study", "startup_trials"),
+                         ("study", "refit_every"), ("confirm", "candidates"), ("confirm", "samples"),
+                         ("confirm", "first_seed"), ("snm", "samples"), ("snm", "first_seed")):
+        if not isinstance(data[section][key], int):
+            raise OptimiseError(f"{path}: {section}.{key} must be a count")
+    if data["snm"]["samples"] < 2 or data["confirm"]["samples"] < 2:
+        raise OptimiseError(f"{path}: a Monte Carlo set needs two samples or more")
+    grid = data.get("grid", {})
+    for key, value in grid.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise OptimiseError(f"{path}: grid.{key} = {value!r} must be a positive number")
+    data["grid"] = grid
+    return data
+
+
+# search space
+
+@dataclass(frozen=True)
+class Knob:
+    """One searched value, on its grid: value = step * index for index in [low, high]."""
+    section: str
+    key: str
+    step: float
+    low: int
+    high: int
+
+    @property
+    def name(self):
+        return f"{self.section}.{self.key}"
+
+    def value(self, index):
+        return round(self.step * index, 6)
+
+    def index(self, value):
+        return round(value / self.step)
+
+
+def on_step(value, step):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def knob(section, key, bounds, step, drawable=None, where="bounds"):
+    name = f"{section}.{key}"
+    if not isinstance(bounds, (list, tuple)) or len(bounds) != 2:
+        raise OptimiseError(f"{where}: {name} has no [least, greatest] bound")
+    low, high = bounds
+    for value in (low, high):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise OptimiseError(f"{where}: {name} bound {value!r} is not a number")
+        if not on_step(value, step):
+            raise OptimiseError(f"{where}: {name} bound {value:g} is off its grid of {step:g}")
+    if drawable is not None:
+        low, high = max(low, drawable[0]), min(high, drawable[1])
+    first, last = math.ceil(low / step - 1e-6), math.floor(high / step + 1e-6)
+    if first > last:
+        raise OptimiseError(f"{where}: {name} has an empty search space ({low:g} to {high:g} on {step:g})")
+    return Knob(section, key, step, first, last)
+
+
+def space(start, config, drawable=None, where=START):
+    """The searched knobs, from the hand model's bounds clipped to what the layout generators draw."""
+    bounds = start.get("bounds")
+    if not isinstance(bounds, dict):
+        raise OptimiseError(f"{where}: no [bounds] tables")
+    drawable = drawable or {}
+    grid = config["grid"]
+    knobs = []
+    for device in devices.DEVICES:
+        table = bounds.get(device.section)
+        if not isinstance(table, dict):
+            raise OptimiseError(f"{where}: no [bounds.{device.section}] table")
+        for key in device.keys:
+            name = f"{device.section}.{key}"
+            step = grid.get(name, GRID_UM * (device.pieces if key.endswith("_w") else 1))
+            if name not in table and key not in table:
+                raise OptimiseError(f"{where}: missing bound {name}")
+            knobs.append(knob(device.section, key, table.get(key), step, drawable.get((device.section, key)),
+                              where))
+    timing = bounds.get("timing")
+    if not isinstance(timing, dict) or "t_sae_ps" not in timing:
+        raise OptimiseError(f"{where}: missing bound timing.t_sae_ps")
+    knobs.append(knob("timing", "t_sae_ps", timing["t_sae_ps"], grid.get("t_sae_ps", 5), None, where))
+    return knobs
+
+
+def searched(knobs):
+    return [item for item in knobs if item.high > item.low]
+
+
+def suggest(trial, knobs, base):
+    """A full set of sizes: the base design with every knob taken from the trial."""
+    sized = copy.deepcopy(base)
+    for item in knobs:
+        if item.high > item.low:
+            index = trial.suggest_int(item.name, item.low, item.high)
+        else:
+            index = item.low
+        sized[item.section][item.key] = item.value(index)
+    return sized
+
+
+def start_params(knobs, start):
+    """The hand model's start point as trial parameters, each moved onto its knob's grid and range."""
+    params = {}
+    for item in searched(knobs):
+        value = start.get(item.section, {}).get(item.key)
+        if value is None:
+            raise OptimiseError(f"start point has no {item.name}")
+        params[item.name] = min(max(item.index(value), item.low), item.high)
+    return params
+
+
+def base_sizes(design, start):
+    """Fixed parts of every candidate: the design's cycle and data-line load, the start point's sizes."""
+    base = {section: dict(start[section]) for section in SEARCHED}
+    base["timing"] = {"t_sae_ps": start["timing"]["t_sae_ps"], "cycle_ps": design["timing"]["cycle_ps"]}
+    base["load"] = dict(design["load"])
+    return base
+
+
+# simulation of one batch
+
+@dataclass
+class Result:
+    sized: dict
+    figures: dict = field(default_factory=dict)      # figure: {corner: value}
+    snm: dict = field(default_factory=dict)          # condition: nominal read SNM
+    physical: list = field(default_factory=list)
+    error: str | None = None
+    refused: str | None = None
+    area: dict | None = None
+
+
+def coarse(deck, step_ps):
+    """The deck with its transient step limit raised, for the search only."""
+    text = deck.read_text()
+    text, count = re.subn(r"(?m)^(tran\s+\S+\s+\S+\s+0\s+)\S+$", lambda match: f"{match[1]}{step_ps:g}p", text)
+    if count != 1:
+        raise OptimiseError(f"{deck}: {count} transient lines with a step limit, not one")
+    deck.write_text(text)
+
+
+def conditions(corners, low_supply=True):
+    found = [sim.as_corner(item) for item in corners]
+    if low_supply and any(item.name == "fs_hot" for item in found):
+        found.append(LOW_SUPPLY)
+    return found
+
+
+def physical_failure(bench, lines):
+    """The bench's own report of a read or write that did not complete, or None."""
+    marks = {"read": "read: DOUT is at", "write": "write: Q and QB", "sa_delay": "sa_delay: DOUT is at"}
+    for line in lines:
+        if line.strip().startswith(marks[bench]) and "after the" in line:
+            return line.strip()
+    return None
+
+
+def read_outcome(outcome, where, bench="read", names=("access_ps", "bl_diff_mv")):
+    """(figures, physical failure, error) of one candidate of a bench that prints dout_ok."""
+    values, error = sim.parse_figures(outcome.lines, ["dout_ok"], where)
+    if error:
+        return {}, None, outcome.error or error
+    if values["dout_ok"] < 0.5:
+        return {}, physical_failure(bench, outcome.lines) or f"DOUT did not end at the data read in {where}", None
+    values, error = sim.parse_figures(outcome.lines, list(names), where)
+    return values, None, outcome.error if outcome.error and "not printed" not in outcome.error else error
+
+
+def bench_outcome(bench, outcome, name, where):
+    values, error = sim.parse_figures(outcome.lines, [name], where)
+    if error and "not printed" in error:
+        failure = physical_failure(bench, outcome.lines)
+        if failure and not any(sim.ERROR.search(line) for line in outcome.lines):
+            return {}, f"{failure} in {where}", None
+    return values, None, error
+
+
+class Pool:
+    """Jobs of one batch on a shared pool; each job's exception is kept with its key."""
+
+    def __init__(self, workers):
+        self.executor = ThreadPoolExecutor(max_workers=max(1, workers))
+        self.futures = {}
+
+    def add(self, key, job):
+        self.futures[key] = self.executor.submit(job)
+
+    def results(self):
+        found = {}
+        for key, future in self.futures.items():
+            try:
+                found[key] = (future.result(), None)
+            except (sim.SimError, measure.MeasureError, offset.OffsetError, OSError) as error:
+                found[key] = (None, str(error))
+        self.executor.shutdown()
+        return found
+
+
+def evaluate(candidates, corners, folder, config, coefficients, workers):
+    """Simulate every candidate at every corner: one process per bench and corner for the slice and amplifier
+    benches, and the hand model's offset runs for each candidate."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    results = [Result(sized) for sized in candidates]
+    for sized in candidates:
+        parametric.check_fixed(candidates[0], sized)
+    decks = parametric.render(candidates[0], folder / "decks")
+    for bench in ("read", "write"):
+        coarse(decks[bench], config["simulation"]["step_limit_ps"])
+    parameters = [parametric.parameter_names(sized) for sized in candidates]
+
+    pool = Pool(workers)
+    at = [sim.as_corner(item) for item in corners]
+    for bench in ("read", "write", "sa_delay"):
+        for corner in at:
+            pool.add((bench, corner.name), lambda bench=bench, corner=corner: sim.batch(
+                decks[bench], folder / bench / corner.name, corner, parameters, [], strict=False))
+    for condition in conditions(corners):
+        pool.add(("snm", condition.name), lambda condition=condition: sim.batch(
+            decks["snm"], folder / "snm" / condition.name, condition, parameters, [], strict=False))
+    for index in range(len(candidates)):
+        for corner in at:
+            for pair in (None, *offset.PAIRS):
+                run = folder / "offset" / f"{index}" / corner.name / (pair or "nominal")
+                pool.add(("offset", corner.name, index, pair), lambda index=index, corner=corner, pair=pair, run=run:
+                         offset.offset_mv(candidates[index], corner, run, pair, offset.SHIFT_V if pair else 0.0))
+    found = pool.results()
+
+    for index, result in enumerate(results):
+        collect(result, index, found, at, conditions(corners), folder, coefficients)
+    return results
+
+
+def collect(result, index, found, corners, snm_conditions, folder, coefficients):
+    def fail(reason):
+        result.error = result.error or reason
+
+    for bench, name in (("read", None), ("write", "write_ps"), ("sa_delay", "sense_delay_ps")):
+        for corner in corners:
+            outcomes, error = found[(bench, corner.name)]
+            if error:
+                fail(error)
+                continue
+            outcome = outcomes[index]
+            where = f"candidate {index} of {bench} at {corner.name}"
+            if bench == "read":
+                values, physical, error = read_outcome(outcome, where)
+            elif bench == "sa_delay":
+                values, physical, error = read_outcome(outcome, where, bench, [name])
+            else:
+                values, physical, error = bench_outcome(bench, outcome, name, where)
+            if physical:
+                result.physical.append(physical)
+            elif error:
+                fail(error)
+            for figure, value in values.items():
+                result.figures.setdefault(figure, {})[corner.name] = value
+
+    for condition in snm_conditions:
+        outcomes, error = found[("snm", condition.name)]
+        if error or outcomes[index].error:
+            fail(error or outcomes[index].error)
+            continue
+        try:
+            margins = parametric.snm_figures(folder / "snm" / condition.name, index)
+        except measure.MeasureError as problem:
+            fail(f"candidate {index} snm at {condition.name}: {problem}")
+            continue
+        if margins["read_snm_mv"] <= 0:
+            result.physical.append(f"the cell has no read margin at {condition.name} (candidate {index})")
+        result.snm[condition.name] = margins["read_snm_mv"]
+
+    for corner in corners:
+        runs = {pair: found.get(("offset", corner.name, index, pair)) for pair in (None, *offset.PAIRS)}
+        missing = [pair or "nominal" for pair, done in runs.items() if done is None]
+        if missing:
+            fail(f"candidate {index} has no offset run of {', '.join(missing)} at {corner.name}")
+            continue
+        problems = [error for value, error in runs.values() if error]
+        if problems:
+            fail(problems[0])
+            continue
+        nominal = runs[None][0]
+        shares = {pair: offset.Share(abs(runs[pair][0] - nominal) / (offset.SHIFT_V * 1e3),
+                                     offset.pair_sigma_mv(result.sized, pair, coefficients)) for pair in offset.PAIRS}
+        estimate = offset.Estimate(corner.name, nominal, shares)
+        result.figures.setdefault("offset_estimate_mv", {})[corner.name] = estimate.sigma_mv
+
+
+# read SNM mismatch fit (design review O2)
+
+def fit_snm(sized, corners, folder, config, workers):
+    """{condition: {"nominal", "shift", "sigma"}} from a mismatch set on one candidate: shift is the nominal less
+    the samples' mean, so a candidate's signed statistic is its own nominal less shift less 3 sigma."""
+    folder = Path(folder)
+    netlist_folder = folder / "netlist"
+    sizes_path = sizes.dump(sized, folder / "sizes.toml", "candidate of samsize optimise, for the read SNM fit")
+    netlist.render(sizes_path, netlist_folder)
+    deck = netlist_folder / "benches" / "snm.sp"
+    count, first = config["snm"]["samples"], config["snm"]["first_seed"]
+    fitted = {}
+    for condition in conditions(corners):
+        nominal_run = folder / condition.name / "nominal"
+        sim.run(deck, nominal_run, condition)
+        nominal = measure.snm_folder(nominal_run)["read_snm_mv"]
+        seeds = range(first, first + count)
+        jobs = [lambda seed=seed: sample_snm(deck, folder / condition.name / f"sample_{seed}", condition, seed)
+                for seed in seeds]
+        values = sim.parallel(jobs, workers)
+        sigma = sim.check_spread(values, f"read SNM samples at {condition.name} in {folder}")
+        fitted[condition.name] = {"nominal": nominal, "shift": nominal - statistics.fmean(values), "sigma": sigma}
+    return fitted
+
+
+def sample_snm(deck, run, condition, seed):
+    sim.run(deck, run, condition, mismatch=True, seed=seed)
+    return measure.snm_folder(run)["read_snm_mv"]
+
+
+def signed_snm(nominal, fit):
+    return nominal - fit["shift"] - 3 * fit["sigma"]
+
+
+# reduction to the worst corner
+
+def valid_range(figure, cycle_ps):
+    if figure.endswith("_ps"):
+        return (0, cycle_ps)
+    return (0, None)
+
+
+def reduce(result, config, snm_fit, cycle_ps):
+    """(objective, constraints, worst) of one simulated candidate. Constraints are relative violations, at most 0
+    when met; the first is 1 when a read or write did not complete, which also sets the penalty objective."""
+    targets = effective_targets(config)
+    worst = {}
+    if result.physical:
+        constraints = {kind: 0.0 for kind in KINDS}
+        constraints["works"] = 1.0
+        constraints["area"] = area_violation(result, config)
+        return float(cycle_ps), constraints, worst
+
+    if result.snm:
+        signed = {name: signed_snm(value, snm_fit[name]) for name, value in result.snm.items()}
+        result.figures["read_snm_signed_mv"] = signed
+    for figure, (bench, printed, sense) in FIGURES.items():
+        values = result.figures.get(figure)
+        if not values:
+            raise measure.MeasureError(f"{figure}: no corners simulated")
+        worst[figure] = measure.worst(figure, values, sense, valid_range(figure, cycle_ps))
+    constraints = {"works": 0.0}
+    for name, figure, target_key, sense in CONSTRAINTS:
+        value, target = worst[figure][0], targets[target_key]
+        constraints[name] = (value - target) / target if sense == "max" else (target - value) / target
+    constraints["area"] = area_violation(result, config)
+    return worst["access_ps"][0], constraints, worst
+
+
+def area_violation(result, config):
+    budget = config["area"]["budget_um2"]
+    return (result.area["total"] - budget) / budget
+
+
+def limiting(constraints):
+    return max(constraints, key=lambda kind: constraints[kind])
+
+
+# study
+
+def quiet_optuna():
+    import optuna
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
+    return optuna
+
+
+def make_sampler(kind, seed, startup):
+    optuna = quiet_optuna()
+    if kind == "tpe":
+        return optuna.samplers.TPESampler(seed=seed, n_startup_trials=startup)
+    if kind == "random":
+        return optuna.samplers.RandomSampler(seed=seed)
+    raise OptimiseError(f"unknown sampler {kind!r}; samplers are tpe and random")
+
+
+def open_study(name, folder, sampler, resume):
+    optuna = quiet_optuna()
+    folder = Path(folder)
+    path = folder / "study.db"
+    if path.exists() and not resume:
+        raise OptimiseError(f"{path} already holds a study; pass --resume to continue it or remove the folder")
+    if resume and not path.exists():
+        raise OptimiseError(f"{path}: no study to resume")
+    folder.mkdir(parents=True, exist_ok=True)
+    storage = optuna.storages.RDBStorage(f"sqlite:///{path}")
+    study = optuna.create_study(study_name=name, storage=storage, sampler=sampler, direction="minimize",
+                                load_if_exists=resume)
+    # a trial left running by an interrupted run is closed as failed, with its reason
+    for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+        study._storage.set_trial_user_attr(trial._trial_id, "failure", "interrupted before it was told")
+        study.tell(trial.number, state=optuna.trial.TrialState.FAIL)
+    return study
+
+
+def finished(study):
+    optuna = quiet_optuna()
+    done = (optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.FAIL)
+    return [trial for trial in study.get_trials(deepcopy=False) if trial.state in done]
+
+
+def feasible(study):
+    optuna = quiet_optuna()
+    return [trial for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+            if all(value <= 0 for value in trial.user_attrs.get("constraints", [1.0]))]
+
+
+def best_feasible(study):
+    found = feasible(study)
+    return min(found, key=lambda trial: (trial.value, trial.number)) if found else None
+
+
+def least_violation(study):
+    optuna = quiet_optuna()
+    done = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+    if not done:
+        return None
+    return min(done, key=lambda trial: (sum(max(0.0, value) for value in trial.user_attrs["constraints"]),
+                                        trial.value, trial.number))
+
+
+def progress(study, trials):
+    done = len(finished(study))
+    best = best_feasible(study)
+    if best is not None:
+        kinds = dict(zip(KINDS, best.user_attrs["constraints"]))
+        return (f"{done} of {trials} trials, best feasible access {best.value:.1f} ps (trial {best.number}), "
+                f"limited by {limiting(kinds)}")
+    least = least_violation(study)
+    if least is None:
+        return f"{done} of {trials} trials, none completed"
+    kinds = dict(zip(KINDS, least.user_attrs["constraints"]))
+    return (f"{done} of {trials} trials, no feasible trial yet; least violation trial {least.number}, "
+            f"limited by {limiting(kinds)} ({max(kinds.values()):+.3f})")
+
+
+@dataclass
+class Setup:
+    config: dict
+    knobs: list
+    base: dict
+    start: dict
+    corners: list
+    coefficients: dict
+    workers: int
+    folder: Path
+    area: object = None
+
+
+def prepare(config_path, start_path, design_path, corners, workers, folder):
+    config = load_config(config_path)
+    try:
+        start = tomllib.loads(Path(start_path).read_text())
+    except FileNotFoundError:
+        raise OptimiseError(f"{start_path}: no start point; run samsize model first") from None
+    slice_area = layout_area()
+    knobs = space(start, config, slice_area.drawable_bounds(), start_path)
+    design = sizes.load(design_path)
+    base = base_sizes(design, start)
+    return Setup(config, knobs, base, start, list(corners), offset.coefficients(), workers, Path(folder),
+                 slice_area)
+
+
+def record(trial, study, result, setup, snm_id):
+    """Tell the study one candidate's outcome."""
+    optuna = quiet_optuna()
+    cycle = setup.base["timing"]["cycle_ps"]
+    trial.set_user_attr("sizes", {section: dict(result.sized[section]) for section in (*SEARCHED, "timing")})
+    trial.set_user_attr("snm_fit", snm_id)
+    if result.refused:
+        trial.set_user_attr("refused", result.refused)
+        constraints = {kind: 0.0 for kind in KINDS}
+        constraints["area"] = 1.0
+        constrain(trial, constraints)
+        trial.set_user_attr("note", "refused by a layout generator, so not simulated")
+        study.tell(trial, float(2 * cycle))
+        return
+    trial.set_user_attr("area_um2", result.area["total"])
+    if result.error:
+        trial.set_user_attr("failure", result.error)
+        study.tell(trial, state=optuna.trial.TrialState.FAIL)
+        return
+    try:
+        objective, constraints, worst = reduce(result, setup.config, study_snm_fit(study, snm_id), cycle)
+    except measure.MeasureError as error:
+        trial.set_user_attr("failure", str(error))
+        study.tell(trial, state=optuna.trial.TrialState.FAIL)
+        return
+    trial.set_user_attr("figures", result.figures)
+    trial.set_user_attr("snm_nominal", result.snm)
+    trial.set_user_attr("worst", {name: list(value) for name, value in worst.items()})
+    trial.set_user_attr("physical", result.physical)
+    constrain(trial, constraints)
+    study.tell(trial, objective)
+
+
+def constrain(trial, constraints):
+    """Optuna's own constraints, which TPE reads, and the same list in order for the report."""
+    for kind in KINDS:
+        trial.set_constraint(kind, constraints[kind])
+    trial.set_user_attr("constraints", [constraints[kind] for kind in KINDS])
+
+
+def study_snm_fit(study, snm_id):
+    return json.loads(study.user_attrs[f"snm_fit_{snm_id}"])
+
+
+def refit(study, setup, best_sizes, batch):
+    fitted = fit_snm(best_sizes, setup.corners, setup.folder / "snm_fit" / f"batch_{batch}", setup.config,
+                     setup.workers)
+    study.set_user_attr(f"snm_fit_{batch}", json.dumps(fitted))
+    study.set_user_attr("snm_fit_latest", batch)
+    return batch
+
+
+def optimise(name, trials, seed, sampler="tpe", resume=False, corners=None, workers=None, config_path=CONFIG,
+             start_path=START, design_path=DESIGN, folder=None, batch=None, out=print):
+    """Run or resume one study up to its trial count. Returns the study."""
+    if not isinstance(trials, int) or trials < 1:
+        raise OptimiseError(f"trials must be a count of at least 1, not {trials!r}")
+    corners = corners or list(sim.load_corners())
+    workers = workers or os.cpu_count() or 1
+    folder = Path(folder or STUDIES / name)
+    setup = prepare(config_path, start_path, design_path, corners, workers, folder)
+    config = setup.config
+    size = batch or config["study"]["batch"]
+    study = open_study(name, folder, make_sampler(sampler, seed, config["study"]["startup_trials"]), resume)
+    if not study.trials:
+        study.set_user_attr("seed", seed)
+        study.set_user_attr("sampler", sampler)
+        study.set_user_attr("corners", corners)
+        study.enqueue_trial(start_params(setup.knobs, setup.start))
+    elif study.user_attrs.get("sampler") != sampler or study.user_attrs.get("seed") != seed:
+        raise OptimiseError(f"{folder}: the study was started with sampler {study.user_attrs.get('sampler')} and "
+                            f"seed {study.user_attrs.get('seed')}")
+
+    number = len(finished(study)) // size
+    while len(finished(study)) < trials:
+        if "snm_fit_latest" not in study.user_attrs or number % config["study"]["refit_every"] == 0:
+            best = best_feasible(study) or least_violation(study)
+            chosen = best.user_attrs["sizes"] if best is not None else suggest_start(setup)
+            snm_id = refit(study, setup, merged(setup.base, chosen), number)
+        else:
+            snm_id = study.user_attrs["snm_fit_latest"]
+        count = min(size, trials - len(finished(study)))
+        asked = [study.ask() for _ in range(count)]
+        results = []
+        for trial in asked:
+            sized = suggest(trial, setup.knobs, setup.base)
+            result = Result(sized)
+            try:
+                result.area = setup.area.slice_area_um2(sized)
+            except setup.area.GeometryError as error:
+                result.refused = str(error)
+            results.append(result)
+        live = [result for result in results if result.refused is None]
+        if live:
+            simulated = evaluate([result.sized for result in live], corners, folder / "batch" / f"{number}",
+                                 config, setup.coefficients, workers)
+            for result, done in zip(live, simulated):
+                result.figures, result.snm, result.physical, result.error = (done.figures, done.snm,
+                                                                             done.physical, done.error)
+        for trial, result in zip(asked, results):
+            record(trial, study, result, setup, snm_id)
+        number += 1
+        out(f"optimise {name}: batch {number}, {progress(study, trials)}")
+    return study
+
+
+def merged(base, chosen):
+    sized = copy.deepcopy(base)
+    for section, table in chosen.items():
+        sized.setdefault(section, {}).update(table)
+    return sized
+
+
+def suggest_start(setup):
+    sized = copy.deepcopy(setup.base)
+    for item in setup.knobs:
+        value = setup.start.get(item.section, {}).get(item.key)
+        if value is not None:
+            sized[item.section][item.key] = item.value(min(max(item.index(value), item.low), item.high))
+    return sized
+
+
+def layout_area():
+    """The layout generators' area module, which lives beside them in layout/."""
+    import importlib.util
+    path = ROOT / "layout" / "area.py"
+    spec = importlib.util.spec_from_file_location("samsize_layout_area", path)
+    if spec is None or not path.is_file():
+        raise OptimiseError(f"{path}: no area function of the layout generators")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# confirmation of the offset estimate (design review O3), adoption and the report
+
+def candidates_to_confirm(study, count):
+    found = sorted(feasible(study), key=lambda trial: (trial.value, trial.number))
+    return found[:count]
+
+
+def confirm(study, setup, out=print):
+    """Whole-amplifier Monte Carlo of the best feasible trials at their worst estimated corner.
+    Returns [{trial, corner, estimate, measured, ratio, adopted}] in order of access."""
+    config = setup.config["confirm"]
+    seeds = range(config["first_seed"], config["first_seed"] + config["samples"])
+    rows = []
+    for trial in candidates_to_confirm(study, config["candidates"]):
+        estimate, corner = trial.user_attrs["worst"]["offset_estimate_mv"]
+        sized = merged(setup.base, trial.user_attrs["sizes"])
+        values = offset.monte_carlo(sized, corner, seeds, setup.folder / "confirm" / f"trial_{trial.number}",
+                                    setup.workers)
+        measured = statistics.stdev(values)
+        rows.append({"trial": trial.number, "corner": corner, "estimate": estimate, "measured": measured,
+                     "ratio": measured / estimate, "adopted": measured <= config["max_sigma_mv"]})
+        out(f"optimise: trial {trial.number} offset sigma {measured:.2f} mV measured against {estimate:.2f} mV "
+            f"estimated at {corner}, {config['samples']} samples")
+    return rows
+
+
+def adopted(rows):
+    for row in rows:
+        if row["adopted"]:
+            return row["trial"]
+    return None
+
+
+def optimiser_figures(trial):
+    """The optimiser's worst value and corner of each specification row it constrains, for the re-run."""
+    worst = trial.user_attrs["worst"]
+    figures = {row: {"value": worst[figure][0], "corner": worst[figure][1]} for row, figure in ROWS.items()}
+    signed = trial.user_attrs["figures"]["read_snm_signed_mv"]
+    spec = {name: value for name, value in signed.items() if name != LOW_SUPPLY.name}
+    if spec:
+        value, corner = measure.worst("read_snm_signed_mv", spec, "min")
+        figures["read_snm"] = {"value": value, "corner": corner}
+    if LOW_SUPPLY.name in signed:
+        figures["read_snm_low_supply"] = {"value": signed[LOW_SUPPLY.name], "corner": "fs_hot"}
+    return figures
+
+
+def write_choice(study, setup, trial, name, folder):
+    """chosen.toml and chosen.json of one trial in the study's folder. Returns the sizes path."""
+    sized = merged(setup.base, trial.user_attrs["sizes"])
+    source = (f"samsize optimise, study {name}, trial {trial.number} (runs/optimise-{name}.md); load: the data-line "
+              f"load of the sizes file it started from")
+    path = sizes.dump(sized, Path(folder) / "chosen.toml", source,
+                      note="written by samsize optimise from the study's trial; not edited")
+    (Path(folder) / "chosen.json").write_text(json.dumps(
+        {"name": name, "trial": trial.number, "figures": optimiser_figures(trial)}, indent=1) + "\n")
+    return path
+
+
+def summary(study):
+    optuna = quiet_optuna()
+    states = optuna.trial.TrialState
+    trials = study.get_trials(deepcopy=False)
+    complete = [trial for trial in trials if trial.state == states.COMPLETE]
+    return {
+        "trials": len([trial for trial in trials if trial.state in (states.COMPLETE, states.FAIL)]),
+        "complete": len(complete),
+        "failed": [(trial.number, trial.user_attrs.get("failure", "")) for trial in trials if trial.state == states.FAIL],
+        "feasible": len(feasible(study)),
+        "physical": [trial.number for trial in complete if trial.user_attrs.get("physical")],
+        "refused": [trial.number for trial in complete if trial.user_attrs.get("refused")],
+    }
+
+
+def plot(studies, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
+    for label, study, marker in studies:
+        optuna = quiet_optuna()
+        done = [trial for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+                if "area_um2" in trial.user_attrs and not trial.user_attrs.get("physical")]
+        good = [trial for trial in done if all(value <= 0 for value in trial.user_attrs["constraints"])]
+        bad = [trial for trial in done if trial not in good]
+        if good:
+            axes.scatter([t.user_attrs["area_um2"] for t in good], [t.value for t in good], marker=marker,
+                         label=f"{label}, feasible")
+        if bad:
+            axes.scatter([t.user_attrs["area_um2"] for t in bad], [t.value for t in bad], marker=marker,
+                         facecolors="none", edgecolors="grey", label=f"{label}, infeasible")
+    axes.set_xlabel("slice area (um2)")
+    axes.set_ylabel("worst-corner read access (ps)")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    pyplot.close(figure)
+    return path
+
+
+def corner_table(trial, targets, corners):
+    names = [*corners, LOW_SUPPLY.name] if LOW_SUPPLY.name in trial.user_attrs["figures"].get(
+        "read_snm_signed_mv", {}) else list(corners)
+    lines = ["| figure | " + " | ".join(names) + " | worst | target |",
+             "|---|" + "---|" * (len(names) + 2)]
+    limits = {"access_ps": "objective", "offset_estimate_mv": f"at most {targets['offset_estimate_mv']:g}",
+              "read_snm_signed_mv": f"at least {targets['read_snm_mv']:g}",
+              "bl_diff_mv": f"at least {targets['bl_diff_mv']:g}",
+              "sense_delay_ps": f"at most {targets['sense_delay_ps']:g}", "write_ps": f"at most {targets['write_ps']:g}"}
+    for figure in FIGURES:
+        values = trial.user_attrs["figures"].get(figure, {})
+        cells = [f"{values[name]:.1f}" if name in values else "" for name in names]
+        value, corner = trial.user_attrs["worst"][figure]
+        lines.append(f"| {figure} | " + " | ".join(cells) + f" | {value:.1f} ({corner}) | {limits[figure]} |")
+    return "\n".join(lines)
+
+
+def report(name, command, seed, trials, wall_s, cores, study, setup, rows=(), other=None, chosen=None):
+    """The markdown report of a study, with the random sampler's study beside it when given."""
+    config = setup.config
+    facts = summary(study)
+    best = best_feasible(study)
+    shown = study.trials[chosen] if chosen is not None else best or least_violation(study)
+    lines = [f"# Optimiser run {name}", ""]
+    lines.append(f"`{command}` ran {facts['trials']} trials with seed {seed} in batches of "
+                 f"{config['study']['batch']} on {cores} cores in {wall_s / 60:.1f} min (this run). Each trial was "
+                 f"simulated on the schematic at {', '.join(setup.corners)}, with the read SNM also at fs_hot and "
+                 f"1.08 V, and reduced to its worst corner. The slice benches ran with a "
+                 f"{config['simulation']['step_limit_ps']:g} ps step limit.")
+    lines.append("")
+    lines.append(f"{facts['complete']} trials completed and {len(facts['failed'])} failed; {facts['feasible']} "
+                 f"met every target, {len(facts['physical'])} did not complete a read or a write and "
+                 f"{len(facts['refused'])} were refused by a layout generator.")
+    for number, reason in facts["failed"]:
+        lines.append(f"- trial {number} failed: {reason}")
+    lines.append("")
+    lines.append("## Chosen candidate")
+    lines.append("")
+    if chosen is not None:
+        lines.append(f"Trial {chosen} is adopted: it meets every target and its offset passed the confirmation "
+                     f"below.")
+    elif best is not None:
+        lines.append(f"No trial is adopted. Trial {best.number} is the best feasible one, but no feasible trial "
+                     f"passed the offset confirmation.")
+    elif shown is not None:
+        kinds = dict(zip(KINDS, shown.user_attrs["constraints"]))
+        lines.append(f"No trial met every target, so none is adopted. Trial {shown.number} has the least total "
+                     f"violation and is limited by {limiting(kinds)}.")
+    else:
+        lines.append("No trial completed.")
+    if shown is not None and shown.user_attrs.get("worst"):
+        lines += ["", corner_table(shown, effective_targets(config), setup.corners), ""]
+        kinds = dict(zip(KINDS, shown.user_attrs["constraints"]))
+        lines.append("Constraint violations (relative to each target; at most 0 is met): " + ", ".join(
+            f"{kind} {value:+.3f}" for kind, value in kinds.items()) + f"; slice area "
+            f"{shown.user_attrs['area_um2']:.1f} um2 against a budget of {config['area']['budget_um2']:g} um2.")
+        lines += ["", "| size | start | trial |", "|---|---|---|"]
+        for item in searched(setup.knobs):
+            start = setup.start[item.section][item.key]
+            value = shown.user_attrs["sizes"][item.section][item.key]
+            lines.append(f"| {item.name} | {start:g} | {value:g} |")
+    lines += ["", "## Offset confirmation", ""]
+    if rows:
+        lines += ["| trial | corner | estimate (mV) | measured (mV) | ratio | adopted |", "|---|---|---|---|---|---|"]
+        for row in rows:
+            lines.append(f"| {row['trial']} | {row['corner']} | {row['estimate']:.2f} | {row['measured']:.2f} | "
+                         f"{row['ratio']:.3f} | {'yes' if row['adopted'] else 'no'} |")
+        lines.append("")
+        lines.append(f"Each row is a whole-amplifier Monte Carlo of {config['confirm']['samples']} samples on seeds "
+                     f"from {config['confirm']['first_seed']}. The greatest ratio is the one to carry into "
+                     f"offset.estimate_ratio of the next run.")
+    else:
+        lines.append("No feasible trial, so no confirmation Monte Carlo was run.")
+    lines += ["", "## Samplers", ""]
+    if other is not None:
+        mine, theirs = best_feasible(study), best_feasible(other)
+        text = [f"TPE: {describe(mine)}", f"random: {describe(theirs)}"]
+        lines += [f"Both samplers ran {facts['trials']} trials from seed {seed}.", "", *[f"- {item}" for item in text]]
+        if mine is not None and theirs is not None:
+            lines.append(f"- random over TPE: {theirs.value / mine.value:.3f}")
+        else:
+            lines.append("- no ratio, because a sampler found no feasible trial")
+    else:
+        lines.append("The random sampler was not run with this study.")
+    lines += ["", f"![access against area](optimise-{name}.png)", ""]
+    return "\n".join(lines)
+
+
+def describe(trial):
+    if trial is None:
+        return "no feasible trial"
+    return f"best feasible worst-corner access {trial.value:.1f} ps (trial {trial.number})"
+
+
+def effective_targets(config):
+    targets = dict(config["targets"])
+    targets["offset_estimate_mv"] /= max(1.0, config["offset"]["estimate_ratio"])
+    return targets
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="samsize optimise", description="Optuna search of the slice's sizes.")
+    parser.add_argument("--trials", type=int, required=True)
+    parser.add_argument("--seed", type=int, required=True)
+    parser.add_argument("--name", required=True)
+    parser.add_argument("--random", action="store_true", help="also run Optuna's random sampler, for the report")
+    parser.add_argument("--resume", action="store_true")
+    parser.add_argument("--corners", help="comma-separated corners (default: every corner of the specification)")
+    parser.add_argument("--workers", type=int)
+    parser.add_argument("--batch", type=int)
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--start", default=str(START))
+    parser.add_argument("--sizes", default=str(DESIGN))
+    parser.add_argument("--studies", default=str(STUDIES), help="folder of the study folders (default: build/optimise)")
+    parser.add_argument("--runs", default=str(ROOT / "runs"), help="folder of the report (default: runs)")
+    args = parser.parse_args(argv)
+    if not re.fullmatch(r"[A-Za-z0-9_-]+", args.name):
+        print(f"samsize optimise: name {args.name!r} must be letters, digits, - and _", file=sys.stderr)
+        return 2
+    corners = args.corners.split(",") if args.corners else None
+    began = time.monotonic()
+    command = "samsize optimise " + " ".join(sys.argv[1:] if argv is None else argv)
+    try:
+        run(args, corners, command, began)
+    except (OptimiseError, sizes.SizesError, sim.SimError, measure.MeasureError, stimulus.StimulusError,
+            parametric.ParametricError) as error:
+        print(f"samsize optimise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def run(args, corners, command, began):
+    runs, studies = Path(args.runs), Path(args.studies)
+    folder = studies / args.name
+    study = optimise(args.name, args.trials, args.seed, "tpe", args.resume, corners, args.workers, args.config,
+                     args.start, args.sizes, folder=folder, batch=args.batch)
+    other = None
+    if args.random:
+        other = optimise(f"{args.name}-random", args.trials, args.seed, "random", args.resume, corners,
+                         args.workers, args.config, args.start, args.sizes, folder=studies / f"{args.name}-random",
+                         batch=args.batch)
+    setup = prepare(args.config, args.start, args.sizes, corners or list(sim.load_corners()),
+                    args.workers or os.cpu_count() or 1, folder)
+    rows = confirm(study, setup)
+    chosen = adopted(rows)
+    shown = study.trials[chosen] if chosen is not None else best_feasible(study) or least_violation(study)
+    if shown is not None:
+        path = write_choice(study, setup, shown, args.name, folder)
+        if chosen is None:
+            path = path.rename(folder / "best.toml")
+            (folder / "chosen.json").rename(folder / "best.json")
+        print(f"optimise {args.name}: sizes of trial {shown.number} in {path}")
+    wall = time.monotonic() - began
+    cores = args.workers or os.cpu_count() or 1
+    text = report(args.name, command, args.seed, args.trials, wall, cores, study, setup, rows, other, chosen)
+    out = Path(runs) / f"optimise-{args.name}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    plot([("TPE", study, "o"), *([("random", other, "^")] if other is not None else [])],
+         Path(runs) / f"optimise-{args.name}.png")
+    print(f"optimise {args.name}: {progress(study, args.trials)}; {wall:.0f} s")
+    print(out)
+    return study
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,317 @@
+import copy
+import shutil
+import sqlite3
+import tomllib
+import types
+from pathlib import Path
+
+import pytest
+
+from samsize import ROOT, measure, optimise, sim
+from samsize.optimise import OptimiseError
+
+CASES = ROOT / "tests" / "cases" / "optimise"
+
+
+def config(**changes):
+    found = optimise.load_config(CASES / "optimise.toml")
+    for dotted, value in changes.items():
+        section, key = dotted.split("__")
+        found[section][key] = value
+    return found
+
+
+def start():
+    return tomllib.loads((CASES / "start.toml").read_text())
+
+
+def test_space_has_every_device_on_its_grid():
+    knobs = {item.name: item for item in optimise.space(start(), config())}
+    assert knobs["bitcell.pass_gate_w"].step == pytest.approx(0.01)
+    assert knobs["sense_amp.input_w"].step == pytest.approx(0.04)
+    assert knobs["timing.t_sae_ps"].value(knobs["timing.t_sae_ps"].low) == 50
+    assert knobs["precharge.pull_up_l"].low == knobs["precharge.pull_up_l"].high
+
+
+def test_missing_bound_names_its_key():
+    data = start()
+    del data["bounds"]["column_mux"]["pmos_w"]
+    with pytest.raises(OptimiseError, match="column_mux.pmos_w"):
+        optimise.space(data, config())
+
+
+def test_bound_off_the_grid_names_its_key():
+    data = start()
+    data["bounds"]["bitcell"]["pass_gate_w"] = [0.155, 0.5]
+    with pytest.raises(OptimiseError, match="bitcell.pass_gate_w bound 0.155 is off its grid"):
+        optimise.space(data, config())
+
+
+def test_input_pair_bound_off_its_coarser_grid_fails():
+    data = start()
+    data["bounds"]["sense_amp"]["input_w"] = [1.02, 12]
+    with pytest.raises(OptimiseError, match="sense_amp.input_w"):
+        optimise.space(data, config())
+
+
+def test_empty_search_space_names_its_key():
+    with pytest.raises(OptimiseError, match="bitcell.pull_up_w has an empty search space"):
+        optimise.space(start(), config(), drawable={("bitcell", "pull_up_w"): (0.31, 0.40)})
+
+
+def test_drawable_bounds_clip_the_search():
+    knobs = {item.name: item for item in optimise.space(start(), config(),
+                                                          drawable={("bitcell", "pass_gate_w"): (0.2, 0.45)})}
+    item = knobs["bitcell.pass_gate_w"]
+    assert (item.value(item.low), item.value(item.high)) == (0.2, 0.45)
+
+
+def test_configuration_without_an_area_reason_fails(tmp_path):
+    text = (CASES / "optimise.toml").read_text().replace('reason = "the', 'unused = "the')
+    path = tmp_path / "optimise.toml"
+    path.write_text(text)
+    with pytest.raises(OptimiseError, match="area.reason"):
+        optimise.load_config(path)
+
+
+def test_configuration_with_seconds_for_a_count_fails(tmp_path):
+    text = (CASES / "optimise.toml").read_text().replace("trials = 3", "trials = 2.5")
+    path = tmp_path / "optimise.toml"
+    path.write_text(text)
+    with pytest.raises(OptimiseError, match="study.trials"):
+        optimise.load_config(path)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(OptimiseError, match="no such configuration"):
+        optimise.load_config(tmp_path / "none.toml")
+
+
+def simulated(access=None, **changes):
+    figures = {
+        "access_ps": {"tt": 412.0, "ss_hot": 554.0},
+        "bl_diff_mv": {"tt": 120.0, "ss_hot": 82.8},
+        "write_ps": {"tt": 153.0, "ss_hot": 217.0},
+        "sense_delay_ps": {"tt": 150.0, "ss_hot": 190.0},
+        "offset_estimate_mv": {"tt": 6.0, "ss_hot": 7.0},
+    }
+    if access is not None:
+        figures["access_ps"] = access
+    figures.update(changes)
+    result = optimise.Result({}, figures, {"tt": 190.0, "ss_hot": 185.0})
+    result.area = {"total": 100.0}
+    return result
+
+
+FIT = {"tt": {"nominal": 190.0, "shift": 8.0, "sigma": 10.0}, "ss_hot": {"nominal": 185.0, "shift": 7.0, "sigma": 9.0}}
+
+
+def test_reduction_takes_the_worst_corner_of_each_figure():
+    objective, constraints, worst = optimise.reduce(simulated(), config(), FIT, 3000)
+    assert objective == 554.0
+    assert worst["bl_diff_mv"] == (82.8, "ss_hot")
+    assert worst["read_snm_signed_mv"] == (pytest.approx(151.0), "ss_hot")
+    assert constraints["sense_delay"] == pytest.approx(-0.05)
+    assert constraints["bl_diff"] == pytest.approx((65 - 82.8) / 65)
+    assert constraints["area"] == pytest.approx(100.0 / 120.0 - 1)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0])
+def test_reduction_refuses_a_delay_at_or_below_zero(value):
+    with pytest.raises(measure.MeasureError, match="access_ps at tt"):
+        optimise.reduce(simulated(access={"tt": value, "ss_hot": 554.0}), config(), FIT, 3000)
+
+
+def test_reduction_refuses_a_wrong_sign_differential():
+    with pytest.raises(measure.MeasureError, match="bl_diff_mv at ss_hot"):
+        optimise.reduce(simulated(bl_diff_mv={"tt": 120.0, "ss_hot": -4.0}), config(), FIT, 3000)
+
+
+def test_reduction_refuses_a_delay_past_the_cycle():
+    with pytest.raises(measure.MeasureError, match="write_ps at ss_hot"):
+        optimise.reduce(simulated(write_ps={"tt": 150.0, "ss_hot": 3000.0}), config(), FIT, 3000)
+
+
+def test_physical_failure_is_infeasible_with_the_penalty():
+    result = simulated()
+    result.physical.append("DOUT did not end at the data read")
+    objective, constraints, _ = optimise.reduce(result, config(), FIT, 3000)
+    assert objective == 3000.0
+    assert constraints["works"] == 1.0
+
+
+def test_offset_target_tightens_with_the_confirmed_ratio():
+    loose = optimise.reduce(simulated(), config(), FIT, 3000)[1]["offset"]
+    tight = optimise.reduce(simulated(), config(offset__estimate_ratio=1.2), FIT, 3000)[1]["offset"]
+    assert tight > loose
+    assert optimise.reduce(simulated(), config(offset__estimate_ratio=0.8), FIT, 3000)[1]["offset"] == loose
+
+
+def outcome(lines):
+    return sim.Outcome({}, {}, None, lines)
+
+
+def test_failing_candidate_keeps_the_others_figures(monkeypatch):
+    monkeypatch.setattr(optimise.offset, "pair_sigma_mv", lambda sized, pair, coefficients: 1.0)
+    good = ["dout_ok = 1", "access_ps = 410", "bl_diff_mv = 90"]
+    bad = ["Error: no such vector split", "dout_ok = 1"]
+    found = {("read", "tt"): ([outcome(good), outcome(bad)], None),
+             ("write", "tt"): ([outcome(["write_ps = 150"]), outcome(["write_ps = 160"])], None),
+             ("sa_delay", "tt"): ([outcome(["dout_ok = 1", "sense_delay_ps = 180"]),
+                                   outcome(["dout_ok = 1", "sense_delay_ps = 181"])], None)}
+    for index in range(2):
+        found.update({("offset", "tt", index, pair): (1.0, None) for pair in (None, *optimise.offset.PAIRS)})
+    results = [optimise.Result({}), optimise.Result({})]
+    for index, result in enumerate(results):
+        optimise.collect(result, index, found, [sim.as_corner("tt")], [], Path("unused"), {})
+    assert results[0].error is None and results[0].figures["access_ps"] == {"tt": 410.0}
+    assert "ngspice error" in results[1].error and "no such vector" in results[1].error
+    assert results[1].figures["write_ps"] == {"tt": 160.0}
+
+
+def test_missing_offset_run_is_an_error(monkeypatch):
+    monkeypatch.setattr(optimise.offset, "pair_sigma_mv", lambda sized, pair, coefficients: 1.0)
+    result = optimise.Result({})
+    optimise.collect(result, 0, {}, [], [], Path("unused"), {})
+    assert result.error is None
+    optimise.collect(result, 0, {("read", "tt"): ([outcome(["dout_ok = 1", "access_ps = 1", "bl_diff_mv = 1"])],
+                                                  None)}, [], [], Path("unused"), {})
+    found = {("offset", "tt", 0, None): (1.0, None)}
+    for bench in ("read", "write", "sa_delay"):
+        found[(bench, "tt")] = ([outcome(["dout_ok = 1", "access_ps = 1", "bl_diff_mv = 1", "write_ps = 1",
+                                          "sense_delay_ps = 1"])], None)
+    optimise.collect(result, 0, found, [sim.as_corner("tt")], [], Path("unused"), {})
+    assert "no offset run of input" in result.error
+
+
+def test_dout_that_never_moves_is_a_physical_failure():
+    lines = ["read: DOUT is at 1.19 V after the read of 0", "dout_ok = 0", "bl_diff_mv = 30"]
+    values, physical, error = optimise.read_outcome(outcome(lines), "candidate 0")
+    assert physical.startswith("read: DOUT is at 1.19 V") and error is None and values == {}
+
+
+def test_cell_that_never_flips_is_a_physical_failure():
+    lines = ["write: Q and QB of cell 5,2 are at 0.01 V and 1.2 V after the write of 1"]
+    values, physical, error = optimise.bench_outcome("write", outcome(lines), "write_ps", "candidate 0")
+    assert "after the write of 1" in physical and error is None
+
+
+def test_amplifier_that_never_decides_is_a_physical_failure():
+    lines = ["sa_delay: DOUT is at 1.2 V and 1.19 V after the rising and falling reads", "dout_ok = 0"]
+    values, physical, error = optimise.read_outcome(outcome(lines), "candidate 0", "sa_delay", ["sense_delay_ps"])
+    assert "after the rising and falling reads" in physical and error is None
+
+
+def test_missing_figure_without_a_failure_report_is_an_error():
+    values, physical, error = optimise.bench_outcome("write", outcome(["nothing"]), "write_ps", "candidate 0")
+    assert physical is None and "not printed" in error
+
+
+def test_coarse_step_needs_exactly_one_transient(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.control\ntran 2p 9000p 0 1.97p\n.endc\n")
+    optimise.coarse(deck, 4.97)
+    assert "tran 2p 9000p 0 4.97p" in deck.read_text()
+    deck.write_text("* deck\n.control\nop\n.endc\n")
+    with pytest.raises(OptimiseError, match="not one"):
+        optimise.coarse(deck, 4.97)
+
+
+# studies with the simulation replaced, so that the bookkeeping runs in a moment
+
+class FakeArea:
+    class GeometryError(ValueError):
+        pass
+
+    @staticmethod
+    def drawable_bounds():
+        return {}
+
+    @classmethod
+    def slice_area_um2(cls, sized):
+        if sized["bitcell"]["pass_gate_w"] > 0.48:
+            raise cls.GeometryError("bitcell.pass_gate_w is past what the generator draws")
+        return {"total": 90.0 + 10 * sized["bitcell"]["pull_down_w"], "parts": {}, "estimated": []}
+
+
+def fake_evaluate(candidates, corners, folder, config, coefficients, workers):
+    results = []
+    for sized in candidates:
+        result = simulated(access={corner: 300 + 100 * sized["sense_amp"]["tail_w"] for corner in corners})
+        for figure in result.figures:
+            result.figures[figure] = {corner: list(result.figures[figure].values())[0] for corner in corners}
+        result.sized, result.snm = sized, {corner: 190.0 for corner in corners}
+        if sized["bitcell"]["pull_up_w"] > 0.28:
+            result.error = "ngspice error in candidate 0 of read at tt: timestep too small"
+        results.append(result)
+    return results
+
+
+@pytest.fixture
+def fake(monkeypatch, tmp_path):
+    monkeypatch.setattr(optimise, "layout_area", lambda: FakeArea)
+    monkeypatch.setattr(optimise, "evaluate", fake_evaluate)
+    monkeypatch.setattr(optimise, "fit_snm", lambda sized, corners, folder, config, workers: {
+        corner: {"nominal": 190.0, "shift": 8.0, "sigma": 10.0} for corner in corners})
+    monkeypatch.setattr(optimise.offset, "coefficients", lambda: {})
+    return tmp_path
+
+
+def run_fake(folder, trials, resume=False, seed=5):
+    return optimise.optimise("fake", trials, seed, resume=resume, corners=["tt"], workers=1,
+                             config_path=CASES / "optimise.toml", start_path=CASES / "start.toml",
+                             folder=folder, batch=2, out=lambda line: None)
+
+
+def test_first_trial_is_the_start_point(fake):
+    study = run_fake(fake / "study", 2)
+    first = study.trials[0]
+    assert first.user_attrs["sizes"]["sense_amp"]["tail_w"] == start()["sense_amp"]["tail_w"]
+    assert first.user_attrs["sizes"]["timing"]["t_sae_ps"] == start()["timing"]["t_sae_ps"]
+
+
+def test_resumed_study_continues_from_its_last_trial(fake):
+    folder = fake / "study"
+    first = run_fake(folder, 3)
+    before = [(trial.number, trial.params) for trial in first.trials]
+    with pytest.raises(OptimiseError, match="--resume"):
+        run_fake(folder, 5)
+    again = run_fake(folder, 5, resume=True)
+    assert [(trial.number, trial.params) for trial in again.trials][:3] == before
+    assert len(optimise.finished(again)) == 5
+    assert (folder / "study.db").is_file()
+
+
+def test_resume_with_another_seed_fails(fake):
+    run_fake(fake / "study", 2)
+    with pytest.raises(OptimiseError, match="seed"):
+        run_fake(fake / "study", 4, resume=True, seed=6)
+
+
+def test_failed_simulation_is_recorded_as_failed(fake, monkeypatch):
+    def failing(candidates, *args):
+        results = fake_evaluate(candidates, *args)
+        results[-1].error = "ngspice error in candidate 1 of write at tt: timestep too small"
+        return results
+    monkeypatch.setattr(optimise, "evaluate", failing)
+    study = run_fake(fake / "study", 2)
+    failed = [trial for trial in study.trials if trial.state.name == "FAIL"]
+    assert len(failed) == 1 and "timestep too small" in failed[0].user_attrs["failure"]
+    assert study.trials[0].state.name == "COMPLETE"
+
+
+def test_interrupted_trial_is_closed_as_failed_on_resume(fake):
+    folder = fake / "study"
+    study = run_fake(folder, 2)
+    study.ask()
+    again = run_fake(folder, 4, resume=True)
+    closed = again.trials[2]
+    assert closed.state.name == "FAIL" and closed.user_attrs["failure"].startswith("interrupted")
+
+
+def test_refused_geometry_is_an_infeasible_trial(fake, monkeypatch):
+    monkeypatch.setattr(FakeArea, "slice_area_um2", classmethod(
+        lambda cls, sized: (_ for _ in ()).throw(cls.GeometryError("sense_amp.input_w refused"))))
+    study = run_fake(fake / "study", 2)
+    assert all(trial.user_attrs["refused"] == "sense_amp.input_w refused" for trial in study.trials)
+    assert optimise.best_feasible(study) is None
