@@ -8,7 +8,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 LAYOUTS = bitcell bitcell_2x2 sense_amp
 
-.PHONY: all netlists layouts test check demo model guard-ring signoff lock clean
+.PHONY: all netlists layouts test check demo model optimise guard-ring signoff lock clean
 
 all: netlists layouts
 
@@ -31,8 +31,25 @@ $(BUILD)/.installed: pyproject.toml
 test check: $(BUILD)/.installed
 	$(PYTHON) -m pytest -q tests
 
+# the main job on its embedded default: the hand model, a short search at tt, its re-run and the butterfly
+DEMO = $(BUILD)/demo
 demo: $(BUILD)/.installed
-	$(PYTHON) -m samsize.cli demo --sizes $(SIZES) --build $(BUILD)
+	$(PYTHON) -m samsize.cli model --sizes $(SIZES) --build $(BUILD)
+	rm -rf $(DEMO)/optimise
+	$(PYTHON) -m samsize.cli optimise --trials 2 --batch 2 --seed 1 --name demo --corners tt \
+		--start $(BUILD)/model/start.toml --sizes $(SIZES) --studies $(DEMO)/optimise --runs $(DEMO)
+	$(PYTHON) -m samsize.cli rerun $(DEMO)/optimise/demo/best.toml --name demo --corners tt \
+		--optimiser $(DEMO)/optimise/demo/best.json --folder $(DEMO)/rerun --runs $(DEMO) || true
+	$(PYTHON) -m samsize.cli demo --sizes $(DEMO)/optimise/demo/best.toml --build $(DEMO)/netlists
+	@echo "reports: $(DEMO)/optimise-demo.md $(DEMO)/rerun-demo.md"
+
+# the default search: TPE and the random sampler, each for the same trials and seed
+OPTIMISE_TRIALS ?= 20
+OPTIMISE_SEED ?= 20261225
+optimise: $(BUILD)/.installed
+	$(PYTHON) -m samsize.cli model --sizes $(SIZES) --build $(BUILD)
+	$(PYTHON) -m samsize.cli optimise --trials $(OPTIMISE_TRIALS) --seed $(OPTIMISE_SEED) --name default --random \
+		--start $(BUILD)/model/start.toml --sizes $(SIZES)
 
 # the project's own rule: the input pair inside a closed substrate-tie ring
 guard-ring: $(BUILD)/gds/sense_amp.gds

@@ -200,7 +200,7 @@ def start_params(knobs, start):
     for item in searched(knobs):
         value = start.get(item.section, {}).get(item.key)
         if value is None:
-            raise OptimiseError(f"start point has no {item.name}")
+            raise OptimiseError(f"the sizes to enqueue have no {item.name}")
         params[item.name] = min(max(item.index(value), item.low), item.high)
     return params
 
@@ -246,7 +246,7 @@ def physical_failure(bench, lines):
     """The bench's own report of a read or write that did not complete, or None."""
     marks = {"read": "read: DOUT is at", "write": "write: Q and QB", "sa_delay": "sa_delay: DOUT is at"}
     for line in lines:
-        if line.strip().startswith(marks[bench]) and "after the" in line:
+        if line.strip().startswith(marks[bench]) and ("after the" in line or bench == "sa_delay"):
             return line.strip()
     return None
 
@@ -271,6 +271,10 @@ def bench_outcome(bench, outcome, name, where):
     return values, None, error
 
 
+# the offset search ran but the amplifier did not hold, decide or flip: a physical failure, not a harness fault
+AMPLIFIER_FAILURE = re.compile(r"DOUT is at .* before the trial|undecided, DOUT|DOUT flips already|DOUT never flips")
+
+
 class Pool:
     """Jobs of one batch on a shared pool; each job's exception is kept with its key."""
 
@@ -287,14 +291,15 @@ class Pool:
             try:
                 found[key] = (future.result(), None)
             except (sim.SimError, measure.MeasureError, offset.OffsetError, OSError) as error:
-                found[key] = (None, str(error))
+                found[key] = (None, error)
         self.executor.shutdown()
         return found
 
 
 def evaluate(candidates, corners, folder, config, coefficients, workers):
-    """Simulate every candidate at every corner: one process per bench and corner for the slice and amplifier
-    benches, and the hand model's offset runs for each candidate."""
+    """Simulate every candidate at every corner, one process per bench and corner, with the hand model's offset
+    runs for each candidate. The amplifier's delay bench runs first, and a candidate whose amplifier does not
+    decide skips the slice benches, because its trial is infeasible whatever they give."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -305,38 +310,60 @@ def evaluate(candidates, corners, folder, config, coefficients, workers):
     for bench in ("read", "write"):
         coarse(decks[bench], config["simulation"]["step_limit_ps"])
     parameters = [parametric.parameter_names(sized) for sized in candidates]
+    at = [sim.as_corner(item) for item in corners]
 
     pool = Pool(workers)
-    at = [sim.as_corner(item) for item in corners]
-    for bench in ("read", "write", "sa_delay"):
+    for corner in at:
+        pool.add(("sa_delay", corner.name), lambda corner=corner: sim.batch(
+            decks["sa_delay"], folder / "sa_delay" / corner.name, corner, parameters, [], strict=False))
+    found = pool.results()
+    for index, result in enumerate(results):
+        collect(result, index, found, at, [], folder, coefficients, benches=("sa_delay",), offsets=False)
+    live = [index for index, result in enumerate(results) if not result.physical and not result.error]
+    if not live:
+        return results
+
+    pool = Pool(workers)
+    chosen = [parameters[index] for index in live]
+    for bench in ("read", "write"):
         for corner in at:
             pool.add((bench, corner.name), lambda bench=bench, corner=corner: sim.batch(
-                decks[bench], folder / bench / corner.name, corner, parameters, [], strict=False))
+                decks[bench], folder / bench / corner.name, corner, chosen, [], strict=False))
     for condition in conditions(corners):
         pool.add(("snm", condition.name), lambda condition=condition: sim.batch(
-            decks["snm"], folder / "snm" / condition.name, condition, parameters, [], strict=False))
-    for index in range(len(candidates)):
+            decks["snm"], folder / "snm" / condition.name, condition, chosen, [], strict=False))
+    for index in live:
         for corner in at:
             for pair in (None, *offset.PAIRS):
                 run = folder / "offset" / f"{index}" / corner.name / (pair or "nominal")
                 pool.add(("offset", corner.name, index, pair), lambda index=index, corner=corner, pair=pair, run=run:
                          offset.offset_mv(candidates[index], corner, run, pair, offset.SHIFT_V if pair else 0.0))
-    found = pool.results()
+    second = pool.results()
 
-    for index, result in enumerate(results):
-        collect(result, index, found, at, conditions(corners), folder, coefficients)
+    # the batch's outcomes by candidate index, and each candidate's place in the batch for its snm files
+    for key, (outcomes, error) in list(second.items()):
+        if key[0] != "offset" and outcomes is not None:
+            second[key] = (dict(zip(live, outcomes)), error)
+    places = {index: place for place, index in enumerate(live)}
+    for index in live:
+        collect(results[index], index, second, at, conditions(corners), folder, coefficients,
+                benches=("read", "write"), place=places[index])
     return results
 
 
-def collect(result, index, found, corners, snm_conditions, folder, coefficients):
+def collect(result, index, found, corners, snm_conditions, folder, coefficients,
+            benches=("read", "write", "sa_delay"), offsets=True, place=None):
+    """Charge one candidate with its figures, physical failures and errors from a batch's outcomes."""
     def fail(reason):
         result.error = result.error or reason
 
-    for bench, name in (("read", None), ("write", "write_ps"), ("sa_delay", "sense_delay_ps")):
+    names = {"read": None, "write": "write_ps", "sa_delay": "sense_delay_ps"}
+    for bench in benches:
+        name = names[bench]
         for corner in corners:
             outcomes, error = found[(bench, corner.name)]
             if error:
-                fail(error)
+                fail(str(error))
                 continue
             outcome = outcomes[index]
             where = f"candidate {index} of {bench} at {corner.name}"
@@ -356,10 +383,10 @@ def collect(result, index, found, corners, snm_conditions, folder, coefficients)
     for condition in snm_conditions:
         outcomes, error = found[("snm", condition.name)]
         if error or outcomes[index].error:
-            fail(error or outcomes[index].error)
+            fail(str(error or outcomes[index].error))
             continue
         try:
-            margins = parametric.snm_figures(folder / "snm" / condition.name, index)
+            margins = parametric.snm_figures(folder / "snm" / condition.name, index if place is None else place)
         except measure.MeasureError as problem:
             fail(f"candidate {index} snm at {condition.name}: {problem}")
             continue
@@ -367,15 +394,20 @@ def collect(result, index, found, corners, snm_conditions, folder, coefficients)
             result.physical.append(f"the cell has no read margin at {condition.name} (candidate {index})")
         result.snm[condition.name] = margins["read_snm_mv"]
 
-    for corner in corners:
+    for corner in corners if offsets else ():
         runs = {pair: found.get(("offset", corner.name, index, pair)) for pair in (None, *offset.PAIRS)}
         missing = [pair or "nominal" for pair, done in runs.items() if done is None]
         if missing:
             fail(f"candidate {index} has no offset run of {', '.join(missing)} at {corner.name}")
             continue
         problems = [error for value, error in runs.values() if error]
+        behaviour = [error for error in problems if isinstance(error, offset.OffsetError)
+                     and AMPLIFIER_FAILURE.search(str(error))]
+        if behaviour:
+            result.physical.append(f"candidate {index} at {corner.name}: {behaviour[0]}")
+            continue
         if problems:
-            fail(problems[0])
+            fail(str(problems[0]))
             continue
         nominal = runs[None][0]
         shares = {pair: offset.Share(abs(runs[pair][0] - nominal) / (offset.SHIFT_V * 1e3),
@@ -551,6 +583,7 @@ class Setup:
     workers: int
     folder: Path
     area: object = None
+    design: dict = None
 
 
 def prepare(config_path, start_path, design_path, corners, workers, folder):
@@ -564,7 +597,7 @@ def prepare(config_path, start_path, design_path, corners, workers, folder):
     design = sizes.load(design_path)
     base = base_sizes(design, start)
     return Setup(config, knobs, base, start, list(corners), offset.coefficients(), workers, Path(folder),
-                 slice_area)
+                 slice_area, design)
 
 
 def record(trial, study, result, setup, snm_id):
@@ -636,6 +669,8 @@ def optimise(name, trials, seed, sampler="tpe", resume=False, corners=None, work
         study.set_user_attr("sampler", sampler)
         study.set_user_attr("corners", corners)
         study.enqueue_trial(start_params(setup.knobs, setup.start))
+        # the signed-off sizes follow the hand model's point, so that the search starts from a working amplifier
+        study.enqueue_trial(start_params(setup.knobs, setup.design))
     elif study.user_attrs.get("sampler") != sampler or study.user_attrs.get("seed") != seed:
         raise OptimiseError(f"{folder}: the study was started with sampler {study.user_attrs.get('sampler')} and "
                             f"seed {study.user_attrs.get('seed')}")
@@ -748,14 +783,14 @@ def optimiser_figures(trial):
     return figures
 
 
-def write_choice(study, setup, trial, name, folder):
-    """chosen.toml and chosen.json of one trial in the study's folder. Returns the sizes path."""
+def write_choice(study, setup, trial, name, folder, stem="chosen"):
+    """STEM.toml and STEM.json of one trial in the study's folder. Returns the sizes path."""
     sized = merged(setup.base, trial.user_attrs["sizes"])
     source = (f"samsize optimise, study {name}, trial {trial.number} (runs/optimise-{name}.md); load: the data-line "
               f"load of the sizes file it started from")
-    path = sizes.dump(sized, Path(folder) / "chosen.toml", source,
+    path = sizes.dump(sized, Path(folder) / f"{stem}.toml", source,
                       note="written by samsize optimise from the study's trial; not edited")
-    (Path(folder) / "chosen.json").write_text(json.dumps(
+    (Path(folder) / f"{stem}.json").write_text(json.dumps(
         {"name": name, "trial": trial.number, "figures": optimiser_figures(trial)}, indent=1) + "\n")
     return path
 
@@ -951,11 +986,11 @@ def run(args, corners, command, began):
     rows = confirm(study, setup)
     chosen = adopted(rows)
     shown = study.trials[chosen] if chosen is not None else best_feasible(study) or least_violation(study)
+    # best: the adopted trial, else the best feasible one, else the one of least violation
     if shown is not None:
-        path = write_choice(study, setup, shown, args.name, folder)
-        if chosen is None:
-            path = path.rename(folder / "best.toml")
-            (folder / "chosen.json").rename(folder / "best.json")
+        path = write_choice(study, setup, shown, args.name, folder, "best")
+        if chosen is not None:
+            path = write_choice(study, setup, shown, args.name, folder, "chosen")
         print(f"optimise {args.name}: sizes of trial {shown.number} in {path}")
     wall = time.monotonic() - began
     cores = args.workers or os.cpu_count() or 1

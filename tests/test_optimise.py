@@ -184,6 +184,25 @@ def test_missing_offset_run_is_an_error(monkeypatch):
     assert "no offset run of input" in result.error
 
 
+@pytest.mark.parametrize("problem, physical", [
+    (optimise.offset.OffsetError("trials.txt: DOUT never flips in its range, up to 100.0 mV"), True),
+    (optimise.offset.OffsetError("trials.txt: DOUT is at 1.200 V before the trial at -100.000 mV, not held low"), True),
+    (optimise.offset.OffsetError("trials.txt:3: not a row of numbers: 0.1 x"), False),
+    (sim.SimError("ngspice failed in run: timestep too small"), False),
+])
+def test_offset_search_failures_are_sorted(monkeypatch, problem, physical):
+    monkeypatch.setattr(optimise.offset, "pair_sigma_mv", lambda sized, pair, coefficients: 1.0)
+    found = {("offset", "tt", 0, pair): (1.0, None) for pair in (None, *optimise.offset.PAIRS)}
+    found[("offset", "tt", 0, "latch_pmos")] = (None, problem)
+    result = optimise.Result({})
+    corner = sim.as_corner("tt")
+    for bench in ("read", "write", "sa_delay"):
+        found[(bench, "tt")] = ([outcome(["dout_ok = 1", "access_ps = 1", "bl_diff_mv = 1", "write_ps = 1",
+                                          "sense_delay_ps = 1"])], None)
+    optimise.collect(result, 0, found, [corner], [], Path("unused"), {})
+    assert bool(result.physical) == physical and (result.error is None) == physical
+
+
 def test_dout_that_never_moves_is_a_physical_failure():
     lines = ["read: DOUT is at 1.19 V after the read of 0", "dout_ok = 0", "bl_diff_mv = 30"]
     values, physical, error = optimise.read_outcome(outcome(lines), "candidate 0")
@@ -268,6 +287,10 @@ def test_first_trial_is_the_start_point(fake):
     first = study.trials[0]
     assert first.user_attrs["sizes"]["sense_amp"]["tail_w"] == start()["sense_amp"]["tail_w"]
     assert first.user_attrs["sizes"]["timing"]["t_sae_ps"] == start()["timing"]["t_sae_ps"]
+    design = tomllib.loads((ROOT / "design" / "sizes.toml").read_text())
+    second = study.trials[1].user_attrs["sizes"]
+    assert second["sense_amp"]["latch_tail_w"] == design["sense_amp"]["latch_tail_w"]
+    assert second["timing"]["t_sae_ps"] == design["timing"]["t_sae_ps"]
 
 
 def test_resumed_study_continues_from_its_last_trial(fake):
@@ -315,3 +338,18 @@ def test_refused_geometry_is_an_infeasible_trial(fake, monkeypatch):
     study = run_fake(fake / "study", 2)
     assert all(trial.user_attrs["refused"] == "sense_amp.input_w refused" for trial in study.trials)
     assert optimise.best_feasible(study) is None
+
+
+def test_three_trials_on_the_real_benches_write_a_report_and_a_study(tmp_path):
+    arguments = ["--trials", "3", "--seed", "11", "--name", "three", "--corners", "tt", "--workers", "2",
+                 "--batch", "3", "--config", str(CASES / "optimise.toml"), "--start", str(CASES / "start.toml"),
+                 "--studies", str(tmp_path / "studies"), "--runs", str(tmp_path / "runs")]
+    assert optimise.main(arguments) == 0
+    database = tmp_path / "studies" / "three" / "study.db"
+    with sqlite3.connect(database) as connection:
+        states = [row[0] for row in connection.execute("select state from trials order by number")]
+    assert len(states) == 3 and "COMPLETE" in states
+    text = (tmp_path / "runs" / "optimise-three.md").read_text()
+    assert "ran 3 trials with seed 11" in text and "| access_ps |" in text
+    assert (tmp_path / "runs" / "optimise-three.png").stat().st_size > 1000
+    assert list((tmp_path / "studies" / "three").glob("*.toml"))

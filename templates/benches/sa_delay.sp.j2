@@ -47,12 +47,15 @@ let settled_rise = sae_rise_1 + 900p
 let settled_fall = sae_rise_2 + 900p
 meas tran dout_after_rise find v(dout) at=$&settled_rise
 meas tran dout_after_fall find v(dout) at=$&settled_fall
-let dout_ok = dout_after_rise gt high and dout_after_fall lt low
+let decided = dout_after_rise gt high and dout_after_fall lt low
+let ready = dout_before_rise lt low and dout_before_fall gt high
+let dout_ok = decided and ready
 print dout_ok
 if dout_ok
   meas tran delay_rise trig v(sae) val=half rise=2 targ v(dout) val=half rise=1 td=sae_rise_1
   meas tran delay_fall trig v(sae) val=half rise=3 targ v(dout) val=half fall=1 td=sae_rise_2
-else
+end
+if not decided
   echo "sa_delay: DOUT is at $&dout_after_rise V and $&dout_after_fall V after the rising and falling reads"
 end
 
@@ -70,19 +73,17 @@ foreach line dl dlb
 end
 
 * each timed decision must start from the opposite value
-if dout_ok and dout_before_rise < low
-  if dout_before_fall > high
-    let sense_delay_ps = max(delay_rise, delay_fall) * 1e12
-    let kickback_mv = kick * 1e3
-    print sense_delay_ps
-    print kickback_mv
-  else
-    echo "sa_delay: DOUT is at $&dout_before_fall V, not high, before the falling read"
-  end
-else
-  if dout_before_rise >= low
-    echo "sa_delay: DOUT is at $&dout_before_rise V, not low, before the rising read"
-  end
+if dout_ok
+  let sense_delay_ps = max(delay_rise, delay_fall) * 1e12
+  let kickback_mv = kick * 1e3
+  print sense_delay_ps
+  print kickback_mv
+end
+if dout_before_rise >= low
+  echo "sa_delay: DOUT is at $&dout_before_rise V, not low, before the rising read"
+end
+if dout_before_fall <= high
+  echo "sa_delay: DOUT is at $&dout_before_fall V, not high, before the falling read"
 end
 .endc
 .end
