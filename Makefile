@@ -39,7 +39,7 @@ demo: $(BUILD)/.installed
 	$(PYTHON) -m samsize.cli optimise --trials 2 --batch 2 --seed 1 --name demo --corners tt \
 		--start $(BUILD)/model/start.toml --sizes $(SIZES) --studies $(DEMO)/optimise --runs $(DEMO)
 	$(PYTHON) -m samsize.cli rerun $(DEMO)/optimise/demo/best.toml --name demo --corners tt \
-		--optimiser $(DEMO)/optimise/demo/best.json --folder $(DEMO)/rerun --runs $(DEMO) || true
+		--optimiser $(DEMO)/optimise/demo/best.json --folder $(DEMO)/rerun --runs $(DEMO) || [ $$? -eq 1 ]
 	$(PYTHON) -m samsize.cli demo --sizes $(DEMO)/optimise/demo/best.toml --build $(DEMO)/netlists
 	@echo "reports: $(DEMO)/optimise-demo.md $(DEMO)/rerun-demo.md"
 

@@ -47,6 +47,10 @@ CONSTRAINTS = [
 ]
 KINDS = ["works", *(name for name, *_ in CONSTRAINTS), "area"]
 
+# violation of a candidate that did not read, write or decide, or was not drawn: past any relative violation of a
+# working one (at most the cycle over the least target, 15), so that every sampler ranks it last
+BROKEN = 100.0
+
 # the specification's row behind each optimiser figure, for the re-run's table
 ROWS = {
     "sa_offset_sigma": "offset_estimate_mv",
@@ -465,7 +469,7 @@ def reduce(result, config, snm_fit, cycle_ps):
     worst = {}
     if result.physical:
         constraints = {kind: 0.0 for kind in KINDS}
-        constraints["works"] = 1.0
+        constraints["works"] = BROKEN
         constraints["area"] = area_violation(result, config)
         return float(cycle_ps), constraints, worst
 
@@ -609,7 +613,7 @@ def record(trial, study, result, setup, snm_id):
     if result.refused:
         trial.set_user_attr("refused", result.refused)
         constraints = {kind: 0.0 for kind in KINDS}
-        constraints["area"] = 1.0
+        constraints["works"] = BROKEN
         constrain(trial, constraints)
         trial.set_user_attr("note", "refused by a layout generator, so not simulated")
         study.tell(trial, float(2 * cycle))
@@ -676,6 +680,7 @@ def optimise(name, trials, seed, sampler="tpe", resume=False, corners=None, work
                             f"seed {study.user_attrs.get('seed')}")
 
     number = len(finished(study)) // size
+    began = time.monotonic()
     while len(finished(study)) < trials:
         if "snm_fit_latest" not in study.user_attrs or number % config["study"]["refit_every"] == 0:
             best = best_feasible(study) or least_violation(study)
@@ -704,6 +709,8 @@ def optimise(name, trials, seed, sampler="tpe", resume=False, corners=None, work
         for trial, result in zip(asked, results):
             record(trial, study, result, setup, snm_id)
         number += 1
+        study.set_user_attr("wall_s", study.user_attrs.get("wall_s", 0.0) + time.monotonic() - began)
+        began = time.monotonic()
         out(f"optimise {name}: batch {number}, {progress(study, trials)}")
     return study
 
@@ -771,7 +778,9 @@ def adopted(rows):
 
 def optimiser_figures(trial):
     """The optimiser's worst value and corner of each specification row it constrains, for the re-run."""
-    worst = trial.user_attrs["worst"]
+    worst = trial.user_attrs.get("worst")
+    if not worst:
+        return {}
     figures = {row: {"value": worst[figure][0], "corner": worst[figure][1]} for row, figure in ROWS.items()}
     signed = trial.user_attrs["figures"]["read_snm_signed_mv"]
     spec = {name: value for name, value in signed.items() if name != LOW_SUPPLY.name}
@@ -855,15 +864,18 @@ def corner_table(trial, targets, corners):
     return "\n".join(lines)
 
 
-def report(name, command, seed, trials, wall_s, cores, study, setup, rows=(), other=None, chosen=None):
+def report(name, command, seed, trials, wall_s, cores, study, setup, rows=(), other=None, chosen=None, batch=None):
     """The markdown report of a study, with the random sampler's study beside it when given."""
     config = setup.config
     facts = summary(study)
     best = best_feasible(study)
     shown = study.trials[chosen] if chosen is not None else best or least_violation(study)
     lines = [f"# Optimiser run {name}", ""]
+    searched_s = study.user_attrs.get("wall_s", 0.0) + (other.user_attrs.get("wall_s", 0.0) if other else 0.0)
     lines.append(f"`{command}` ran {facts['trials']} trials with seed {seed} in batches of "
-                 f"{config['study']['batch']} on {cores} cores in {wall_s / 60:.1f} min (this run). Each trial was "
+                 f"{batch or config['study']['batch']} on {cores} cores. The search took {searched_s / 60:.1f} min"
+                 f"{' for both samplers' if other else ''}, and the whole command {wall_s / 60:.1f} min (this run). "
+                 f"Each trial was "
                  f"simulated on the schematic at {', '.join(setup.corners)}, with the read SNM also at fs_hot and "
                  f"1.08 V, and reduced to its worst corner. The slice benches ran with a "
                  f"{config['simulation']['step_limit_ps']:g} ps step limit.")
@@ -873,6 +885,11 @@ def report(name, command, seed, trials, wall_s, cores, study, setup, rows=(), ot
                  f"{len(facts['refused'])} were refused by a layout generator.")
     for number, reason in facts["failed"]:
         lines.append(f"- trial {number} failed: {reason}")
+    kinds = broken_kinds(study)
+    if kinds:
+        lines.append("")
+        lines.append("The first failure of each broken trial: " + ", ".join(
+            f"{label} in {count}" for label, count in kinds.items()) + ".")
     lines.append("")
     lines.append("## Chosen candidate")
     lines.append("")
@@ -920,10 +937,39 @@ def report(name, command, seed, trials, wall_s, cores, study, setup, rows=(), ot
             lines.append(f"- random over TPE: {theirs.value / mine.value:.3f}")
         else:
             lines.append("- no ratio, because a sampler found no feasible trial")
+            for label, found in (("TPE", study), ("random", other)):
+                least = least_violation(found)
+                if least is not None:
+                    total = sum(max(0.0, value) for value in least.user_attrs["constraints"])
+                    lines.append(f"- {label}: least total violation {total:.3f} in trial {least.number}, access "
+                                 f"{least.value:.1f} ps")
     else:
         lines.append("The random sampler was not run with this study.")
     lines += ["", f"![access against area](optimise-{name}.png)", ""]
     return "\n".join(lines)
+
+
+FAILURE_KINDS = [
+    ("the amplifier did not decide in its delay bench", "sa_delay:"),
+    ("DOUT did not end at the data read", "DOUT did not end"),
+    ("the read bench's DOUT stayed", "read: DOUT"),
+    ("the cell did not flip", "write: Q and QB"),
+    ("the amplifier did not hold, decide or flip in its offset search", "sa_offset_trials"),
+    ("the cell had no read margin", "no read margin"),
+]
+
+
+def broken_kinds(study):
+    """How many broken trials failed first in each way, in the order of FAILURE_KINDS."""
+    optuna = quiet_optuna()
+    counts = {}
+    for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)):
+        physical = trial.user_attrs.get("physical")
+        if not physical:
+            continue
+        label = next((label for label, mark in FAILURE_KINDS if mark in physical[0]), "another failure")
+        counts[label] = counts.get(label, 0) + 1
+    return counts
 
 
 def describe(trial):
@@ -994,7 +1040,8 @@ def run(args, corners, command, began):
         print(f"optimise {args.name}: sizes of trial {shown.number} in {path}")
     wall = time.monotonic() - began
     cores = args.workers or os.cpu_count() or 1
-    text = report(args.name, command, args.seed, args.trials, wall, cores, study, setup, rows, other, chosen)
+    text = report(args.name, command, args.seed, args.trials, wall, cores, study, setup, rows, other, chosen,
+                  args.batch)
     out = Path(runs) / f"optimise-{args.name}.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

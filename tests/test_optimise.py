@@ -137,7 +137,19 @@ def test_physical_failure_is_infeasible_with_the_penalty():
     result.physical.append("DOUT did not end at the data read")
     objective, constraints, _ = optimise.reduce(result, config(), FIT, 3000)
     assert objective == 3000.0
-    assert constraints["works"] == 1.0
+    assert constraints["works"] == optimise.BROKEN
+
+
+def test_broken_candidate_ranks_below_every_working_one(fake, monkeypatch):
+    def mixed(candidates, *args):
+        results = fake_evaluate(candidates, *args)
+        results[0].physical.append("DOUT did not end at the data read")
+        for result in results[1:]:
+            result.figures["sense_delay_ps"] = {corner: 2900.0 for corner in result.figures["sense_delay_ps"]}
+        return results
+    monkeypatch.setattr(optimise, "evaluate", mixed)
+    study = run_fake(fake / "study", 2)
+    assert optimise.least_violation(study).number == 1
 
 
 def test_offset_target_tightens_with_the_confirmed_ratio():

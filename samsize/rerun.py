@@ -1,0 +1,673 @@
+"""Independent re-run of a sizes file: fresh netlists and fresh ngspice processes for every binding row."""
+
+import argparse
+import ast
+import dataclasses
+import json
+import math
+import operator
+import os
+import re
+import shlex
+import shutil
+import statistics
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from samsize import ROOT, measure, netlist, sim, sizes
+from samsize.model import offset
+
+CONFIG = ROOT / "signoff" / "slice.toml"
+RUNS = ROOT / "build" / "rerun"
+REPORTS = ROOT / "runs"
+
+# signoff draws from seed 1, the offset model from 101 and the optimiser from 8001 and 9001, so this set stays apart
+FIRST_SEED = 7001
+WORKERS = 2
+STATISTICS = ("worst", "sigma", "3sigma")
+CONDITIONS = ("vdd", "temp")
+HALF_WIDTH = "sa_offset_half_width"
+MARKER = ".samsize-rerun"
+NOT_CLAIMED = "not a constraint of the optimiser"
+NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+class RerunError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Spec:
+    name: str
+    figure: str
+    unit: str = ""
+    minimum: float | None = None
+    maximum: float | None = None
+    corners: tuple = ()
+    samples: int = 0
+    statistic: str = "worst"
+    at: tuple = ()
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    @property
+    def quantity(self):
+        return self.figure.split(".", 1)[1]
+
+    @property
+    def sense(self):
+        return "max" if self.maximum is not None else "min"
+
+
+@dataclass(frozen=True)
+class Goal:
+    name: str
+    formula: str
+    minimum: float | None = None
+    maximum: float | None = None
+
+
+@dataclass
+class Plan:
+    corners: dict
+    benches: dict
+    specs: list
+    goals: list
+
+
+@dataclass
+class Claim:
+    path: Path
+    name: str
+    trial: int
+    figures: dict
+
+
+@dataclass(frozen=True)
+class Point:
+    bench: str
+    condition: sim.Corner
+    seed: int | None = None
+    variant: str = ""
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    unit: str
+    minimum: float | None
+    maximum: float | None
+    values: dict = field(default_factory=dict)
+    worst: float | None = None
+    corner: str | None = None
+    met: bool = False
+    optimiser: dict | None = None
+    note: str = ""
+    binding: bool = True
+    error: str | None = None
+    at: dict = field(default_factory=dict)
+    samples: int = 0
+    statistic: str = "worst"
+    seeds: tuple = ()
+    spread: dict = field(default_factory=dict)
+
+    @property
+    def limit(self):
+        parts = []
+        if self.minimum is not None:
+            parts.append(f"at least {self.minimum:g}")
+        if self.maximum is not None:
+            parts.append(f"at most {self.maximum:g}")
+        return " and ".join(parts) + (f" {self.unit}" if self.unit and parts else "")
+
+    def add_note(self, text):
+        self.note = f"{self.note}; {text}" if self.note else text
+
+
+# configuration
+
+def read_toml(path):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise RerunError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RerunError(f"{path}: not readable as TOML: {error}") from None
+
+
+def number_or_none(entry, key, where):
+    if key not in entry:
+        return None
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RerunError(f"{where}: {key} = {value!r} is not a number")
+    return float(value)
+
+
+def to_spec(entry, benches, corners, where):
+    name, figure = entry.get("name"), entry.get("figure")
+    if not isinstance(name, str) or not name:
+        raise RerunError(f"{where}: a [[spec]] row has no name")
+    where = f"{where}, row {name}"
+    if not isinstance(figure, str) or not re.fullmatch(r"\w+\.\w+", figure):
+        raise RerunError(f"{where}: figure {figure!r} is not BENCH.NAME")
+    if figure.split(".")[0] not in benches:
+        raise RerunError(f"{where}: no [[bench]] named {figure.split('.')[0]!r}")
+    minimum, maximum = number_or_none(entry, "min", where), number_or_none(entry, "max", where)
+    if (minimum is None) == (maximum is None):
+        raise RerunError(f"{where}: a binding row needs exactly one of min and max")
+
+    samples = entry.get("samples", 0)
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples == 1 or samples < 0:
+        raise RerunError(f"{where}: samples = {samples!r} is not a count of 2 or more")
+    statistic = entry.get("statistic", "worst")
+    if statistic not in STATISTICS:
+        raise RerunError(f"{where}: statistic {statistic!r} is not one of {', '.join(STATISTICS)}")
+    if statistic != "worst" and not samples:
+        raise RerunError(f"{where}: statistic {statistic} needs samples")
+
+    names = entry.get("corners", list(corners))
+    if not isinstance(names, list) or not names or not all(isinstance(item, str) for item in names):
+        raise RerunError(f"{where}: corners = {names!r} is not a list of corner names")
+    unknown = [item for item in names if item not in corners]
+    if unknown:
+        raise RerunError(f"{where}: unknown corner {', '.join(unknown)}; the limits file has {', '.join(corners)}")
+
+    at = entry.get("at", {})
+    if not isinstance(at, dict):
+        raise RerunError(f"{where}: at = {at!r} is not a table")
+    for key, value in at.items():
+        if key not in CONDITIONS:
+            raise RerunError(f"{where}: at.{key} is not understood; only {' and '.join(CONDITIONS)} are")
+        number_or_none(at, key, f"{where}: at")
+    unit = entry.get("unit", "")
+    return Spec(name, figure, str(unit), minimum, maximum, tuple(names), samples, statistic,
+                tuple((key, float(value)) for key, value in at.items()))
+
+
+def to_goal(entry, where):
+    name, formula = entry.get("figure"), entry.get("value")
+    if not isinstance(name, str) or not isinstance(formula, str):
+        raise RerunError(f"{where}: a [[goal]] needs a figure and a formula as its value")
+    where = f"{where}, goal {name}"
+    try:
+        ast.parse(formula, mode="eval")
+    except SyntaxError:
+        raise RerunError(f"{where}: {formula!r} is not a formula") from None
+    minimum, maximum = number_or_none(entry, "min", where), number_or_none(entry, "max", where)
+    if minimum is None and maximum is None:
+        raise RerunError(f"{where}: no bound")
+    return Goal(name, formula, minimum, maximum)
+
+
+def load_config(config=None):
+    """Corners, benches, binding rows and goals of a sign-off configuration and the limits file it includes."""
+    config = Path(config or CONFIG)
+    data = read_toml(config)
+    include = data.get("include")
+    limits = ROOT / include if include else config
+    parts = [(limits, read_toml(limits)), (config, data)] if include else [(config, data)]
+    try:
+        corners = sim.load_corners(limits)
+    except sim.SimError as error:
+        raise RerunError(str(error)) from None
+
+    benches = {}
+    for entry in data.get("bench", []):
+        if not isinstance(entry.get("name"), str) or not isinstance(entry.get("deck"), str):
+            raise RerunError(f"{config}: a [[bench]] needs a name and a deck")
+        benches[entry["name"]] = entry
+    specs, goals = [], []
+    for path, part in parts:
+        specs += [to_spec(entry, benches, corners, str(path)) for entry in part.get("spec", [])
+                  if not entry.get("stretch")]
+        goals += [to_goal(entry, str(path)) for entry in part.get("goal", [])]
+    names = [spec.name for spec in specs]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise RerunError(f"{config}: row {', '.join(repeated)} is given twice")
+    if not specs:
+        raise RerunError(f"{config}: no binding row")
+    return Plan(corners, benches, specs, goals)
+
+
+def post_step(bench, entry):
+    """The measure function that a bench's post command runs, or None."""
+    command = entry.get("post")
+    if not command:
+        return None
+    words = command.split()
+    if words[:3] != ["python3", "-m", "samsize.measure"] or len(words) != 4 or words[3] not in measure.MEASURES:
+        raise RerunError(f"bench {bench}: post command {command!r} is not one of samsize.measure's")
+    return measure.MEASURES[words[3]]
+
+
+def load_optimiser(path):
+    """The optimiser's figures of one trial: {row name: {"value": number, "corner": name}}."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise RerunError(f"{path}: no such optimiser file") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise RerunError(f"{path}: not readable as JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise RerunError(f"{path}: not a JSON object")
+    name, trial, figures = data.get("name"), data.get("trial"), data.get("figures")
+    if not isinstance(name, str) or not name:
+        raise RerunError(f"{path}: no study name")
+    if isinstance(trial, bool) or not isinstance(trial, int) or trial < 0:
+        raise RerunError(f"{path}: trial {trial!r} is not a trial number")
+    if not isinstance(figures, dict) or not figures:
+        raise RerunError(f"{path}: no figures")
+    found = {}
+    for row, entry in figures.items():
+        value = entry.get("value") if isinstance(entry, dict) else None
+        corner = entry.get("corner") if isinstance(entry, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RerunError(f"{path}: figure {row}: value {value!r} is not a finite number")
+        if not isinstance(corner, str) or not corner:
+            raise RerunError(f"{path}: figure {row}: corner {corner!r} is not a corner name")
+        found[row] = {"value": float(value), "corner": corner}
+    return Claim(path, name, trial, found)
+
+
+# statistics and judgement
+
+def statistic(numbers, kind, sense):
+    """A sample set's figure: the worst sample, the sigma, or the mean less 3 sigma (plus, where the greatest value
+    is worst)."""
+    numbers = list(numbers)
+    if len(numbers) < 2:
+        raise RerunError(f"a statistic needs two samples or more, not {len(numbers)}")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
+        raise RerunError("a sample is not a finite number")
+    if sense not in measure.SENSES:
+        raise RerunError(f"sense {sense!r} is neither max nor min")
+    if kind == "worst":
+        return max(numbers) if sense == "max" else min(numbers)
+    sigma = statistics.stdev(numbers)
+    if kind == "sigma":
+        return sigma
+    if kind == "3sigma":
+        mean = statistics.fmean(numbers)
+        return mean + 3 * sigma if sense == "max" else mean - 3 * sigma
+    raise RerunError(f"statistic {kind!r} is not one of {', '.join(STATISTICS)}")
+
+
+def within(value, minimum, maximum):
+    return (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
+
+
+def judge(row, sense, reasons=()):
+    """Worst value and corner of a row over its corners, and whether it meets its limit."""
+    # a figure with a lone upper limit must be positive, so that a sign error cannot meet it
+    valid = (0, None) if row.minimum is None else None
+    try:
+        row.worst, row.corner = measure.worst(row.figure, row.values, sense, valid)
+    except measure.MeasureError as error:
+        row.worst, row.corner, row.met = None, None, False
+        row.error = "; ".join([str(error), *reasons])
+        return row
+    row.met = within(row.worst, row.minimum, row.maximum)
+    return row
+
+
+def evaluate(formula, values):
+    """A goal's formula over the rows' worst values: spec.ROW, numbers and + - * /."""
+    def value(node):
+        match node:
+            case ast.Attribute(value=ast.Name(id="spec"), attr=name):
+                if name not in values:
+                    raise RerunError(f"goal {formula!r}: row {name} has no value")
+                return values[name]
+            case ast.Constant(value=number) if isinstance(number, (int, float)) and not isinstance(number, bool):
+                return number
+            case ast.UnaryOp(op=ast.USub(), operand=operand):
+                return -value(operand)
+            case ast.BinOp(op=op, left=left, right=right) if type(op) in OPERATORS:
+                return OPERATORS[type(op)](value(left), value(right))
+        raise RerunError(f"goal {formula!r}: only spec.ROW, numbers and + - * / are understood")
+
+    try:
+        tree = ast.parse(formula, mode="eval")
+    except SyntaxError:
+        raise RerunError(f"goal {formula!r} is not a formula") from None
+    try:
+        return float(value(tree.body))
+    except ZeroDivisionError:
+        raise RerunError(f"goal {formula!r}: division by zero") from None
+
+
+# simulation
+
+def simulate(deck, folder, at, seed, post, names):
+    """One fresh ngspice process and the bench's post step. Returns ({name: value}, {name: reason it has none})."""
+    try:
+        sim.run(deck, folder, at, mismatch=seed is not None, seed=seed)
+    except sim.SimError as error:
+        return {}, dict.fromkeys(names, str(error))
+    values, failed = {}, None
+    if post is not None:
+        try:
+            values.update(post(folder))
+        except measure.MeasureError as error:
+            failed = f"post step: {error} (run folder {folder})"
+    lines = (Path(folder) / "ngspice.out").read_text().splitlines()
+    errors = {}
+    for name in names:
+        if name in values:
+            continue
+        found, error = sim.parse_figures(lines, [name], f"run folder {folder}")
+        if error:
+            errors[name] = f"{error}; {failed}" if failed else error
+        else:
+            values[name] = found[name]
+    return {name: values[name] for name in names if name in values}, errors
+
+
+def condition(corner, at):
+    return dataclasses.replace(corner, **dict(at))
+
+
+def folder_of(base, point, plan):
+    corner = plan.corners[point.condition.name]
+    changed = "".join(f"_{key}{getattr(point.condition, key):g}" for key in CONDITIONS
+                      if getattr(point.condition, key) != getattr(corner, key))
+    run = f"sample_{point.seed}" if point.seed is not None else "nominal"
+    return Path(base) / "runs" / (point.variant or point.bench) / f"{point.condition.name}{changed}" / run
+
+
+def points_of(spec, corners, plan, variant=""):
+    """{corner name: [Point]} of a row, one point per seed where it has samples."""
+    seeds = range(FIRST_SEED, FIRST_SEED + spec.samples) if spec.samples else [None]
+    return {name: [Point(spec.bench, condition(plan.corners[name], spec.at), seed, variant) for seed in seeds]
+            for name in corners}
+
+
+def execute(points, decks, posts, names, base, plan, workers):
+    """Every point once, each in its own process, on one pool. Returns {point: (values, errors)}."""
+    unique = list(dict.fromkeys(points))
+    # nominal slice benches take a minute or more each, so they start first
+    unique.sort(key=lambda point: point.seed is not None)
+    jobs = [lambda point=point: simulate(decks[point.variant or point.bench], folder_of(base, point, plan),
+                                         point.condition, point.seed, posts[point.bench], names[point.bench])
+            for point in unique]
+    return dict(zip(unique, sim.parallel(jobs, workers)))
+
+
+def corner_figure(spec, points, results):
+    """(value, (mean, sigma, count) or None, reason it has none) of a row at one corner."""
+    numbers = []
+    for point in points:
+        values, errors = results[point]
+        if spec.quantity not in values:
+            return None, None, errors.get(spec.quantity, f"{spec.quantity} not found")
+        numbers.append(values[spec.quantity])
+    if not spec.samples:
+        return numbers[0], None, None
+    try:
+        value = statistic(numbers, spec.statistic, spec.sense)
+        sim.check_spread(numbers, f"{spec.figure} at {points[0].condition.name}")
+    except (RerunError, sim.SimError) as error:
+        return None, None, str(error)
+    return value, (statistics.fmean(numbers), statistics.stdev(numbers), len(numbers)), None
+
+
+def build_row(spec, by_corner, results, **extra):
+    row = Row(spec.name, spec.figure, spec.unit, spec.minimum, spec.maximum, at=dict(spec.at),
+              samples=spec.samples, statistic=spec.statistic, **extra)
+    if spec.samples:
+        row.seeds = (FIRST_SEED, FIRST_SEED + spec.samples - 1)
+    reasons = []
+    for name, points in by_corner.items():
+        value, spread, reason = corner_figure(spec, points, results)
+        row.values[name] = value
+        if spread:
+            row.spread[name] = spread
+        if reason:
+            reasons.append(f"{name}: {reason}")
+    return judge(row, spec.sense, reasons)
+
+
+def goal_row(goal, rows):
+    row = Row(goal.name, goal.formula, "", goal.minimum, goal.maximum,
+              note="computed from the worst value of each row that it names")
+    values = {item.name: item.worst for item in rows if item.binding and item.worst is not None}
+    try:
+        row.worst = evaluate(goal.formula, values)
+    except RerunError as error:
+        row.error = str(error)
+        return row
+    row.met = math.isfinite(row.worst) and within(row.worst, goal.minimum, goal.maximum)
+    return row
+
+
+def empty(folder):
+    """An empty run folder. A folder that holds anything but an earlier re-run is refused, so that a wrong path can
+    never wipe other work."""
+    folder = Path(folder)
+    if folder.exists():
+        if not folder.is_dir() or (any(folder.iterdir()) and not (folder / MARKER).is_file()):
+            raise RerunError(f"{folder}: not an earlier re-run's folder; it is not emptied")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / MARKER).write_text("written by samsize rerun, emptied by every run\n")
+    return folder
+
+
+def attach(rows, claim):
+    for row in rows:
+        found = claim.figures.get(row.name) if claim else None
+        row.optimiser = found
+        if claim is not None and found is None:
+            row.add_note(NOT_CLAIMED)
+    return rows
+
+
+def run(sizes_path, name, optimiser=None, folder=None, workers=None, corners=None, config=None):
+    """Render the sizes file's cells and benches into the run folder and run every binding row there."""
+    if not isinstance(name, str) or not NAME.match(name):
+        raise RerunError(f"name {name!r} must be a word of letters, digits, '_', '-' or '.'")
+    claim = load_optimiser(optimiser) if optimiser is not None else None
+    plan = load_config(config)
+    if corners is not None:
+        corners = list(corners)
+        unknown = [item for item in corners if item not in plan.corners]
+        if not corners or unknown:
+            raise RerunError(f"unknown corner {', '.join(unknown) or '(none given)'}; "
+                             f"the limits file has {', '.join(plan.corners)}")
+    sized = {section: dict(table) for section, table in sizes.load(sizes_path).items()}
+    if claim is not None:
+        known = {spec.name for spec in plan.specs} | {goal.name for goal in plan.goals} | {HALF_WIDTH}
+        unknown = sorted(set(claim.figures) - known)
+        if unknown:
+            raise RerunError(f"{claim.path}: figure {', '.join(unknown)} is no row of the re-run")
+
+    base = empty(Path(folder) if folder is not None else RUNS / name)
+    netlist.render(sizes_path, base)
+    used = sorted({spec.bench for spec in plan.specs})
+    decks, posts, names = {}, {}, {}
+    for bench in used:
+        decks[bench] = base / "benches" / Path(plan.benches[bench]["deck"]).name
+        if not decks[bench].is_file():
+            raise RerunError(f"bench {bench}: {decks[bench]} was not rendered")
+        posts[bench] = post_step(bench, plan.benches[bench])
+        names[bench] = sorted({spec.quantity for spec in plan.specs if spec.bench == bench})
+
+    plans = {spec.name: points_of(spec, corners or spec.corners, plan) for spec in plan.specs}
+    results = execute([point for found in plans.values() for points in found.values() for point in points],
+                      decks, posts, names, base, plan, workers or WORKERS)
+    rows = [build_row(spec, plans[spec.name], results) for spec in plan.specs]
+    rows += half_width(plan, rows, sized, base, decks, posts, names, workers or WORKERS)
+    rows += [goal_row(goal, rows) for goal in plan.goals]
+    return attach(rows, claim)
+
+
+def half_width(plan, rows, sized, base, decks, posts, names, workers):
+    """The clean offset row again with the input pair at half width, at the clean row's worst corner. It is
+    informational (design review R9)."""
+    specs = [spec for spec in plan.specs if spec.figure == "sa_offset.offset_mv" and spec.statistic == "sigma"]
+    if not specs:
+        return []
+    spec = dataclasses.replace(specs[0], name=HALF_WIDTH)
+    clean = next(row for row in rows if row.name == specs[0].name)
+    note = (f"the input pair is at half width, at the worst corner of {clean.name}, and the row is informational "
+            "(design review R9)")
+    if clean.corner is None:
+        return [Row(spec.name, spec.figure, spec.unit, spec.minimum, spec.maximum, binding=False, note=note,
+                    error=f"not run, because {clean.name} has no worst corner")]
+    decks = dict(decks, half_width=offset.render(offset.half_pair(sized), base / "half_width"))
+    by_corner = points_of(spec, [clean.corner], plan, "half_width")
+    results = execute(by_corner[clean.corner], decks, posts, names, base, plan, workers)
+    return [build_row(spec, by_corner, results, binding=False, note=note)]
+
+
+# report
+
+def number(value):
+    return "none" if value is None else f"{value:.4g}"
+
+
+def corner_text(row):
+    names = list(row.values) or ([row.corner] if row.corner else [])
+    conditions = "".join(f" at {value:g} V" if key == "vdd" else f" at {value:g} C" for key, value in row.at.items())
+    return ", ".join(names) + conditions if names else "worst of each row"
+
+
+def verdict(row):
+    if row.error:
+        return "failed" if row.binding else "failed (informational)"
+    if not row.binding:
+        return "yes (informational)" if row.met else "no (informational)"
+    return "yes" if row.met else "**no**"
+
+
+def optimiser_text(row):
+    if row.optimiser is None:
+        return NOT_CLAIMED if NOT_CLAIMED in row.note.split("; ") else ""
+    return f"{number(row.optimiser['value'])} ({row.optimiser['corner']})"
+
+
+def rerun_text(row):
+    if row.error:
+        return "no value"
+    unit = f" {row.unit}" if row.unit else ""
+    return f"{number(row.worst)}{unit} ({row.corner})" if row.corner else f"{number(row.worst)}{unit}"
+
+
+def table(rows):
+    lines = ["| row | figure | corners | optimiser | re-run (worst, corner) | limit | met |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.name} | {row.figure} | {corner_text(row)} | {optimiser_text(row)} | {rerun_text(row)} "
+                     f"| {row.limit} | {verdict(row)} |")
+    return "\n".join(lines)
+
+
+def corner_table(rows):
+    corners = list(dict.fromkeys(name for row in rows for name in row.values))
+    lines = ["| row | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for row in rows:
+        if not row.values:
+            continue
+        cells = []
+        for name in corners:
+            if name not in row.values:
+                cells.append("")
+            elif row.values[name] is None:
+                cells.append("failed")
+            elif name in row.spread:
+                mean, sigma, _ = row.spread[name]
+                spread = f"mean {number(mean)}" + ("" if row.statistic == "sigma" else f", sigma {number(sigma)}")
+                cells.append(f"{number(row.values[name])} ({spread})")
+            else:
+                cells.append(number(row.values[name]))
+        lines.append(f"| {row.name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def report(rows, name, command, sizes_path, wall_s, cores, optimiser=None, folder=None):
+    """The re-run's report in Markdown."""
+    folder = Path(folder) if folder is not None else RUNS / name
+    seeds = sorted({row.seeds for row in rows if row.seeds})
+    drawn = " and ".join(f"{last - first + 1} samples on seeds {first} to {last}" for first, last in seeds)
+    text = [f"# Re-run {name}", "",
+            f"`{command}` rendered the cells and benches of {shown(sizes_path)} afresh into {shown(folder)} and ran "
+            "every binding row of the specification and the project's own rows on the schematic. Each bench ran in a "
+            "fresh ngspice process at each corner of its row"
+            + (f", and each mismatch row took {drawn}, the same at every corner" if drawn else "")
+            + ". No netlist, figure or cache of the optimiser was read. "
+            f"The run took {wall_s:.0f} s of wall time on {cores} cores."]
+    if optimiser is not None:
+        text[-1] += (f" The optimiser column holds trial {optimiser.trial} of study {optimiser.name} "
+                     f"({shown(optimiser.path)}).")
+    else:
+        text[-1] += " No optimiser file was given."
+
+    unmet = [row for row in rows if row.binding and not row.met and not row.error]
+    failed = [row for row in rows if row.error]
+    if unmet or failed:
+        text += ["", "The following rows fail:", ""]
+        text += [f"- {row.name} is not met: {rerun_text(row)} against {row.limit}." for row in unmet]
+        text += [f"- {row.name} has no value: {row.error}." for row in failed]
+    else:
+        text += ["", "Every binding row is met."]
+    text += ["", table(rows), ""]
+    notes = [(row.name, [part for part in row.note.split("; ") if part and part != NOT_CLAIMED]) for row in rows]
+    text += [f"- {name}: {'; '.join(parts)}." for name, parts in notes if parts]
+    text += ["", "## Per corner", "",
+             "A row with samples gives its statistic, then the mean of the samples and, unless the statistic is "
+             "the sigma, their sigma.", "", corner_table(rows), ""]
+    return "\n".join(text)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="samsize rerun", description="Re-run every binding row of a sizes file "
+                                     "with fresh netlists and fresh ngspice processes.")
+    parser.add_argument("sizes", help="sizes file")
+    parser.add_argument("--name", required=True, help="names build/rerun/NAME and runs/rerun-NAME.md")
+    parser.add_argument("--optimiser", metavar="JSON", help="the optimiser's figures, shown beside the re-run's")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice processes at once (default {WORKERS})")
+    parser.add_argument("--corners", help="corners with commas between them, in place of each row's")
+    parser.add_argument("--folder", help="run folder (default: build/rerun/NAME)")
+    parser.add_argument("--runs", default=str(REPORTS), help="folder of the report (default: runs)")
+    args = parser.parse_args(argv)
+    corners = [item.strip() for item in args.corners.split(",")] if args.corners is not None else None
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
+
+    start = time.monotonic()
+    try:
+        claim = load_optimiser(args.optimiser) if args.optimiser else None
+        rows = run(args.sizes, args.name, args.optimiser, folder=args.folder, workers=args.workers, corners=corners)
+    except (RerunError, sizes.SizesError, sim.SimError, measure.MeasureError, offset.OffsetError) as error:
+        print(f"rerun: {error}", file=sys.stderr)
+        return 2
+    wall = time.monotonic() - start
+    command = shlex.join(["samsize", "rerun", *argv])
+    text = report(rows, args.name, command, args.sizes, wall, len(os.sched_getaffinity(0)), claim)
+    path = Path(args.runs) / f"rerun-{args.name}.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(table(rows))
+    print(path)
+    return 1 if any(row.error or (row.binding and not row.met) for row in rows) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,406 @@
+import math
+import shutil
+
+import pytest
+
+from samsize import ROOT, measure, rerun, sim
+from samsize.rerun import RerunError, Row
+
+CASES = ROOT / "tests" / "cases"
+CONFIG = CASES / "rerun" / "slice.toml"
+SIZES = ROOT / "design" / "sizes.toml"
+
+# offset samples spread by each corner's sigma, and read SNM samples about 200 mV
+SIGMA_MV = {"tt": 6.0, "ss_hot": 7.0, "fs_hot": 8.0}
+DELAY_PS = {"tt": 180.0, "ss_hot": 240.0, "fs_hot": 200.0}
+STEPS = {7001: -1.0, 7002: 0.0, 7003: 1.0}
+
+
+def fake_simulate(calls, delay=DELAY_PS, missing=None, half_sigma_mv=12.0):
+    """Stands in for one ngspice process and its post step. missing is a (figure, corner) left unprinted."""
+    def simulate(deck, folder, at, seed, post, names):
+        calls.append((deck, at, seed))
+        values = {}
+        for name in names:
+            if (name, at.name) == missing:
+                continue
+            if name == "offset_mv":
+                sigma = half_sigma_mv if deck.parent.parent.name == "half_width" else SIGMA_MV[at.name]
+                values[name] = STEPS[seed] * sigma
+            elif name == "read_snm_mv":
+                values[name] = 200.0 + 10.0 * STEPS[seed] - (1.2 - at.vdd) * 100
+            else:
+                values[name] = delay[at.name] if name == "sense_delay_ps" else 50.0
+        errors = {name: f"figure {name} not printed in run folder {folder}" for name in names if name not in values}
+        return values, errors
+    return simulate
+
+
+@pytest.fixture
+def calls(monkeypatch):
+    found = []
+    monkeypatch.setattr(rerun, "simulate", fake_simulate(found))
+    return found
+
+
+def by_name(rows):
+    return {row.name: row for row in rows}
+
+
+# limits
+
+@pytest.mark.parametrize("values, corner", [({"tt": 240.0, "ss_hot": 250.01}, "ss_hot"),
+                                            ({"tt": 250.01, "ss_hot": 240.0}, "tt")])
+def test_max_row_just_past_its_limit_is_unmet(values, corner):
+    row = rerun.judge(Row("sense_delay", "sa_delay.sense_delay_ps", "ps", None, 250.0, dict(values)), "max")
+    assert (row.met, row.worst, row.corner) == (False, 250.01, corner)
+
+
+@pytest.mark.parametrize("values, corner", [({"tt": 130.0, "fs_hot": 119.99}, "fs_hot"),
+                                            ({"tt": 119.99, "fs_hot": 130.0}, "tt")])
+def test_min_row_just_past_its_limit_is_unmet(values, corner):
+    row = rerun.judge(Row("read_snm", "snm.read_snm_mv", "mV", 120.0, None, dict(values)), "min")
+    assert (row.met, row.worst, row.corner) == (False, 119.99, corner)
+
+
+@pytest.mark.parametrize("minimum, maximum, value, sense", [(None, 250.0, 250.0, "max"), (120.0, None, 120.0, "min")])
+def test_row_at_its_limit_is_met(minimum, maximum, value, sense):
+    row = rerun.judge(Row("row", "bench.figure", "", minimum, maximum, {"tt": value}), sense)
+    assert row.met and row.error is None
+
+
+def test_negative_value_under_a_lone_max_fails():
+    row = rerun.judge(Row("sense_delay", "sa_delay.sense_delay_ps", "ps", None, 250.0, {"tt": 100.0, "ss_hot": -5.0}),
+                      "max")
+    assert not row.met and "ss_hot" in row.error and row.worst is None
+
+
+# statistics of a known set: mean 14, sample sigma sqrt(10)
+
+KNOWN = [10.0, 12.0, 14.0, 16.0, 18.0]
+
+
+@pytest.mark.parametrize("kind, sense, expected", [
+    ("sigma", "max", math.sqrt(10)),
+    ("3sigma", "min", 14 - 3 * math.sqrt(10)),
+    ("3sigma", "max", 14 + 3 * math.sqrt(10)),
+    ("worst", "min", 10.0),
+    ("worst", "max", 18.0),
+])
+def test_statistic_of_a_known_set(kind, sense, expected):
+    assert rerun.statistic(KNOWN, kind, sense) == pytest.approx(expected)
+    assert rerun.statistic(reversed(KNOWN), kind, sense) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("numbers, kind", [([5.0], "sigma"), ([1.0, float("nan")], "3sigma"), ([1.0, 2.0], "mean"),
+                                           ([1.0, None], "sigma")])
+def test_bad_sample_set_fails(numbers, kind):
+    with pytest.raises(RerunError):
+        rerun.statistic(numbers, kind, "min")
+
+
+# configuration
+
+def test_signoff_configuration_gives_the_binding_rows():
+    plan = rerun.load_config()
+    names = [spec.name for spec in plan.specs]
+    assert names == ["sa_offset_sigma", "sense_delay", "read_access", "write_time", "read_snm", "bl_diff_at_sae",
+                     "pattern", "read_snm_low_supply"]
+    low = plan.specs[-1]
+    assert low.corners == ("fs_hot",) and dict(low.at) == {"vdd": 1.08} and low.statistic == "3sigma"
+    assert [goal.name for goal in plan.goals] == ["bl_diff_over_offset"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('figure = "snm.read_snm_mv"', 'figure = "nobench.read_snm_mv"', "no \\[\\[bench\\]\\] named 'nobench'"),
+    ('statistic = "3sigma"', 'statistic = "median"', "statistic 'median'"),
+    ('corners = ["fs_hot"]', 'corners = ["nokit_hot"]', "unknown corner nokit_hot"),
+    ("at = {vdd = 1.08}", "at = {cload = 1.0}", "at.cload"),
+    ("samples = 3", "samples = 1", "samples = 1"),
+    ("min = 120\n", "", "exactly one of min and max"),
+    ("min = 120", 'min = "120"', "min = '120' is not a number"),
+])
+def test_garbled_row_fails(tmp_path, old, new, message):
+    text = CONFIG.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "slice.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(RerunError, match=message):
+        rerun.load_config(path)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(RerunError, match="no such file"):
+        rerun.load_config(tmp_path / "absent.toml")
+
+
+def test_unknown_post_command_fails():
+    with pytest.raises(RerunError, match="post command"):
+        rerun.post_step("snm", {"post": "python3 -m samsize.measure noise"})
+
+
+# runs, with the simulation replaced
+
+def test_rows_of_a_run(tmp_path, calls):
+    rows = by_name(rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG))
+    assert list(rows) == ["sa_offset_sigma", "sense_delay", "read_snm", "read_snm_low_supply", "sa_offset_half_width",
+                          "delay_over_limit"]
+    offset = rows["sa_offset_sigma"]
+    assert offset.values == pytest.approx(SIGMA_MV) and (offset.worst, offset.corner) == (pytest.approx(8.0), "fs_hot")
+    assert offset.met and offset.spread["fs_hot"][2] == 3
+    delay = rows["sense_delay"]
+    assert (delay.worst, delay.corner, delay.met) == (240.0, "ss_hot", True)
+    assert rows["read_snm"].worst == pytest.approx(200.0 - 30.0)
+    assert rows["read_snm_low_supply"].worst == pytest.approx(188.0 - 30.0)
+    assert rows["delay_over_limit"].worst == pytest.approx(240.0 / 250.0) and rows["delay_over_limit"].met
+
+    samples = [(at, seed) for deck, at, seed in calls if deck.name == "snm.sp"]
+    assert sorted({seed for _, seed in samples}) == [7001, 7002, 7003]
+    assert {at.vdd for at, _ in samples if at.name == "fs_hot"} == {1.2, 1.08}
+    assert all(at.vdd == 1.2 for at, _ in samples if at.name != "fs_hot")
+
+
+def test_half_width_row_runs_at_the_worst_corner_of_the_clean_row(tmp_path, calls):
+    rows = by_name(rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG))
+    half = rows["sa_offset_half_width"]
+    assert not half.binding and list(half.values) == ["fs_hot"] and half.worst == pytest.approx(12.0)
+    assert not half.met and half.error is None
+    decks = {deck for deck, at, seed in calls if deck.parent.parent.name == "half_width"}
+    assert decks == {tmp_path / "run" / "half_width" / "benches" / "sa_offset.sp"}
+    cell = (tmp_path / "run" / "half_width" / "cells" / "sense_amp.spice").read_text()
+    clean = (tmp_path / "run" / "cells" / "sense_amp.spice").read_text()
+    assert cell != clean
+
+
+def test_missing_figure_at_one_corner_fails_naming_the_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(rerun, "simulate", fake_simulate([], missing=("sense_delay_ps", "ss_hot")))
+    rows = by_name(rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG))
+    delay = rows["sense_delay"]
+    assert not delay.met and delay.worst is None and delay.values["ss_hot"] is None
+    assert "sa_delay.sense_delay_ps at ss_hot" in delay.error and "not printed" in delay.error
+    assert "row sense_delay has no value" in rows["delay_over_limit"].error
+
+
+def test_one_missing_sample_fails_the_corner(tmp_path, monkeypatch):
+    simulate = fake_simulate([])
+
+    def losing(deck, folder, at, seed, post, names):
+        values, errors = simulate(deck, folder, at, seed, post, names)
+        if seed == 7002 and at.name == "tt" and "offset_mv" in values:
+            del values["offset_mv"]
+            errors["offset_mv"] = f"no such file in {folder}"
+        return values, errors
+
+    monkeypatch.setattr(rerun, "simulate", losing)
+    offset = by_name(rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG))["sa_offset_sigma"]
+    assert offset.error.startswith("sa_offset.offset_mv at tt") and "sample_7002" in offset.error
+
+
+def test_corners_replace_each_rows_own(tmp_path, calls):
+    rows = by_name(rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG, corners=["tt"]))
+    assert list(rows["sense_delay"].values) == ["tt"] and list(rows["read_snm_low_supply"].values) == ["tt"]
+    with pytest.raises(RerunError, match="unknown corner nokit"):
+        rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG, corners=["nokit"])
+
+
+def test_folder_of_other_work_is_not_emptied(tmp_path, calls):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "notes.txt").write_text("kept")
+    with pytest.raises(RerunError, match="not an earlier re-run"):
+        rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG)
+    assert (tmp_path / "run" / "notes.txt").read_text() == "kept" and not calls
+
+
+def test_earlier_rerun_folder_is_emptied(tmp_path, calls):
+    rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG)
+    stale = tmp_path / "run" / "stale.txt"
+    stale.write_text("old")
+    rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG)
+    assert not stale.exists()
+
+
+# goals
+
+def test_goal_formula():
+    assert rerun.evaluate("spec.a / spec.b - 1", {"a": 82.8, "b": 7.8}) == pytest.approx(82.8 / 7.8 - 1)
+
+
+@pytest.mark.parametrize("formula, message", [("spec.a / ", "not a formula"), ("__import__('os')", "only spec"),
+                                              ("spec.a / spec.c", "row c has no value"), ("spec.a / 0", "division")])
+def test_garbled_goal_fails(formula, message):
+    with pytest.raises(RerunError, match=message):
+        rerun.evaluate(formula, {"a": 1.0})
+
+
+# optimiser file
+
+def test_optimiser_values_beside_the_rerun(tmp_path, calls):
+    rows = by_name(rerun.run(SIZES, "case", CASES / "rerun" / "optimiser_trial_12.json", folder=tmp_path / "run",
+                             config=CONFIG))
+    assert rows["sense_delay"].optimiser == {"value": 240.5, "corner": "ss_hot"}
+    assert rows["sa_offset_sigma"].optimiser is None
+    assert "not a constraint of the optimiser" in rows["sa_offset_sigma"].note
+    text = rerun.table(rows.values())
+    assert "| sense_delay | sa_delay.sense_delay_ps | tt, ss_hot, fs_hot | 240.5 (ss_hot) | 240 ps (ss_hot) |" in text
+    assert "| sa_offset_sigma | sa_offset.offset_mv | tt, ss_hot, fs_hot | not a constraint of the optimiser |" in text
+    claim = rerun.load_optimiser(CASES / "rerun" / "optimiser_trial_12.json")
+    text = rerun.report(list(rows.values()), "case", "samsize rerun", SIZES, 1.0, 2, claim)
+    assert "trial 12 of study case (tests/cases/rerun/optimiser_trial_12.json)" in text
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent.json", "no such optimiser file"),
+    ("optimiser_truncated.json", "not readable as JSON"),
+    ("optimiser_no_corner.json", "corner None"),
+    ("optimiser_value_text.json", "value '240.5'"),
+    ("optimiser_value_nan.json", "value nan"),
+    ("optimiser_no_trial.json", "trial None"),
+])
+def test_missing_or_garbled_optimiser_file_fails(case, message):
+    with pytest.raises(RerunError, match=message):
+        rerun.load_optimiser(CASES / "rerun" / case)
+
+
+def test_optimiser_row_unknown_to_the_rerun_fails_before_any_run(tmp_path, calls):
+    with pytest.raises(RerunError, match="figure sense_dealy is no row"):
+        rerun.run(SIZES, "case", CASES / "rerun" / "optimiser_unknown_row.json", folder=tmp_path / "run",
+                  config=CONFIG)
+    assert not calls and not (tmp_path / "run").exists()
+
+
+# report
+
+def known_rows():
+    offset = Row("sa_offset_sigma", "sa_offset.offset_mv", "mV", None, 10.0, {"tt": 6.0, "fs_hot": 8.0}, 8.0,
+                 "fs_hot", True, {"value": 7.5, "corner": "fs_hot"}, samples=40, statistic="sigma",
+                 seeds=(7001, 7040), spread={"tt": (0.1, 6.0, 40), "fs_hot": (-0.2, 8.0, 40)})
+    delay = Row("sense_delay", "sa_delay.sense_delay_ps", "ps", None, 250.0, {"tt": 373.0, "fs_hot": 484.0}, 484.0,
+                "fs_hot", False, note="not a constraint of the optimiser")
+    low = Row("read_snm_low_supply", "snm.read_snm_mv", "mV", 120.0, None, {"fs_hot": None}, met=False,
+              error="snm.read_snm_mv at fs_hot: None is not a number", at={"vdd": 1.08})
+    return [offset, delay, low]
+
+
+def test_report_table_of_a_known_set():
+    assert rerun.table(known_rows()) == "\n".join([
+        "| row | figure | corners | optimiser | re-run (worst, corner) | limit | met |",
+        "|---|---|---|---|---|---|---|",
+        "| sa_offset_sigma | sa_offset.offset_mv | tt, fs_hot | 7.5 (fs_hot) | 8 mV (fs_hot) | at most 10 mV | yes |",
+        "| sense_delay | sa_delay.sense_delay_ps | tt, fs_hot | not a constraint of the optimiser | 484 ps (fs_hot) "
+        "| at most 250 ps | **no** |",
+        "| read_snm_low_supply | snm.read_snm_mv | fs_hot at 1.08 V |  | no value | at least 120 mV | failed |",
+    ])
+    assert rerun.corner_table(known_rows()) == "\n".join([
+        "| row | tt | fs_hot |",
+        "|---|---|---|",
+        "| sa_offset_sigma | 6 (mean 0.1) | 8 (mean -0.2) |",
+        "| sense_delay | 373 | 484 |",
+        "| read_snm_low_supply |  | failed |",
+    ])
+
+
+def test_report_says_what_fails():
+    half = Row("sa_offset_half_width", "sa_offset.offset_mv", "mV", None, 10.0, {"fs_hot": 12.4}, 12.4, "fs_hot",
+               False, binding=False, note="the input pair is at half width")
+    text = rerun.report(known_rows() + [half], "case", "samsize rerun sizes.toml --name case", SIZES, 61.4, 2)
+    assert "| 12.4 mV (fs_hot) | at most 10 mV | no (informational) |" in text
+    assert "- sa_offset_half_width: the input pair is at half width." in text
+    assert "- sense_delay:" not in text and "sa_offset_half_width is not met" not in text
+    assert text.startswith("# Re-run case\n")
+    assert "40 samples on seeds 7001 to 7040" in text and "61 s of wall time on 2 cores" in text
+    assert "design/sizes.toml" in text
+    assert "- sense_delay is not met: 484 ps (fs_hot) against at most 250 ps." in text
+    assert "- read_snm_low_supply has no value: snm.read_snm_mv at fs_hot: None is not a number." in text
+
+
+# command line
+
+@pytest.fixture
+def reports(tmp_path, monkeypatch):
+    monkeypatch.setattr(rerun, "REPORTS", tmp_path)
+    monkeypatch.setattr(rerun, "RUNS", tmp_path / "build")
+    monkeypatch.setattr(rerun, "CONFIG", CONFIG)
+    return tmp_path
+
+
+def test_command_line_met(reports, calls, capsys, monkeypatch):
+    monkeypatch.setattr(rerun, "simulate", fake_simulate([], half_sigma_mv=9.0))
+    assert rerun.main([str(SIZES), "--name", "case"]) == 0
+    assert "| sense_delay |" in capsys.readouterr().out
+    assert "Every binding row is met." in (reports / "rerun-case.md").read_text()
+
+
+def test_command_line_unmet_half_width_alone_passes(reports, calls):
+    assert rerun.main([str(SIZES), "--name", "case"]) == 0
+    assert "no (informational)" in (reports / "rerun-case.md").read_text()
+
+
+def test_command_line_unmet_row_exits_non_zero(reports, monkeypatch):
+    monkeypatch.setattr(rerun, "simulate", fake_simulate([], delay=dict(DELAY_PS, fs_hot=250.5)))
+    assert rerun.main([str(SIZES), "--name", "case"]) == 1
+    assert "- sense_delay is not met: 250.5 ps (fs_hot)" in (reports / "rerun-case.md").read_text()
+
+
+def test_command_line_failed_run_exits_non_zero(reports, monkeypatch):
+    monkeypatch.setattr(rerun, "simulate", fake_simulate([], missing=("read_snm_mv", "fs_hot")))
+    assert rerun.main([str(SIZES), "--name", "case"]) == 1
+
+
+def test_command_line_garbled_optimiser_exits_with_error(reports, calls, capsys):
+    code = rerun.main([str(SIZES), "--name", "case", "--optimiser", str(CASES / "rerun" / "optimiser_truncated.json")])
+    assert code == 2 and "not readable as JSON" in capsys.readouterr().err and not calls
+
+
+def test_name_with_a_path_fails(reports, calls, capsys):
+    assert rerun.main([str(SIZES), "--name", "../elsewhere"]) == 2
+    assert "must be a word" in capsys.readouterr().err
+
+
+# one run's figures, from recorded logs
+
+def recorded(log, curves=None):
+    def run(deck, folder, at, mismatch=False, seed=None, figures=()):
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / "rerun" / log, folder / "ngspice.out")
+        if curves:
+            shutil.copytree(CASES / curves, folder, dirs_exist_ok=True)
+        return {}
+    return run
+
+
+def test_figures_from_a_recorded_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "run", recorded("sa_delay_ss_hot.out"))
+    values, errors = rerun.simulate(tmp_path / "sa_delay.sp", tmp_path / "run", sim.as_corner("ss_hot"), None, None,
+                                    ["kickback_mv", "sense_delay_ps"])
+    assert values == {"kickback_mv": 180.752, "sense_delay_ps": 501.6547} and not errors
+
+
+def test_figure_missing_from_a_recorded_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "run", recorded("sa_delay_no_decision.out"))
+    values, errors = rerun.simulate(tmp_path / "sa_delay.sp", tmp_path / "run", sim.as_corner("ss_hot"), None, None,
+                                    ["sense_delay_ps"])
+    assert not values and "sense_delay_ps not printed" in errors["sense_delay_ps"]
+
+
+def test_post_step_on_recorded_curves(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "run", recorded("sa_delay_no_decision.out", "snm_tt"))
+    values, errors = rerun.simulate(tmp_path / "snm.sp", tmp_path / "run", sim.as_corner("tt"), 7001,
+                                    measure.snm_folder, ["read_snm_mv"])
+    assert values["read_snm_mv"] == pytest.approx(256.003, abs=0.01) and not errors
+
+
+def test_failing_post_step_is_named(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "run", recorded("sa_delay_no_decision.out"))
+    values, errors = rerun.simulate(tmp_path / "snm.sp", tmp_path / "run", sim.as_corner("tt"), 7001,
+                                    measure.snm_folder, ["read_snm_mv"])
+    assert not values and "post step" in errors["read_snm_mv"] and "snm_read_q.txt" in errors["read_snm_mv"]
+
+
+def test_failed_process_fails_every_figure(tmp_path, monkeypatch):
+    def broken(deck, folder, *args, **kwargs):
+        raise sim.SimError(f"ngspice failed in {folder}: timestep too small")
+    monkeypatch.setattr(sim, "run", broken)
+    values, errors = rerun.simulate(tmp_path / "read.sp", tmp_path / "run", sim.as_corner("tt"), None, None,
+                                    ["access_ps", "bl_diff_mv"])
+    assert not values and set(errors) == {"access_ps", "bl_diff_mv"}
+    assert all("timestep too small" in error for error in errors.values())

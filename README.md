@@ -5,15 +5,25 @@ samsize sizes the read and write path of a small 6T SRAM on IHP SG13G2 at 1.2 V 
 ## Fresh machine
 
 ```
-make demo    # butterfly of the bitcell at tt with the largest square of each lobe, build/demo/butterfly_tt.png
+make demo    # hand model, a two-trial search at tt, its re-run and the butterfly, in build/demo
 make test    # the project's tests (pytest)
 ```
+
+`make demo` runs the main job on its embedded default in a few minutes. It evaluates the hand model, runs a search of two trials at tt (the hand model's start point and the signed-off sizes), re-runs the best of them from fresh netlists at tt and plots the butterfly of its bitcell with the largest square of each lobe. It prints the paths of both reports.
 
 `make` builds every netlist, bench and layout into `build/`, and `make signoff` runs the sign-off.
 
 `make guard-ring` runs the project's own layout rule, which checks the closed substrate-tie ring around the sense amplifier's input pair (doc/layout.rst).
 
 `make model` (or `samsize model`) evaluates the hand model at the five corners: read current, bitline and data-line capacitance, the time from WL at 50 % to a 65 mV data-line differential, and the read and write budgets. It writes `build/model/start.toml` with a start size and search bounds for every device of the slice. The comparisons of the model with simulation are in `runs/model.md`.
+
+## Optimiser
+
+`samsize optimise --trials N --seed S --name NAME` runs an Optuna study over every device size of the slice and t_sae, with the bounds and start point of `build/model/start.toml`, clipped to what the layout generators can draw. The objective is the worst-corner read access on the schematic, and the constraints are the internal targets of `design/optimise.toml` and the slice area budget. Candidates are simulated in batches at the five corners, one ngspice process per bench and corner. The study is kept in `build/optimise/NAME/study.db`, and `--resume` continues an interrupted one. `--random` also runs Optuna's random sampler for the same trials and seed. The report goes to `runs/optimise-NAME.md` with a plot of access against area, and the best trial's sizes to `build/optimise/NAME/best.toml`.
+
+`make optimise` runs the default study (20 trials in two batches, with the random sampler beside it).
+
+`samsize rerun SIZES --name NAME` renders fresh netlists from a sizes file and runs every binding row of the specification at the five corners in fresh processes, with 40 mismatch samples where the row asks for them. Its table goes to `runs/rerun-NAME.md`.
 
 ## Sign-off
 
@@ -30,7 +40,7 @@ The sign-off command is `signoff`, which must be installed on the machine. `sign
 | KLayout | layout generators (`klayout -zz -r`) and the kit's DRC deck |
 | Magic, Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 PDK | under `PDK_ROOT` (models, PCells, rule decks) |
-| Python 3.11 | the `samsize` package: Jinja2, NumPy, SciPy, Matplotlib, pytest |
+| Python 3.11 | the `samsize` package: Jinja2, NumPy, SciPy, Matplotlib, Optuna, pytest |
 
 ## Layout of the repository
 
@@ -40,6 +50,7 @@ The sign-off command is `signoff`, which must be installed on the machine. `sign
 | templates/cells, templates/benches | Jinja2 templates of the cells and benches |
 | layout/ | KLayout generators |
 | design/sizes.toml | the signed-off sizes |
+| design/optimise.toml | the optimiser's counts, targets and area budget |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest; tests/cases for inputs written here, tests/faults for planted test bugs |
 | doc/ | design review table and reference manual |
