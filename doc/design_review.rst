@@ -39,7 +39,7 @@ Findings on the slice plan
      - The optimiser drives the differential to exactly 50 mV on the schematic, and about 4 fF of extracted wire cuts it to about 43 mV. A 40-sample sigma is uncertain by about 11 %.
      - high
      - Internal targets (offset estimate 8.5 mV, differential 65 mV, SNM 135 mV, sense delay 200 ps, write time 320 ps), the layout's capacitances fed back into the sizes file, and a re-run on extracted netlists before sizes are adopted.
-     - Not built yet: the optimiser and its re-run report.
+     - The targets are the optimiser's constraints in ``design/optimise.toml``, and ``tests/test_optimise.py`` reduces a candidate against them. ``samsize rerun`` runs every binding row of a sizes file from fresh netlists, and runs/rerun-design.md gives the signed-off sizes on the schematic at the five corners with 40 samples for the mismatch rows. No candidate has been adopted yet, so the re-run on extracted netlists before adoption has not been run (runs/optimise-default.md).
    * - R6
      - At VDD common mode the input pair has a gain of 1 to 2 ahead of the latch. A trial with a 4.8/0.13 pair gave 31 mV of offset sigma, 26 mV of it from the latch NMOS pair.
      - high
@@ -59,7 +59,7 @@ Findings on the slice plan
      - A pair at 0.62 um2 gives 7.0 mV, and halving its width gives 9.9 mV, under the limit, so the half-width fault is not caught while the clean sigma is under about 7.1 mV.
      - medium
      - The hand model gives the half-width sigma beside the clean one. A fault that is still not caught stays listed, and the design is never weakened to catch it.
-     - The hand model gives 7.8 to 9.2 mV for the half-width pair beside 5.8 to 7.9 mV for the clean one (runs/sense_amp.md). The ``sa_pair_half_width`` fault of ``signoff/slice.toml`` records whether the row catches it.
+     - The hand model gives 7.8 to 9.2 mV for the half-width pair beside 5.8 to 7.9 mV for the clean one (runs/sense_amp.md). The ``sa_pair_half_width`` fault of ``signoff/slice.toml`` records whether the row catches it. ``samsize rerun`` gives both sigmas on the same seeds, 12.42 mV for the half-width pair beside 10.75 mV for the clean one at fs_hot on the schematic (runs/rerun-design.md).
    * - R10
      - With the pull-down at the pass-gate width, the read SNM at fs_hot was 114.5 mV in the plan's trial, 5.5 mV under the limit, and every other corner passed.
      - medium
@@ -139,8 +139,8 @@ The plan's StrongARM latch was replaced by a double-tail latch, so the amplifier
      - The delay bench runs at a 2 ns cycle. The slice's cycle time must leave the resets their time, or the resets must grow.
      - Not built yet: the slice's read bench, which reads opposite data in consecutive cycles at the cycle time of the sizes file.
 
-Case from the review of the extraction plan
--------------------------------------------
+Findings from the review of the optimiser and extraction plans
+--------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +151,26 @@ Case from the review of the extraction plan
      - Severity
      - Fix
      - Covered by
+   * - O1
+     - Near the lower t_sae bound DOUT never moves. One ngspice error fails every candidate of the batch, TPE ignores failed trials and never learns the region, and a delay measured without a start at its timed edge, or preset to 0, meets a maximum.
+     - high
+     - Markers around each candidate charge its errors to it alone. A read, write or decision that does not complete makes the trial infeasible with a penalty objective, a harness fault fails it, and the reducer refuses a figure outside its valid range.
+     - ``tests/test_sim.py`` charges an error between the markers to its own candidate. ``tests/test_optimise.py`` keeps the other candidate's figures when one fails, sorts an amplifier that does not decide, a DOUT that does not move and a cell that does not flip into infeasible trials ranked below every working one, and records an ngspice failure as a failed trial with its reason. ``tests/test_worst.py`` and ``tests/test_optimise.py`` refuse 0 ps, -1 ps, a delay at the cycle and a differential of the wrong sign, naming figure and corner. The read and sense-delay benches print ``dout_ok`` and start every delay at its timed edge. Of the 20 trials of runs/optimise-default.md, 15 were infeasible in this way and none failed.
+   * - O2
+     - The read SNM taken as nominal less three fitted sigmas is about 10 mV optimistic at fs_hot, because the mismatch mean lies under the nominal, and the low-supply row is left out.
+     - high
+     - The constraint is nominal less the fitted mean shift less three fitted sigmas, refitted from a 40-sample run on the best candidate before every batch, taken over the five corners and fs_hot at 1.08 V.
+     - ``tests/test_optimise.py`` checks the signed statistic of a candidate against a hand calculation. runs/optimise-default.md gives it at all six conditions. For the signed-off sizes the optimiser's fit gave 164.4 mV at fs_hot against 155.4 mV in the 40-sample re-run on other seeds (runs/rerun-design.md), so the fitted shift and sigma still differ by about 9 mV between two sets of 40 samples, inside the 15 mV between the target and the limit.
+   * - O3
+     - An estimate on 8.5 mV with a 25 % error can mean a true sigma of 10.6 to 11.3 mV, which a 40-sample set finds over 10 mV in most runs. The optimiser seeks out the estimate's error.
+     - high
+     - The best feasible candidates get a whole-amplifier Monte Carlo of 200 samples at the worst estimated corner on seeds of their own before adoption, only 8.4 mV or less is adopted, and the ratio of measured to estimated sigma sets the next run's target.
+     - ``samsize.optimise.confirm`` and ``offset.estimate_ratio`` in ``design/optimise.toml``, tested in ``tests/test_optimise.py`` (a ratio above 1 tightens the target and one under 1 leaves it). No trial was feasible, so no confirmation has run yet (runs/optimise-default.md). The failing case holds for the signed-off amplifier itself: its estimate at fs_hot is 7.9 mV, and three 40-sample sets on the schematic gave 8.28, 8.74 and 10.75 mV (runs/optimise.md).
+   * - O4
+     - The pass gate grows towards the column edge and the cell outline does not follow, so the 2x2 tile fails Act.b at 0.51 um and shorts at 0.61 um while the area seen by the optimiser stays the same.
+     - high
+     - Each generator reports the sizes it can draw and refuses others with an error, the bounds are clipped to them, a refused geometry is an infeasible trial, the outline follows the device sizes, and a device in n pieces is searched on an n x 10 nm grid (the input pair on 40 nm, so that its half-width fault stays on the grid of its pieces).
+     - ``tests/test_area.py`` (refusals and the outline), ``tests/test_optimise.py`` (clipped bounds, an empty range naming its key, a refused geometry as an infeasible trial, the 40 nm grid of the input pair) and runs/tile_bounds.md (the tile drawn at the upper bounds, with signoff's DRC and LVS).
    * - O5
      - With R and C extraction a net's other pieces are named NET__*. ``.ic`` with ``uic`` sets one piece only, so a latch or cell set that way starts undefined, and a capacitance summed on NET alone counts one piece.
      - medium

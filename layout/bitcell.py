@@ -5,8 +5,22 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from common import (CONTACT, VIA, box, contact_row, contacts, device, layer, load_sizes, new_layout, nm, pin_label,
-                    place, via, write)
+from common import (CONTACT, VIA, GeometryError, box, check_sizes, contact_row, contacts, device, layer, load_sizes,
+                    new_layout, nm, pin_label, place, via, write)
+
+from samsize.sizes import SizesError
+
+SECTION = "bitcell"
+
+# sizes at which signoff's DRC and LVS find the 2x2 tile clean, um
+DRAWABLE = {
+    "pull_down_w": (0.15, 2.00),
+    "pull_down_l": (0.13, 0.50),
+    "pass_gate_w": (0.15, 2.00),
+    "pass_gate_l": (0.13, 0.50),
+    "pull_up_w": (0.15, 1.00),
+    "pull_up_l": (0.13, 0.50),
+}
 
 # spacings used below, nm
 ACTIV_SPACE = 210
@@ -18,6 +32,7 @@ NWELL_OVER_PACTIV = 310
 NWELL_OVER_NTAP = 240
 PSD_TO_NTAP = 30
 CONTACT_TO_PSD = 90
+ACTIV_OVER_CONTACT = 70
 TIE = 300
 
 # pads and straps, nm
@@ -28,6 +43,11 @@ BITLINE_WIDTH = 200
 
 # smallest implant, nm2
 PSD_AREA = 250000
+
+
+def drawable():
+    """{key: (least, greatest)} in um of the sizes that the bitcell is drawn clean at."""
+    return dict(DRAWABLE)
 
 
 def outline(cell):
@@ -51,6 +71,7 @@ def via_stack(cell, x, y):
 
 def draw(layout, sizes, name="bitcell"):
     """The bitcell, its origin at the lower left; returns (cell, geometry in nm)."""
+    check_sizes(SECTION, sizes, drawable())
     cell = layout.create_cell(name)
 
     pull_down = device(layout, "nmos", sizes["pull_down_w"], sizes["pull_down_l"])
@@ -66,6 +87,13 @@ def draw(layout, sizes, name="bitcell"):
     q_left_contact = down["contacts"][0]
     pass_x = min(down_x + q_left_contact.center().x, gate_left - POLY_TO_ACTIV - pass_width // 2)
     pass_x -= pass_x % 10
+
+    # a wide pass gate moves the whole half inwards, so that it keeps half an active space from the cell edge
+    shift = max(0, ACTIV_SPACE // 2 - (pass_x + pass_width // 2 - passing["Activ"].top))
+    shift += -shift % 10
+    down_x, up_x, pass_x = down_x + shift, up_x + shift, pass_x + shift
+    gate_left, gate_right = gate_left + shift, gate_right + shift
+
     ground_contact = down["contacts"][1]
     ground_left, ground_right = down_x + ground_contact.left, down_x + ground_contact.right
     supply_contact = up["contacts"][1]
@@ -129,7 +157,8 @@ def draw(layout, sizes, name="bitcell"):
     # well tie and supply rail
     box(cell, "NWell", 0, well_bottom, width, height)
     box(cell, "Activ", NWELL_OVER_NTAP, tap_bottom, width - NWELL_OVER_NTAP, tap_top)
-    contact_row(cell, 300, width - 300, (tap_bottom + tap_top) // 2)
+    contact_row(cell, NWELL_OVER_NTAP + ACTIV_OVER_CONTACT, width - NWELL_OVER_NTAP - ACTIV_OVER_CONTACT,
+                (tap_bottom + tap_top) // 2)
     box(cell, "Metal1", 0, tap_bottom, width, height)
 
     # wordline poly across the cell
@@ -141,10 +170,16 @@ def draw(layout, sizes, name="bitcell"):
     word_strap = (0, word_y - METAL3_STRAP // 2, width, word_y + METAL3_STRAP // 2)
     box(cell, "Metal3", *word_strap)
 
-    # inverter gates through the gap
+    # inverter gates through the gap; above the upper tap a longer pull-down gate narrows to the pull-up's,
+    # because its overhang would end too close to the pull-up's active
+    joint = up_y + up["GatPoly"].bottom + 50
+    up_gate_right = up_x + up["GatPoly"].right
+    step = joint if up_gate_right == gate_right else min(joint, upper_row - 70 + CONTACT_PAD)
     for half in halves:
-        gate = half * db.Box(gate_left, down_top + 100, gate_right, up_y + up["GatPoly"].bottom + 50)
-        box(cell, "GatPoly", gate.left, gate.bottom, gate.right, gate.top)
+        for right, bottom, top in ((gate_right, down_top + 100, step), (up_gate_right, step, joint)):
+            if top > bottom:
+                gate = half * db.Box(gate_left, bottom, right, top)
+                box(cell, "GatPoly", gate.left, gate.bottom, gate.right, gate.top)
 
     # cross coupling: the right gate taps Q on the lower row, the left gate taps QB on the upper row
     right_tap = middle + 250
@@ -167,8 +202,9 @@ def draw(layout, sizes, name="bitcell"):
             shape = half * shape
             box(cell, "Metal1", shape.left, shape.bottom, shape.right, shape.top)
 
-        # implant out to the edge, so that mirrored neighbours merge rather than leave a narrow gap
-        implant = half * db.Box(0, up_y + up["pSD"].bottom, up_x + up["pSD"].right, up_y + up["pSD"].top)
+        # implant out to the edge and in to the middle, so that mirrored neighbours and the two halves merge
+        # rather than leave a narrow gap
+        implant = half * db.Box(0, up_y + up["pSD"].bottom, max(up_x + up["pSD"].right, middle), up_y + up["pSD"].top)
         box(cell, "pSD", implant.left, implant.bottom, implant.right, implant.top)
         point = half * db.Point(pass_x, bit_y)
         via(cell, 1, point.x, point.y)
@@ -200,7 +236,11 @@ def label_ports(cell, geometry):
 
 def main(sizes_path, out_path):
     layout = new_layout()
-    cell, geometry = draw(layout, load_sizes(sizes_path))
+    try:
+        cell, geometry = draw(layout, load_sizes(sizes_path))
+    except (GeometryError, SizesError) as error:
+        sys.stderr.write(f"bitcell: {error}\n")
+        sys.exit(1)
     label_ports(cell, geometry)
     write(layout, cell, out_path)
     print(f"bitcell {geometry['width'] / 1000:.3f} x {geometry['height'] / 1000:.3f} um")

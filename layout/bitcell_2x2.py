@@ -6,7 +6,9 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bitcell import BITLINE_WIDTH, draw
-from common import box, load_sizes, new_layout, pin_label, place, via, write
+from common import GeometryError, box, load_sizes, new_layout, pin_label, place, via, write
+
+from samsize.sizes import SizesError
 
 METAL4_WIDTH = 200
 
@@ -53,7 +55,11 @@ def tile(layout, sizes):
 
 def main(sizes_path, out_path):
     layout = new_layout()
-    array, geometry = tile(layout, load_sizes(sizes_path))
+    try:
+        array, geometry = tile(layout, load_sizes(sizes_path))
+    except (GeometryError, SizesError) as error:
+        sys.stderr.write(f"bitcell_2x2: {error}\n")
+        sys.exit(1)
     write(layout, array, out_path)
     print(f"bitcell_2x2 {2 * geometry['width'] / 1000:.3f} x {2 * geometry['height'] / 1000:.3f} um")
 

@@ -1,3 +1,5 @@
+import math
+import os
 import sys
 from pathlib import Path
 
@@ -9,6 +11,7 @@ if str(ROOT) not in sys.path:
 
 from samsize import sizes as sizes_file
 
+KIT = "ihp-sg13g2"
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 
@@ -32,6 +35,55 @@ PIN, LABEL = 2, 25
 CONTACT = 160
 CONTACT_SPACE = 180
 VIA = 190
+
+
+class GeometryError(ValueError):
+    """A size that a generator cannot draw clean."""
+
+
+def check_sizes(section, sizes, ranges, pieces=None, where=None):
+    """Refuse a missing key, a size outside its drawable range, or one off the grid of its pieces."""
+    pieces = pieces or {}
+    prefix = f"{where}: " if where else ""
+    for key, (least, greatest) in ranges.items():
+        name = f"{section}.{key}"
+        if key not in sizes:
+            raise GeometryError(f"{prefix}missing key {name}")
+        value = sizes[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise GeometryError(f"{prefix}{name} = {value!r} is not a number")
+        count = pieces.get(key, 1)
+        allowed = f"drawable {least:.2f} to {greatest:.2f} um"
+        if not least - 1e-9 <= value <= greatest + 1e-9:
+            raise GeometryError(f"{prefix}{name} = {value} um is outside the {allowed}")
+        if not sizes_file.on_grid(value / count):
+            grid = f"{sizes_file.GRID_UM * 1000:g} nm grid"
+            if count == 1:
+                raise GeometryError(f"{prefix}{name} = {value} um is off the {grid} ({allowed})")
+            raise GeometryError(f"{prefix}{name} = {value} um cannot be drawn as {count} pieces on the {grid} "
+                                f"({allowed} in steps of {count * sizes_file.GRID_UM * 1000:g} nm)")
+
+
+def load_kit():
+    """The kit's PCell library in a plain Python process; klayout -zz has it from KLAYOUT_PATH already."""
+    if db.Library.library_by_name(LIBRARY) is not None:
+        return
+    # the shell's KLAYOUT_PATH and PDK may name another kit, so each place is tried for the IHP library
+    folders = [folder for folder in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep) if folder]
+    if os.environ.get("PDK_ROOT"):
+        folders.append(os.path.join(os.environ["PDK_ROOT"], KIT, "libs.tech", "klayout"))
+    for folder in folders:
+        python = os.path.join(folder, "python")
+        if os.path.isdir(os.path.join(python, "sg13g2_pycell_lib")):
+            break
+    else:
+        raise RuntimeError(f"no {KIT} PCell library in KLAYOUT_PATH or under PDK_ROOT")
+    for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
+        if path not in sys.path:
+            sys.path.append(path)
+    import sg13g2_pycell_lib  # noqa: F401  registers the library
+    if db.Library.library_by_name(LIBRARY) is None:
+        raise RuntimeError(f"the {KIT} Python library under {python} did not register {LIBRARY}")
 
 
 def nm(value_um):
@@ -60,6 +112,7 @@ def box(cell, name, left, bottom, right, top):
 
 
 def device(layout, name, width_um, length_um):
+    load_kit()
     params = {"w": f"{width_um:.3f}u", "l": f"{length_um:.3f}u", "ng": "1"}
     cell = layout.create_cell(name, LIBRARY, params)
     if cell is None:

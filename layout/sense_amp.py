@@ -6,7 +6,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from common import CONTACT, CONTACT_SPACE, box, cut, device, layer, new_layout, pin_label, place, via, write
+from common import (CONTACT, CONTACT_SPACE, GeometryError, box, check_sizes, cut, device, layer, new_layout, pin_label,
+                    place, via, write)
 
 from samsize import sizes as sizes_file
 from samsize.model import devices as inventory
@@ -51,7 +52,7 @@ METAL_AREA = 144000
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 
 
-class LayoutError(ValueError):
+class LayoutError(GeometryError):
     pass
 
 
@@ -117,34 +118,77 @@ def least_length(area, width):
 STACK_PAD = least_length(METAL_AREA, WIRE) // 2
 
 
-def load_sizes(path):
-    """Sizes of the sense amplifier in um as {device: (kind, width, length)}, each checked against its bounds."""
+# sizes at which signoff's DRC and LVS find the cell clean, um
+DRAWABLE = {
+    "input_w": (0.30, 24.00),
+    "input_l": (0.13, 1.00),
+    "tail_w": (0.15, 16.00),
+    "tail_l": (0.13, 1.00),
+    "reset_w": (0.15, 4.00),
+    "reset_l": (0.13, 1.00),
+    "intermediate_w": (0.15, 8.00),
+    "intermediate_l": (0.13, 1.00),
+    "latch_nmos_w": (0.15, 16.00),
+    "latch_nmos_l": (0.13, 1.00),
+    "latch_pmos_w": (0.15, 16.00),
+    "latch_pmos_l": (0.13, 1.00),
+    "latch_tail_w": (0.15, 16.00),
+    "latch_tail_l": (0.13, 1.00),
+    "enable_nmos_w": (0.15, 4.00),
+    "enable_nmos_l": (0.13, 1.00),
+    "enable_pmos_w": (0.15, 8.00),
+    "enable_pmos_l": (0.13, 1.00),
+    "buffer_nmos_w": (0.15, 4.00),
+    "buffer_nmos_l": (0.13, 1.00),
+    "buffer_pmos_w": (0.15, 8.00),
+    "buffer_pmos_l": (0.13, 1.00),
+    "nand_nmos_w": (0.15, 4.00),
+    "nand_nmos_l": (0.13, 1.00),
+    "nand_pmos_w": (0.15, 4.00),
+    "nand_pmos_l": (0.13, 1.00),
+    "inverter_nmos_w": (0.15, 4.00),
+    "inverter_nmos_l": (0.13, 1.00),
+    "inverter_pmos_w": (0.15, 8.00),
+    "inverter_pmos_l": (0.13, 1.00),
+}
+
+
+def drawable():
+    """{key: (least, greatest)} in um of the sizes that the sense amplifier is drawn clean at."""
+    return dict(DRAWABLE)
+
+
+def pieces():
+    return {entry.keys[0]: entry.pieces for entry in inventory.DEVICES if entry.section == SECTION}
+
+
+def devices(section, where=None):
+    """Sizes of the sense amplifier in um as {device: (kind, width, length)}, a width split into its pieces."""
+    try:
+        check_sizes(SECTION, section, drawable(), pieces(), where)
+    except GeometryError as error:
+        raise LayoutError(str(error)) from None
+    found = {}
+    for entry in inventory.DEVICES:
+        if entry.section == SECTION:
+            width, length = (section[key] for key in entry.keys)
+            found[entry.name] = (entry.kind, round(width / entry.pieces, 3), length)
+    return found
+
+
+def read_section(path):
     try:
         section = sizes_file.load(path).get(SECTION)
     except sizes_file.SizesError as error:
         raise LayoutError(str(error)) from None
     if section is None:
         raise LayoutError(f"{path}: missing section [{SECTION}]")
-    found = {}
-    for entry in inventory.DEVICES:
-        if entry.section != SECTION:
-            continue
-        values = []
-        for key, (least, greatest) in zip(entry.keys, (entry.width_um, entry.length_um)):
-            if key not in section:
-                raise LayoutError(f"{path}: missing key {SECTION}.{key}")
-            value = section[key]
-            if not least - 1e-9 <= value <= greatest + 1e-9:
-                raise LayoutError(f"{path}: {SECTION}.{key} = {value} um is outside the drawable "
-                                  f"{least} to {greatest} um")
-            values.append(value)
-        width, length = values
-        piece = width / entry.pieces
-        if not sizes_file.on_grid(piece):
-            raise LayoutError(f"{path}: {SECTION}.{entry.keys[0]} = {width} um cannot be drawn as {entry.pieces} "
-                              f"pieces on the {sizes_file.GRID_UM * 1000:g} nm grid")
-        found[entry.name] = (entry.kind, round(piece, 3), length)
-    return found
+    return section
+
+
+def load_sizes(path):
+    """Sizes of the sense amplifier from a sizes file, each checked against what the generator draws."""
+    return devices(read_section(path), path)
 
 
 class Canvas:
@@ -461,8 +505,9 @@ def assign_tracks(nets):
     return tracks, spans
 
 
-def draw(layout, sizes):
-    """The sense amplifier; returns (cell, bounding box)."""
+def draw(layout, section):
+    """The sense amplifier from its section of the sizes; returns (cell, bounding box)."""
+    sizes = devices(section)
     top = layout.create_cell("sense_amp")
 
     # nmos row with the input pair at its left end, pmos row above, flipped
@@ -540,12 +585,13 @@ def draw(layout, sizes):
 
 def main(sizes_path, out_path):
     try:
-        sizes = load_sizes(sizes_path)
+        section = read_section(sizes_path)
+        devices(section, sizes_path)
     except LayoutError as error:
         sys.stderr.write(f"sense_amp: {error}\n")
         sys.exit(1)
     layout = new_layout()
-    cell, extent = draw(layout, sizes)
+    cell, extent = draw(layout, section)
     write(layout, cell, out_path)
     print(f"sense_amp {extent.width() / 1000:.3f} x {extent.height() / 1000:.3f} um")
 

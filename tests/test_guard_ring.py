@@ -254,7 +254,7 @@ def sizes_with(tmp_path, key, value):
     return path
 
 
-@pytest.mark.parametrize("key, value", [("tail_w", 8.00), ("tail_w", 0.30), ("input_l", 0.50), ("input_w", 1.02)])
+@pytest.mark.parametrize("key, value", [("tail_w", 16.00), ("tail_w", 0.15), ("input_l", 1.00), ("input_w", 0.30)])
 def test_generator_takes_sizes_at_the_bounds(tmp_path, key, value):
     _, width, length = sense_amp.load_sizes(sizes_with(tmp_path, key, value))[key[:-2]]
     drawn = length if key.endswith("_l") else width * (2 if key == "input_w" else 1)
@@ -262,9 +262,9 @@ def test_generator_takes_sizes_at_the_bounds(tmp_path, key, value):
 
 
 @pytest.mark.parametrize("key, value, message", [
-    ("tail_w", 8.01, "sense_amp.tail_w = 8.01 um is outside"),
-    ("tail_w", 0.29, "sense_amp.tail_w = 0.29 um is outside"),
-    ("input_l", 0.51, "sense_amp.input_l = 0.51 um is outside"),
+    ("tail_w", 16.01, "sense_amp.tail_w = 16.01 um is outside"),
+    ("tail_w", 0.14, "sense_amp.tail_w = 0.14 um is outside"),
+    ("input_l", 1.01, "sense_amp.input_l = 1.01 um is outside"),
     ("input_w", 1.01, "sense_amp.input_w = 1.01 um cannot be drawn as 2 pieces"),
     ("reset_w", 0.155, "sense_amp.reset_w = 0.155 um is off the 10 nm grid"),
     ("reset_w", '"wide"', "sense_amp.reset_w = 'wide' is not a number"),
@@ -283,7 +283,7 @@ def test_generator_refuses_a_missing_key(tmp_path):
 
 
 def test_generator_exits_with_the_key_named(tmp_path):
-    result, out = generate(tmp_path, sizes_with(tmp_path, "latch_pmos_w", 8.5))
+    result, out = generate(tmp_path, sizes_with(tmp_path, "latch_pmos_w", 16.5))
     assert result.returncode != 0
-    assert "sense_amp.latch_pmos_w = 8.5 um is outside" in result.stderr
+    assert "sense_amp.latch_pmos_w = 16.5 um is outside" in result.stderr
     assert not out.exists()
