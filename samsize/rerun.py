@@ -660,7 +660,8 @@ def main(argv=None):
         return 2
     wall = time.monotonic() - start
     command = shlex.join(["samsize", "rerun", *argv])
-    text = report(rows, args.name, command, args.sizes, wall, len(os.sched_getaffinity(0)), claim)
+    cores = min(args.workers, len(os.sched_getaffinity(0)))
+    text = report(rows, args.name, command, args.sizes, wall, cores, claim, args.folder)
     path = Path(args.runs) / f"rerun-{args.name}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
