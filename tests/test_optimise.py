@@ -365,3 +365,42 @@ def test_three_trials_on_the_real_benches_write_a_report_and_a_study(tmp_path):
     assert "ran 3 trials with seed 11" in text and "| access_ps |" in text
     assert (tmp_path / "runs" / "optimise-three.png").stat().st_size > 1000
     assert list((tmp_path / "studies" / "three").glob("*.toml"))
+
+
+def test_confirmation_adopts_only_a_measured_sigma_within_its_bound(fake, monkeypatch):
+    study = run_fake(fake / "study", 2)
+    draws = {0: [-8.4, 0.0, 8.4], 1: [-9.0, 0.0, 9.0]}
+    calls = []
+
+    def monte_carlo(sized, corner, seeds, folder, workers):
+        calls.append((corner, list(seeds)))
+        return draws[len(calls) - 1]
+    monkeypatch.setattr(optimise.offset, "monte_carlo", monte_carlo)
+    setup = optimise.prepare(CASES / "optimise.toml", CASES / "start.toml", optimise.DESIGN, ["tt"], 1,
+                             fake / "study")
+    setup.config["confirm"]["candidates"] = 2
+    rows = optimise.confirm(study, setup, out=lambda line: None)
+    assert [row["adopted"] for row in rows] == [True, False]
+    assert rows[0]["ratio"] == pytest.approx(8.4 / 6.0)
+    assert calls[0] == ("tt", [9001, 9002, 9003, 9004])
+    assert optimise.adopted(rows) == rows[0]["trial"]
+    assert optimise.adopted(list(reversed(rows))) == rows[0]["trial"]
+    assert optimise.adopted([{**rows[0], "adopted": False}]) is None
+
+
+def test_report_of_an_adopted_trial_beside_the_random_sampler(fake):
+    study = run_fake(fake / "study", 2)
+    other = optimise.optimise("fake-random", 2, 5, "random", corners=["tt"], workers=1,
+                              config_path=CASES / "optimise.toml", start_path=CASES / "start.toml",
+                              folder=fake / "random", batch=2, out=lambda line: None)
+    setup = optimise.prepare(CASES / "optimise.toml", CASES / "start.toml", optimise.DESIGN, ["tt"], 1,
+                             fake / "study")
+    best = optimise.best_feasible(study)
+    rows = [{"trial": best.number, "corner": "tt", "estimate": 6.0, "measured": 7.2, "ratio": 1.2,
+             "adopted": True}]
+    text = optimise.report("fake", "samsize optimise", 5, 2, 60.0, 1, study, setup, rows, other, best.number)
+    assert f"Trial {best.number} is adopted" in text
+    assert "| 1.200 | yes |" in text
+    assert "random over TPE: 1.000" in text
+    path = optimise.write_choice(study, setup, best, "fake", fake / "study")
+    assert "trial" in path.read_text() and (fake / "study" / "chosen.json").is_file()

@@ -29,7 +29,7 @@ The default study is what `make optimise` runs. Its two studies took 12.4 min of
 
 ## Optimiser figures against the re-run
 
-Trial 1 of each study is the signed-off design. Its optimiser figures are set beside `samsize rerun design/sizes.toml --name design` (runs/rerun-design.md), which ran the signed-off decks with their 2 ps step limit and 40 mismatch samples on seeds 7001 to 7040. The optimiser runs the slice benches with a 5 ps step limit and fits the read SNM's mismatch on seeds 8001 to 8040.
+Trial 1 of each study is the signed-off design. `samsize rerun build/optimise/default/best.toml --name default --optimiser build/optimise/default/best.json --workers 6` re-ran it as the default study's best trial (runs/rerun-default.md), and its figures equal those of `samsize rerun design/sizes.toml --name design` (runs/rerun-design.md). The optimiser's figures are set beside that re-run, which ran the signed-off decks with their 2 ps step limit and 40 mismatch samples on seeds 7001 to 7040. The optimiser runs the slice benches with a 5 ps step limit and fits the read SNM's mismatch on seeds 8001 to 8040.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot | fs_hot at 1.08 V |
 |---|---|---|---|---|---|---|
