@@ -30,7 +30,7 @@ xsa dl dlb sae dout vdd 0 sense_amp
 cload dout 0 10f
 
 .control
-tran 1p 5300p
+tran 1p 6200p
 let supply = @vsupply[dc]
 let half = supply / 2
 let low = supply / 10
@@ -42,9 +42,10 @@ meas tran sae_rise_2 when v(sae)=half rise=3
 meas tran dout_before_rise find v(dout) when v(sae)=half rise=2
 meas tran dout_before_fall find v(dout) when v(sae)=half rise=3
 
-* each decision must have moved DOUT within 900 ps of SAE, or it has no delay
-let settled_rise = sae_rise_1 + 900p
-let settled_fall = sae_rise_2 + 900p
+* each decision must have moved DOUT before the next SAE, or it has no delay; the output latch holds DOUT after
+* SAE falls, so a decision slower than SAE's high time is still seen
+let settled_rise = sae_rise_1 + 1800p
+let settled_fall = sae_rise_2 + 1800p
 meas tran dout_after_rise find v(dout) at=$&settled_rise
 meas tran dout_after_fall find v(dout) at=$&settled_fall
 let decided = dout_after_rise gt high and dout_after_fall lt low
