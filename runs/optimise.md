@@ -12,7 +12,7 @@ No trial met every target, so no sizes were adopted and design/sizes.toml is unc
 | default, random | 20 | 15 | 501.7 ps (trial 1, the signed-off sizes) | trial 1 |
 | long, TPE | 60, of which 10 interrupted | 20 | 377.3 ps (trial 48) | trial 48 |
 
-A trial is broken when a read, a write or a decision of the amplifier did not complete, or the amplifier did not hold, decide or flip in its offset search. These studies ran with the sense-delay bench's earlier check, which judged DOUT 900 ps after SAE rose, and a few of the trials counted as not deciding had DOUT part of the way at that instant (trials 13 and 14 of the default study, for example). They may have decided later, but at over 900 ps they miss the sense-delay target either way. The bench now judges DOUT just before the next SAE. Most broken trials had an amplifier that did not decide in its delay bench. The first batch of each study holds the two enqueued points (the hand model's start and the signed-off sizes) and eight points drawn at random, and 7 of its 10 trials were broken. In the third, fifth and sixth batches of the long study 2, 2 and 1 were broken (the fourth was interrupted), so TPE learns to avoid them.
+A trial is broken when a read, a write or a decision of the amplifier did not complete, or the amplifier did not hold, decide or flip in its offset search. These studies ran with the sense-delay bench's earlier check, which judged DOUT 900 ps after SAE rose, and a few of the trials counted as not deciding had DOUT part of the way at that instant at one corner or more (trials 0, 2, 3, 7, 8 and 16 of the default study, among others). They may have decided later, but at over 900 ps they miss the sense-delay target either way. The bench now judges DOUT just before the next SAE. Most broken trials had an amplifier that did not decide in its delay bench. The first batch of each study holds the two enqueued points (the hand model's start and the signed-off sizes) and eight points drawn at random, and 7 of its 10 trials were broken. In the third, fifth and sixth batches of the long study 2, 2 and 1 were broken (the fourth was interrupted), so TPE learns to avoid them.
 
 Trial 48 of the long study is the fastest working amplifier found. Its latch NMOS pair is narrowed from 2.00 to 0.47 um, its buffer is widened (1.55 and 2.41 um against 1.00 um), and t_sae is 415 ps. Its offset estimate rises to 9.9 mV (target 8.5 mV) and its signed read SNM falls to 95.5 mV (target 135 mV), so it is not a better design than the signed-off one. The sense-delay row therefore stays open in signoff/pending.
 
