@@ -5,6 +5,8 @@ BUILD ?= build
 
 export PDK ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# the generators import the layout and samsize packages of this checkout
+export KLAYOUT_PYTHONPATH := $(CURDIR)
 
 LAYOUTS = bitcell bitcell_2x2 sense_amp
 
@@ -53,7 +55,7 @@ optimise: $(BUILD)/.installed
 
 # the project's own rule: the input pair inside a closed substrate-tie ring
 guard-ring: $(BUILD)/gds/sense_amp.gds
-	$(PYTHON) layout/rules/guard_ring.py $(BUILD)/gds/sense_amp.gds
+	$(PYTHON) -m layout.rules.guard_ring $(BUILD)/gds/sense_amp.gds
 
 model: $(BUILD)/.installed
 	$(PYTHON) -m samsize.cli model --sizes $(SIZES) --build $(BUILD)

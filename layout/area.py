@@ -1,12 +1,7 @@
 import math
-import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import bitcell
-import sense_amp
-from common import GeometryError, new_layout
+from layout import bitcell, sense_amp
+from layout.common import GeometryError, new_layout
 
 ROWS, COLUMNS = 8, 4
 

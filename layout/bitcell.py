@@ -1,12 +1,9 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from common import (CONTACT, VIA, GeometryError, box, check_sizes, contact_row, contacts, device, layer, load_sizes,
-                    new_layout, nm, pin_label, place, via, write)
+from layout.common import (CONTACT, VIA, GeometryError, box, check_sizes, contact_row, contacts, device, layer,
+                           load_sizes, new_layout, nm, pin_label, place, via, write)
 
 from samsize.sizes import SizesError
 

@@ -1,12 +1,9 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from bitcell import BITLINE_WIDTH, draw
-from common import GeometryError, box, load_sizes, new_layout, pin_label, place, via, write
+from layout.bitcell import BITLINE_WIDTH, draw
+from layout.common import GeometryError, box, load_sizes, new_layout, pin_label, place, via, write
 
 from samsize.sizes import SizesError
 

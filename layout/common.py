@@ -5,10 +5,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
 from samsize import sizes as sizes_file
 
 KIT = "ihp-sg13g2"

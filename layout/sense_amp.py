@@ -1,13 +1,10 @@
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from common import (CONTACT, CONTACT_SPACE, GeometryError, box, check_sizes, cut, device, layer, new_layout, pin_label,
-                    place, via, write)
+from layout.common import (CONTACT, CONTACT_SPACE, GeometryError, box, check_sizes, cut, device, layer, new_layout,
+                           pin_label, place, via, write)
 
 from samsize import sizes as sizes_file
 from samsize.model import devices as inventory

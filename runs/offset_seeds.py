@@ -6,7 +6,7 @@ Usage: python3 runs/offset_seeds.py [CORNER]
 import statistics
 import sys
 
-from samsize import ROOT, sizes
+from samsize import project, sizes
 from samsize.model import offset
 
 # signoff's seeds, the sense-amplifier study's and the re-run's
@@ -16,12 +16,12 @@ SAMPLES = 40
 
 def main(argv):
     corner = argv[0] if argv else "fs_hot"
-    sized = sizes.load(ROOT / "design" / "sizes.toml")
+    sized = sizes.load(project.path("design", "sizes.toml"))
     print("| seeds | sigma (mV) | mean (mV) |")
     print("|---|---|---|")
     for first in FIRST_SEEDS:
         values = offset.monte_carlo(sized, corner, range(first, first + SAMPLES),
-                                    ROOT / "build" / "offset_seeds" / str(first), workers=2)
+                                    project.path("build", "offset_seeds", str(first)), workers=2)
         print(f"| {first} to {first + SAMPLES - 1} | {statistics.stdev(values):.2f} | {statistics.fmean(values):.2f} |")
 
 

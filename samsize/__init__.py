@@ -1,5 +1,1 @@
 """Sizing of the read and write path of a small 6T SRAM on IHP SG13G2."""
-
-from pathlib import Path
-
-ROOT = Path(__file__).resolve().parent.parent

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from samsize import ROOT, pattern, sizes, stimulus
+from samsize import pattern, project, sizes, stimulus
 
 CELLS = ["bitcell", "bitcell_2x2", "sense_amp", "precharge", "column_mux", "write_driver", "slice"]
 BENCHES = ["snm", "sa_offset", "sa_delay", "pattern", "read", "write", "write_trip", "leakage"]
@@ -15,7 +15,7 @@ def um(value):
 
 
 def environment():
-    loader = jinja2.FileSystemLoader(ROOT / "templates")
+    loader = jinja2.FileSystemLoader(project.path("templates"))
     return jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 

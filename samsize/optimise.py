@@ -16,13 +16,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from samsize import ROOT, measure, netlist, parametric, sim, sizes, stimulus
+from samsize import measure, netlist, parametric, project, sim, sizes, stimulus
 from samsize.model import devices, offset
 
-CONFIG = ROOT / "design" / "optimise.toml"
-DESIGN = ROOT / "design" / "sizes.toml"
-START = ROOT / "build" / "model" / "start.toml"
-STUDIES = ROOT / "build" / "optimise"
+CONFIG = Path("design") / "optimise.toml"
+DESIGN = Path("design") / "sizes.toml"
+START = Path("build") / "model" / "start.toml"
+STUDIES = Path("build") / "optimise"
+REPORTS = Path("build") / "reports"
 SEARCHED = ("bitcell", "precharge", "column_mux", "write_driver", "sense_amp")
 GRID_UM = 0.01
 LOW_SUPPLY = sim.Corner("fs_hot_1v08", "fs", 1.08, 125.0)
@@ -67,8 +68,8 @@ class OptimiseError(RuntimeError):
 
 # configuration
 
-def load_config(path=CONFIG):
-    path = Path(path)
+def load_config(path=None):
+    path = project.folder(path, CONFIG)
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
@@ -592,6 +593,8 @@ class Setup:
 
 def prepare(config_path, start_path, design_path, corners, workers, folder):
     config = load_config(config_path)
+    start_path = project.folder(start_path, START)
+    design_path = project.folder(design_path, DESIGN)
     try:
         start = tomllib.loads(Path(start_path).read_text())
     except FileNotFoundError:
@@ -656,14 +659,14 @@ def refit(study, setup, best_sizes, batch):
     return batch
 
 
-def optimise(name, trials, seed, sampler="tpe", resume=False, corners=None, workers=None, config_path=CONFIG,
-             start_path=START, design_path=DESIGN, folder=None, batch=None, out=print):
+def optimise(name, trials, seed, sampler="tpe", resume=False, corners=None, workers=None, config_path=None,
+             start_path=None, design_path=None, folder=None, batch=None, out=print):
     """Run or resume one study up to its trial count. Returns the study."""
     if not isinstance(trials, int) or trials < 1:
         raise OptimiseError(f"trials must be a count of at least 1, not {trials!r}")
     corners = corners or list(sim.load_corners())
     workers = workers or os.cpu_count() or 1
-    folder = Path(folder or STUDIES / name)
+    folder = project.folder(folder, STUDIES, name)
     setup = prepare(config_path, start_path, design_path, corners, workers, folder)
     config = setup.config
     size = batch or config["study"]["batch"]
@@ -732,15 +735,8 @@ def suggest_start(setup):
 
 
 def layout_area():
-    """The layout generators' area module, which lives beside them in layout/."""
-    import importlib.util
-    path = ROOT / "layout" / "area.py"
-    spec = importlib.util.spec_from_file_location("samsize_layout_area", path)
-    if spec is None or not path.is_file():
-        raise OptimiseError(f"{path}: no area function of the layout generators")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    from layout import area
+    return area
 
 
 # confirmation of the offset estimate (design review O3), adoption and the report
@@ -996,12 +992,24 @@ def main(argv=None):
     parser.add_argument("--corners", help="comma-separated corners (default: every corner of the specification)")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--batch", type=int)
-    parser.add_argument("--config", default=str(CONFIG))
-    parser.add_argument("--start", default=str(START))
-    parser.add_argument("--sizes", default=str(DESIGN))
-    parser.add_argument("--studies", default=str(STUDIES), help="folder of the study folders (default: build/optimise)")
-    parser.add_argument("--runs", default=str(ROOT / "runs"), help="folder of the report (default: runs)")
+    parser.add_argument("--config", help="the optimiser's counts and targets (default: design/optimise.toml)")
+    parser.add_argument("--start", help="the hand model's start point and bounds (default: build/model/start.toml)")
+    parser.add_argument("--sizes", help="the sizes file whose cycle and load every candidate keeps "
+                        "(default: design/sizes.toml)")
+    parser.add_argument("--studies", help="folder of the study folders (default: build/optimise)")
+    parser.add_argument("--runs", help="folder of the report (default: build/reports; pass runs to keep it)")
+    parser.add_argument("--root", help="the samsize project (default: the one that holds the current directory)")
     args = parser.parse_args(argv)
+    try:
+        project.use(args.root)
+    except project.ProjectError as error:
+        print(f"samsize: {error}", file=sys.stderr)
+        return 2
+    args.config = project.folder(args.config, CONFIG)
+    args.start = project.folder(args.start, START)
+    args.sizes = project.folder(args.sizes, DESIGN)
+    args.studies = project.folder(args.studies, STUDIES)
+    args.runs = project.folder(args.runs, REPORTS)
     if not re.fullmatch(r"[A-Za-z0-9_-]+", args.name):
         print(f"samsize optimise: name {args.name!r} must be letters, digits, - and _", file=sys.stderr)
         return 2

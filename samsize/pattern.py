@@ -4,9 +4,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from samsize import ROOT, stimulus
+from samsize import project, stimulus
 
-VECTORS = ROOT / "tests" / "cases" / "pattern.vec"
+VECTORS = Path("tests") / "cases" / "pattern.vec"
 FIELDS = ("step", "operation", "row", "column", "data")
 NUMBER = re.compile(r"[0-9]+")
 
@@ -29,8 +29,8 @@ def word(cycle):
     return stimulus.COLUMNS * cycle.row + cycle.column
 
 
-def load(path=VECTORS):
-    path = Path(path)
+def load(path=None):
+    path = Path(path) if path is not None else project.path(VECTORS)
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -86,6 +86,6 @@ def value(text, count, what, where):
     return int(text)
 
 
-def context(path=VECTORS):
+def context(path=None):
     """Template variables of the pattern bench."""
     return {"vectors": load(path)}

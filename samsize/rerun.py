@@ -17,12 +17,12 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from samsize import ROOT, measure, netlist, sim, sizes
+from samsize import measure, netlist, project, sim, sizes
 from samsize.model import offset
 
-CONFIG = ROOT / "signoff" / "slice.toml"
-RUNS = ROOT / "build" / "rerun"
-REPORTS = ROOT / "runs"
+CONFIG = Path("signoff") / "slice.toml"
+RUNS = Path("build") / "rerun"
+REPORTS = Path("build") / "reports"
 
 # signoff draws from seed 1, the offset model from 101 and the optimiser from 8001 and 9001, so this set stays apart
 FIRST_SEED = 7001
@@ -210,10 +210,10 @@ def to_goal(entry, where):
 
 def load_config(config=None):
     """Corners, benches, binding rows and goals of a sign-off configuration and the limits file it includes."""
-    config = Path(config or CONFIG)
+    config = project.folder(config, CONFIG)
     data = read_toml(config)
     include = data.get("include")
-    limits = ROOT / include if include else config
+    limits = project.path(include) if include else config
     parts = [(limits, read_toml(limits)), (config, data)] if include else [(config, data)]
     try:
         corners = sim.load_corners(limits)
@@ -492,7 +492,7 @@ def run(sizes_path, name, optimiser=None, folder=None, workers=None, corners=Non
         if unknown:
             raise RerunError(f"{claim.path}: figure {', '.join(unknown)} is no row of the re-run")
 
-    base = empty(Path(folder) if folder is not None else RUNS / name)
+    base = empty(project.folder(folder, RUNS, name))
     netlist.render(sizes_path, base)
     used = sorted({spec.bench for spec in plan.specs})
     decks, posts, names = {}, {}, {}
@@ -596,13 +596,12 @@ def corner_table(rows):
 
 
 def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    return project.shown(path)
 
 
 def report(rows, name, command, sizes_path, wall_s, cores, optimiser=None, folder=None):
     """The re-run's report in Markdown."""
-    folder = Path(folder) if folder is not None else RUNS / name
+    folder = project.folder(folder, RUNS, name)
     seeds = sorted({row.seeds for row in rows if row.seeds})
     drawn = " and ".join(f"{last - first + 1} samples on seeds {first} to {last}" for first, last in seeds)
     text = [f"# Re-run {name}", "",
@@ -645,8 +644,15 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice processes at once (default {WORKERS})")
     parser.add_argument("--corners", help="corners with commas between them, in place of each row's")
     parser.add_argument("--folder", help="run folder (default: build/rerun/NAME)")
-    parser.add_argument("--runs", default=str(REPORTS), help="folder of the report (default: runs)")
+    parser.add_argument("--runs", help="folder of the report (default: build/reports; pass runs to keep it)")
+    parser.add_argument("--root", help="the samsize project (default: the one that holds the current directory)")
     args = parser.parse_args(argv)
+    try:
+        project.use(args.root)
+    except project.ProjectError as error:
+        print(f"samsize: {error}", file=sys.stderr)
+        return 2
+    args.runs = project.folder(args.runs, REPORTS)
     corners = [item.strip() for item in args.corners.split(",")] if args.corners is not None else None
     if args.workers < 1:
         parser.error("--workers must be 1 or more")

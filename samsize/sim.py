@@ -11,10 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from samsize import ROOT
+from samsize import project
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-LIMITS = ROOT / "signoff" / "slice.limits.toml"
+LIMITS = Path("signoff") / "slice.limits.toml"
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|could not find a valid modelname|undefined parameter|no such vector|"
@@ -45,9 +45,9 @@ class Outcome:
     lines: list = field(default_factory=list)
 
 
-def load_corners(path=LIMITS):
+def load_corners(path=None):
     """The named corners of a limits file, in its order."""
-    path = Path(path)
+    path = Path(path) if path is not None else project.path(LIMITS)
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
@@ -72,10 +72,10 @@ def load_corners(path=LIMITS):
     return corners
 
 
-def corner(name, path=LIMITS):
+def corner(name, path=None):
     found = load_corners(path)
     if name not in found:
-        raise SimError(f"unknown corner {name!r}; {path} has {', '.join(found)}")
+        raise SimError(f"unknown corner {name!r}; {path or LIMITS} has {', '.join(found)}")
     return found[name]
 
 

@@ -1,29 +1,21 @@
 import copy
-import importlib.util
 import math
 import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from samsize import ROOT, sizes
+from layout import area
+from samsize import sizes
 from samsize.model import devices
 
+ROOT = Path(__file__).resolve().parent.parent
 LAYOUT = ROOT / "layout"
 CASES = ROOT / "tests" / "cases"
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-area = load("slice_area", LAYOUT / "area.py")
 DESIGN = {section: dict(table) for section, table in sizes.load(ROOT / "design" / "sizes.toml").items()}
 UPPER = {section: dict(table) for section, table in sizes.load(CASES / "bitcell_upper.toml").items()}
 
@@ -36,7 +28,8 @@ def design_with(section, key, value):
 
 def generate(tmp_path, cell, sizes_path):
     out = tmp_path / f"{cell}.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
+                       KLAYOUT_PYTHONPATH=str(ROOT))
     result = subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes_path}", "-rd", f"out={out}", "-r",
                              str(LAYOUT / f"{cell}.py")], capture_output=True, text=True, cwd=ROOT, env=environment)
     return result, out
@@ -204,7 +197,7 @@ def test_generator_exits_with_the_key_named(tmp_path, value):
 
 def test_missing_kit_is_an_error(tmp_path):
     environment = dict(os.environ, KLAYOUT_PATH="", PDK_ROOT=str(tmp_path / "nokit"))
-    script = f"import sys; sys.path.insert(0, {str(LAYOUT)!r}); import common; common.load_kit()"
-    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, env=environment)
+    script = "from layout import common; common.load_kit()"
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, env=environment, cwd=ROOT)
     assert result.returncode != 0
     assert "no ihp-sg13g2 PCell library in KLAYOUT_PATH or under PDK_ROOT" in result.stderr

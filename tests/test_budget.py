@@ -1,11 +1,13 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, sizes
+from samsize import sizes
 from samsize.model import budget
 from samsize.model.budget import BudgetError
 
+ROOT = Path(__file__).resolve().parent.parent
 SIZES = sizes.load(ROOT / "tests" / "cases" / "slice_sizes.toml")
 GATE = {"nmos": 1.0, "pmos": 1.2}
 JUNCTION = {"nmos": 0.5, "pmos": 0.6}

@@ -1,12 +1,14 @@
 import tomllib
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, sim
+from samsize import sim
 from samsize.model import capacitance
 from samsize.model.capacitance import LAYERS, CapacitanceError
 from samsize.sim import SimError
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZES = CASES / "slice_sizes.toml"
 DEVICES = tomllib.loads((CASES / "caps_devices.toml").read_text())

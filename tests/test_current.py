@@ -1,15 +1,17 @@
 import json
 import math
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from samsize import ROOT, netlist, sim
+from samsize import netlist, sim
 from samsize.model import current
 from samsize.model.current import Coefficients, CurrentError
 from samsize.sim import Outcome, SimError
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 START_SIZES = tomllib.loads((CASES / "slice_sizes.toml").read_text())["bitcell"]
 

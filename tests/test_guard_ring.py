@@ -1,31 +1,21 @@
-import importlib.util
 import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from samsize import ROOT
+from layout import sense_amp
+from layout.rules import guard_ring
 
-RULE = ROOT / "layout" / "rules" / "guard_ring.py"
+ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = ROOT / "layout" / "sense_amp.py"
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0)}
 
 # ring of the small cases, nm
 WIDTH, HEIGHT, RING = 6000, 4000, 300
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-guard_ring = load("guard_ring", RULE)
-sense_amp = load("sense_amp_layout", GENERATOR)
 
 
 def shape(cell, name, box):
@@ -102,7 +92,8 @@ def build(tmp_path, outside=False, ring=True, pair=True, gates=True, well=False,
 
 
 def run(path):
-    return subprocess.run([sys.executable, str(RULE), str(path)], capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "layout.rules.guard_ring", str(path)], capture_output=True, text=True,
+                          cwd=ROOT)
 
 
 def gap_of(line):
@@ -224,14 +215,15 @@ def test_pair_cell_without_gates_is_an_error(tmp_path):
 
 
 def test_wrong_arguments_are_an_error():
-    result = subprocess.run([sys.executable, str(RULE)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "layout.rules.guard_ring"], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 2
     assert "usage" in result.stderr
 
 
 def generate(tmp_path, sizes):
     out = tmp_path / "sense_amp.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
+                       KLAYOUT_PYTHONPATH=str(ROOT))
     result = subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"out={out}", "-r", str(GENERATOR)],
                             capture_output=True, text=True, cwd=ROOT, env=environment)
     return result, out

@@ -1,12 +1,14 @@
 import tomllib
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, cli, sizes
+from samsize import cli, sizes
 from samsize.model import checks, hand, start
 from samsize.model.devices import DEVICES
 from samsize.sim import SimError
 
+ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "sizes.toml"
 CORNERS = ["tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot"]
 

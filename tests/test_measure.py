@@ -1,11 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from samsize import ROOT, measure
+from samsize import measure
 from samsize.measure import MeasureError
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = measure.Path(__file__).parent / "cases"
 
 

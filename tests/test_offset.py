@@ -1,11 +1,13 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, sizes
+from samsize import sizes
 from samsize.model import offset, pelgrom
 from samsize.model.offset import OffsetError
 
+ROOT = Path(__file__).resolve().parent.parent
 SIZED = {name: dict(table) for name, table in sizes.load(ROOT / "design" / "sizes.toml").items()}
 COEFFICIENTS = {
     "nmos": pelgrom.Coefficients("nmos", 5.0, 0.0, 0.0, 0.5, 0.0, 0.0),

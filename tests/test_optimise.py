@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, measure, optimise, sim
+from samsize import measure, optimise, sim
 from samsize.optimise import OptimiseError
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "optimise"
 
 

@@ -2,13 +2,15 @@ import copy
 import math
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, measure, netlist, parametric, sim, sizes, stimulus
+from samsize import measure, netlist, parametric, sim, sizes, stimulus
 from samsize.model import devices
 from samsize.parametric import ParametricError
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "design" / "sizes.toml"
 SECOND = CASES / "parametric_sizes.toml"

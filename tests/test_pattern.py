@@ -1,11 +1,13 @@
 import dataclasses
 import re
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, netlist, pattern, sim, sizes, stimulus
+from samsize import netlist, pattern, sim, sizes, stimulus
 from samsize.pattern import PatternError
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "sizes.toml"
 WRITES = "0 write 0 0 1\n1 write 0 1 0\n"

@@ -1,12 +1,14 @@
 import json
 import math
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, sim
+from samsize import sim
 from samsize.model import pelgrom
 from samsize.model.pelgrom import Coefficients, Point
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 # made by: python3 -m samsize.model.pelgrom --summary tests/cases/pelgrom_points.json

@@ -1,11 +1,13 @@
 import math
 import shutil
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, measure, rerun, sim
+from samsize import measure, rerun, sim
 from samsize.rerun import RerunError, Row
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CONFIG = CASES / "rerun" / "slice.toml"
 SIZES = ROOT / "design" / "sizes.toml"

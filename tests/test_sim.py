@@ -1,11 +1,13 @@
 import os
 import stat
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, netlist, sim
+from samsize import netlist, sim
 from samsize.sim import SimError
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 STACK = CASES / "harness_stack.sp"
 CORNERS = ["tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot"]

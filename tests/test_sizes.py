@@ -1,10 +1,12 @@
 import re
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, netlist, sizes
+from samsize import netlist, sizes
 from samsize.sizes import SizesError
 
+ROOT = Path(__file__).resolve().parent.parent
 GOOD = (ROOT / "design" / "sizes.toml").read_text()
 
 

@@ -1,9 +1,11 @@
 import re
+from pathlib import Path
 
 import pytest
 
-from samsize import ROOT, netlist, sim, sizes, stimulus
+from samsize import netlist, sim, sizes, stimulus
 
+ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "sizes.toml"
 BENCHES = ["read", "write", "write_trip", "leakage"]
 SLICE_BENCHES = ["read", "write", "leakage"]

@@ -1,13 +1,15 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from samsize import ROOT, sim
+from samsize import sim
 from samsize.model import swing
 from samsize.model.swing import CellCurrent, SwingError, Trace, Wordline
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SLICE = CASES / "slice_sizes.toml"
 

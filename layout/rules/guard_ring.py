@@ -6,9 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from common import LAYERS  # noqa: E402
+from layout.common import LAYERS
 
 PAIR_CELL = "sense_amp_input_pair"
 SIDES = ("bottom", "top", "left", "right")

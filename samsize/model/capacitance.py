@@ -15,11 +15,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from samsize import ROOT, netlist, sim
+from samsize import netlist, project, sim
 from samsize import sizes as sizes_file
 from samsize.sim import SimError
 
-RUNS = ROOT / "build" / "current_caps"
+RUNS = Path("build") / "current_caps"
 
 ROWS = 8
 COLUMNS = 4
@@ -147,7 +147,7 @@ def render(template, folder, name, **context):
 _devices = {}
 
 
-def device_caps_ff(sizes, corner, folder=RUNS / "device_caps"):
+def device_caps_ff(sizes, corner, folder=None):
     """Each device's capacitance on its line in fF, and the levels in V of the inner nodes, at one corner.
 
     A drain on a line counts cdd + cgdol + cjd, a source css + cgsol + cjs, and a gate cgg + cgdol + cgsol: the
@@ -156,19 +156,19 @@ def device_caps_ff(sizes, corner, folder=RUNS / "device_caps"):
     at = sim.as_corner(corner)
     key = (sizes_tag(sizes), at)
     if key not in _devices:
-        run = Path(folder) / key[0]
+        run = project.folder(folder, RUNS, "device_caps") / key[0]
         deck = render(DEVICE_BENCH, run / "deck", "device_caps.sp", sizes=sizes)
         _devices[key] = sim.run(deck, run / at.name, at, figures=DEVICE_FIGURES + LEVELS)
     return dict(_devices[key])
 
 
-def node_caps_ff(sizes, corner, folder=RUNS / "node_cap"):
+def node_caps_ff(sizes, corner, folder=None):
     """The same devices measured by an AC current into each line at FREQUENCY_HZ, inner nodes held at their
     operating-point levels; {figure: (operating point fF, AC fF)}."""
     sizes = slice_sizes(sizes)
     at = sim.as_corner(corner)
     found = device_caps_ff(sizes, at)
-    run = Path(folder) / sizes_tag(sizes)
+    run = project.folder(folder, RUNS, "node_cap") / sizes_tag(sizes)
     deck = render(NODE_BENCH, run / "deck", f"node_cap_{at.name}.sp", sizes=sizes, frequency=FREQUENCY_HZ,
                   pinned={name: found[name] for name in LEVELS})
     measured = sim.run(deck, run / at.name, at, figures=DEVICE_FIGURES)
@@ -177,9 +177,10 @@ def node_caps_ff(sizes, corner, folder=RUNS / "node_cap"):
 
 # wire
 
-def layers(corner, limits=sim.LIMITS):
+def layers(corner, limits=None):
     """Layer capacitances at the corner's extraction corner; a corner with no cap entry is nominal."""
     at = sim.as_corner(corner)
+    limits = project.folder(limits, sim.LIMITS)
     try:
         entries = tomllib.loads(Path(limits).read_text()).get("corner", [])
     except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
@@ -351,7 +352,7 @@ def subckt_ports(path):
     raise CapacitanceError(f"{path}: no .subckt line")
 
 
-def tile_node_ff(path, probe, corner, folder=RUNS / "node_cap" / "tile"):
+def tile_node_ff(path, probe, corner, folder=None):
     """Total small-signal capacitance in fF of one bitline port of an extracted bitcell tile, devices and wiring,
     with every wordline low, every bitline and VDD at VDD, and each cell holding VDD on its BL side."""
     path = Path(path).resolve()
@@ -373,7 +374,7 @@ def tile_node_ff(path, probe, corner, folder=RUNS / "node_cap" / "tile"):
                 if re.fullmatch(r"qb?_\d+_\d+", node)}
     tile = {"netlist": str(path), "cell": cell, "ports": ports, "levels": levels, "probe": probe,
             "nodesets": nodesets}
-    run = Path(folder) / f"{cell}_{probe}"
+    run = project.folder(folder, RUNS, "node_cap", "tile") / f"{cell}_{probe}"
     deck = render(NODE_BENCH, run / "deck", "node_cap.sp", tile=tile, frequency=FREQUENCY_HZ)
     return sim.run(deck, run / at.name, at, figures=[probe.lower()])[probe.lower()]
 

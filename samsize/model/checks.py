@@ -5,10 +5,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from samsize import ROOT, netlist, sim, sizes
+from samsize import netlist, project, sim, sizes
 from samsize.model import hand, swing
 
-RUNS = ROOT / "build" / "model" / "checks"
+RUNS = Path("build") / "model" / "checks"
 CORNERS = ("tt", "ss_hot")
 GOAL = 0.20
 
@@ -33,7 +33,8 @@ def bench(deck, folder, corner, bitline_ff, dataline_ff):
     return sim.batch(deck, Path(folder) / corner, corner, [parameters], swing.FIGURES)[0].figures
 
 
-def compare(sizes_path, folder=RUNS):
+def compare(sizes_path, folder=None):
+    folder = project.folder(folder, RUNS)
     sized, results, limited = hand.run(sizes_path)
     start_path = hand.write_start(Path(folder) / "start.toml", sized, sizes_path, limited)
     deck = swing.render_bench(start_path, folder)
@@ -54,10 +55,11 @@ def compare(sizes_path, folder=RUNS):
 SLICE_FIGURES = {"read": ["access_ps", "bl_diff_mv", "wl_to_sae_ps"], "write": ["write_ps"]}
 
 
-def compare_slice(sizes_path, build=ROOT / "build" / "model" / "slice_checks", corners=CORNERS):
+def compare_slice(sizes_path, build=None, corners=CORNERS):
     """The model's differential at the bench's own SAE time, its access and its write budget, against the read and
     write benches of the slice at the sizes of the design file."""
     sized = {name: dict(table) for name, table in sizes.load(sizes_path).items()}
+    build = project.folder(build, "build", "model", "slice_checks")
     netlist.render(sizes_path, build)
     rows = []
     for corner in corners:
@@ -79,10 +81,11 @@ def compare_slice(sizes_path, build=ROOT / "build" / "model" / "slice_checks", c
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m samsize.model.checks",
                                      description="Hand model against the transient swing bench at tt and ss_hot.")
-    parser.add_argument("--sizes", default=str(ROOT / "design" / "sizes.toml"))
+    parser.add_argument("--sizes", help="sizes file (default: design/sizes.toml of the project)")
     parser.add_argument("--slice", action="store_true",
                         help="compare with the read and write benches of the slice instead of the swing bench")
     args = parser.parse_args(argv)
+    args.sizes = args.sizes or project.path("design", "sizes.toml")
     try:
         rows = compare_slice(args.sizes) if args.slice else compare(args.sizes)
     except (sim.SimError, sizes.SizesError, swing.SwingError, hand.ModelError) as error:

@@ -25,14 +25,14 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from samsize import ROOT, netlist, sim
+from samsize import netlist, project, sim
 from samsize.model.devices import device
 from samsize.sim import SimError
 
-CACHE = ROOT / "build" / "model" / "current.json"
-RUNS = ROOT / "build" / "current_caps"
+CACHE = Path("build") / "model" / "current.json"
+RUNS = Path("build") / "current_caps"
 BENCH = "benches/read_current.sp.j2"
-DESIGN_SIZES = ROOT / "design" / "sizes.toml"
+DESIGN_SIZES = Path("design") / "sizes.toml"
 
 KEYS = ("pass_gate_w", "pass_gate_l", "pull_down_w", "pull_down_l")
 REFERENCE_L_UM = 0.13
@@ -173,7 +173,7 @@ def render(folder, bitcell_sizes, characterise):
 
 
 def design_bitcell():
-    return check_sizes(tomllib.loads(DESIGN_SIZES.read_text())["bitcell"])
+    return check_sizes(tomllib.loads(project.path(DESIGN_SIZES).read_text())["bitcell"])
 
 
 def sweep_names(prefix):
@@ -202,9 +202,10 @@ def characterise(deck, folder, at):
     }
 
 
-def simulate_read_ua(bitcell_sizes, corner, folder=RUNS / "read_current" / "fresh"):
+def simulate_read_ua(bitcell_sizes, corner, folder=None):
     """A fresh DC run of the read stack, in uA."""
     at = sim.as_corner(corner)
+    folder = project.folder(folder, RUNS, "read_current", "fresh")
     deck = render(Path(folder) / "deck", check_sizes(bitcell_sizes), False)
     return sim.run(deck, Path(folder) / at.name, at, figures=["iread"])["iread"]
 
@@ -220,7 +221,7 @@ def kit_files():
 @functools.cache
 def cache_key(corners):
     digest = hashlib.sha256()
-    digest.update((ROOT / "templates" / BENCH).read_bytes())
+    digest.update(project.path("templates", BENCH).read_bytes())
     digest.update(json.dumps({
         "corners": [asdict(at) for at in corners],
         "grid": grid(),
@@ -249,9 +250,10 @@ def points_from(outcomes, where):
     return points
 
 
-def build(cache=CACHE, folder=RUNS / "read_current", workers=2):
+def build(cache=None, folder=None, workers=2):
     """Fit every corner of the limits file and characterise the devices; writes and returns the cache."""
     corners = list(sim.load_corners().values())
+    folder = project.folder(folder, RUNS, "read_current")
     candidates = grid()
     deck = render(Path(folder) / "deck", candidates[0], False)
     outcomes = sim.sweep(deck, Path(folder) / "grid", corners, candidates, ["iread"], workers=workers)
@@ -264,7 +266,7 @@ def build(cache=CACHE, folder=RUNS / "read_current", workers=2):
         table[at.name] = {"coefficients": asdict(fitted.coefficients), "points": fitted.points,
                           "rms_pct": fitted.rms_pct, "worst_pct": fitted.worst_pct, **found}
     data = {"key": cache_key(tuple(corners)), "corners": table}
-    cache = Path(cache)
+    cache = project.folder(cache, CACHE)
     cache.parent.mkdir(parents=True, exist_ok=True)
     partial = cache.with_suffix(f".{os.getpid()}.tmp")
     partial.write_text(json.dumps(data, indent=1))
@@ -275,11 +277,11 @@ def build(cache=CACHE, folder=RUNS / "read_current", workers=2):
 _loaded = {}
 
 
-def model(corner, cache=CACHE):
+def model(corner, cache=None):
     """The cached fit and device figures of one corner; a cache made from other benches, corners, grid or kit
     models is rebuilt."""
     at = sim.as_corner(corner)
-    cache = Path(cache)
+    cache = project.folder(cache, CACHE)
     corners = tuple(sim.load_corners().values())
     key = cache_key(corners)
     data = _loaded.get(cache)
@@ -359,7 +361,7 @@ def compare(bitcell_sizes, corners=None):
     return rows
 
 
-def validate(count=40, seed=7, folder=RUNS / "read_current" / "validate", workers=2):
+def validate(count=40, seed=7, folder=None, workers=2):
     """The fit against fresh DC runs at `count` random sizes off the fit grid, one process per corner:
     {corner: (worst error %, rms error %)}."""
     generator = np.random.default_rng(seed)
@@ -371,6 +373,7 @@ def validate(count=40, seed=7, folder=RUNS / "read_current" / "validate", worker
             least, greatest = entry.width_um if key.endswith("_w") else entry.length_um
             sizes[key] = round(float(generator.uniform(least, greatest)), 2)
         candidates.append(sizes)
+    folder = project.folder(folder, RUNS, "read_current", "validate")
     deck = render(Path(folder) / "deck", candidates[0], False)
     outcomes = sim.sweep(deck, folder, list(sim.load_corners()), candidates, ["iread"], workers=workers)
     table = {}
@@ -383,7 +386,7 @@ def validate(count=40, seed=7, folder=RUNS / "read_current" / "validate", worker
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m samsize.model.current")
     parser.add_argument("command", choices=["fit", "compare", "validate"])
-    parser.add_argument("--sizes", default=str(DESIGN_SIZES))
+    parser.add_argument("--sizes", help="sizes file (default: design/sizes.toml of the project)")
     args = parser.parse_args(argv)
     try:
         if args.command == "fit":
@@ -400,7 +403,7 @@ def main(argv=None):
             for name, (worst, rms) in validate().items():
                 print(f"{name}: worst {worst:.2f} %, rms {rms:.2f} % over random sizes")
         else:
-            bitcell = tomllib.loads(Path(args.sizes).read_text())["bitcell"]
+            bitcell = tomllib.loads(project.folder(args.sizes, DESIGN_SIZES).read_text())["bitcell"]
             print("corner    fitted (uA)  simulated (uA)  difference (%)")
             for name, fitted, simulated in compare(bitcell):
                 print(f"{name:8s}  {fitted:11.2f}  {simulated:14.2f}  {100 * (fitted / simulated - 1):+14.2f}")

@@ -4,11 +4,11 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from samsize import ROOT, netlist, sim, sizes
+from samsize import netlist, project, sim, sizes
 from samsize.model import budget, capacitance, current, pelgrom, start, swing
 from samsize.model.devices import DEVICES, TIMING
 
-RUNS = ROOT / "build" / "model"
+RUNS = Path("build") / "model"
 UNIT_BENCH = "benches/unit_caps.sp.j2"
 UNIT_FIGURES = ["gate_nmos_ff_um", "gate_pmos_ff_um", "gate_off_nmos_ff_um", "junction_nmos_ff_um", "junction_pmos_ff_um",
                 "half_drive_pmos_ua_um"]
@@ -40,7 +40,8 @@ class Corner:
     write: dict
 
 
-def unit_figures(corner, folder=RUNS / "unit"):
+def unit_figures(corner, folder=None):
+    folder = project.folder(folder, RUNS, "unit")
     deck = Path(folder) / "unit_caps.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(netlist.environment().get_template(UNIT_BENCH).render())

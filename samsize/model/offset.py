@@ -11,10 +11,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from samsize import ROOT, measure, netlist, sim, sizes
+from samsize import measure, netlist, project, sim, sizes
 from samsize.model import pelgrom
 
-RUNS = ROOT / "build" / "model" / "offset"
+RUNS = Path("build") / "model" / "offset"
 SHIFT_V = 0.01
 
 # pair: (kind of each device, size keys); the buffer's shift moves the threshold of one whole inverter
@@ -90,10 +90,10 @@ def pair_sigma_mv(sized, pair, coefficients):
     return sigmas[0] if len(sigmas) == 1 else math.sqrt(sum(sigma ** 2 for sigma in sigmas)) / 2
 
 
-def estimate(sized, corner, coefficients, folder=RUNS, workers=None):
+def estimate(sized, corner, coefficients, folder=None, workers=None):
     """Offset estimate at one corner: a nominal run and one run per pair with SHIFT_V on its A side."""
     at = sim.as_corner(corner)
-    base = Path(folder) / at.name
+    base = project.folder(folder, RUNS) / at.name
     names = [None, *PAIRS]
     jobs = [lambda name=name: offset_mv(sized, at, base / (name or "nominal"), name, SHIFT_V if name else 0.0)
             for name in names]
@@ -115,17 +115,17 @@ def coefficients():
     return {kind: pelgrom.fit(kind) for kind in ("nmos", "pmos")}
 
 
-def monte_carlo(sized, corner, seeds, folder=RUNS / "monte_carlo", workers=None):
+def monte_carlo(sized, corner, seeds, folder=None, workers=None):
     """Offsets in mV of whole-amplifier mismatch samples, one process and seed each."""
     at = sim.as_corner(corner)
-    base = Path(folder) / at.name
+    base = project.folder(folder, RUNS, "monte_carlo") / at.name
     jobs = [lambda seed=seed: offset_mv(sized, at, base / f"sample_{seed}", seed=seed) for seed in seeds]
     values = sim.parallel(jobs, workers)
     sim.check_spread(values, f"offset samples in {base}")
     return values
 
 
-def hand_factor(sized, corner, folder=RUNS / "hand"):
+def hand_factor(sized, corner, folder=None):
     """Referral factor of the intermediate pair by hand: the input stage turns an input difference into a
     difference of its output currents of gm/Id times it, and both outputs fall together until the intermediate
     devices release the latch, about VDD less their threshold, so the factor is 1 / (gm/Id (VDD - Vth)). The input
@@ -134,6 +134,7 @@ def hand_factor(sized, corner, folder=RUNS / "hand"):
 
     Returns (least factor, greatest factor, gm/Id at the start and at the end in 1/V, the fall in V)."""
     at = sim.as_corner(corner)
+    folder = project.folder(folder, RUNS, "hand")
     deck = Path(folder) / "deck" / "input_stage.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(netlist.environment().get_template("benches/input_stage.sp.j2").render(sizes=sized,
@@ -147,14 +148,14 @@ def hand_factor(sized, corner, folder=RUNS / "hand"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m samsize.model.offset",
                                      description="Offset estimate of the sense amplifier at each corner.")
-    parser.add_argument("--sizes", default=str(ROOT / "design" / "sizes.toml"))
+    parser.add_argument("--sizes", help="sizes file (default: design/sizes.toml of the project)")
     parser.add_argument("--corners", nargs="*")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--monte-carlo", type=int, metavar="SAMPLES",
                         help="compare the estimate with this many whole-amplifier samples (seeds 101 on)")
     args = parser.parse_args(argv)
     try:
-        sized = {name: dict(table) for name, table in sizes.load(args.sizes).items()}
+        sized = {name: dict(table) for name, table in sizes.load(project.folder(args.sizes, "design", "sizes.toml")).items()}
         fitted = coefficients()
         if args.monte_carlo:
             for corner in args.corners or ["tt"]:
@@ -174,7 +175,7 @@ def main(argv=None):
         print("|---|---|" + "---|" * len(PAIRS) + "---|---|")
         for corner in corners:
             clean = estimate(sized, corner, fitted, workers=args.workers)
-            half = estimate(half_pair(sized), corner, fitted, folder=RUNS / "half_width", workers=args.workers)
+            half = estimate(half_pair(sized), corner, fitted, folder=project.path(RUNS, "half_width"), workers=args.workers)
             cells = " | ".join(f"{share.factor:.3f} x {share.pair_sigma_mv:.2f}" for share in clean.shares.values())
             print(f"| {corner} | {clean.nominal_mv:.2f} | {cells} | {clean.sigma_mv:.2f} | {half.sigma_mv:.2f} |")
     except (OffsetError, sim.SimError, sizes.SizesError) as error:

@@ -17,12 +17,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from samsize import ROOT, netlist, sim
+from samsize import netlist, project, sim
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 TEMPLATE = "benches/pairs.sp.j2"
-RUNS = ROOT / "build" / "pelgrom"
-CACHE = ROOT / "build" / "model" / "pelgrom.json"
+RUNS = Path("build") / "pelgrom"
+CACHE = Path("build") / "model" / "pelgrom.json"
 
 PAIRS = 200
 CORNER = "tt"
@@ -123,7 +123,7 @@ def check_peaks(log, count, sweep_end, where):
 
 def measure(kind, w_um, l_um, seed, folder=None, pairs=PAIRS, at=CORNER, mismatch=True):
     """One process of pairs at one size and seed. A set without spread raises SimError naming the run folder."""
-    folder = Path(folder) if folder else RUNS / folder_name(kind, w_um, l_um, seed)
+    folder = project.folder(folder, RUNS, folder_name(kind, w_um, l_um, seed))
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "pairs.sp"
     deck.write_text(render(kind, w_um, l_um, pairs))
@@ -151,7 +151,7 @@ def measure(kind, w_um, l_um, seed, folder=None, pairs=PAIRS, at=CORNER, mismatc
 
 def bench_key(pairs=PAIRS, at=CORNER):
     """What a cached point depends on besides its size and seed."""
-    template = (ROOT / "templates" / TEMPLATE).read_text()
+    template = project.path("templates", TEMPLATE).read_text()
     models = [(sim.kit_models() / "models" / name).read_text() for name in KIT_FILES]
     text = json.dumps([template, models, THRESHOLD_CURRENT_A, STEP_V, pairs, str(sim.as_corner(at))], sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()
@@ -197,8 +197,9 @@ def to_record(point):
             "delta_vt_mv": list(point.delta_vt_mv), "delta_beta_pct": list(point.delta_beta_pct)}
 
 
-def points(kind, grid, cache=CACHE, runs=RUNS, pairs=PAIRS, at=CORNER, workers=2):
+def points(kind, grid, cache=None, runs=None, pairs=PAIRS, at=CORNER, workers=2):
     """Points of one kind at each (w um, l um, seed) of grid, from the cache where it holds them."""
+    cache, runs = project.folder(cache, CACHE), project.folder(runs, RUNS)
     device(kind)
     key = bench_key(pairs, at)
     cached = read_cache(cache, key)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from samsize import ROOT, measure, netlist, sim, sizes
+from samsize import measure, netlist, project, sim, sizes
 
 # wordline driver pull-up of the reference macro, over a 2.0 um pull-down (l = 0.13 um), and the row it drives
 DRIVER_PMOS_W_UM = 4.0
@@ -323,9 +323,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m samsize.model.swing",
                                      description="Swing model against the transient swing bench.")
     parser.add_argument("corners", nargs="+")
-    parser.add_argument("--sizes", default=str(ROOT / "tests/cases/slice_sizes.toml"))
-    parser.add_argument("--build", default=str(ROOT / "build/swing"))
+    parser.add_argument("--sizes", help="sizes file (default: tests/cases/slice_sizes.toml of the project)")
+    parser.add_argument("--build", help="run folder (default: build/swing)")
     args = parser.parse_args(argv)
+    args.sizes = project.folder(args.sizes, "tests", "cases", "slice_sizes.toml")
+    args.build = project.folder(args.build, "build", "swing")
     try:
         table = compare(args.corners, args.sizes, args.build)
     except (SwingError, sim.SimError, sizes.SizesError) as error:
