@@ -1,46 +1,42 @@
 """Time 50 candidates of one bench at one corner: one ngspice process each, against one model load for all.
 
-Usage: python3 runs/harness.py DECK PARAMETER LEAST GREATEST FIGURE [CORNER]
+Usage: python3 runs/harness.py BENCH PARAMETER LEAST GREATEST FIGURE [CORNER], BENCH being read_current or swing
 """
 
 import os
-import re
 import sys
 import time
 from pathlib import Path
 
-from samsize import sim
+from samsize import project, sim
+from samsize.model import current, swing
 
 CANDIDATES = 50
 
 
-def with_parameter(deck, index, name, value):
-    text = Path(deck).read_text()
-    text, count = re.subn(rf"(?m)^(\.param\s.*\b{name}\s*=\s*)\S+", rf"\g<1>{value:.6g}", text)
-    if count != 1:
-        raise SystemExit(f"{deck}: no single .param line sets {name}")
-    copy = Path(deck).with_name(f"{Path(deck).stem}_benchmark_{index}.sp")
-    copy.write_text(text)
-    return copy
+def deck_of(bench):
+    if bench == "read_current":
+        return current.render(current.design_bitcell(), False)
+    if bench == "swing":
+        return swing.render_bench(project.path("build", "model", "start.toml"),
+                                  project.path("build", "harness_benchmark", "swing"))
+    raise SystemExit(f"no bench {bench!r}; benches are read_current and swing")
 
 
 def main(argv):
-    deck, name, least, greatest, figure = argv[:5]
+    bench, name, least, greatest, figure = argv[:5]
     corner = argv[5] if len(argv) > 5 else "tt"
-    deck = Path(deck).resolve()
+    deck = deck_of(bench)
     least, greatest = float(least), float(greatest)
     values = [least + (greatest - least) * index / (CANDIDATES - 1) for index in range(CANDIDATES)]
-    root = Path("build/harness_benchmark") / deck.stem
+    root = project.path("build", "harness_benchmark", bench)
 
-    # the edited copies sit beside the original so that relative includes still resolve
+    # one candidate per process loads the models each time
     start = time.perf_counter()
     single = []
     for index, value in enumerate(values):
-        copy = with_parameter(deck, index, name, value)
-        try:
-            single.append(sim.run(copy, root / f"single_{index}", corner, figures=[figure])[figure])
-        finally:
-            copy.unlink()
+        outcome = sim.batch(deck, root / f"single_{index}", corner, [{name: value}], [figure])[0]
+        single.append(outcome.figures[figure])
     one_each = time.perf_counter() - start
 
     start = time.perf_counter()
@@ -49,10 +45,10 @@ def main(argv):
 
     largest = max(abs(outcome.figures[figure] - value) / max(abs(value), 1e-30)
                   for outcome, value in zip(outcomes, single))
-    print(f"| bench | corner | candidates | one process each (s) | one model load (s) | ratio | cores |")
-    print(f"|---|---|---|---|---|---|---|")
-    print(f"| {deck.stem} | {corner} | {CANDIDATES} | {one_each:.2f} | {one_load:.2f} | "
-          f"{one_each / one_load:.1f} | {os.cpu_count()} |")
+    print("| bench | corner | candidates | one process each (s) | one model load (s) | ratio | cores |")
+    print("|---|---|---|---|---|---|---|")
+    print(f"| {bench} | {corner} | {CANDIDATES} | {one_each:.2f} | {one_load:.2f} | "
+          f"{one_each / one_load:.1f} | {len(os.sched_getaffinity(0))} |")
     print(f"largest relative difference of {figure} between the two ways: {largest:.2e}")
 
 

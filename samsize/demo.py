@@ -34,9 +34,9 @@ def run(sizes_path, build, corner="tt"):
     """Render, simulate the snm bench nominally and plot both butterflies with their squares. Returns the PNG's
     path and the read and hold SNM in mV."""
     build = Path(build)
-    netlist.render(sizes_path, build)
+    deck = netlist.decks(sizes_path, build)["snm"]
     folder = build / "demo" / f"snm_{corner}"
-    sim.run(build / "benches" / "snm.sp", folder, corner)
+    sim.run(deck, folder, corner)
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 4.5), sharey=True)
     margins = {}

@@ -231,15 +231,6 @@ class Result:
     area: dict | None = None
 
 
-def coarse(deck, step_ps):
-    """The deck with its transient step limit raised, for the search only."""
-    text = deck.read_text()
-    text, count = re.subn(r"(?m)^(tran\s+\S+\s+\S+\s+0\s+)\S+$", lambda match: f"{match[1]}{step_ps:g}p", text)
-    if count != 1:
-        raise OptimiseError(f"{deck}: {count} transient lines with a step limit, not one")
-    deck.write_text(text)
-
-
 def conditions(corners, low_supply=True):
     found = [sim.as_corner(item) for item in corners]
     if low_supply and any(item.name == "fs_hot" for item in found):
@@ -312,8 +303,9 @@ def evaluate(candidates, corners, folder, config, coefficients, workers):
     for sized in candidates:
         parametric.check_fixed(candidates[0], sized)
     decks = parametric.render(candidates[0], folder / "decks")
+    # the search runs the slice benches with a coarser step limit than signoff
     for bench in ("read", "write"):
-        coarse(decks[bench], config["simulation"]["step_limit_ps"])
+        decks[bench] = decks[bench].with_step(config["simulation"]["step_limit_ps"])
     parameters = [parametric.parameter_names(sized) for sized in candidates]
     at = [sim.as_corner(item) for item in corners]
 
@@ -429,8 +421,7 @@ def fit_snm(sized, corners, folder, config, workers):
     folder = Path(folder)
     netlist_folder = folder / "netlist"
     sizes_path = sizes.dump(sized, folder / "sizes.toml", "candidate of samsize optimise, for the read SNM fit")
-    netlist.render(sizes_path, netlist_folder)
-    deck = netlist_folder / "benches" / "snm.sp"
+    deck = netlist.decks(sizes_path, netlist_folder)["snm"]
     count, first = config["snm"]["samples"], config["snm"]["first_seed"]
     fitted = {}
     for condition in conditions(corners):

@@ -5,9 +5,7 @@ import math
 import re
 from pathlib import Path
 
-import jinja2
-
-from samsize import measure, netlist, pattern, sizes, stimulus
+from samsize import measure, netlist, sizes, stimulus
 from samsize.model import devices
 
 SECTIONS = ("bitcell", "precharge", "column_mux", "write_driver", "sense_amp")
@@ -17,8 +15,6 @@ BENCHES = ("read", "write", "sa_delay", "snm")
 # sa_offset is left out because it alters its own parameter and resets inside its search, and it writes a trial
 # file of fixed name
 SUPPORTED = ("read", "write", "sa_delay", "snm", "write_trip", "leakage", "pattern")
-
-SNM_CURVES = ("read_q", "read_qb", "hold_q", "hold_qb")
 
 
 class ParametricError(ValueError):
@@ -228,67 +224,25 @@ def timing(sized):
 
 def context(sized):
     """Jinja2 context of the templates, with the searched sizes as parameters."""
-    sizes_of = symbolic(sized)
-    return dict(c=sizes_of["bitcell"], sizes=sizes_of, um=um, waveforms=waveforms, timing=timing,
-                **pattern.context())
-
-
-def parameter_lines(names):
-    return ["* searched sizes (um) and t_sae (ps), altered for each candidate",
-            *(f".param {name}={value:.10g}" for name, value in names.items())]
-
-
-def with_parameters(text, names, bench):
-    lines = text.split("\n")
-    found = [index for index, line in enumerate(lines) if re.fullmatch(r"\.param\s+vdd\s*=\s*\S+\s*", line)]
-    if len(found) != 1:
-        raise ParametricError(f"{bench}: expected one .param vdd line, found {len(found)}")
-    at = found[0] + 1
-    return "\n".join(lines[:at] + parameter_lines(names) + lines[at:])
-
-
-def snm_candidate_files(text):
-    """Each candidate writes its own butterfly curves, named by $samsize_candidate that sim.batch sets.
-
-    The deck is therefore run by sim.batch only. sim.run fails on it, because the variable is not set."""
-    text, count = re.subn(r"(?m)^(wrdata\s+snm_(\w+))\.txt\b", r"\1_{$samsize_candidate}.txt", text)
-    curves = re.findall(r"(?m)^wrdata\s+snm_(\w+)_\{\$samsize_candidate\}\.txt", text)
-    if count != len(SNM_CURVES) or sorted(curves) != sorted(SNM_CURVES):
-        raise ParametricError(f"snm: expected wrdata of {', '.join(SNM_CURVES)}, found {', '.join(curves)}")
-    return text
+    return netlist.context(symbolic(sized), um=um, waveforms=waveforms, timing=timing)
 
 
 def render(sized, folder, benches=BENCHES):
-    """Write folder/cells/*.spice and folder/benches/<bench>.sp with the searched sizes as parameters.
-
-    Returns {bench: deck path}."""
+    """Write folder/cells/*.spice with the searched sizes as parameters. Returns {bench: Deck}, each of which
+    declares the parameters at this candidate's values."""
     unknown = [bench for bench in benches if bench not in SUPPORTED]
     if unknown:
         raise ParametricError(f"no parametric form of bench {unknown[0]!r}; there is one of {', '.join(SUPPORTED)}")
-    names = parameter_names(sized)
+    names = tuple(parameter_names(sized).items())
     values = context(sized)
-    env = netlist.environment()
     folder = Path(folder)
-    for kind in ("cells", "benches"):
-        (folder / kind).mkdir(parents=True, exist_ok=True)
-
-    def rendered(template):
-        try:
-            return env.get_template(template).render(**values)
-        except jinja2.UndefinedError as error:
-            raise ParametricError(f"{template}: {error}") from None
-
-    for cell in netlist.CELLS:
-        (folder / "cells" / f"{cell}.spice").write_text(rendered(f"cells/{cell}.spice.j2"))
-
-    decks = {}
-    for bench in benches:
-        text = with_parameters(rendered(f"benches/{bench}.sp.j2"), names, bench)
-        if bench == "snm":
-            text = snm_candidate_files(text)
-        deck = folder / "benches" / f"{bench}.sp"
-        deck.write_text(text)
-        decks[bench] = deck
+    try:
+        netlist.write_cells(values, folder / "cells")
+        decks = {bench: netlist.Deck(f"benches/{bench}.sp.j2", values, folder / "cells", names) for bench in benches}
+        for deck in decks.values():
+            deck.text(deck.run())
+    except netlist.RenderError as error:
+        raise ParametricError(str(error)) from None
     return decks
 
 

@@ -494,12 +494,14 @@ def run(sizes_path, name, optimiser=None, folder=None, workers=None, corners=Non
 
     base = empty(project.folder(folder, RUNS, name))
     netlist.render(sizes_path, base)
+    rendered = netlist.decks(sizes_path, base)
     used = sorted({spec.bench for spec in plan.specs})
     decks, posts, names = {}, {}, {}
     for bench in used:
-        decks[bench] = base / "benches" / Path(plan.benches[bench]["deck"]).name
-        if not decks[bench].is_file():
-            raise RerunError(f"bench {bench}: {decks[bench]} was not rendered")
+        template = Path(plan.benches[bench]["deck"]).stem
+        if template not in rendered:
+            raise RerunError(f"bench {bench}: its deck {plan.benches[bench]['deck']} has no template in templates/benches")
+        decks[bench] = rendered[template]
         posts[bench] = post_step(bench, plan.benches[bench])
         names[bench] = sorted({spec.quantity for spec in plan.specs if spec.bench == bench})
 

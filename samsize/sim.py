@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from samsize import project
+from samsize import netlist, project
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LIMITS = Path("signoff") / "slice.limits.toml"
@@ -20,8 +20,8 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"unable to open|could not find a valid modelname|undefined parameter|no such vector|"
                    r"^\s*meas\w*\s.*failed|out of interval|not available or has zero length", re.I | re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-BEGIN = "samsize-candidate"
-END = "samsize-candidate-end"
+BEGIN = netlist.BEGIN
+END = netlist.END
 
 
 class SimError(RuntimeError):
@@ -92,7 +92,7 @@ def kit_models():
 def model_line(process, mismatch=False):
     if process not in PROCESSES:
         raise SimError(f"unknown process corner {process!r}")
-    return f".lib cornerMOSlv.lib mos_{process}{'_mismatch' if mismatch else ''}"
+    return netlist.Run(process, mismatch).models
 
 
 def as_corner(value):
@@ -103,52 +103,32 @@ def as_corner(value):
     return corner(value)
 
 
-def prepare(deck, folder, at="tt", mismatch=False, seed=None, control=None):
-    """Copy a deck into its run folder with the corner's model section, supply, temperature and seed.
+def as_deck(deck, folder):
+    """A Deck, or a deck template given by its path."""
+    if isinstance(deck, netlist.Deck):
+        return deck
+    try:
+        return netlist.Deck.of_file(deck)
+    except netlist.RenderError as error:
+        raise SimError(f"{error} (run folder {folder})") from None
 
-    control replaces the body of the deck's .control block when given."""
-    deck, folder = Path(deck), Path(folder)
+
+def prepare(deck, folder, at="tt", mismatch=False, seed=None, candidates=None):
+    """Render a deck into its run folder for the corner's model section, supply, temperature and seed, beside the
+    kit's .spiceinit. With candidates, the .control block runs once for each of them."""
+    folder = Path(folder)
+    deck = as_deck(deck, folder)
     at = as_corner(at)
-    if not deck.is_file():
-        raise SimError(f"{deck}: no such deck (run folder {folder})")
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice's own num_threads (2 by default) overrides OMP_NUM_THREADS
     init = (kit_models() / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
-    text = deck.read_text()
-
-    text, count = re.subn(r"(?im)^\.lib\s+\S*cornerMOSlv\.lib\s+\S+\s*$", model_line(at.process, mismatch), text)
-    if count != 1:
-        raise SimError(f"{deck}: expected one .lib line of cornerMOSlv.lib, found {count} (run folder {folder})")
-    text = re.sub(r"(?im)^\.include\s+(\S+)", lambda match: f".include {(deck.parent / match[1]).resolve()}", text)
-    text, count = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={at.vdd:g}", text)
-    if count == 0:
-        text = text.replace("\n", f"\n.param vdd={at.vdd:g}\n", 1)
-
-    settings = f".temp {at.temp:g}\n"
-    if seed is not None:
-        settings += f".option seed={int(seed)}\n"
-    if "\n.control" not in text:
-        raise SimError(f"{deck}: no .control block (run folder {folder})")
-    head, rest = text.split("\n.control", 1)
-    if control is not None:
-        if "\n.endc" not in rest:
-            raise SimError(f"{deck}: .control block has no .endc (run folder {folder})")
-        rest = "\n" + control.rstrip("\n") + "\n.endc" + rest.split("\n.endc", 1)[1]
-    text = head + "\n" + settings + ".control" + rest
-
-    run_deck = folder / deck.name
-    run_deck.write_text(text)
-    return run_deck
-
-
-def control_body(deck):
-    """The lines of a deck's .control block, without quit or exit."""
-    text = Path(deck).read_text()
-    found = re.search(r"(?ms)^\.control\s*\n(.*?)^\.endc", text)
-    if not found:
-        raise SimError(f"{deck}: no .control block")
-    return [line for line in found[1].splitlines() if line.strip().lower() not in ("quit", "exit")]
+    try:
+        run = deck.run(process=at.process, mismatch=mismatch, vdd=at.vdd, temp=at.temp, seed=seed,
+                       candidates=None if candidates is None else tuple(candidates))
+        return deck.write(folder, run)
+    except netlist.RenderError as error:
+        raise SimError(f"{error} (run folder {folder})") from None
 
 
 def launch(run_deck):
@@ -206,28 +186,14 @@ def run(deck, folder, at="tt", mismatch=False, seed=None, figures=()):
     return values
 
 
-def alter_lines(parameters):
-    return [f"alterparam {name} = {value:.6g}" for name, value in parameters.items()]
-
-
 def batch(deck, folder, at, candidates, figures, strict=True):
     """Run every candidate in one ngspice process with one model load.
 
-    The deck's .control block is repeated for each candidate after alterparam and reset. Each candidate's
+    The deck's .control block is rendered once for each candidate after alterparam and reset. Each candidate's
     output is bracketed by printed markers, so an error or a missing figure is charged to it alone."""
-    deck, folder = Path(deck), Path(folder)
-    if not deck.is_file():
-        raise SimError(f"{deck}: no such deck (run folder {folder})")
-    body = control_body(deck)
-    lines = []
-    for index, parameters in enumerate(candidates):
-        # destroy frees the candidate's plots, which would otherwise slow every later analysis
-        # samsize_candidate names each candidate's own output files
-        lines += [f"echo {BEGIN} {index}", f"set samsize_candidate = {index}", *alter_lines(parameters), "reset",
-                  *body, "destroy all",
-                  f"echo {END} {index}"]
-    lines.append("quit")
-    run_deck = prepare(deck, folder, at, control="\n".join(lines))
+    folder = Path(folder)
+    candidates = [dict(parameters) for parameters in candidates]
+    run_deck = prepare(deck, folder, at, candidates=candidates)
     code, log = launch(run_deck)
 
     blocks = split_blocks(log, len(candidates))

@@ -227,9 +227,7 @@ def test_fit_holds_off_its_grid(tmp_path):
 def test_swapped_stack_is_caught(tmp_path):
     # the bench drawn with the pass-gate and pull-down widths exchanged
     swapped = {**START_SIZES, "pass_gate_w": START_SIZES["pull_down_w"], "pull_down_w": START_SIZES["pass_gate_w"]}
-    text = netlist.environment().get_template(current.BENCH).render(c=swapped, characterise=False)
-    deck = tmp_path / "read_current.sp"
-    deck.write_text(text)
+    deck = netlist.Deck(current.BENCH, netlist.context(c=swapped, characterise=False))
     simulated = sim.run(deck, tmp_path / "tt", "tt", figures=["iread"])["iread"]
     assert current.read_current_ua(START_SIZES, "tt") / simulated - 1 > 0.03
 

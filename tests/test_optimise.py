@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from samsize import measure, optimise, sim
+from samsize import measure, netlist, optimise, sim
 from samsize.optimise import OptimiseError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -239,14 +239,16 @@ def test_missing_figure_without_a_failure_report_is_an_error():
     assert physical is None and "not printed" in error
 
 
-def test_coarse_step_needs_exactly_one_transient(tmp_path):
+def test_coarse_step_is_rendered_into_the_transient(tmp_path):
     deck = tmp_path / "deck.sp"
-    deck.write_text("* deck\n.control\ntran 2p 9000p 0 1.97p\n.endc\n")
-    optimise.coarse(deck, 4.97)
-    assert "tran 2p 9000p 0 4.97p" in deck.read_text()
-    deck.write_text("* deck\n.control\nop\n.endc\n")
-    with pytest.raises(OptimiseError, match="not one"):
-        optimise.coarse(deck, 4.97)
+    deck.write_text("* deck\n{{ run.header() }}\n{% call run.control() %}\ntran 2p 9000p 0 {{ run.step('1.97p') }}\n"
+                    "{% endcall %}\n")
+    assert "tran 2p 9000p 0 1.97p" in netlist.Deck.of_file(deck).text()
+    coarse = netlist.Deck.of_file(deck).with_step(4.97)
+    assert "tran 2p 9000p 0 4.97p" in coarse.text(coarse.run())
+    deck.write_text("* deck\n{{ run.header() }}\n{% call run.control() %}\nop\n{% endcall %}\n")
+    with pytest.raises(netlist.RenderError, match="no transient takes the step limit"):
+        netlist.Deck.of_file(deck).text(netlist.Run(step_ps=4.97))
 
 
 # studies with the simulation replaced, so that the bookkeeping runs in a moment

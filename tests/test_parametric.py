@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "design" / "sizes.toml"
 SECOND = CASES / "parametric_sizes.toml"
 SNM_CASE = CASES / "snm_tt"
+CURVES = ("read_q", "read_qb", "hold_q", "hold_qb")
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.I)
@@ -86,7 +87,8 @@ def substituted(text, names):
 
 def without_parameter_block(text, names):
     lines = text.split("\n")
-    block = parametric.parameter_lines(names)
+    block = ["* searched sizes (um) and t_sae (ps), altered for each candidate",
+             *(f".param {name}={value:.10g}" for name, value in names.items())]
     at = lines.index(".param vdd=1.2") + 1
     assert lines[at:at + len(block)] == block
     return "\n".join(lines[:at] + lines[at + len(block):])
@@ -128,6 +130,11 @@ def distinct_sizes(path):
         lines.append(line)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def text_of(deck, **settings):
+    """A parametric deck as the harness renders it at tt, its cells included from ../cells."""
+    return deck.text(netlist.Run(parameters=deck.parameters, step_ps=deck.step_ps, **settings))
 
 
 @pytest.fixture(scope="module")
@@ -188,7 +195,7 @@ def test_bench_without_a_parametric_form_fails(tmp_path):
 @pytest.mark.parametrize("bench", parametric.SUPPORTED)
 def test_deck_suits_the_harness(rendered, bench):
     _, _, decks = rendered
-    text = decks[bench].read_text()
+    text = text_of(decks[bench])
     names = parametric.parameter_names(sizes.load(DESIGN))
     assert text.startswith(f"* {bench}: ")
     assert len(re.findall(r"(?m)^\.lib cornerMOSlv\.lib mos_tt$", text)) == 1
@@ -198,12 +205,12 @@ def test_deck_suits_the_harness(rendered, bench):
         found = re.findall(rf"(?m)^\.param {name}=(\S+)$", text)
         assert len(found) == 1 and float(found[0]) == value, name
     for include in re.findall(r"(?m)^\.include\s+(\S+)", text):
-        assert (decks[bench].parent / include).is_file()
+        assert include.startswith("../cells/") and (decks[bench].cells / include.split("/")[-1]).is_file()
 
 
 def test_parameters_take_the_values_rendered_with(tmp_path):
     second = sizes.load(SECOND)
-    text = parametric.render(second, tmp_path, ("read",))["read"].read_text()
+    text = text_of(parametric.render(second, tmp_path, ("read",))["read"])
     assert re.search(r"(?m)^\.param timing_t_sae_ps=210$", text)
     assert re.search(r"(?m)^\.param sense_amp_input_w=4\.8$", text)
     assert re.search(r"(?m)^\.param bitcell_pull_down_l=0\.14$", text)
@@ -226,10 +233,7 @@ def test_deck_equals_the_literal_rendering(rendered, bench, name):
     rendering of that set."""
     root, sets, decks = rendered
     names = parametric.parameter_names(sizes.load(sets[name]))
-    text = without_parameter_block(decks[bench].read_text(), parametric.parameter_names(sizes.load(DESIGN)))
-    if bench == "snm":
-        assert text.count("_{$samsize_candidate}.txt") == 4
-        text = text.replace("_{$samsize_candidate}.txt", ".txt")
+    text = without_parameter_block(text_of(decks[bench]), parametric.parameter_names(sizes.load(DESIGN)))
     literal = (root / f"literal_{name}" / "benches" / f"{bench}.sp").read_text()
     assert_same_netlist(literal, substituted(text, names), f"{bench} at {name}")
     for cell in netlist.CELLS:
@@ -240,11 +244,11 @@ def test_deck_equals_the_literal_rendering(rendered, bench, name):
 
 def test_sense_enable_edges_follow_t_sae(rendered):
     _, _, decks = rendered
-    line = re.search(r"(?m)^vsae_src \S+ 0 pwl\((.*)\)$", decks["read"].read_text())[1]
+    line = re.search(r"(?m)^vsae_src \S+ 0 pwl\((.*)\)$", text_of(decks["read"]))[1]
     moving = re.findall(r"\{\((\d+)\+timing_t_sae_ps\)\*1p\}", line)
     assert [int(offset) for offset in moving] == [3800, 3820, 12800, 12820, 21800, 21820]
     for signal in ("vpre_n_src", "vwl5_src", "vcol2_src", "vwe_src", "vdin_src"):
-        wave = re.search(rf"(?m)^{signal} \S+ 0 pwl\((.*)\)$", decks["read"].read_text())[1]
+        wave = re.search(rf"(?m)^{signal} \S+ 0 pwl\((.*)\)$", text_of(decks["read"]))[1]
         assert "timing_t_sae_ps" not in wave, signal
 
 
@@ -310,8 +314,17 @@ def test_cycle_edges_stay_literal():
 
 # snm files of each candidate
 
+def test_each_candidate_writes_its_own_curves(rendered):
+    _, _, decks = rendered
+    alone = text_of(decks["snm"])
+    batched = text_of(decks["snm"], candidates=({}, {}))
+    for curve in CURVES:
+        assert f"wrdata snm_{curve}.txt " in alone
+        assert batched.count(f"wrdata snm_{curve}_{{$samsize_candidate}}.txt ") == 2
+
+
 def copy_case(folder, index):
-    for curve in parametric.SNM_CURVES:
+    for curve in CURVES:
         shutil.copy(SNM_CASE / f"snm_{curve}.txt", folder / f"snm_{curve}_{index}.txt")
 
 
@@ -328,7 +341,7 @@ def test_missing_candidate_files_fail(tmp_path):
         parametric.snm_figures(tmp_path, 1)
 
 
-@pytest.mark.parametrize("curve", parametric.SNM_CURVES)
+@pytest.mark.parametrize("curve", CURVES)
 def test_one_missing_curve_fails(tmp_path, curve):
     copy_case(tmp_path, 2)
     (tmp_path / f"snm_{curve}_2.txt").unlink()
@@ -361,23 +374,23 @@ def test_bad_candidate_index_fails(tmp_path, index):
 
 # one process against one process per set
 
-def test_snm_deck_runs_only_in_a_batch(tmp_path):
+def test_snm_deck_runs_alone(tmp_path):
     deck = parametric.render(sizes.load(DESIGN), tmp_path / "decks", ("snm",))["snm"]
-    with pytest.raises(sim.SimError, match="ngspice failed"):
-        sim.run(deck, tmp_path / "run", "tt")
+    sim.run(deck, tmp_path / "run", "tt")
+    assert measure.snm_folder(tmp_path / "run")["read_snm_mv"] > 0
 
 
 def test_batch_equals_literal_runs(tmp_path):
     """sa_delay and snm at tt: two candidates in one process each give the figures of the literal decks."""
     sets = {"design": sizes.load(DESIGN), "second": sizes.load(SECOND)}
     decks = parametric.render(sets["design"], tmp_path / "parametric", ("sa_delay", "snm"))
-    for name in sets:
-        netlist.render(DESIGN if name == "design" else SECOND, tmp_path / f"literal_{name}")
+    literals = {name: netlist.decks(DESIGN if name == "design" else SECOND, tmp_path / f"literal_{name}")
+                for name in sets}
     candidates = [parametric.parameter_names(sized) for sized in sets.values()]
     delay = ["sense_delay_ps", "kickback_mv"]
 
     def literal(bench, figures):
-        return lambda: [sim.run(tmp_path / f"literal_{name}" / "benches" / f"{bench}.sp",
+        return lambda: [sim.run(literals[name][bench],
                                 tmp_path / f"run_{bench}_{name}", "tt", figures=figures) for name in sets]
 
     batch_delay, batch_snm, runs_delay, _ = sim.parallel([

@@ -15,14 +15,8 @@ WRITES = "0 write 0 0 1\n1 write 0 1 0\n"
 
 def render(vectors, build):
     """The pattern bench for the given vectors, with the cells it includes."""
-    netlist.render(SIZES, build)
-    sized = sizes.load(SIZES)
-    text = netlist.environment().get_template("benches/pattern.sp.j2").render(
-        c=sized["bitcell"], sizes=sized, um=netlist.um, waveforms=stimulus.waveforms, timing=stimulus.cycle_times,
-        vectors=vectors)
-    deck = build / "benches" / "pattern.sp"
-    deck.write_text(text)
-    return deck
+    netlist.decks(SIZES, build)
+    return netlist.Deck("benches/pattern.sp.j2", netlist.context(sizes.load(SIZES), vectors=vectors), build / "cells")
 
 
 # bad vector files
@@ -103,7 +97,7 @@ def test_every_read_expects_the_opposite_of_the_one_before():
 
 def test_bench_holds_the_column_select(tmp_path):
     vectors = pattern.load()
-    text = render(vectors, tmp_path / "build").read_text()
+    text = render(vectors, tmp_path / "build").text()
     sized = sizes.load(SIZES)
     held = stimulus.waveforms(vectors.cycles, sized, hold_column=True)
     gated = stimulus.waveforms(vectors.cycles, sized)
@@ -130,10 +124,11 @@ def test_comparison_on_a_made_up_dout(tmp_path):
         corners += [f"{sample - 1000}p {level:.4f}", f"{sample + 1000}p {level:.4f}"]
 
     made_up = tmp_path / "made_up.sp"
+    body = deck.text().split("\n.control\n", 1)[1].split("\n.endc\n", 1)[0]
     made_up.write_text("\n".join([
-        "* pattern comparison on a made-up dout", ".lib cornerMOSlv.lib mos_tt", f".param vdd={supply}",
-        "vsupply vdd 0 dc {vdd}", f"vdout dout 0 pwl({' '.join(corners)})", ".control",
-        *sim.control_body(deck), ".endc", ".end", ""]))
+        "* pattern comparison on a made-up dout", "{{ run.header() }}", "vsupply vdd 0 dc {vdd}",
+        f"vdout dout 0 pwl({' '.join(corners)})", "{% call run.control() %}{% raw %}", body,
+        "{% endraw %}{% endcall %}", ".end", ""]))
     values = sim.run(made_up, tmp_path / "run", "tt", figures=["words_correct"])
     assert values["words_correct"] == 28
 

@@ -27,7 +27,7 @@ def fake_simulate(calls, delay=DELAY_PS, missing=None, half_sigma_mv=12.0):
             if (name, at.name) == missing:
                 continue
             if name == "offset_mv":
-                sigma = half_sigma_mv if deck.parent.parent.name == "half_width" else SIGMA_MV[at.name]
+                sigma = half_sigma_mv if deck.cells.parent.name == "half_width" else SIGMA_MV[at.name]
                 values[name] = STEPS[seed] * sigma
             elif name == "read_snm_mv":
                 values[name] = 200.0 + 10.0 * STEPS[seed] - (1.2 - at.vdd) * 100
@@ -167,8 +167,8 @@ def test_half_width_row_runs_at_the_worst_corner_of_the_clean_row(tmp_path, call
     half = rows["sa_offset_half_width"]
     assert not half.binding and list(half.values) == ["fs_hot"] and half.worst == pytest.approx(12.0)
     assert not half.met and half.error is None
-    decks = {deck for deck, at, seed in calls if deck.parent.parent.name == "half_width"}
-    assert decks == {tmp_path / "run" / "half_width" / "benches" / "sa_offset.sp"}
+    decks = {deck.cells for deck, at, seed in calls if deck.cells.parent.name == "half_width"}
+    assert decks == {tmp_path / "run" / "half_width" / "cells"}
     cell = (tmp_path / "run" / "half_width" / "cells" / "sense_amp.spice").read_text()
     clean = (tmp_path / "run" / "cells" / "sense_amp.spice").read_text()
     assert cell != clean

@@ -57,24 +57,51 @@ def test_garbled_corner_fails(tmp_path, text, message):
 
 
 def test_deck_gets_the_corner_section(tmp_path):
-    netlist.render(ROOT / "design" / "sizes.toml", tmp_path / "build")
-    deck = sim.prepare(tmp_path / "build" / "benches" / "snm.sp", tmp_path / "run", "fs_hot", mismatch=True, seed=7)
-    text = deck.read_text()
+    deck = netlist.decks(ROOT / "design" / "sizes.toml", tmp_path / "build")["snm"]
+    text = sim.prepare(deck, tmp_path / "run", "fs_hot", mismatch=True, seed=7).read_text()
     assert ".lib cornerMOSlv.lib mos_fs_mismatch" in text and "mos_tt" not in text
     assert ".temp 125" in text and ".option seed=7" in text and ".param vdd=1.2" in text
+    assert f".include {(tmp_path / 'build' / 'cells').resolve()}/bitcell.spice" in text
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+def test_signoff_deck_keeps_the_typical_section(tmp_path):
+    netlist.render(ROOT / "design" / "sizes.toml", tmp_path / "build")
+    text = (tmp_path / "build" / "benches" / "snm.sp").read_text()
+    assert ".lib cornerMOSlv.lib mos_tt\n.include ../cells/bitcell.spice\n.param vdd=1.2\n" in text
+    assert ".temp" not in text and ".option seed" not in text
+
+
+def test_rendered_deck_is_not_rewritten_for_a_corner(tmp_path):
+    netlist.render(ROOT / "design" / "sizes.toml", tmp_path / "build")
+    with pytest.raises(SimError, match="lacks .lib cornerMOSlv.lib mos_fs_mismatch"):
+        sim.prepare(tmp_path / "build" / "benches" / "snm.sp", tmp_path / "run", "fs_hot", mismatch=True, seed=7)
 
 
 def test_deck_without_model_line_fails(tmp_path):
     deck = tmp_path / "plain.sp"
-    deck.write_text("* plain\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(SimError, match="expected one .lib line"):
+    deck.write_text("* plain\nr1 a 0 1k\n{% call run.control() %}\nop\n{% endcall %}\n.end\n")
+    with pytest.raises(SimError, match="must take its model section.*loads no models"):
         sim.prepare(deck, tmp_path / "run", "tt")
+
+
+def test_deck_with_two_model_lines_fails(tmp_path):
+    deck = edited(tmp_path, "{{ run.header() }}", "{{ run.header() }}\n.lib cornerMOSlv.lib mos_ss")
+    with pytest.raises(SimError, match="once; it loads .lib cornerMOSlv.lib mos_tt, .lib cornerMOSlv.lib mos_ss"):
+        sim.prepare(deck, tmp_path / "run", "tt")
+
+
+def test_batch_needs_the_control_block_of_the_run(tmp_path):
+    deck = edited(tmp_path, "{% call run.control() %}", ".control").replace(tmp_path / "edited.sp")
+    deck.write_text(deck.read_text().replace("{% endcall %}", ".endc"))
+    with pytest.raises(SimError, match="no .control block through run.control"):
+        sim.batch(deck, tmp_path / "run", "tt", [{}], ["half_v"])
 
 
 def test_ngspice_error_names_the_folder(tmp_path):
     deck = tmp_path / "broken.sp"
-    deck.write_text("* broken\n.lib cornerMOSlv.lib mos_tt\nx1 a b nothing_here\n.control\nop\n.endc\n.end\n")
+    deck.write_text("* broken\n{{ run.header() }}\nx1 a b nothing_here\n{% call run.control() %}\nop\n{% endcall %}\n"
+                    ".end\n")
     with pytest.raises(SimError, match=str(tmp_path / "run")):
         sim.run(deck, tmp_path / "run", "tt")
 

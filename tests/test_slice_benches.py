@@ -13,9 +13,7 @@ VDD = 1.2
 
 
 def render(bench, sized):
-    template = netlist.environment().get_template(f"benches/{bench}.sp.j2")
-    return template.render(sizes=sized, c=sized["bitcell"], um=netlist.um, waveforms=stimulus.waveforms,
-                           timing=stimulus.cycle_times)
+    return netlist.Deck(f"benches/{bench}.sp.j2", netlist.context(sized)).text()
 
 
 def sizes_copy(tmp_path, **timing):
@@ -138,15 +136,16 @@ def points(*corners):
 def stand_in(bench, netlist_text, folder):
     """The bench's title and control block around a netlist of ideal sources."""
     title, rest = render(bench, sizes.load(SIZES)).split("\n", 1)
+    body = control(rest).rsplit("\n.endc", 1)[0]
     deck = folder / f"{bench}.sp"
-    deck.write_text(f"{title}\n.lib cornerMOSlv.lib mos_tt\n.param vdd={VDD}\n{netlist_text}\n.control"
-                    + control(rest))
+    deck.write_text(f"{title}\n{{{{ run.header() }}}}\n{netlist_text}\n{{% call run.control() %}}{{% raw %}}{body}\n"
+                    "{% endraw %}{% endcall %}\n.end\n")
     return deck
 
 
 def outcome(deck, figures=()):
     """Figures named, and every name printed by the run."""
-    folder = deck.parent / "run"
+    folder = (deck.cells.parent if isinstance(deck, netlist.Deck) else deck.parent) / "run"
     values = sim.run(deck, folder, "tt", figures=figures)
     log = (folder / "ngspice.out").read_text()
     return values, set(re.findall(r"(?m)^(\w+) = \S+$", log)), log
@@ -337,15 +336,12 @@ def test_leakage_without_pre_n_fails(tmp_path):
 
 def trip_deck(tmp_path, high=VDD, low=0.0, trip=0.3):
     """The write_trip deck with a bitcell whose Q steps from high to low as BL falls through trip."""
-    (tmp_path / "benches").mkdir()
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "bitcell.spice").write_text(
         ".subckt bitcell BL BLB WL Q QB VDD VSS\n"
         f"bq Q VSS v = {low} + {high - low} * (0.5 + 0.5 * tanh((v(BL) - {trip}) / 1m))\n"
         "rqb QB VSS 1k\n.ends bitcell\n")
-    deck = tmp_path / "benches" / "write_trip.sp"
-    deck.write_text(render("write_trip", sizes.load(SIZES)))
-    return deck
+    return netlist.Deck("benches/write_trip.sp.j2", netlist.context(sizes.load(SIZES)), tmp_path / "cells")
 
 
 @pytest.mark.parametrize("trip", [0.3, 0.45])

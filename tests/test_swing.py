@@ -238,7 +238,7 @@ def test_row_count_limit(tmp_path):
 # bench
 
 def test_bench_holds_the_model_constants(tmp_path):
-    text = swing.render_bench(SLICE, tmp_path).read_text()
+    text = swing.render_bench(SLICE, tmp_path).text()
     assert len(re.findall(r"(?m)^xcell\d bl blb \S+ q\d qb\d vdd 0 bitcell$", text)) == 8
     assert len(re.findall(r"(?m)^xcell\d bl blb wl ", text)) == 1
     assert re.search(rf"(?m)^\.param driver_pmos_w={swing.DRIVER_PMOS_W_UM}$", text)

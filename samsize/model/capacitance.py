@@ -136,12 +136,8 @@ def sizes_tag(sizes):
 
 # devices
 
-def render(template, folder, name, **context):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / name
-    path.write_text(netlist.environment().get_template(template).render(**context))
-    return path
+def render(template, **context):
+    return netlist.Deck(template, netlist.context(**context))
 
 
 _devices = {}
@@ -157,7 +153,7 @@ def device_caps_ff(sizes, corner, folder=None):
     key = (sizes_tag(sizes), at)
     if key not in _devices:
         run = project.folder(folder, RUNS, "device_caps") / key[0]
-        deck = render(DEVICE_BENCH, run / "deck", "device_caps.sp", sizes=sizes)
+        deck = render(DEVICE_BENCH, sizes=sizes)
         _devices[key] = sim.run(deck, run / at.name, at, figures=DEVICE_FIGURES + LEVELS)
     return dict(_devices[key])
 
@@ -169,7 +165,7 @@ def node_caps_ff(sizes, corner, folder=None):
     at = sim.as_corner(corner)
     found = device_caps_ff(sizes, at)
     run = project.folder(folder, RUNS, "node_cap") / sizes_tag(sizes)
-    deck = render(NODE_BENCH, run / "deck", f"node_cap_{at.name}.sp", sizes=sizes, frequency=FREQUENCY_HZ,
+    deck = render(NODE_BENCH, sizes=sizes, frequency=FREQUENCY_HZ,
                   pinned={name: found[name] for name in LEVELS})
     measured = sim.run(deck, run / at.name, at, figures=DEVICE_FIGURES)
     return {name: (found[name], measured[name]) for name in DEVICE_FIGURES}
@@ -375,7 +371,7 @@ def tile_node_ff(path, probe, corner, folder=None):
     tile = {"netlist": str(path), "cell": cell, "ports": ports, "levels": levels, "probe": probe,
             "nodesets": nodesets}
     run = project.folder(folder, RUNS, "node_cap", "tile") / f"{cell}_{probe}"
-    deck = render(NODE_BENCH, run / "deck", "node_cap.sp", tile=tile, frequency=FREQUENCY_HZ)
+    deck = render(NODE_BENCH, tile=tile, frequency=FREQUENCY_HZ)
     return sim.run(deck, run / at.name, at, figures=[probe.lower()])[probe.lower()]
 
 

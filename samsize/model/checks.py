@@ -60,13 +60,13 @@ def compare_slice(sizes_path, build=None, corners=CORNERS):
     write benches of the slice at the sizes of the design file."""
     sized = {name: dict(table) for name, table in sizes.load(sizes_path).items()}
     build = project.folder(build, "build", "model", "slice_checks")
-    netlist.render(sizes_path, build)
+    decks = netlist.decks(sizes_path, build)
     rows = []
     for corner in corners:
         at = sim.as_corner(corner)
         found = {}
         for bench, figures in SLICE_FIGURES.items():
-            found.update(sim.run(Path(build) / "benches" / f"{bench}.sp", Path(build) / bench / at.name, at,
+            found.update(sim.run(decks[bench], Path(build) / bench / at.name, at,
                                  figures=figures))
         result = hand.evaluate(at, sized, hand.device_figures(at))
         trace = model_trace(result, sized, at)

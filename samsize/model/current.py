@@ -162,14 +162,9 @@ def check_sizes(bitcell_sizes):
 
 # benches
 
-def render(folder, bitcell_sizes, characterise):
-    text = netlist.environment().get_template(BENCH).render(
-        c=bitcell_sizes, characterise=characterise, points=SWEEP_POINTS, step_mv=STEP_MV)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "read_current.sp"
-    path.write_text(text)
-    return path
+def render(bitcell_sizes, characterise):
+    return netlist.Deck(BENCH, netlist.context(c=bitcell_sizes, characterise=characterise, points=SWEEP_POINTS,
+                                               step_mv=STEP_MV))
 
 
 def design_bitcell():
@@ -206,7 +201,7 @@ def simulate_read_ua(bitcell_sizes, corner, folder=None):
     """A fresh DC run of the read stack, in uA."""
     at = sim.as_corner(corner)
     folder = project.folder(folder, RUNS, "read_current", "fresh")
-    deck = render(Path(folder) / "deck", check_sizes(bitcell_sizes), False)
+    deck = render(check_sizes(bitcell_sizes), False)
     return sim.run(deck, Path(folder) / at.name, at, figures=["iread"])["iread"]
 
 
@@ -255,9 +250,9 @@ def build(cache=None, folder=None, workers=2):
     corners = list(sim.load_corners().values())
     folder = project.folder(folder, RUNS, "read_current")
     candidates = grid()
-    deck = render(Path(folder) / "deck", candidates[0], False)
+    deck = render(candidates[0], False)
     outcomes = sim.sweep(deck, Path(folder) / "grid", corners, candidates, ["iread"], workers=workers)
-    characterising = render(Path(folder) / "characterise" / "deck", design_bitcell(), True)
+    characterising = render(design_bitcell(), True)
     characterised = sim.parallel([lambda at=at: characterise(characterising, Path(folder) / "characterise", at)
                                   for at in corners], workers)
     table = {}
@@ -374,7 +369,7 @@ def validate(count=40, seed=7, folder=None, workers=2):
             sizes[key] = round(float(generator.uniform(least, greatest)), 2)
         candidates.append(sizes)
     folder = project.folder(folder, RUNS, "read_current", "validate")
-    deck = render(Path(folder) / "deck", candidates[0], False)
+    deck = render(candidates[0], False)
     outcomes = sim.sweep(deck, folder, list(sim.load_corners()), candidates, ["iread"], workers=workers)
     table = {}
     for name, found in outcomes.items():

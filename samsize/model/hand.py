@@ -42,9 +42,7 @@ class Corner:
 
 def unit_figures(corner, folder=None):
     folder = project.folder(folder, RUNS, "unit")
-    deck = Path(folder) / "unit_caps.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(netlist.environment().get_template(UNIT_BENCH).render())
+    deck = netlist.Deck(UNIT_BENCH, netlist.context())
     return sim.run(deck, Path(folder) / sim.as_corner(corner).name, corner, figures=UNIT_FIGURES)
 
 

@@ -59,14 +59,9 @@ def render(sized, folder, shifted=None, shift_v=0.0):
     if shifted is not None and shifted not in PAIRS:
         raise OffsetError(f"unknown pair {shifted!r}; pairs are {', '.join(PAIRS)}")
     folder = Path(folder)
-    env = netlist.environment()
-    for kind in ("cells", "benches"):
-        (folder / kind).mkdir(parents=True, exist_ok=True)
-    (folder / "cells" / "sense_amp.spice").write_text(env.get_template("cells/sense_amp.spice.j2").render(
-        sizes=sized, um=netlist.um, shifted=shifted, shift_v=shift_v))
-    deck = folder / "benches" / "sa_offset.sp"
-    deck.write_text(env.get_template("benches/sa_offset.sp.j2").render(sizes=sized, um=netlist.um))
-    return deck
+    netlist.write_cells(netlist.context(sizes=sized, shifted=shifted, shift_v=shift_v), folder / "cells",
+                        ["sense_amp"])
+    return netlist.Deck("benches/sa_offset.sp.j2", netlist.context(sizes=sized), folder / "cells")
 
 
 def offset_mv(sized, corner, folder, shifted=None, shift_v=0.0, seed=None):
@@ -135,10 +130,7 @@ def hand_factor(sized, corner, folder=None):
     Returns (least factor, greatest factor, gm/Id at the start and at the end in 1/V, the fall in V)."""
     at = sim.as_corner(corner)
     folder = project.folder(folder, RUNS, "hand")
-    deck = Path(folder) / "deck" / "input_stage.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(netlist.environment().get_template("benches/input_stage.sp.j2").render(sizes=sized,
-                                                                                          um=netlist.um))
+    deck = netlist.Deck("benches/input_stage.sp.j2", netlist.context(sizes=sized))
     found = sim.run(deck, Path(folder) / at.name, at, figures=["gm_over_id", "late_gm_over_id", "intermediate_vth"])
     fall = at.vdd - found["intermediate_vth"]
     early, late = found["gm_over_id"], found["late_gm_over_id"]

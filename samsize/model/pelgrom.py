@@ -101,9 +101,9 @@ def render(kind, w_um, l_um, pairs=PAIRS):
     check_size(w_um, l_um)
     if not isinstance(pairs, int) or pairs < 2:
         raise ValueError(f"a pairs bench needs two pairs or more, not {pairs!r}")
-    template = netlist.environment().get_template(TEMPLATE)
-    return template.render(device=device(kind), pairs=pairs, width=w_um, length=l_um, um=netlist.um,
-                           step=f"{STEP_V * 1e3:g}m", threshold_current=THRESHOLD_CURRENT_A[kind] * w_um / l_um)
+    return netlist.Deck(TEMPLATE, netlist.context(device=device(kind), pairs=pairs, width=w_um, length=l_um,
+                                                  step=f"{STEP_V * 1e3:g}m",
+                                                  threshold_current=THRESHOLD_CURRENT_A[kind] * w_um / l_um))
 
 
 def folder_name(kind, w_um, l_um, seed):
@@ -124,9 +124,7 @@ def check_peaks(log, count, sweep_end, where):
 def measure(kind, w_um, l_um, seed, folder=None, pairs=PAIRS, at=CORNER, mismatch=True):
     """One process of pairs at one size and seed. A set without spread raises SimError naming the run folder."""
     folder = project.folder(folder, RUNS, folder_name(kind, w_um, l_um, seed))
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "pairs.sp"
-    deck.write_text(render(kind, w_um, l_um, pairs))
+    deck = render(kind, w_um, l_um, pairs)
     run = folder / "run"
     count = 2 * pairs
     names = [f"vt{index}" for index in range(count)] + [f"gm_peak{index}" for index in range(count)]

@@ -281,17 +281,13 @@ def wordline_from_file(path, capacitance_ff, vdd):
 # comparison with the transient bench
 
 def render_bench(sizes_path, folder):
-    """Write the bitcell and the swing bench into folder/cells and folder/benches. Returns the bench."""
+    """Write the bitcell into folder/cells. Returns the swing bench on it."""
     sized = sizes.load(sizes_path)
     if "column_mux" not in sized:
         raise SwingError(f"{sizes_path}: the swing bench needs a [column_mux] section")
-    env = netlist.environment()
-    folder = Path(folder)
-    for kind, name, suffix in (("cells", "bitcell", ".spice"), ("benches", "swing", ".sp")):
-        (folder / kind).mkdir(parents=True, exist_ok=True)
-        text = env.get_template(f"{kind}/{name}{suffix}.j2").render(c=sized["bitcell"], sizes=sized, um=netlist.um)
-        (folder / kind / f"{name}{suffix}").write_text(text)
-    return folder / "benches" / "swing.sp"
+    values = netlist.context(sized)
+    netlist.write_cells(values, Path(folder) / "cells", ["bitcell"])
+    return netlist.Deck("benches/swing.sp.j2", values, Path(folder) / "cells")
 
 
 def model_from_run(folder, figures, vdd):

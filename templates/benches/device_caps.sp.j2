@@ -67,11 +67,10 @@ xsense_tail sense_tail 0 0 0 sg13_lv_nmos w={sense_amp_tail_w*1u} l={sense_amp_t
 {%- endif %}
 {%- endmacro %}
 
-.lib cornerMOSlv.lib mos_tt
-.param vdd=1.2
+{{ run.header() }}
 {{ circuit(none) }}
 
-.control
+{% call run.control() %}
 op
 {%- for name, (kind, terminal) in probes.items() %}
 {%- set device = "@n.x" ~ name ~ ".nsg13_lv_" ~ kind %}
@@ -88,5 +87,5 @@ let cell_low_v = v(cell_low)
 let write_middle_v = v(write_middle)
 let sense_tail_v = v(sense_tail)
 print cell_low_v write_middle_v sense_tail_v
-.endc
+{% endcall %}
 .end

@@ -1,8 +1,7 @@
 * input_stage: bias of the sense amplifier's input stage as evaluation starts, first-stage outputs still at VDD
 
 {%- set s = sizes.sense_amp %}
-.lib cornerMOSlv.lib mos_tt
-.param vdd=1.2
+{{ run.header() }}
 .param common={vdd-0.05}
 
 vsupply vdd 0 dc {vdd}
@@ -18,7 +17,7 @@ xinput_late vdd in 0 0 sg13_lv_nmos w={{ um(s.input_w) }} l={{ um(s.input_l) }} 
 vlow low 0 dc 0.05
 xintermediate low vdd 0 0 sg13_lv_nmos w={{ um(s.intermediate_w) }} l={{ um(s.intermediate_l) }} ng=1
 
-.control
+{% call run.control() %}
 op
 let gm_over_id = @n.xinput.nsg13_lv_nmos[gm] / @n.xinput.nsg13_lv_nmos[ids]
 let late_gm_over_id = @n.xinput_late.nsg13_lv_nmos[gm] / @n.xinput_late.nsg13_lv_nmos[ids]
@@ -28,5 +27,5 @@ print gm_over_id
 print late_gm_over_id
 print tail_v
 print intermediate_vth
-.endc
+{% endcall %}
 .end

@@ -9,9 +9,7 @@
 {%- set settled = (cycles | length + 90) * t.cycle %}
 {%- set stop = settled + 10 * t.cycle %}
 
-.lib cornerMOSlv.lib mos_tt
-.include ../cells/slice.spice
-.param vdd=1.2
+{{ run.header("slice") }}
 {{ slice_bench(cycles) }}
 
 * start state: a checkerboard
@@ -22,7 +20,7 @@
 {%- endfor %}
 {%- endfor %}
 
-.control
+{% call run.control() %}
 * the amplifier's input tail, and the lines that PRE_N lifts above VDD as it rises, settle through subthreshold
 * current for hundreds of ns, so the stretch is 100 cycles long and its last 10 are measured. The step limit is
 * kept off the 1 ps grid of the input edges, because a step of a whole number of ps can stop a rounding error
@@ -52,5 +50,5 @@ if idle
   let leakage_nw = -standby * supply * 1e9
   print leakage_nw
 end
-.endc
+{% endcall %}
 .end

@@ -1,9 +1,8 @@
 * node_cap: small-signal capacitance of each probed node, from the current of its source at {{ frequency }} Hz
 {%- if tile is defined %}
 
-.lib cornerMOSlv.lib mos_tt
+{{ run.header() }}
 .include {{ tile.netlist }}
-.param vdd=1.2
 
 xtile {{ tile.ports | join(" ") }} {{ tile.cell }}
 {%- for port in tile.ports %}
@@ -17,12 +16,11 @@ v{{ port | lower }} {{ port }} 0 dc {{ tile.levels[port] }}{% if port == tile.pr
 {%- else %}
 {%- from "benches/device_caps.sp.j2" import circuit, probes with context %}
 
-.lib cornerMOSlv.lib mos_tt
-.param vdd=1.2
+{{ run.header() }}
 {{ circuit(pinned) }}
 {%- endif %}
 
-.control
+{% call run.control() %}
 ac lin 1 {{ frequency }} {{ frequency }}
 {%- if tile is defined %}
 let {{ tile.probe | lower }} = -imag(i(v{{ tile.probe | lower }}))/(2*pi*{{ frequency }})*1e15
@@ -33,5 +31,5 @@ let {{ name }} = -imag(i(vprobe_{{ name }}))/(2*pi*{{ frequency }})*1e15
 print {{ name }}
 {%- endfor %}
 {%- endif %}
-.endc
+{% endcall %}
 .end

@@ -1,7 +1,6 @@
 * pairs: {{ pairs }} pairs of {{ device }} at w={{ um(width) }} l={{ um(length) }}, threshold and current factor of each device
 
-.lib cornerMOSlv.lib mos_tt
-.param vdd=1.2
+{{ run.header() }}
 .param width={{ width }}
 .param length={{ length }}
 
@@ -22,7 +21,7 @@ vsense{{ index }} d{{ index }} drain dc 0
 x{{ index }} d{{ index }} gate supply supply sg13_lv_pmos w={width*1u} l={length*1u}
 {% endfor -%}
 {% endif %}
-.control
+{% call run.control() %}
 * ngspice sets its own openmp thread count over OMP_NUM_THREADS, so one thread is asked for here
 set num_threads=1
 let sweep_end = @vsupply[dc]
@@ -41,5 +40,5 @@ dc vgate 0 $&sweep_end {{ step }}
 let gm{{ index }} = deriv(i(vsense{{ index }}))
 meas dc gm_peak{{ index }} max gm{{ index }}
 {% endfor -%}
-.endc
+{% endcall %}
 .end

@@ -7,12 +7,10 @@
     rises, so DOUT is the value held by the set-reset latch #}
 {%- macro sample(step) %}{{ (step + 1) * t.cycle + t.precharge_end }}{% endmacro %}
 
-.lib cornerMOSlv.lib mos_tt
-.include ../cells/slice.spice
-.param vdd=1.2
+{{ run.header("slice") }}
 {{ slice_bench(vectors.cycles, hold_column=True) }}
 
-.control
+{% call run.control() %}
 tran {{ step_ps }}p {{ vectors.cycles | length * t.cycle + t.access }}p
 linearize v(dout)
 let supply = @vsupply[dc]
@@ -39,5 +37,5 @@ while index < length(steps)
   let index = index + 1
 end
 print words_correct
-.endc
+{% endcall %}
 .end

@@ -14,9 +14,7 @@
 {%- set wordline = "v(wl" ~ row ~ ")" %}
 {%- set lines = {0: "v(xslice.blb" ~ column ~ ")", 1: "v(xslice.bl" ~ column ~ ")"} %}
 
-.lib cornerMOSlv.lib mos_tt
-.include ../cells/slice.spice
-.param vdd=1.2
+{{ run.header("slice") }}
 {{ slice_bench(cycles) }}
 
 * start state: the read cell at 0, so that the first write flips it, the rest of its column at 0 and the other
@@ -28,10 +26,10 @@
 {%- endfor %}
 {%- endfor %}
 
-.control
+{% call run.control() %}
 * the step limit is kept off the 1 ps grid of the input edges, because steps of exactly 2 ps can stop a rounding
 * error short of an edge, and ngspice then aborts with timestep too small
-tran 2p {{ cycles | length * t.cycle }}p 0 1.97p
+tran 2p {{ cycles | length * t.cycle }}p 0 {{ run.step("1.97p") }}
 let supply = @vsupply[dc]
 let half = supply / 2
 let low = supply / 10
@@ -118,5 +116,5 @@ if quiet_0 and quiet_1
 end
 let energy_fj = (max(-charge_0, -charge_1) - leak_charge) * supply * 1e15
 print energy_fj
-.endc
+{% endcall %}
 .end

@@ -1,7 +1,6 @@
 * read_current: pass gate and pull-down of one bitcell, BL and WL at VDD{% if characterise %}, with the drive and on-resistance devices{% endif %}
 
-.lib cornerMOSlv.lib mos_tt
-.param vdd=1.2
+{{ run.header() }}
 .param pass_gate_w={{ c.pass_gate_w }} pass_gate_l={{ c.pass_gate_l }}
 .param pull_down_w={{ c.pull_down_w }} pull_down_l={{ c.pull_down_l }}
 
@@ -28,7 +27,7 @@ vlevel_pmos pass_ps 0 dc {vdd}
 vstep_pmos pass_ps pass_pd dc {{ step_mv }}m
 {% endif %}
 
-.control
+{% call run.control() %}
 option numdgt=7
 op
 let iread = -i(vbitline)*1e6
@@ -71,5 +70,5 @@ while index < length(resistance)
   let index = index + 1
 end
 {% endif %}
-.endc
+{% endcall %}
 .end

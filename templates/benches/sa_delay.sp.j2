@@ -1,8 +1,6 @@
 * sa_delay: sense delay and kickback of the sense amplifier with 100 mV on loaded data lines
 
-.lib cornerMOSlv.lib mos_tt
-.include ../cells/sense_amp.spice
-.param vdd=1.2
+{{ run.header("sense_amp") }}
 .param swing=0.1
 .param dataline={{ sizes.load.dataline_ff }}f
 
@@ -29,7 +27,7 @@ xdriver_n sae sae_n 0 0 sg13_lv_nmos w=2u l=0.13u
 xsa dl dlb sae dout vdd 0 sense_amp
 cload dout 0 10f
 
-.control
+{% call run.control() %}
 tran 1p 6200p
 let supply = @vsupply[dc]
 let half = supply / 2
@@ -86,5 +84,5 @@ end
 if dout_before_fall <= high
   echo "sa_delay: DOUT is at $&dout_before_fall V, not high, before the falling read"
 end
-.endc
+{% endcall %}
 .end

@@ -1,8 +1,6 @@
 * sa_offset: input offset of the sense amplifier, found by bisection inside one run
 
-.lib cornerMOSlv.lib mos_tt
-.include ../cells/sense_amp.spice
-.param vdd=1.2
+{{ run.header("sense_amp") }}
 .param vdiff_uv=0
 .param common={vdd-0.05}
 
@@ -16,7 +14,7 @@ vsae sae 0 pwl(0 0 300p 0 320p {vdd} 900p {vdd} 920p 0 1900p 0 1920p {vdd} 2920p
 xsa dl dlb sae dout vdd 0 sense_amp
 cload dout 0 10f
 
-.control
+{% call run.control() %}
 * search range in uV, which keeps the six digits that ngspice prints, and count of halvings: 200 mV over
 * 2^11 leaves an interval under 0.1 mV
 set low = -100000
@@ -55,5 +53,5 @@ while index < halvings + 2
   destroy all
   let index = index + 1
 end
-.endc
+{% endcall %}
 .end

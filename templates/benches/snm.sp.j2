@@ -1,8 +1,6 @@
 * snm: read and hold butterfly of one bitcell
 
-.lib cornerMOSlv.lib mos_tt
-.include ../cells/bitcell.spice
-.param vdd=1.2
+{{ run.header("bitcell") }}
 
 xcell bl blb wl q qb vdd 0 bitcell
 vsupply vdd 0 dc {vdd}
@@ -18,7 +16,7 @@ vforce_qb force_qb 0 dc 0
 rforce_q force_q q 1e12
 rforce_qb force_qb qb 1e12
 
-.control
+{% call run.control() %}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -28,21 +26,21 @@ let supply = @vsupply[dc]
 alter rforce_q = 1e-3
 alter rforce_qb = 1e12
 dc vforce_q 0 $&supply 2m
-wrdata snm_read_q.txt v(q) v(qb)
+wrdata {{ run.file("snm_read_q") }} v(q) v(qb)
 alter rforce_q = 1e12
 alter rforce_qb = 1e-3
 dc vforce_qb 0 $&supply 2m
-wrdata snm_read_qb.txt v(qb) v(q)
+wrdata {{ run.file("snm_read_qb") }} v(qb) v(q)
 
 * hold butterfly, wordline at vss
 alter vwordline dc = 0
 alter rforce_q = 1e-3
 alter rforce_qb = 1e12
 dc vforce_q 0 $&supply 2m
-wrdata snm_hold_q.txt v(q) v(qb)
+wrdata {{ run.file("snm_hold_q") }} v(q) v(qb)
 alter rforce_q = 1e12
 alter rforce_qb = 1e-3
 dc vforce_qb 0 $&supply 2m
-wrdata snm_hold_qb.txt v(qb) v(q)
-.endc
+wrdata {{ run.file("snm_hold_qb") }} v(qb) v(q)
+{% endcall %}
 .end

@@ -1,8 +1,6 @@
 * swing: data-line differential of a read through one column-mux leg
 
-.lib cornerMOSlv.lib mos_tt
-.include ../cells/bitcell.spice
-.param vdd=1.2
+{{ run.header("bitcell") }}
 
 * widths in um, capacitances in fF; each line capacitor is its budget less the devices placed here,
 * measured at tt with the lines at vdd
@@ -57,7 +55,7 @@ rforce_wl force_wl wl 1e12
 .ic v(q0)=0 v(qb0)={vdd}{% for row in range(1, 8) %} v(q{{ row }})={vdd} v(qb{{ row }})=0{% endfor %}
 .ic v(bl)={vdd} v(blb)={vdd} v(dl)={vdd} v(dlb)={vdd}
 
-.control
+{% call run.control() %}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -162,5 +160,5 @@ let diff_100ps_mv = diff_100 * 1e3
 let diff_150ps_mv = diff_150 * 1e3
 let time_65mv_ps = (t_65 - t_half) * 1e12
 print diff_60ps_mv diff_100ps_mv diff_150ps_mv time_65mv_ps
-.endc
+{% endcall %}
 .end

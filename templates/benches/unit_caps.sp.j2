@@ -1,7 +1,6 @@
 * unit_caps: gate and drain capacitance and half-swing drive of 1 um devices
 
-.lib cornerMOSlv.lib mos_tt
-.param vdd=1.2
+{{ run.header() }}
 
 vsupply vdd 0 dc {vdd}
 vhalf half 0 dc {vdd/2}
@@ -22,7 +21,7 @@ xdrain_p half vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 vmeter half meter dc 0
 xdrive_p meter 0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-.control
+{% call run.control() %}
 op
 let gate_nmos_ff_um = (@n.xgate_n.nsg13_lv_nmos[cgg] + @n.xgate_n.nsg13_lv_nmos[cgdol] + @n.xgate_n.nsg13_lv_nmos[cgsol])*1e15
 let gate_pmos_ff_um = (@n.xgate_p.nsg13_lv_pmos[cgg] + @n.xgate_p.nsg13_lv_pmos[cgdol] + @n.xgate_p.nsg13_lv_pmos[cgsol])*1e15
@@ -36,5 +35,5 @@ print gate_off_nmos_ff_um
 print junction_nmos_ff_um
 print junction_pmos_ff_um
 print half_drive_pmos_ua_um
-.endc
+{% endcall %}
 .end

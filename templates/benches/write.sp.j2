@@ -12,9 +12,7 @@
 {%- set q = "v(xslice.q_" ~ row ~ "_" ~ column ~ ")" %}
 {%- set qb = "v(xslice.qb_" ~ row ~ "_" ~ column ~ ")" %}
 
-.lib cornerMOSlv.lib mos_tt
-.include ../cells/slice.spice
-.param vdd=1.2
+{{ run.header("slice") }}
 {{ slice_bench(cycles) }}
 
 * start state: the written cell at 0, so that the first write flips it, the other cells in a checkerboard
@@ -25,10 +23,10 @@
 {%- endfor %}
 {%- endfor %}
 
-.control
+{% call run.control() %}
 * the step limit is kept off the 1 ps grid of the input edges, because steps of exactly 2 ps can stop a rounding
 * error short of an edge, and ngspice then aborts with timestep too small
-tran 2p {{ cycles | length * t.cycle }}p 0 1.97p
+tran 2p {{ cycles | length * t.cycle }}p 0 {{ run.step("1.97p") }}
 let supply = @vsupply[dc]
 let half = supply / 2
 let low = supply / 10
@@ -75,5 +73,5 @@ if written_0 and written_1
   let write_ps = max(write_0, write_1) * 1e12
   print write_ps
 end
-.endc
+{% endcall %}
 .end

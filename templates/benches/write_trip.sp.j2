@@ -1,8 +1,6 @@
 * write_trip: highest bitline voltage that flips a bitcell holding 1, with WL and BLB at VDD
 
-.lib cornerMOSlv.lib mos_tt
-.include ../cells/bitcell.spice
-.param vdd=1.2
+{{ run.header("bitcell") }}
 
 xcell bl blb wl q qb vdd 0 bitcell
 vsupply vdd 0 dc {vdd}
@@ -11,7 +9,7 @@ vbitline bl 0 dc {vdd}
 vbitline_b blb 0 dc {vdd}
 .nodeset v(q)={vdd} v(qb)=0
 
-.control
+{% call run.control() %}
 let supply = @vsupply[dc]
 let half = supply / 2
 let high = supply * 9 / 10
@@ -32,5 +30,5 @@ else
     print write_margin_mv
   end
 end
-.endc
+{% endcall %}
 .end

@@ -1,7 +1,6 @@
 * harness test: pass-gate and pull-down stack with a divider beside it
 
-.lib cornerMOSlv.lib mos_tt
-.param vdd=1.2
+{{ run.header() }}
 .param pass_w=0.3 load_r=1000
 
 vbitline bl 0 dc {vdd}
@@ -12,11 +11,11 @@ rtop vdd half {load_r}
 rbottom half 0 1000
 vsupply vdd 0 dc {vdd}
 
-.control
+{% call run.control() %}
 op
 let read_ua = -i(vbitline)*1e6
 let half_v = v(half)
 print read_ua
 print half_v
-.endc
+{% endcall %}
 .end

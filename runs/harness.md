@@ -12,7 +12,7 @@ The figures below come from `runs/harness.py` on commit b75d381, which times bot
 
 The ratio of 5 is met for the DC bench, where loading the models is most of the work. The shared run of the DC bench lasts under a second, so its ratio moves with the machine's load (15.7 at both corners in an earlier run of the same commands). The swing bench spends about 1 s simulating each candidate against roughly 0.15 s of model load, so a shared load saves little there. Before the harness freed each candidate's plots with `destroy all`, the shared process of the swing bench was slower than separate processes (a ratio of 0.9), because every analysis was kept in memory.
 
-Commands:
+Commands at b75d381, where the script took a rendered deck and edited its parameter line:
 
 ```
 python3 -c "from samsize.model import current; current.render('build/harness_benchmark/decks', current.design_bitcell(), False)"
@@ -21,3 +21,5 @@ python3 runs/harness.py build/harness_benchmark/decks/read_current.sp pass_gate_
 python3 -c "from samsize.model import swing; swing.render_bench('build/model/start.toml', 'build/harness_benchmark/swing')"
 python3 runs/harness.py build/harness_benchmark/swing/benches/swing.sp bitline_budget 8 12 time_65mv_ps tt
 ```
+
+The script now renders its deck by bench name and runs each single candidate as a batch of one, which loads the models in its own process as before. Run in that form on the commit that made the change (`PYTHONPATH=. python3 runs/harness.py read_current pass_gate_w 0.15 0.5 iread tt`, 8 cores), it took 9.60 s one process each against 0.55 s with one model load, a ratio of 17.4, and both ways printed the same figure for every candidate.
