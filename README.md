@@ -2,6 +2,10 @@
 
 samsize sizes the read and write path of a small 6T SRAM on IHP SG13G2 at 1.2 V and proves the result on a column slice of 8 rows by 4 columns, drawn from sg13_lv_nmos and sg13_lv_pmos devices only. Every device size and sized timing parameter is held in `design/sizes.toml`. Jinja2 templates turn it into SPICE cells and ngspice testbenches, KLayout scripts draw the layouts from the kit's SG13_dev PCells, and the cells are signed off after extraction.
 
+`design/sizes.toml` holds the current design. No optimiser run has produced it yet: its `source` line names where each group of sizes came from, and it will name the study and trial once an optimised candidate is adopted.
+
+The `samsize` command works on the project that holds the current directory (the folder with `design/`, `signoff/`, `templates/` and `tests/cases/`), or on the one given with `--root DIR`. It never reads the project from the place where the package is installed.
+
 ## Fresh machine
 
 ```
@@ -19,11 +23,13 @@ make test    # the project's tests (pytest)
 
 ## Optimiser
 
-`samsize optimise --trials N --seed S --name NAME` runs an Optuna study over every device size of the slice and t_sae, with the bounds and start point of `build/model/start.toml`, clipped to what the layout generators can draw. The objective is the worst-corner read access on the schematic, and the constraints are the internal targets of `design/optimise.toml` and the slice area budget. Candidates are simulated in batches at the five corners, one ngspice process per bench and corner. The study is kept in `build/optimise/NAME/study.db`, and `--resume` continues an interrupted one. `--random` also runs Optuna's random sampler for the same trials and seed. The report goes to `runs/optimise-NAME.md` with a plot of access against area, and the best trial's sizes to `build/optimise/NAME/best.toml`.
+`samsize optimise --trials N --seed S --name NAME` runs an Optuna study over every device size of the slice and t_sae, with the bounds and start point of `build/model/start.toml`, clipped to what the layout generators can draw. The objective is the worst-corner read access on the schematic, and the constraints are the internal targets of `design/optimise.toml` and the slice area budget. Candidates are simulated in batches at the five corners, one ngspice process per bench and corner. The study is kept in `build/optimise/NAME/study.db`, and `--resume` continues an interrupted one. `--random` also runs Optuna's random sampler for the same trials and seed. The report goes to `build/reports/optimise-NAME.md` with a plot of access against area, and the best trial's sizes to `build/optimise/NAME/best.toml`. Reports are written into `runs/` only when asked with `--runs runs`, so a trial run never overwrites a committed report.
 
 `make optimise` runs the default study (20 trials in two batches, with the random sampler beside it).
 
-`samsize rerun SIZES --name NAME` renders fresh netlists from a sizes file and runs every binding row of the specification at the five corners in fresh processes, with 40 mismatch samples where the row asks for them. Its table goes to `runs/rerun-NAME.md`.
+To size to other targets, copy `design/optimise.toml`, change its `[targets]` (offset estimate, read SNM, bitline differential, sense delay, write time), its area budget or its counts, and pass the copy with `--config FILE`. The bounds and start point come from `samsize model`, and the cycle time and data-line load of every candidate from the sizes file given with `--sizes`.
+
+`samsize rerun SIZES --name NAME` renders fresh netlists from a sizes file and runs every binding row of the specification at the five corners in fresh processes, with 40 mismatch samples where the row asks for them. Its table goes to `build/reports/rerun-NAME.md`, or to `runs/` with `--runs runs`.
 
 ## Sign-off
 
@@ -38,6 +44,7 @@ The sign-off command is `signoff`, which must be installed on the machine. `sign
 | signoff | sign-off: DRC, LVS, extraction, benches, faults |
 | ngspice 45 | simulation, with the kit's `.spiceinit` and PDK=ihp-sg13g2 |
 | KLayout | layout generators (`klayout -zz -r`) and the kit's DRC deck |
+| klayout Python module | the slice area function and the guard-ring rule, in plain Python |
 | Magic, Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 PDK | under `PDK_ROOT` (models, PCells, rule decks) |
 | Python 3.11 | the `samsize` package: Jinja2, NumPy, SciPy, Matplotlib, Optuna, pytest |
@@ -48,7 +55,7 @@ The sign-off command is `signoff`, which must be installed on the machine. `sign
 |---|---|
 | samsize/ | the package and the `samsize` command; samsize.sim runs ngspice with one model load per corner, samsize.model is the hand model |
 | templates/cells, templates/benches | Jinja2 templates of the cells and benches |
-| layout/ | KLayout generators |
+| layout/ | KLayout generators, the `layout` package that samsize imports |
 | design/sizes.toml | the signed-off sizes |
 | design/optimise.toml | the optimiser's counts, targets and area budget |
 | signoff/ | sign-off configuration, locked limits, pending list |
