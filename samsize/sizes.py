@@ -1,8 +1,13 @@
 """The sizes file: every device size and sized timing parameter of the design."""
 
+import json
 import math
+import os
+import re
 import tomllib
 from pathlib import Path
+
+from samsize.model.devices import DEVICES, TIMING
 
 # widths and lengths are drawn on this grid, in um
 GRID_UM = 0.01
@@ -10,6 +15,16 @@ GRID_UM = 0.01
 REQUIRED = {
     "bitcell": ["pull_down_w", "pull_down_l", "pass_gate_w", "pass_gate_l", "pull_up_w", "pull_up_l"],
 }
+
+# line loads of the hand model, in fF
+LOAD = ["dataline_ff", "bitline_ff"]
+
+# Device limits are read from the kit's technology file (nmos_minW, nmos_maxW, nmos_minL, nmos_maxL and the same
+# for pmos). Its pmos_model entry reads "pmos", but the SG13_dev pmos PCell draws sg13_lv_pmos, so the model names
+# are set here.
+KIT_TECHNOLOGY = Path("ihp-sg13g2", "libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+LENGTH_UNITS = {"": 1e6, "u": 1.0, "n": 1e-3}
 
 
 class SizesError(ValueError):
@@ -24,9 +39,120 @@ class Section(dict):
             raise AttributeError(name) from None
 
 
+def section_keys():
+    keys = {}
+    for device in DEVICES:
+        keys.setdefault(device.section, []).extend(device.keys)
+    return {**keys, "timing": list(TIMING), "load": LOAD}
+
+
+KEYS = section_keys()
+SIZED = {(device.section, key): (device, key[-1]) for device in DEVICES for key in device.keys}
+
+
 def on_grid(value_um):
     steps = value_um / GRID_UM
     return abs(steps - round(steps)) < 1e-6
+
+
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def kit_file():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizesError(f"PDK_ROOT is not set, so the kit's device limits in $PDK_ROOT/{KIT_TECHNOLOGY} "
+                         "cannot be read")
+    return Path(root) / KIT_TECHNOLOGY
+
+
+def kit_length(params, key, source):
+    """One length of the technology file in um; a bare number is in metres."""
+    value = params.get(key)
+    if value is None:
+        raise SizesError(f"{source}: no techParams.{key}")
+    match = re.fullmatch(r"\s*(\d+\.?\d*(?:[eE][-+]?\d+)?)\s*([un]?)\s*", value) if isinstance(value, str) else None
+    if match:
+        value = float(match[1]) * LENGTH_UNITS[match[2]]
+    elif is_number(value):
+        value = value * LENGTH_UNITS[""]
+    else:
+        raise SizesError(f"{source}: techParams.{key} = {value!r} is not a length")
+    return round(value, 6)
+
+
+def kit_limits():
+    """{kind: {"w": (least, greatest), "l": (least, greatest)}} of one drawn transistor in um, and the file read."""
+    source = kit_file()
+    try:
+        data = json.loads(source.read_text())
+    except OSError as error:
+        raise SizesError(f"{source}: the kit's technology file cannot be read ({error.strerror})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizesError(f"{source}: the kit's technology file is not readable as JSON ({error})") from None
+    params = data.get("techParams") if isinstance(data, dict) else None
+    if not isinstance(params, dict):
+        raise SizesError(f"{source}: no techParams table")
+
+    limits = {}
+    for kind in MODELS:
+        limits[kind] = {}
+        for dimension in ("W", "L"):
+            least = kit_length(params, f"{kind}_min{dimension}", source)
+            greatest = kit_length(params, f"{kind}_max{dimension}", source)
+            if not 0 < least <= greatest:
+                raise SizesError(f"{source}: {kind}_min{dimension} = {least:g} um and {kind}_max{dimension} = "
+                                 f"{greatest:g} um are not a range")
+            limits[kind][dimension.lower()] = (least, greatest)
+    return limits, source
+
+
+def drawable_bounds(path):
+    # layout.common imports this module, so the generators are imported only here
+    try:
+        from layout import area
+    except ImportError as error:
+        raise SizesError(f"{path}: the layout generators' drawable bounds cannot be read ({error})") from None
+    return area.drawable_bounds()
+
+
+def check_size(path, name, value, device, dimension, kit, source, drawable):
+    """Hold one width or length inside the kit's range and its generator's drawable range.
+
+    Every piece of a width is its own single-finger transistor, in the netlist and in the layout, so the kit's
+    width range holds for each piece and the total may run from pieces times its least to pieces times its
+    greatest."""
+    least, greatest = kit
+    count = device.pieces if dimension == "w" else 1
+    least, greatest = round(least * count, 6), round(greatest * count, 6)
+    if not least - 1e-9 <= value <= greatest + 1e-9:
+        model = MODELS[device.kind] + (f" in {count} pieces" if count > 1 else "")
+        letter = dimension.upper()
+        raise SizesError(f"{path}: {name} = {value!r} um is outside the kit's {least:g} to {greatest:g} um for "
+                         f"{model} ({device.kind}_min{letter} and {device.kind}_max{letter} of {source})")
+    if drawable is not None:
+        least, greatest = drawable
+        if not least - 1e-9 <= value <= greatest + 1e-9:
+            raise SizesError(f"{path}: {name} = {value!r} um is outside the drawable {least:.2f} to "
+                             f"{greatest:.2f} um of the {device.section} layout generator")
+
+
+def check_bounds(path, bounds):
+    """The hand model's search bounds: a [least, greatest] pair for each known key."""
+    if not isinstance(bounds, dict):
+        raise SizesError(f"{path}: bounds = {bounds!r} is not a table")
+    for section, table in bounds.items():
+        if section not in KEYS or section == "load":
+            raise SizesError(f"{path}: unknown section [bounds.{section}]")
+        if not isinstance(table, dict):
+            raise SizesError(f"{path}: bounds.{section} = {table!r} is not a table")
+        for key, pair in table.items():
+            name = f"bounds.{section}.{key}"
+            if key not in KEYS[section]:
+                raise SizesError(f"{path}: unknown key {name}")
+            if not (isinstance(pair, list) and len(pair) == 2 and all(map(is_number, pair)) and pair[0] <= pair[1]):
+                raise SizesError(f"{path}: {name} = {pair!r} is not a [least, greatest] pair")
 
 
 def load(path):
@@ -39,7 +165,7 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: not readable as TOML: {error}") from None
 
-    sections = {}
+    # required keys
     for block, keys in REQUIRED.items():
         table = data.get(block)
         if not isinstance(table, dict):
@@ -47,18 +173,39 @@ def load(path):
         for key in keys:
             if key not in table:
                 raise SizesError(f"{path}: missing key {block}.{key}")
+
+    # known keys and their values
+    kit, source = kit_limits()
+    drawable = drawable_bounds(path)
+    sections = {}
     for block, table in data.items():
-        # the model's start file carries its search bounds beside the sizes
-        if not isinstance(table, dict) or block == "bounds":
+        if block == "source":
+            if not isinstance(table, str):
+                raise SizesError(f"{path}: source = {table!r} is not a string")
             continue
+        # the model's start file carries its search bounds beside the sizes
+        if block == "bounds":
+            check_bounds(path, table)
+            continue
+        if block not in KEYS:
+            raise SizesError(f"{path}: unknown section [{block}]" if isinstance(table, dict)
+                             else f"{path}: unknown key {block}")
+        if not isinstance(table, dict):
+            raise SizesError(f"{path}: {block} = {table!r} is not a section")
         for key, value in table.items():
             name = f"{block}.{key}"
+            if key not in KEYS[block]:
+                raise SizesError(f"{path}: unknown key {name}")
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise SizesError(f"{path}: {name} = {value!r} is not a number")
             if not math.isfinite(value) or value <= 0:
                 raise SizesError(f"{path}: {name} = {value!r} must be positive")
-            if key.endswith(("_w", "_l")) and not on_grid(value):
-                raise SizesError(f"{path}: {name} = {value!r} um is off the {GRID_UM * 1000:g} nm grid")
+            if (block, key) in SIZED:
+                if not on_grid(value):
+                    raise SizesError(f"{path}: {name} = {value!r} um is off the {GRID_UM * 1000:g} nm grid")
+                device, dimension = SIZED[(block, key)]
+                check_size(path, name, value, device, dimension, kit[device.kind][dimension], source,
+                           drawable.get((block, key)))
         sections[block] = Section(table)
     return sections
 
