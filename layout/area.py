@@ -2,6 +2,8 @@ import math
 
 from layout import bitcell, sense_amp
 from layout.common import GeometryError, new_layout
+from samsize import sizes as sizes_file
+from samsize.model import devices as inventory
 
 ROWS, COLUMNS = 8, 4
 
@@ -16,7 +18,6 @@ ESTIMATED = {
 FINGER_EXTRA = 0.38
 ENDS = 0.30
 ACTIV_SPACE = 0.21
-KIT_LEAST = {"w": 0.15, "l": 0.13}
 
 
 def drawable_bounds():
@@ -41,7 +42,8 @@ def size(table, section, key):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise GeometryError(f"{section}.{key} = {value!r} is not a number")
-    least = KIT_LEAST[key[-1]]
+    kind = inventory.device(section, key[:-2]).kind
+    least = sizes_file.kit_limits()[0][kind][key[-1]][0]
     if value < least - 1e-9:
         raise GeometryError(f"{section}.{key} = {value} um is under the kit's least {least:g} um")
     return value

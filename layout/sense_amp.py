@@ -115,21 +115,21 @@ def least_length(area, width):
 STACK_PAD = least_length(METAL_AREA, WIRE) // 2
 
 
-# sizes at which signoff's DRC and LVS find the cell clean, um
+# sizes at which signoff's DRC and LVS find the cell clean, clipped to the kit's 10 um for one piece, um
 DRAWABLE = {
-    "input_w": (0.30, 24.00),
+    "input_w": (0.30, 20.00),
     "input_l": (0.13, 1.00),
-    "tail_w": (0.15, 16.00),
+    "tail_w": (0.15, 10.00),
     "tail_l": (0.13, 1.00),
     "reset_w": (0.15, 4.00),
     "reset_l": (0.13, 1.00),
     "intermediate_w": (0.15, 8.00),
     "intermediate_l": (0.13, 1.00),
-    "latch_nmos_w": (0.15, 16.00),
+    "latch_nmos_w": (0.15, 10.00),
     "latch_nmos_l": (0.13, 1.00),
-    "latch_pmos_w": (0.15, 16.00),
+    "latch_pmos_w": (0.15, 10.00),
     "latch_pmos_l": (0.13, 1.00),
-    "latch_tail_w": (0.15, 16.00),
+    "latch_tail_w": (0.15, 10.00),
     "latch_tail_l": (0.13, 1.00),
     "enable_nmos_w": (0.15, 4.00),
     "enable_nmos_l": (0.13, 1.00),

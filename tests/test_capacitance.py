@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -130,7 +131,7 @@ def test_nominal_layers_lie_between_minimum_and_maximum():
 
 def test_missing_size_section_raises(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text(SIZES.read_text().replace("[sense_amp]", "[sense_amplifier]"))
+    path.write_text(re.sub(r"(?ms)^\[sense_amp\]\n.*?(?=^\[)", "", SIZES.read_text()))
     with pytest.raises(CapacitanceError, match=r"no section \[sense_amp\]"):
         capacitance.slice_sizes(path)
 

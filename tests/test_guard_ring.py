@@ -246,7 +246,7 @@ def sizes_with(tmp_path, key, value):
     return path
 
 
-@pytest.mark.parametrize("key, value", [("tail_w", 16.00), ("tail_w", 0.15), ("input_l", 1.00), ("input_w", 0.30)])
+@pytest.mark.parametrize("key, value", [("tail_w", 10.00), ("tail_w", 0.15), ("input_l", 1.00), ("input_w", 0.30)])
 def test_generator_takes_sizes_at_the_bounds(tmp_path, key, value):
     _, width, length = sense_amp.load_sizes(sizes_with(tmp_path, key, value))[key[:-2]]
     drawn = length if key.endswith("_l") else width * (2 if key == "input_w" else 1)

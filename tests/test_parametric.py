@@ -124,7 +124,7 @@ def distinct_sizes(path):
         section = header[1] if header else section
         entry = re.fullmatch(r"(\w+) = \S+", line)
         if entry and f"{section}_{entry[1]}" in names:
-            value = 173 if entry[1] == "t_sae_ps" else round(0.20 + 0.02 * index, 2)
+            value = 173 if entry[1] == "t_sae_ps" else round(0.20 + 0.01 * index, 2)
             line = f"{entry[1]} = {value}"
             index += 1
         lines.append(line)

@@ -17,9 +17,6 @@ class Device:
         return f"{self.name}_w", f"{self.name}_l"
 
 
-MIN_W = 0.15
-MIN_L = 0.13
-
 # the bitcell's pass gate stops at 0.50 um, where the 2x2 tile is still clean (design review O4)
 DEVICES = [
     Device("bitcell", "pull_down", "nmos", (0.30, 0.80), (0.13, 0.20)),

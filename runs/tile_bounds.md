@@ -55,7 +55,7 @@ The other sizes were the design's. The box reached from the kit's least width (0
 | box greatest | twice the search's greatest | 1.00 | 37.060 x 39.370 | clean |
 | alternating, two points | least and greatest by turns, device by device | the other end | 28.900 x 39.370 and 32.340 x 39.370 | clean |
 
-30 more points drawn uniformly inside the box (`random.Random(2)`, widths on the grid of their pieces) were clean, from 26.290 to 32.420 um wide and 21.900 to 38.020 um high. No size in the box failed, so the box is the drawable range, and nothing past it was checked.
+30 more points drawn uniformly inside the box (`random.Random(2)`, widths on the grid of their pieces) were clean, from 26.290 to 32.420 um wide and 21.900 to 38.020 um high. No size in the box failed, so the box is the drawable range, and nothing past it was checked. The generator's bounds were later clipped to the kit's greatest width of one piece, 10 um (`nmos_maxW` and `pmos_maxW` of the kit's sg13g2_tech.json), so the box's widths above 10 um per piece are refused by the sizes file's check although they drew clean here.
 
 ## Slice area
 
