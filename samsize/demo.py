@@ -34,11 +34,13 @@ def run(sizes_path, build, corner="tt"):
     """Render, simulate the snm bench nominally and plot both butterflies with their squares. Returns the PNG's
     path and the read and hold SNM in mV."""
     build = Path(build)
+    sim.as_corner(corner)
     netlist.render(sizes_path, build)
     folder = build / "demo" / f"snm_{corner}"
     sim.run(build / "benches" / "snm.sp", folder, corner)
 
-    figure, axes = plt.subplots(1, 2, figsize=(9, 4.5), sharey=True)
+    # constrained layout places the titles after the equal aspect has shrunk each axis
+    figure, axes = plt.subplots(1, 2, figsize=(9, 4.8), sharey=True, layout="constrained")
     margins = {}
     for axis, mode in zip(axes, ("read", "hold")):
         q_to_qb = measure.read_curve(folder / f"snm_{mode}_q.txt")
@@ -46,7 +48,6 @@ def run(sizes_path, build, corner="tt"):
         margins[mode] = draw(axis, q_to_qb, qb_to_q, mode, corner).snm * 1000
     axes[0].set_ylabel("QB (V)")
     axes[0].legend(loc="upper right")
-    figure.tight_layout()
     path = build / "demo" / f"butterfly_{corner}.png"
     figure.savefig(path, dpi=120)
     plt.close(figure)

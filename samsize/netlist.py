@@ -19,12 +19,12 @@ def environment():
     return jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
-def render(sizes_path, build):
+def render(sizes_path, build, vectors=None):
     """Write every cell to build/cells and every bench to build/benches. Returns the written paths."""
     sized = sizes.load(sizes_path)
     build = Path(build)
     env = environment()
-    vectors = pattern.context()
+    vectors = pattern.context(vectors)
     written = []
     for kind, names, suffix in (("cells", CELLS, ".spice"), ("benches", BENCHES, ".sp")):
         folder = build / kind

@@ -1,11 +1,11 @@
 """Optuna search of the slice's device sizes and t_sae for the least worst-corner read access."""
 
-import argparse
 import copy
 import json
 import math
 import os
 import re
+import shlex
 import shutil
 import statistics
 import sys
@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from samsize import measure, netlist, parametric, project, sim, sizes, stimulus
+from samsize import measure, netlist, parametric, project, sim, sizes
 from samsize.model import devices, offset
 
 CONFIG = Path("design") / "optimise.toml"
@@ -661,11 +661,11 @@ def refit(study, setup, best_sizes, batch):
 
 def optimise(name, trials, seed, sampler="tpe", resume=False, corners=None, workers=None, config_path=None,
              start_path=None, design_path=None, folder=None, batch=None, out=print):
-    """Run or resume one study up to its trial count. Returns the study."""
+    """Run or resume one study up to its trial count. Returns the study and the setup it ran with."""
     if not isinstance(trials, int) or trials < 1:
         raise OptimiseError(f"trials must be a count of at least 1, not {trials!r}")
     corners = corners or list(sim.load_corners())
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     folder = project.folder(folder, STUDIES, name)
     setup = prepare(config_path, start_path, design_path, corners, workers, folder)
     config = setup.config
@@ -715,7 +715,7 @@ def optimise(name, trials, seed, sampler="tpe", resume=False, corners=None, work
         study.set_user_attr("wall_s", study.user_attrs.get("wall_s", 0.0) + time.monotonic() - began)
         began = time.monotonic()
         out(f"optimise {name}: batch {number}, {progress(study, trials)}")
-    return study
+    return study, setup
 
 
 def merged(base, chosen):
@@ -726,12 +726,14 @@ def merged(base, chosen):
 
 
 def suggest_start(setup):
-    sized = copy.deepcopy(setup.base)
-    for item in setup.knobs:
-        value = setup.start.get(item.section, {}).get(item.key)
-        if value is not None:
-            sized[item.section][item.key] = item.value(min(max(item.index(value), item.low), item.high))
-    return sized
+    """The hand model's start point as a full set of sizes, as the study's first trial takes it."""
+    optuna = quiet_optuna()
+    return suggest(optuna.trial.FixedTrial(start_params(setup.knobs, setup.start)), setup.knobs, setup.base)
+
+
+def cores():
+    """The cores that this process may use, which taskset or a batch system can limit."""
+    return len(os.sched_getaffinity(0))
 
 
 def layout_area():
@@ -788,15 +790,44 @@ def optimiser_figures(trial):
     return figures
 
 
-def write_choice(study, setup, trial, name, folder, stem="chosen"):
+def write_choice(study, setup, trial, name, folder, stem="chosen", report=None):
     """STEM.toml and STEM.json of one trial in the study's folder. Returns the sizes path."""
     sized = merged(setup.base, trial.user_attrs["sizes"])
-    source = (f"samsize optimise, study {name}, trial {trial.number} (runs/optimise-{name}.md); load: the data-line "
+    where = project.shown(report) if report is not None else f"optimise-{name}.md"
+    source = (f"samsize optimise, study {name}, trial {trial.number} ({where}); load: the data-line "
               f"load of the sizes file it started from")
     path = sizes.dump(sized, Path(folder) / f"{stem}.toml", source,
                       note="written by samsize optimise from the study's trial; not edited")
     (Path(folder) / f"{stem}.json").write_text(json.dumps(
         {"name": name, "trial": trial.number, "figures": optimiser_figures(trial)}, indent=1) + "\n")
+    return path
+
+
+def broken(trial):
+    """A trial that failed, did not complete a read or a write, or was refused by a layout generator, so that its
+    access means nothing."""
+    optuna = quiet_optuna()
+    if trial.state == optuna.trial.TrialState.FAIL:
+        return True
+    return bool(trial.user_attrs.get("physical") or trial.user_attrs.get("refused"))
+
+
+def broken_reason(study):
+    """Why no trial of the study can be re-run, or None when one trial works."""
+    trials = finished(study)
+    if any(not broken(trial) for trial in trials):
+        return None
+    facts = summary(study)
+    return (f"every one of the {len(trials)} trials of study {study.study_name} is broken: "
+            f"{len(facts['physical'])} did not complete a read or a write, the layout generators refused "
+            f"{len(facts['refused'])} and {len(facts['failed'])} failed")
+
+
+def write_broken(name, folder, reason, stem="best"):
+    """STEM.json of a study without a working trial, which the re-run refuses. An earlier STEM.toml is removed."""
+    (Path(folder) / f"{stem}.toml").unlink(missing_ok=True)
+    path = Path(folder) / f"{stem}.json"
+    path.write_text(json.dumps({"name": name, "trial": None, "broken": reason, "figures": {}}, indent=1) + "\n")
     return path
 
 
@@ -815,27 +846,50 @@ def summary(study):
     }
 
 
-def plot(studies, path):
+def plot(studies, path, title):
+    """Access against area of every working trial. A broken trial has no access, so it is marked in a band above
+    the working ones at its area, and one refused by a layout generator has no area either and is only counted in
+    the legend."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
-    figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
-    for label, study, marker in studies:
-        optuna = quiet_optuna()
-        done = [trial for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
-                if "area_um2" in trial.user_attrs and not trial.user_attrs.get("physical")]
-        good = [trial for trial in done if all(value <= 0 for value in trial.user_attrs["constraints"])]
-        bad = [trial for trial in done if trial not in good]
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.8), dpi=100, layout="constrained")
+
+    # working trials first, so that the band for the broken ones lies above them
+    wrecked = []
+    for index, (label, study, marker) in enumerate(studies):
+        trials = finished(study)
+        working = [trial for trial in trials if not broken(trial)]
+        good = [trial for trial in working if all(value <= 0 for value in trial.user_attrs["constraints"])]
+        bad = [trial for trial in working if trial not in good]
         if good:
             axes.scatter([t.user_attrs["area_um2"] for t in good], [t.value for t in good], marker=marker,
-                         label=f"{label}, feasible")
+                         color=f"C{index}", label=f"{label}, feasible ({len(good)})")
         if bad:
             axes.scatter([t.user_attrs["area_um2"] for t in bad], [t.value for t in bad], marker=marker,
-                         facecolors="none", edgecolors="grey", label=f"{label}, infeasible")
+                         facecolors="none", edgecolors="grey", label=f"{label}, infeasible ({len(bad)})")
+        wrecked.append((index, label, [trial for trial in trials if broken(trial)]))
+
+    if any(trials for _, _, trials in wrecked):
+        low, high = axes.get_ylim() if axes.collections else (0.0, 1.0)
+        band = high + 0.1 * (high - low)
+        axes.set_ylim(low, high + 0.16 * (high - low))
+        axes.axhline(high + 0.04 * (high - low), color="grey", linewidth=0.5, linestyle=":")
+        axes.set_yticks([tick for tick in axes.get_yticks() if low <= tick <= high] if axes.collections else [])
+        if not axes.collections:
+            axes.text(0.5, 0.45, "no trial has a read access", transform=axes.transAxes, ha="center")
+        for index, label, trials in wrecked:
+            if not trials:
+                continue
+            placed = [trial for trial in trials if "area_um2" in trial.user_attrs]
+            unplaced = len(trials) - len(placed)
+            axes.scatter([t.user_attrs["area_um2"] for t in placed], [band] * len(placed), marker="x",
+                         color=f"C{index}", label=f"{label}, broken ({len(trials)}), in the top band"
+                         + (f", {unplaced} without area" if unplaced else ""))
     axes.set_xlabel("slice area (um2)")
     axes.set_ylabel("worst-corner read access (ps)")
-    axes.legend(fontsize=7)
-    figure.tight_layout()
+    axes.set_title(title, fontsize=10)
+    figure.legend(loc="outside lower center", ncols=2, fontsize=7)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
@@ -895,13 +949,16 @@ def report(name, command, seed, trials, wall_s, cores, study, setup, rows=(), ot
     elif best is not None:
         lines.append(f"No trial is adopted. Trial {best.number} is the best feasible one, but no feasible trial "
                      f"passed the offset confirmation.")
+    elif broken_reason(study) is not None:
+        lines.append(f"No trial is adopted, because {broken_reason(study)}. The study's best.json says so, and "
+                     f"samsize rerun refuses it.")
     elif shown is not None:
         kinds = dict(zip(KINDS, shown.user_attrs["constraints"]))
         lines.append(f"No trial met every target, so none is adopted. Trial {shown.number} has the least total "
                      f"violation and is limited by {limiting(kinds)}.")
     else:
         lines.append("No trial completed.")
-    if shown is not None and shown.user_attrs.get("worst"):
+    if shown is not None and not broken(shown) and shown.user_attrs.get("worst"):
         lines += ["", corner_table(shown, effective_targets(config), setup.corners), ""]
         kinds = dict(zip(KINDS, shown.user_attrs["constraints"]))
         lines.append("Constraint violations (relative to each target; at most 0 is met): " + ", ".join(
@@ -982,79 +1039,64 @@ def effective_targets(config):
 
 # command line
 
+NAME = re.compile(r"[A-Za-z0-9_-]+")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="samsize optimise", description="Optuna search of the slice's sizes.")
-    parser.add_argument("--trials", type=int, required=True)
-    parser.add_argument("--seed", type=int, required=True)
-    parser.add_argument("--name", required=True)
-    parser.add_argument("--random", action="store_true", help="also run Optuna's random sampler, for the report")
-    parser.add_argument("--resume", action="store_true")
-    parser.add_argument("--corners", help="comma-separated corners (default: every corner of the specification)")
-    parser.add_argument("--workers", type=int)
-    parser.add_argument("--batch", type=int)
-    parser.add_argument("--config", help="the optimiser's counts and targets (default: design/optimise.toml)")
-    parser.add_argument("--start", help="the hand model's start point and bounds (default: build/model/start.toml)")
-    parser.add_argument("--sizes", help="the sizes file whose cycle and load every candidate keeps "
-                        "(default: design/sizes.toml)")
-    parser.add_argument("--studies", help="folder of the study folders (default: build/optimise)")
-    parser.add_argument("--runs", help="folder of the report (default: build/reports; pass runs to keep it)")
-    parser.add_argument("--root", help="the samsize project (default: the one that holds the current directory)")
-    args = parser.parse_args(argv)
-    try:
-        project.use(args.root)
-    except project.ProjectError as error:
-        print(f"samsize: {error}", file=sys.stderr)
-        return 2
+    from samsize import cli
+    return cli.main(["optimise", *(sys.argv[1:] if argv is None else argv)])
+
+
+def command(args, words):
+    """samsize optimise, from the options of samsize.cli. Returns the exit code."""
+    if not NAME.fullmatch(args.name):
+        raise OptimiseError(f"name {args.name!r} must be letters, digits, - and _")
     args.config = project.folder(args.config, CONFIG)
     args.start = project.folder(args.start, START)
     args.sizes = project.folder(args.sizes, DESIGN)
     args.studies = project.folder(args.studies, STUDIES)
     args.runs = project.folder(args.runs, REPORTS)
-    if not re.fullmatch(r"[A-Za-z0-9_-]+", args.name):
-        print(f"samsize optimise: name {args.name!r} must be letters, digits, - and _", file=sys.stderr)
-        return 2
     corners = args.corners.split(",") if args.corners else None
+    for corner in corners or ():
+        sim.as_corner(corner)
     began = time.monotonic()
-    command = "samsize optimise " + " ".join(sys.argv[1:] if argv is None else argv)
-    try:
-        run(args, corners, command, began)
-    except (OptimiseError, sizes.SizesError, sim.SimError, measure.MeasureError, stimulus.StimulusError,
-            parametric.ParametricError) as error:
-        print(f"samsize optimise: {error}", file=sys.stderr)
-        return 1
+    run(args, corners, "samsize " + shlex.join(words), began)
     return 0
 
 
 def run(args, corners, command, began):
     runs, studies = Path(args.runs), Path(args.studies)
     folder = studies / args.name
-    study = optimise(args.name, args.trials, args.seed, "tpe", args.resume, corners, args.workers, args.config,
-                     args.start, args.sizes, folder=folder, batch=args.batch)
+    out = runs / f"optimise-{args.name}.md"
+    study, setup = optimise(args.name, args.trials, args.seed, "tpe", args.resume, corners, args.workers,
+                            args.config, args.start, args.sizes, folder=folder, batch=args.batch)
     other = None
     if args.random:
-        other = optimise(f"{args.name}-random", args.trials, args.seed, "random", args.resume, corners,
-                         args.workers, args.config, args.start, args.sizes, folder=studies / f"{args.name}-random",
-                         batch=args.batch)
-    setup = prepare(args.config, args.start, args.sizes, corners or list(sim.load_corners()),
-                    args.workers or os.cpu_count() or 1, folder)
+        other, _ = optimise(f"{args.name}-random", args.trials, args.seed, "random", args.resume, corners,
+                            args.workers, args.config, args.start, args.sizes, folder=studies / f"{args.name}-random",
+                            batch=args.batch)
     rows = confirm(study, setup)
     chosen = adopted(rows)
     shown = study.trials[chosen] if chosen is not None else best_feasible(study) or least_violation(study)
+
     # best: the adopted trial, else the best feasible one, else the one of least violation
-    if shown is not None:
-        path = write_choice(study, setup, shown, args.name, folder, "best")
+    reason = broken_reason(study)
+    if reason is not None:
+        path = write_broken(args.name, folder, reason)
+        print(f"optimise {args.name}: {reason}; {path} says so")
+    elif shown is not None:
+        path = write_choice(study, setup, shown, args.name, folder, "best", out)
         if chosen is not None:
-            path = write_choice(study, setup, shown, args.name, folder, "chosen")
+            path = write_choice(study, setup, shown, args.name, folder, "chosen", out)
         print(f"optimise {args.name}: sizes of trial {shown.number} in {path}")
+
     wall = time.monotonic() - began
-    cores = args.workers or os.cpu_count() or 1
-    text = report(args.name, command, args.seed, args.trials, wall, cores, study, setup, rows, other, chosen,
-                  args.batch)
-    out = Path(runs) / f"optimise-{args.name}.md"
+    text = report(args.name, command, args.seed, args.trials, wall, min(setup.workers, cores()), study, setup, rows,
+                  other, chosen, args.batch)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     plot([("TPE", study, "o"), *([("random", other, "^")] if other is not None else [])],
-         Path(runs) / f"optimise-{args.name}.png")
+         runs / f"optimise-{args.name}.png", f"optimise {args.name}: access against area")
     print(f"optimise {args.name}: {progress(study, args.trials)}; {wall:.0f} s")
     print(out)
     return study

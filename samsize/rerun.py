@@ -1,6 +1,5 @@
 """Independent re-run of a sizes file: fresh netlists and fresh ngspice processes for every binding row."""
 
-import argparse
 import ast
 import dataclasses
 import json
@@ -12,12 +11,13 @@ import shlex
 import shutil
 import statistics
 import sys
+import threading
 import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from samsize import measure, netlist, project, sim, sizes
+from samsize import measure, netlist, pattern, project, sim, sizes
 from samsize.model import offset
 
 CONFIG = Path("signoff") / "slice.toml"
@@ -26,12 +26,12 @@ REPORTS = Path("build") / "reports"
 
 # signoff draws from seed 1, the offset model from 101 and the optimiser from 8001 and 9001, so this set stays apart
 FIRST_SEED = 7001
-WORKERS = 2
 STATISTICS = ("worst", "sigma", "3sigma")
 CONDITIONS = ("vdd", "temp")
 HALF_WIDTH = "sa_offset_half_width"
 MARKER = ".samsize-rerun"
 NOT_CLAIMED = "not a constraint of the optimiser"
+PATTERN = "pattern.words_correct"
 NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
@@ -261,6 +261,10 @@ def load_optimiser(path):
         raise RerunError(f"{path}: not readable as JSON: {error}") from None
     if not isinstance(data, dict):
         raise RerunError(f"{path}: not a JSON object")
+    if "broken" in data:
+        if not isinstance(data["broken"], str) or not data["broken"]:
+            raise RerunError(f"{path}: broken = {data['broken']!r} gives no reason")
+        raise RerunError(f"{path}: {data['broken']}, so there is no trial to re-run")
     name, trial, figures = data.get("name"), data.get("trial"), data.get("figures")
     if not isinstance(name, str) or not name:
         raise RerunError(f"{path}: no study name")
@@ -378,12 +382,52 @@ def condition(corner, at):
     return dataclasses.replace(corner, **dict(at))
 
 
-def folder_of(base, point, plan):
+def condition_name(point, plan):
     corner = plan.corners[point.condition.name]
     changed = "".join(f"_{key}{getattr(point.condition, key):g}" for key in CONDITIONS
                       if getattr(point.condition, key) != getattr(corner, key))
+    return f"{point.condition.name}{changed}"
+
+
+def folder_of(base, point, plan):
     run = f"sample_{point.seed}" if point.seed is not None else "nominal"
-    return Path(base) / "runs" / (point.variant or point.bench) / f"{point.condition.name}{changed}" / run
+    return Path(base) / "runs" / (point.variant or point.bench) / condition_name(point, plan) / run
+
+
+def group_name(point, plan):
+    return f"{point.variant or point.bench} {condition_name(point, plan)}"
+
+
+def say(line):
+    print(line, flush=True)
+
+
+class Progress:
+    """A line as the last run of each bench and condition finishes, counted against every such group."""
+
+    def __init__(self, total, plan, out=say):
+        self.total, self.plan, self.out = total, plan, out
+        self.done = 0
+        self.left = {}
+        self.lock = threading.Lock()
+
+    def expect(self, points):
+        for point in points:
+            key = group_name(point, self.plan)
+            self.left[key] = self.left.get(key, 0) + 1
+
+    def skip(self, key):
+        with self.lock:
+            self.done += 1
+            self.out(f"rerun: {key} not run, {self.done} of {self.total}")
+
+    def finish(self, point):
+        with self.lock:
+            key = group_name(point, self.plan)
+            self.left[key] -= 1
+            if self.left[key] == 0:
+                self.done += 1
+                self.out(f"rerun: {key}, {self.done} of {self.total}")
 
 
 def points_of(spec, corners, plan, variant=""):
@@ -393,15 +437,22 @@ def points_of(spec, corners, plan, variant=""):
             for name in corners}
 
 
-def execute(points, decks, posts, names, base, plan, workers):
+def execute(points, decks, posts, names, base, plan, workers, progress=None):
     """Every point once, each in its own process, on one pool. Returns {point: (values, errors)}."""
     unique = list(dict.fromkeys(points))
     # nominal slice benches take a minute or more each, so they start first
     unique.sort(key=lambda point: point.seed is not None)
-    jobs = [lambda point=point: simulate(decks[point.variant or point.bench], folder_of(base, point, plan),
-                                         point.condition, point.seed, posts[point.bench], names[point.bench])
-            for point in unique]
-    return dict(zip(unique, sim.parallel(jobs, workers)))
+    if progress is not None:
+        progress.expect(unique)
+
+    def job(point):
+        found = simulate(decks[point.variant or point.bench], folder_of(base, point, plan), point.condition,
+                         point.seed, posts[point.bench], names[point.bench])
+        if progress is not None:
+            progress.finish(point)
+        return found
+
+    return dict(zip(unique, sim.parallel([lambda point=point: job(point) for point in unique], workers)))
 
 
 def corner_figure(spec, points, results):
@@ -473,12 +524,18 @@ def attach(rows, claim):
     return rows
 
 
-def run(sizes_path, name, optimiser=None, folder=None, workers=None, corners=None, config=None):
-    """Render the sizes file's cells and benches into the run folder and run every binding row there."""
+def run(sizes_path, name, optimiser=None, folder=None, workers=None, corners=None, config=None, vectors=None,
+        out=say):
+    """Render the sizes file's cells and benches into the run folder and run every binding row there. With a
+    vector file of its own, the pattern row counts every read of that file."""
     if not isinstance(name, str) or not NAME.match(name):
         raise RerunError(f"name {name!r} must be a word of letters, digits, '_', '-' or '.'")
     claim = load_optimiser(optimiser) if optimiser is not None else None
     plan = load_config(config)
+    if vectors is not None:
+        reads = len(pattern.load(vectors).reads)
+        plan.specs = [dataclasses.replace(spec, minimum=float(reads)) if spec.figure == PATTERN else spec
+                      for spec in plan.specs]
     if corners is not None:
         corners = list(corners)
         unknown = [item for item in corners if item not in plan.corners]
@@ -493,7 +550,7 @@ def run(sizes_path, name, optimiser=None, folder=None, workers=None, corners=Non
             raise RerunError(f"{claim.path}: figure {', '.join(unknown)} is no row of the re-run")
 
     base = empty(project.folder(folder, RUNS, name))
-    netlist.render(sizes_path, base)
+    netlist.render(sizes_path, base, vectors=vectors)
     used = sorted({spec.bench for spec in plan.specs})
     decks, posts, names = {}, {}, {}
     for bench in used:
@@ -504,18 +561,29 @@ def run(sizes_path, name, optimiser=None, folder=None, workers=None, corners=Non
         names[bench] = sorted({spec.quantity for spec in plan.specs if spec.bench == bench})
 
     plans = {spec.name: points_of(spec, corners or spec.corners, plan) for spec in plan.specs}
-    results = execute([point for found in plans.values() for points in found.values() for point in points],
-                      decks, posts, names, base, plan, workers or WORKERS)
+    points = [point for found in plans.values() for points in found.values() for point in points]
+    workers = workers or len(os.sched_getaffinity(0))
+    groups = {group_name(point, plan) for point in points}
+    progress = Progress(len(groups) + bool(half_width_specs(plan)), plan, out)
+    results = execute(points, decks, posts, names, base, plan, workers, progress)
     rows = [build_row(spec, plans[spec.name], results) for spec in plan.specs]
-    rows += half_width(plan, rows, sized, base, decks, posts, names, workers or WORKERS)
+    rows += half_width(plan, rows, sized, base, decks, posts, names, workers, progress)
     rows += [goal_row(goal, rows) for goal in plan.goals]
+    if vectors is not None:
+        for row in rows:
+            if row.figure == PATTERN:
+                row.add_note(f"the vectors of {shown(vectors)}, so the limit is every one of their reads")
     return attach(rows, claim)
 
 
-def half_width(plan, rows, sized, base, decks, posts, names, workers):
+def half_width_specs(plan):
+    return [spec for spec in plan.specs if spec.figure == "sa_offset.offset_mv" and spec.statistic == "sigma"]
+
+
+def half_width(plan, rows, sized, base, decks, posts, names, workers, progress=None):
     """The clean offset row again with the input pair at half width, at the clean row's worst corner. It is
     informational (design review R9)."""
-    specs = [spec for spec in plan.specs if spec.figure == "sa_offset.offset_mv" and spec.statistic == "sigma"]
+    specs = half_width_specs(plan)
     if not specs:
         return []
     spec = dataclasses.replace(specs[0], name=HALF_WIDTH)
@@ -523,11 +591,13 @@ def half_width(plan, rows, sized, base, decks, posts, names, workers):
     note = (f"the input pair is at half width, at the worst corner of {clean.name}, and the row is informational "
             "(design review R9)")
     if clean.corner is None:
+        if progress is not None:
+            progress.skip("half_width")
         return [Row(spec.name, spec.figure, spec.unit, spec.minimum, spec.maximum, binding=False, note=note,
                     error=f"not run, because {clean.name} has no worst corner")]
     decks = dict(decks, half_width=offset.render(offset.half_pair(sized), base / "half_width"))
     by_corner = points_of(spec, [clean.corner], plan, "half_width")
-    results = execute(by_corner[clean.corner], decks, posts, names, base, plan, workers)
+    results = execute(by_corner[clean.corner], decks, posts, names, base, plan, workers, progress)
     return [build_row(spec, by_corner, results, binding=False, note=note)]
 
 
@@ -635,39 +705,22 @@ def report(rows, name, command, sizes_path, wall_s, cores, optimiser=None, folde
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="samsize rerun", description="Re-run every binding row of a sizes file "
-                                     "with fresh netlists and fresh ngspice processes.")
-    parser.add_argument("sizes", help="sizes file")
-    parser.add_argument("--name", required=True, help="names build/rerun/NAME and runs/rerun-NAME.md")
-    parser.add_argument("--optimiser", metavar="JSON", help="the optimiser's figures, shown beside the re-run's")
-    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice processes at once (default {WORKERS})")
-    parser.add_argument("--corners", help="corners with commas between them, in place of each row's")
-    parser.add_argument("--folder", help="run folder (default: build/rerun/NAME)")
-    parser.add_argument("--runs", help="folder of the report (default: build/reports; pass runs to keep it)")
-    parser.add_argument("--root", help="the samsize project (default: the one that holds the current directory)")
-    args = parser.parse_args(argv)
-    try:
-        project.use(args.root)
-    except project.ProjectError as error:
-        print(f"samsize: {error}", file=sys.stderr)
-        return 2
+    from samsize import cli
+    return cli.main(["rerun", *(sys.argv[1:] if argv is None else argv)])
+
+
+def command(args, words):
+    """samsize rerun, from the options of samsize.cli. Returns 1 when a row is unmet or has no value."""
     args.runs = project.folder(args.runs, REPORTS)
     corners = [item.strip() for item in args.corners.split(",")] if args.corners is not None else None
-    if args.workers < 1:
-        parser.error("--workers must be 1 or more")
-
+    workers = args.workers or len(os.sched_getaffinity(0))
     start = time.monotonic()
-    try:
-        claim = load_optimiser(args.optimiser) if args.optimiser else None
-        rows = run(args.sizes, args.name, args.optimiser, folder=args.folder, workers=args.workers, corners=corners)
-    except (RerunError, sizes.SizesError, sim.SimError, measure.MeasureError, offset.OffsetError) as error:
-        print(f"rerun: {error}", file=sys.stderr)
-        return 2
+    claim = load_optimiser(args.optimiser) if args.optimiser else None
+    rows = run(args.sizes, args.name, args.optimiser, folder=args.folder, workers=workers, corners=corners,
+               vectors=args.vectors)
     wall = time.monotonic() - start
-    command = shlex.join(["samsize", "rerun", *argv])
-    cores = min(args.workers, len(os.sched_getaffinity(0)))
-    text = report(rows, args.name, command, args.sizes, wall, cores, claim, args.folder)
+    cores = min(workers, len(os.sched_getaffinity(0)))
+    text = report(rows, args.name, "samsize " + shlex.join(words), args.sizes, wall, cores, claim, args.folder)
     path = Path(args.runs) / f"rerun-{args.name}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -272,8 +272,9 @@ def require(outcomes):
 
 
 def parallel(jobs, workers=None):
-    """Run callables on a pool of threads, each of which starts its own ngspice. Returns results in order."""
-    workers = max(1, workers or os.cpu_count() or 1)
+    """Run callables on a pool of threads, each of which starts its own ngspice. Returns results in order.
+    The pool defaults to the cores that this process may use, which taskset or a batch system can limit."""
+    workers = max(1, workers or len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: job(), jobs))
 

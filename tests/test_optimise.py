@@ -1,13 +1,18 @@
 import copy
+import json
+import os
 import shutil
 import sqlite3
+import subprocess
+import sys
+import time
 import tomllib
 import types
 from pathlib import Path
 
 import pytest
 
-from samsize import measure, optimise, sim
+from samsize import measure, optimise, rerun, sim
 from samsize.optimise import OptimiseError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -290,9 +295,11 @@ def fake(monkeypatch, tmp_path):
 
 
 def run_fake(folder, trials, resume=False, seed=5):
-    return optimise.optimise("fake", trials, seed, resume=resume, corners=["tt"], workers=1,
-                             config_path=CASES / "optimise.toml", start_path=CASES / "start.toml",
-                             folder=folder, batch=2, out=lambda line: None)
+    study, setup = optimise.optimise("fake", trials, seed, resume=resume, corners=["tt"], workers=1,
+                                     config_path=CASES / "optimise.toml", start_path=CASES / "start.toml",
+                                     folder=folder, batch=2, out=lambda line: None)
+    assert setup.folder == folder and setup.workers == 1
+    return study
 
 
 def test_first_trial_is_the_start_point(fake):
@@ -353,21 +360,6 @@ def test_refused_geometry_is_an_infeasible_trial(fake, monkeypatch):
     assert optimise.best_feasible(study) is None
 
 
-def test_three_trials_on_the_real_benches_write_a_report_and_a_study(tmp_path):
-    arguments = ["--trials", "3", "--seed", "11", "--name", "three", "--corners", "tt", "--workers", "2",
-                 "--batch", "3", "--config", str(CASES / "optimise.toml"), "--start", str(CASES / "start.toml"),
-                 "--studies", str(tmp_path / "studies"), "--runs", str(tmp_path / "runs")]
-    assert optimise.main(arguments) == 0
-    database = tmp_path / "studies" / "three" / "study.db"
-    with sqlite3.connect(database) as connection:
-        states = [row[0] for row in connection.execute("select state from trials order by number")]
-    assert len(states) == 3 and "COMPLETE" in states
-    text = (tmp_path / "runs" / "optimise-three.md").read_text()
-    assert "ran 3 trials with seed 11" in text and "| access_ps |" in text
-    assert (tmp_path / "runs" / "optimise-three.png").stat().st_size > 1000
-    assert list((tmp_path / "studies" / "three").glob("*.toml"))
-
-
 def test_confirmation_adopts_only_a_measured_sigma_within_its_bound(fake, monkeypatch):
     study = run_fake(fake / "study", 2)
     draws = {0: [-8.4, 0.0, 8.4], 1: [-9.0, 0.0, 9.0]}
@@ -391,9 +383,9 @@ def test_confirmation_adopts_only_a_measured_sigma_within_its_bound(fake, monkey
 
 def test_report_of_an_adopted_trial_beside_the_random_sampler(fake):
     study = run_fake(fake / "study", 2)
-    other = optimise.optimise("fake-random", 2, 5, "random", corners=["tt"], workers=1,
-                              config_path=CASES / "optimise.toml", start_path=CASES / "start.toml",
-                              folder=fake / "random", batch=2, out=lambda line: None)
+    other, _ = optimise.optimise("fake-random", 2, 5, "random", corners=["tt"], workers=1,
+                                 config_path=CASES / "optimise.toml", start_path=CASES / "start.toml",
+                                 folder=fake / "random", batch=2, out=lambda line: None)
     setup = optimise.prepare(CASES / "optimise.toml", CASES / "start.toml", optimise.DESIGN, ["tt"], 1,
                              fake / "study")
     best = optimise.best_feasible(study)
@@ -405,3 +397,130 @@ def test_report_of_an_adopted_trial_beside_the_random_sampler(fake):
     assert "random over TPE: 1.000" in text
     path = optimise.write_choice(study, setup, best, "fake", fake / "study")
     assert "trial" in path.read_text() and (fake / "study" / "chosen.json").is_file()
+
+
+def test_start_sizes_are_those_of_the_first_trial(fake):
+    study = run_fake(fake / "study", 2)
+    setup = optimise.prepare(CASES / "optimise.toml", CASES / "start.toml", optimise.DESIGN, ["tt"], 1,
+                             fake / "study")
+    assert optimise.suggest_start(setup) == optimise.merged(setup.base, study.trials[0].user_attrs["sizes"])
+    del setup.start["sense_amp"]["tail_w"]
+    with pytest.raises(OptimiseError, match="no sense_amp.tail_w"):
+        optimise.suggest_start(setup)
+
+
+# the command, with the simulation replaced
+
+def command(fake, *words):
+    return optimise.main(["--trials", "2", "--batch", "2", "--seed", "5", "--name", "fake", "--corners", "tt",
+                          "--config", str(CASES / "optimise.toml"), "--start", str(CASES / "start.toml"),
+                          "--studies", str(fake / "studies"), "--runs", str(fake / "reports"), "--root", str(ROOT),
+                          *words])
+
+
+@pytest.fixture
+def two_cores(fake, monkeypatch):
+    """The process may use two of the machine's cores, as under taskset -c 6,7."""
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {6, 7})
+    monkeypatch.setattr(optimise.offset, "monte_carlo", lambda sized, corner, seeds, folder, workers: [-8.0, 0, 8.0])
+    return fake
+
+
+def test_command_runs_on_the_cores_it_may_use_and_prepares_once(two_cores, monkeypatch, capsys):
+    workers, prepared = [], []
+    monkeypatch.setattr(optimise, "evaluate", lambda candidates, corners, folder, config, coefficients, count: (
+        workers.append(count) or fake_evaluate(candidates, corners, folder, config, coefficients, count)))
+    prepare = optimise.prepare
+    monkeypatch.setattr(optimise, "prepare", lambda *args: prepared.append(args) or prepare(*args))
+    assert command(two_cores) == 0
+    assert workers == [2] and len(prepared) == 1
+    text = (two_cores / "reports" / "optimise-fake.md").read_text()
+    assert "in batches of 2 on 2 cores" in text
+    best = (two_cores / "studies" / "fake" / "best.toml").read_text()
+    assert f"({two_cores / 'reports' / 'optimise-fake.md'})" in best
+    assert (two_cores / "reports" / "optimise-fake.png").stat().st_size > 1000
+
+
+def test_more_workers_than_cores_report_the_cores(two_cores):
+    assert command(two_cores, "--workers", "3") == 0
+    assert "on 2 cores" in (two_cores / "reports" / "optimise-fake.md").read_text()
+
+
+def test_parallel_pool_defaults_to_the_cores_it_may_use(monkeypatch):
+    pools = []
+
+    class Pool(optimise.ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            pools.append(max_workers)
+            super().__init__(max_workers=max_workers)
+
+    monkeypatch.setattr(sim, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {6, 7})
+    assert sim.parallel([lambda: 1, lambda: 2, lambda: 3]) == [1, 2, 3]
+    assert sim.parallel([lambda: 1], 5) == [1]
+    assert pools == [2, 5]
+
+
+@pytest.mark.parametrize("attributes, state, expected", [
+    ({"physical": ["read: DOUT is at 1.19 V after the read of 0"]}, "COMPLETE", True),
+    ({"refused": "sense_amp.input_w refused"}, "COMPLETE", True),
+    ({"failure": "timestep too small"}, "FAIL", True),
+    ({"physical": [], "constraints": [0.0, 0.2]}, "COMPLETE", False),
+])
+def test_broken_trials(attributes, state, expected):
+    optuna = optimise.quiet_optuna()
+    trial = types.SimpleNamespace(user_attrs=attributes, state=getattr(optuna.trial.TrialState, state))
+    assert optimise.broken(trial) is expected
+
+
+def test_study_of_broken_trials_is_refused_by_the_rerun(two_cores, monkeypatch, capsys):
+    def wrecked(candidates, *args):
+        results = fake_evaluate(candidates, *args)
+        results[0].physical.append("read: DOUT is at 1.19 V after the read of 0")
+        results[1].error = "ngspice error in candidate 1 of write at tt: timestep too small"
+        return results
+    monkeypatch.setattr(optimise, "evaluate", wrecked)
+    study = two_cores / "studies" / "fake"
+    study.mkdir(parents=True)
+    (study / "best.toml").write_text("stale")
+    assert command(two_cores) == 0
+    reason = ("every one of the 2 trials of study fake is broken: 1 did not complete a read or a write, the layout "
+              "generators refused 0 and 1 failed")
+    assert json.loads((study / "best.json").read_text())["broken"] == reason
+    assert not (study / "best.toml").exists()
+    assert f"No trial is adopted, because {reason}." in (two_cores / "reports" / "optimise-fake.md").read_text()
+    assert (two_cores / "reports" / "optimise-fake.png").stat().st_size > 1000
+    capsys.readouterr()
+
+    code = rerun.main([str(study / "best.toml"), "--name", "fake", "--optimiser", str(study / "best.json"),
+                       "--folder", str(two_cores / "rerun"), "--runs", str(two_cores / "reports"), "--root",
+                       str(ROOT)])
+    error = capsys.readouterr().err
+    assert code == 2 and error.startswith(f"samsize: {study / 'best.json'}: {reason}, so there is no trial")
+    assert not (two_cores / "rerun").exists()
+
+
+# a real run of three trials in a clone of the checkout, with its default folders
+
+def test_default_run_of_three_trials_leaves_the_tracked_tree_alone(clone, status):
+    assert shutil.which("taskset"), "taskset is needed to limit the cores"
+    cores = sorted(os.sched_getaffinity(0))[-2:]
+    before = status(clone)
+    began = time.monotonic()
+    done = subprocess.run(["taskset", "-c", ",".join(map(str, cores)), sys.executable, "-m", "samsize.cli",
+                           "optimise", "--trials", "3", "--seed", "11", "--name", "three", "--corners", "tt",
+                           "--batch", "3", "--config", "tests/cases/optimise/optimise.toml",
+                           "--start", "tests/cases/optimise/start.toml"],
+                          cwd=clone, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    print(f"three trials in {time.monotonic() - began:.0f} s")
+    assert done.returncode == 0, done.stderr
+    assert status(clone) == before
+
+    folder = clone / "build" / "optimise" / "three"
+    with sqlite3.connect(folder / "study.db") as connection:
+        states = [row[0] for row in connection.execute("select state from trials order by number")]
+    assert len(states) == 3 and "COMPLETE" in states
+    text = (clone / "build" / "reports" / "optimise-three.md").read_text()
+    assert f"ran 3 trials with seed 11 in batches of 3 on {len(cores)} cores" in text and "| access_ps |" in text
+    assert (clone / "build" / "reports" / "optimise-three.png").stat().st_size > 1000
+    assert (folder / "best.toml").is_file() and (folder / "best.json").is_file()

@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 from pathlib import Path
 
@@ -257,6 +258,10 @@ def test_optimiser_values_beside_the_rerun(tmp_path, calls):
     ("optimiser_value_text.json", "value '240.5'"),
     ("optimiser_value_nan.json", "value nan"),
     ("optimiser_no_trial.json", "trial None"),
+    ("optimiser_broken.json", "optimiser_broken.json: every one of the 3 trials of study case is broken: 2 did not "
+                              "complete a read or a write, the layout generators refused 1 and 0 failed, so there "
+                              "is no trial to re-run"),
+    ("optimiser_broken_empty.json", "broken = '' gives no reason"),
 ])
 def test_missing_or_garbled_optimiser_file_fails(case, message):
     with pytest.raises(RerunError, match=message):
@@ -355,7 +360,77 @@ def test_command_line_garbled_optimiser_exits_with_error(reports, calls, capsys)
 
 def test_name_with_a_path_fails(reports, calls, capsys):
     assert rerun.main([str(SIZES), "--name", "../elsewhere"]) == 2
-    assert "must be a word" in capsys.readouterr().err
+    assert capsys.readouterr().err.startswith("samsize: name '../elsewhere' must be a word")
+
+
+def test_study_without_a_working_trial_is_refused(reports, calls, capsys):
+    code = rerun.main([str(SIZES), "--name", "case", "--optimiser", str(CASES / "rerun" / "optimiser_broken.json")])
+    error = capsys.readouterr().err
+    assert code == 2 and error.startswith("samsize: ") and "so there is no trial to re-run" in error
+    assert not calls and not (reports / "rerun-case.md").exists()
+
+
+def test_default_workers_are_the_cores_it_may_use(reports, monkeypatch, capsys):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {6, 7})
+    used = []
+    monkeypatch.setattr(rerun.sim, "parallel", lambda jobs, workers: used.append(workers) or [job() for job in jobs])
+    monkeypatch.setattr(rerun, "simulate", fake_simulate([], half_sigma_mv=9.0))
+    assert rerun.main([str(SIZES), "--name", "case"]) == 0
+    assert set(used) == {2} and "on 2 cores" in (reports / "rerun-case.md").read_text()
+    assert rerun.main([str(SIZES), "--name", "case", "--workers", "3"]) == 0
+    assert set(used[2:]) == {3} and "on 2 cores" in (reports / "rerun-case.md").read_text()
+
+
+def test_default_folders_leave_the_tracked_tree_alone(clone, status, monkeypatch, calls, capsys):
+    monkeypatch.setattr(rerun, "CONFIG", CONFIG)
+    before = status(clone)
+    assert rerun.main([str(clone / "design" / "sizes.toml"), "--name", "case", "--root", str(clone)]) == 0
+    assert status(clone) == before
+    assert (clone / "build" / "reports" / "rerun-case.md").is_file()
+    assert (clone / "build" / "rerun" / "case" / "benches" / "sa_delay.sp").is_file()
+
+
+# progress
+
+def test_progress_line_as_each_bench_and_condition_finishes(tmp_path, calls):
+    lines = []
+    rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG, out=lines.append)
+    groups = ["sa_offset tt", "sa_offset ss_hot", "sa_offset fs_hot", "sa_delay tt", "sa_delay ss_hot",
+              "sa_delay fs_hot", "snm tt", "snm ss_hot", "snm fs_hot", "snm fs_hot_vdd1.08", "half_width fs_hot"]
+    assert [line.rsplit(",", 1)[1] for line in lines] == [f" {count} of 11" for count in range(1, 12)]
+    assert sorted(line.split(",")[0] for line in lines) == sorted(f"rerun: {group}" for group in groups)
+    assert lines[-1] == "rerun: half_width fs_hot, 11 of 11"
+    assert len(calls) == 3 * 3 + 3 + 3 * 3 + 3 + 3
+
+
+def test_progress_counts_a_half_width_row_that_is_not_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(rerun, "simulate", fake_simulate([], missing=("offset_mv", "ss_hot")))
+    lines = []
+    rows = by_name(rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG, out=lines.append))
+    assert rows["sa_offset_half_width"].error and lines[-1] == "rerun: half_width not run, 11 of 11"
+
+
+# own vectors of the pattern bench
+
+def test_own_vectors_set_the_pattern_row(tmp_path, calls):
+    config = tmp_path / "slice.toml"
+    config.write_text(CONFIG.read_text() + '\n[[bench]]\nname = "pattern"\ndeck = "build/benches/pattern.sp"\n\n'
+                      '[[spec]]\nname = "pattern"\nfigure = "pattern.words_correct"\nmin = 32\n')
+    assert by_name(rerun.run(SIZES, "case", folder=tmp_path / "run", config=config,
+                             out=lambda line: None))["pattern"].minimum == 32
+    vectors = tmp_path / "mine.vec"
+    vectors.write_text("0 write 7 3 1\n1 write 0 0 0\n2 read 7 3 1\n3 read 0 0 0\n4 read 7 3 1\n")
+    rows = by_name(rerun.run(SIZES, "case", folder=tmp_path / "run", config=config, vectors=vectors,
+                             out=lambda line: None))
+    row = rows["pattern"]
+    assert row.minimum == 3 and str(vectors) in row.note
+    assert "compose steps values 2 3 4\n" in (tmp_path / "run" / "benches" / "pattern.sp").read_text()
+
+
+def test_bad_vector_file_fails_before_any_run(tmp_path, calls):
+    with pytest.raises(rerun.pattern.PatternError, match="pattern_short_line.vec, line 3: 4 fields"):
+        rerun.run(SIZES, "case", folder=tmp_path / "run", config=CONFIG, vectors=CASES / "pattern_short_line.vec")
+    assert not calls and not (tmp_path / "run").exists()
 
 
 # one run's figures, from recorded logs
