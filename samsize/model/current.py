@@ -245,7 +245,7 @@ def points_from(outcomes, where):
     return points
 
 
-def build(cache=None, folder=None, workers=2):
+def build(cache=None, folder=None, workers=None):
     """Fit every corner of the limits file and characterise the devices; writes and returns the cache."""
     corners = list(sim.load_corners().values())
     folder = project.folder(folder, RUNS, "read_current")
@@ -356,7 +356,7 @@ def compare(bitcell_sizes, corners=None):
     return rows
 
 
-def validate(count=40, seed=7, folder=None, workers=2):
+def validate(count=40, seed=7, folder=None, workers=None):
     """The fit against fresh DC runs at `count` random sizes off the fit grid, one process per corner:
     {corner: (worst error %, rms error %)}."""
     generator = np.random.default_rng(seed)

@@ -195,7 +195,7 @@ def to_record(point):
             "delta_vt_mv": list(point.delta_vt_mv), "delta_beta_pct": list(point.delta_beta_pct)}
 
 
-def points(kind, grid, cache=None, runs=None, pairs=PAIRS, at=CORNER, workers=2):
+def points(kind, grid, cache=None, runs=None, pairs=PAIRS, at=CORNER, workers=None):
     """Points of one kind at each (w um, l um, seed) of grid, from the cache where it holds them."""
     cache, runs = project.folder(cache, CACHE), project.folder(runs, RUNS)
     device(kind)
@@ -267,7 +267,7 @@ def fit_points(kind, found):
     return Coefficients(kind, *vt, *beta)
 
 
-def fit(kind, workers=2):
+def fit(kind, workers=None):
     """Coefficients of sg13_lv_nmos (kind nmos) or sg13_lv_pmos (kind pmos) at the fit points, simulated once
     and then read from the cache."""
     device(kind)
@@ -373,7 +373,7 @@ def fit_summary(rows, kind):
     return Coefficients(kind, *vt, *beta), row_at(rows, kind, *CHECK_POINT[kind])
 
 
-def report(kind, workers=2):
+def report(kind, workers=None):
     """Fit, fit points and comparisons of one kind, as text, and the summary of its six points."""
     device(kind)
     fitted = points(kind, FIT_POINTS[kind], workers=workers)
@@ -399,7 +399,7 @@ def report(kind, workers=2):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Pelgrom coefficients of the kit's low-voltage devices")
     parser.add_argument("--kind", choices=list(DEVICES), action="append")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, help="ngspice processes at once (default: the usable cores)")
     parser.add_argument("--summary", type=Path, help="write the sizes, seeds and sigmas of every point as JSON")
     arguments = parser.parse_args(argv)
     table = []

@@ -298,7 +298,7 @@ def model_from_run(folder, figures, vdd):
     return wordline, current, figures["bitline_ff"], figures["dataline_ff"], figures["mux_ohm"]
 
 
-def compare(corners, sizes_path, folder, workers=2):
+def compare(corners, sizes_path, folder, workers=None):
     """Model against the transient bench at each corner. Returns {corner: {figure: (model, bench)}}."""
     deck = render_bench(sizes_path, folder)
     found = sim.parallel([lambda at=at: sim.run(deck, Path(folder) / at, at, figures=FIGURES) for at in corners],

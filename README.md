@@ -29,7 +29,19 @@ make test    # the project's tests (pytest)
 
 To size to other targets, copy `design/optimise.toml`, change its `[targets]` (offset estimate, read SNM, bitline differential, sense delay, write time), its area budget or its counts, and pass the copy with `--config FILE`. The bounds and start point come from `samsize model`, and the cycle time and data-line load of every candidate from the sizes file given with `--sizes`.
 
-`samsize rerun SIZES --name NAME` renders fresh netlists from a sizes file and runs every binding row of the specification at the five corners in fresh processes, with 40 mismatch samples where the row asks for them. Its table goes to `build/reports/rerun-NAME.md`, or to `runs/` with `--runs runs`.
+`samsize rerun SIZES --name NAME` renders fresh netlists from a sizes file and runs every binding row of the specification at the five corners in fresh processes, with 40 mismatch samples where the row asks for them. It prints a line as each bench and corner finishes. Its table goes to `build/reports/rerun-NAME.md`, or to `runs/` with `--runs runs`. A `best.json` of a study whose every trial was broken is refused with the study's reason.
+
+## Command line
+
+| command | function |
+|---|---|
+| `samsize render` | cells and benches into `build/`; `--vectors FILE` renders the pattern bench from one's own vector file |
+| `samsize model` | the hand model at the five corners and `build/model/start.toml` |
+| `samsize optimise` | the Optuna search |
+| `samsize rerun` | every binding row of a sizes file from fresh netlists |
+| `samsize demo` | the butterfly of the bitcell at one corner |
+
+`samsize -h` and `samsize COMMAND -h` describe every option. Runs use as many ngspice processes at once as the cores that the process may use (`taskset` limits them), or `--workers N`, one thread each. Every command exits 0 on success and 2 with a line starting `samsize:` on an error, such as a missing or garbled file, an unknown corner or a folder that is no samsize project. `samsize rerun` exits 1 when a row is not met.
 
 ## Sign-off
 
