@@ -176,3 +176,48 @@ Findings from the review of the optimiser and extraction plans
      - medium
      - No bench uses ``uic``. The start state comes from untimed cycles or ``.ic`` without ``uic``, and each timed bench checks the level its timed edge starts from and prints no figure when it is wrong, naming the bench and the net. Capacitance read from an extracted netlist is summed over NET and every NET__* piece, coupling between pieces of one net left out and each capacitor counted once.
      - No template under ``templates/benches`` contains ``uic``. ``tests/test_slice_benches.py`` runs the start-level checks of the read and write benches just inside and past their limits, and the sense-delay bench checks DOUT before each timed decision. ``tests/test_capacitance.py`` sums a hand-written netlist of three pieces to the hand addition and fails on a garbled or missing netlist.
+
+Repairs from a trial as a new user
+----------------------------------
+
+The tool was tried as a new user would try it, on a fresh clone with an empty home folder and the README's commands. The cases below were found that way and mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``pip install .`` places the package in site-packages, and the installed ``samsize model`` looked for ``design/sizes.toml`` beside the package and stopped. ``samsize render`` failed the same way on the vector file.
+     - high
+     - ``samsize.project`` finds the project from the current directory or from ``--root``, and a folder that is no project is an error naming it. The ``layout`` package is installed with ``samsize`` and each imports the other by name.
+     - ``tests/test_install.py`` installs a clean clone into its own virtual environment and runs ``samsize model`` and ``samsize render`` from the clone and from another folder with ``--root``.
+   * - U2
+     - A width of 0.10 um, a length of 0.10 um and a width of 60 um rendered with exit 0, and an unknown key was ignored, so a typing error changed the design silently.
+     - medium
+     - The sizes file is checked against the kit's limits for sg13_lv_nmos and sg13_lv_pmos, read from the kit's ``sg13g2_tech.json`` (0.15 to 10 um wide for each piece, 0.13 to 10 um long), against the sizes each layout generator draws, and for unknown keys and sections.
+     - ``tests/test_sizes.py``, with values just past and just inside each limit for both device kinds, unknown keys, and a missing or garbled technology file.
+   * - U3
+     - ``samsize optimise`` and ``samsize rerun`` wrote their reports into ``runs/``, so a trial run overwrote a committed report.
+     - medium
+     - Reports go to ``build/reports`` unless ``--runs runs`` is given.
+     - ``test_default_run_of_three_trials_leaves_the_tracked_tree_alone`` in ``tests/test_optimise.py`` and ``test_default_folders_leave_the_tracked_tree_alone`` in ``tests/test_rerun.py``.
+   * - U4
+     - Under ``taskset -c 6,7`` the optimiser started eight processes and its report said 8 cores.
+     - low
+     - Worker counts default to the cores the process may use, and every report prints the count it used.
+     - The three-trial run above runs under ``taskset`` on two cores and reads "on 2 cores" in its report. ``tests/test_optimise.py`` and ``tests/test_rerun.py`` check the default with a faked affinity.
+   * - U5
+     - A deck for a corner, a sample or a step limit was made by rewriting a rendered deck with regular expressions in four places, so the same bench existed in two forms, and a template line written another way than the expressions expected broke the run or was left unchanged.
+     - medium
+     - Every deck is rendered for its run from the corner, seed, step limit, parameters and candidates, through ``run.header``, ``run.control``, ``run.step`` and ``run.file`` in the templates, and one function builds the templates' context. A deck that does not take the run's model section and settings is refused.
+     - ``tests/test_sim.py`` refuses a rendered deck given for another corner, a deck with two model sections and a batch of a deck without the run's control block. runs/render.md gives all 173 figures of 21 benches equal before and after at tt.
+   * - U6
+     - The optimiser and the re-run parsed their own options, printed other prefixes and exited 1 on bad input, and several options had no help.
+     - low
+     - One parser serves every command, every option has help, and bad input exits 2 with ``samsize:``.
+     - ``tests/test_cli.py``.

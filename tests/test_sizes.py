@@ -205,7 +205,7 @@ def test_lower_generator_bound_is_held(tmp_path, monkeypatch):
                                              ("pass_gate_w", "60", "60")])
 def test_render_refuses_a_size_past_the_kit(tmp_path, capsys, key, value, shown):
     path = write(tmp_path, with_size("bitcell", key, value))
-    assert cli.main(["render", "--sizes", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert cli.main(["render", "--sizes", str(path), "--build", str(tmp_path / "build")]) == 2
     assert f"{path}: bitcell.{key} = {shown} um is outside the kit's" in capsys.readouterr().err
     assert not (tmp_path / "build" / "cells").exists()
 
