@@ -8,7 +8,7 @@ import copy
 import math
 import statistics
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from samsize import measure, netlist, project, sim, sizes
@@ -27,6 +27,18 @@ PAIRS = {
 }
 
 TARGET_MV = 8.5
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    """A sense-amplifier cell template, the sizes section it reads and its device pairs as PAIRS gives them. Its
+    template renders subcircuit sense_amp, so the benches take it as cells/sense_amp.spice."""
+    template: str = "sense_amp"
+    section: str = "sense_amp"
+    pairs: dict = field(default_factory=lambda: dict(PAIRS))
+
+
+SIGNED_OFF = Amplifier()
 
 
 class OffsetError(RuntimeError):
@@ -54,19 +66,27 @@ class Estimate:
         return math.sqrt(sum(share.referred_mv ** 2 for share in self.shares.values()))
 
 
-def render(sized, folder, shifted=None, shift_v=0.0):
+def write_cell(sized, folder, amplifier=SIGNED_OFF, shifted=None, shift_v=0.0, **extra):
+    """The amplifier as cells/sense_amp.spice in folder, with a shift on one pair if named. Returns the cells
+    folder."""
+    if shifted is not None and shifted not in amplifier.pairs:
+        raise OffsetError(f"unknown pair {shifted!r}; pairs are {', '.join(amplifier.pairs)}")
+    cells = Path(folder) / "cells"
+    cells.mkdir(parents=True, exist_ok=True)
+    values = netlist.context(sizes=sized, shifted=shifted, shift_v=shift_v, **extra)
+    (cells / "sense_amp.spice").write_text(netlist.cell_text(amplifier.template, values))
+    return cells
+
+
+def render(sized, folder, shifted=None, shift_v=0.0, amplifier=SIGNED_OFF):
     """The amplifier, with a shift on one pair if named, and the offset bench beside it. Returns the bench."""
-    if shifted is not None and shifted not in PAIRS:
-        raise OffsetError(f"unknown pair {shifted!r}; pairs are {', '.join(PAIRS)}")
-    folder = Path(folder)
-    netlist.write_cells(netlist.context(sizes=sized, shifted=shifted, shift_v=shift_v), folder / "cells",
-                        ["sense_amp"])
-    return netlist.Deck("benches/sa_offset.sp.j2", netlist.context(sizes=sized), folder / "cells")
+    cells = write_cell(sized, folder, amplifier, shifted, shift_v)
+    return netlist.Deck("benches/sa_offset.sp.j2", netlist.context(sizes=sized), cells)
 
 
-def offset_mv(sized, corner, folder, shifted=None, shift_v=0.0, seed=None):
+def offset_mv(sized, corner, folder, shifted=None, shift_v=0.0, seed=None, amplifier=SIGNED_OFF):
     """Input offset in mV of one run: nominal devices, or one mismatch sample when a seed is given."""
-    deck = render(sized, Path(folder) / "deck", shifted, shift_v)
+    deck = render(sized, Path(folder) / "deck", shifted, shift_v, amplifier)
     run = Path(folder) / "run"
     sim.run(deck, run, corner, mismatch=seed is not None, seed=seed)
     try:
@@ -75,28 +95,39 @@ def offset_mv(sized, corner, folder, shifted=None, shift_v=0.0, seed=None):
         raise OffsetError(f"{error} (run folder {run})") from None
 
 
-def pair_sigma_mv(sized, pair, coefficients):
+def pair_sigma_mv(sized, pair, coefficients, amplifier=SIGNED_OFF):
     """Sigma of the threshold difference of a pair in mV, from the fitted Pelgrom coefficients."""
-    kinds, keys = PAIRS[pair]
-    amplifier = sized["sense_amp"]
-    sigmas = [pelgrom.pair_sigma_vt_mv(coefficients[kind], amplifier[f"{key}_w"], amplifier[f"{key}_l"])
+    kinds, keys = amplifier.pairs[pair]
+    table = sized[amplifier.section]
+    sigmas = [pelgrom.pair_sigma_vt_mv(coefficients[kind], table[f"{key}_w"], table[f"{key}_l"])
               for kind, key in zip(kinds, keys)]
     # one inverter's threshold moves by about half of each of its two devices' shifts
     return sigmas[0] if len(sigmas) == 1 else math.sqrt(sum(sigma ** 2 for sigma in sigmas)) / 2
 
 
-def estimate(sized, corner, coefficients, folder=None, workers=None):
+def estimate(sized, corner, coefficients, folder=None, workers=None, amplifier=SIGNED_OFF):
     """Offset estimate at one corner: a nominal run and one run per pair with SHIFT_V on its A side."""
-    at = sim.as_corner(corner)
-    base = project.folder(folder, RUNS) / at.name
-    names = [None, *PAIRS]
-    jobs = [lambda name=name: offset_mv(sized, at, base / (name or "nominal"), name, SHIFT_V if name else 0.0)
-            for name in names]
-    found = dict(zip(names, sim.parallel(jobs, workers)))
-    nominal = found[None]
-    shares = {name: Share(abs(found[name] - nominal) / (SHIFT_V * 1e3), pair_sigma_mv(sized, name, coefficients))
-              for name in PAIRS}
-    return Estimate(at.name, nominal, shares)
+    return estimates(sized, [corner], coefficients, folder, workers, amplifier)[0]
+
+
+def estimates(sized, corners, coefficients, folder=None, workers=None, amplifier=SIGNED_OFF):
+    """Offset estimates at several corners, every run of every corner on one pool."""
+    corners = [sim.as_corner(corner) for corner in corners]
+    base = project.folder(folder, RUNS)
+    names = [None, *amplifier.pairs]
+    runs = [(at, name) for at in corners for name in names]
+    jobs = [lambda at=at, name=name: offset_mv(sized, at, base / at.name / (name or "nominal"), name,
+                                               SHIFT_V if name else 0.0, amplifier=amplifier)
+            for at, name in runs]
+    found = dict(zip(((at.name, name) for at, name in runs), sim.parallel(jobs, workers)))
+    found_estimates = []
+    for at in corners:
+        nominal = found[(at.name, None)]
+        shares = {name: Share(abs(found[(at.name, name)] - nominal) / (SHIFT_V * 1e3),
+                              pair_sigma_mv(sized, name, coefficients, amplifier))
+                  for name in amplifier.pairs}
+        found_estimates.append(Estimate(at.name, nominal, shares))
+    return found_estimates
 
 
 def half_pair(sized):
@@ -110,11 +141,12 @@ def coefficients():
     return {kind: pelgrom.fit(kind) for kind in ("nmos", "pmos")}
 
 
-def monte_carlo(sized, corner, seeds, folder=None, workers=None):
+def monte_carlo(sized, corner, seeds, folder=None, workers=None, amplifier=SIGNED_OFF):
     """Offsets in mV of whole-amplifier mismatch samples, one process and seed each."""
     at = sim.as_corner(corner)
     base = project.folder(folder, RUNS, "monte_carlo") / at.name
-    jobs = [lambda seed=seed: offset_mv(sized, at, base / f"sample_{seed}", seed=seed) for seed in seeds]
+    jobs = [lambda seed=seed: offset_mv(sized, at, base / f"sample_{seed}", seed=seed, amplifier=amplifier)
+            for seed in seeds]
     values = sim.parallel(jobs, workers)
     sim.check_spread(values, f"offset samples in {base}")
     return values

@@ -1,0 +1,503 @@
+"""Topology study of the sense amplifier: delay with and without the drawn cell's wiring, offset and area of each
+candidate cell."""
+
+import argparse
+import math
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from samsize import measure, netlist, project, sim, sizes
+from samsize.model import offset
+
+RUNS = Path("build") / "model" / "amplifier"
+CANDIDATE_FOLDER = Path("design") / "candidates"
+FIRST_SEED = 12001
+SAMPLES = 40
+DELAY_FIGURES = ["sense_delay_ps", "kickback_mv", "dout_ok"]
+
+# targets of the study
+DELAY_TARGET_PS = 200.0
+SIGMA_TARGET_MV = 8.5
+SHARE_TARGET = 2 / 3
+MOST_GATES = 2
+
+# wiring of the drawn double-tail latch per net in fF, every piece summed:
+# signoff extract signoff/slice.toml sense_amp, then capacitance.net_capacitance_ff
+DRAWN_WIRING_FF = {
+    "OUTN": 13.8, "OUTP": 13.5, "DIN": 9.5, "DIP": 11.7, "TAIL": 9.4, "LTAIL": 5.4, "SAEB": 6.8,
+    "SETN": 9.2, "CLRN": 9.6, "HOLD": 11.7, "HOLDB": 12.8, "SET_MID": 1.7, "CLR_MID": 2.9,
+    "DOUT": 6.2, "DL": 4.2, "DLB": 3.6,
+}
+
+# area rule of layout.area.estimate_um2
+FINGER_EXTRA = 0.38
+ENDS = 0.30
+ACTIV_SPACE = 0.21
+BITCELLS = 4
+
+SUPPLIES = {"VDD", "VSS"}
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Part:
+    """A sized device of a candidate: its kind, the pieces its width is split into and how many pieces the cell
+    has in all."""
+    name: str
+    kind: str
+    pieces: int = 1
+    instances: int = 2
+
+
+@dataclass(frozen=True)
+class Candidate:
+    name: str
+    title: str
+    parts: tuple
+    pairs: dict
+    roles: dict         # own net: net of the drawn double-tail latch whose wiring it takes
+    latch: tuple        # nets of the regenerating latch
+
+    @property
+    def amplifier(self):
+        return offset.Amplifier(f"sense_amp_{self.name}", self.name, self.pairs)
+
+    @property
+    def keys(self):
+        return [key for part in self.parts for key in (f"{part.name}_w", f"{part.name}_l")]
+
+    def part(self, key):
+        for part in self.parts:
+            if key in (f"{part.name}_w", f"{part.name}_l"):
+                return part
+        raise KeyError(key)
+
+
+OUTPUT_PARTS = (
+    Part("inverter_nmos", "nmos"), Part("inverter_pmos", "pmos"),
+    Part("driver_nmos", "nmos"), Part("driver_pmos", "pmos"),
+    Part("keeper_nmos", "nmos"), Part("keeper_pmos", "pmos"),
+)
+
+CANDIDATES = {
+    "strongarm": Candidate(
+        "strongarm", "StrongARM latch",
+        (Part("input", "nmos", pieces=2, instances=4), Part("tail", "nmos", instances=1),
+         Part("latch_nmos", "nmos"), Part("latch_pmos", "pmos"), Part("reset", "pmos", instances=4),
+         *OUTPUT_PARTS, Part("neutral_pmos", "pmos")),
+        {
+            "input": (("nmos",), ("input",)),
+            "latch_nmos": (("nmos",), ("latch_nmos",)),
+            "latch_pmos": (("pmos",), ("latch_pmos",)),
+            "reset": (("pmos",), ("reset",)),
+            "stage_reset": (("pmos",), ("reset",)),
+            "inverter": (("nmos", "pmos"), ("inverter_nmos", "inverter_pmos")),
+        },
+        {"DL": "DL", "DLB": "DLB", "SN": "DIN", "SP": "DIP", "TAIL": "TAIL", "OUTN": "OUTN", "OUTP": "OUTP",
+         "NN": "SETN", "NP": "CLRN", "DOUT": "DOUT", "DOUTB": "HOLDB"},
+        ("OUTN", "OUTP"),
+    ),
+    "double_tail": Candidate(
+        "double_tail", "double-tail latch",
+        (Part("input", "nmos", pieces=2, instances=4), Part("tail", "nmos", instances=1),
+         Part("reset", "pmos"), Part("intermediate", "nmos"), Part("latch_nmos", "nmos"),
+         Part("latch_pmos", "pmos"), Part("latch_tail", "pmos", instances=1),
+         Part("enable_nmos", "nmos", instances=1), Part("enable_pmos", "pmos", instances=1), *OUTPUT_PARTS),
+        {
+            "input": (("nmos",), ("input",)),
+            "intermediate": (("nmos",), ("intermediate",)),
+            "latch_nmos": (("nmos",), ("latch_nmos",)),
+            "latch_pmos": (("pmos",), ("latch_pmos",)),
+            "reset": (("pmos",), ("reset",)),
+            "inverter": (("nmos", "pmos"), ("inverter_nmos", "inverter_pmos")),
+        },
+        {"DL": "DL", "DLB": "DLB", "DIN": "DIN", "DIP": "DIP", "TAIL": "TAIL", "LTAIL": "LTAIL", "SAEB": "SAEB",
+         "OUTN": "OUTN", "OUTP": "OUTP", "NN": "SETN", "NP": "CLRN", "DOUT": "DOUT", "DOUTB": "HOLDB"},
+        ("OUTN", "OUTP"),
+    ),
+}
+
+
+def candidate(name):
+    if name not in CANDIDATES:
+        raise StudyError(f"unknown candidate {name!r}; candidates are {', '.join(CANDIDATES)}")
+    return CANDIDATES[name]
+
+
+# sizes file of a candidate
+
+def load(path, name=None):
+    """Read and check a candidate's sizes file: one section named after the candidate, every size of its parts on
+    the grid of its pieces and inside the kit's range for one piece. Returns (candidate, sizes)."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise sizes.SizesError(f"{path}: no such sizes file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise sizes.SizesError(f"{path}: not readable as TOML: {error}") from None
+
+    sections = [key for key, value in data.items() if isinstance(value, dict)]
+    for key, value in data.items():
+        if key == "source":
+            if not isinstance(value, str):
+                raise sizes.SizesError(f"{path}: source = {value!r} is not a string")
+        elif key not in CANDIDATES:
+            raise sizes.SizesError(f"{path}: unknown section [{key}]" if isinstance(value, dict)
+                                   else f"{path}: unknown key {key}")
+    if len(sections) != 1:
+        raise sizes.SizesError(f"{path}: {len(sections)} candidate sections, expected one of {', '.join(CANDIDATES)}")
+    found = candidate(sections[0])
+    if name is not None and found.name != name:
+        raise sizes.SizesError(f"{path}: holds candidate {found.name}, not {name}")
+
+    table = data[found.name]
+    kit, source = sizes.kit_limits()
+    for key, value in table.items():
+        if key not in found.keys:
+            raise sizes.SizesError(f"{path}: unknown key {found.name}.{key}")
+    for key in found.keys:
+        if key not in table:
+            raise sizes.SizesError(f"{path}: missing key {found.name}.{key}")
+        check_size(path, found, key, table[key], kit, source)
+    return found, sizes.Section(table)
+
+
+def check_size(path, found, key, value, kit, source):
+    name = f"{found.name}.{key}"
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise sizes.SizesError(f"{path}: {name} = {value!r} is not a positive number")
+    part = found.part(key)
+    dimension = key[-1]
+    count = part.pieces if dimension == "w" else 1
+    steps = value / (sizes.GRID_UM * count)
+    if abs(steps - round(steps)) > 1e-6:
+        raise sizes.SizesError(f"{path}: {name} = {value!r} um is off the {count * sizes.GRID_UM * 1000:g} nm grid "
+                               f"of its {count} piece{'s' if count > 1 else ''}")
+    least, greatest = kit[part.kind][dimension]
+    piece = value / count
+    if not least - 1e-9 <= piece <= greatest + 1e-9:
+        letter = dimension.upper()
+        raise sizes.SizesError(f"{path}: {name} = {value!r} um gives {piece:g} um per piece, outside the kit's "
+                               f"{least:g} to {greatest:g} um for {sizes.MODELS[part.kind]} ({part.kind}_min{letter} "
+                               f"and {part.kind}_max{letter} of {source})")
+
+
+def candidate_path(name):
+    return project.path(CANDIDATE_FOLDER, f"{name}.toml")
+
+
+def design(found, table, base=None):
+    """The design's sizes, for the benches' load and timing, with the candidate's section beside them."""
+    sized = {key: dict(value) for key, value in sizes.load(base or project.path("design", "sizes.toml")).items()}
+    sized[found.name] = dict(table)
+    return sized
+
+
+# netlist checks
+
+def devices(text):
+    """(name, drain, gate, source) of every transistor of a cell's netlist."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        if len(words) < 6 or words[5] not in sizes.MODELS.values():
+            raise StudyError(f"not a transistor line: {line.strip()[:60]}")
+        found.append((words[0], words[1], words[2], words[3]))
+    if not found:
+        raise StudyError("no transistors in the netlist")
+    return found
+
+
+def gates_to_output(text, latch, output="DOUT", keeper="XKP"):
+    """Most gates on a path from a latch net to the output, counting each device whose gate a signal passes.
+    The keeper's devices are left out, because they hold the output and do not drive it."""
+    edges = {}
+    for name, drain, gate, source in devices(text):
+        if name.upper().startswith(keeper):
+            continue
+        for node in (drain, source):
+            if node not in SUPPLIES and node != gate:
+                edges.setdefault(gate, set()).add(node)
+    missing = [net for net in (*latch, output) if net not in edges and net != output]
+    if missing:
+        raise StudyError(f"latch net {missing[0]} drives no device")
+
+    def longest(net, seen):
+        if net == output:
+            return 0
+        best = None
+        for node in edges.get(net, ()):
+            if node in seen or node in latch:
+                continue
+            found = longest(node, seen | {node})
+            if found is not None:
+                best = found + 1 if best is None else max(best, found + 1)
+        return best
+
+    counts = [longest(net, {net}) for net in latch]
+    if all(count is None for count in counts):
+        raise StudyError(f"no path from the latch to {output}")
+    return max(count for count in counts if count is not None)
+
+
+# reduction
+
+def number(figure, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"{figure}: {value!r} is not a finite number")
+    return value
+
+
+def input_share(referred_mv):
+    """The input pair's part of the offset variance, from each pair's referred sigma in mV."""
+    if "input" not in referred_mv:
+        raise StudyError("no referred sigma of the input pair")
+    values = {pair: number(f"referred sigma of {pair}", value) for pair, value in referred_mv.items()}
+    if any(value < 0 for value in values.values()):
+        raise StudyError("a referred sigma is negative")
+    total = sum(value ** 2 for value in values.values())
+    if total <= 0:
+        raise StudyError("every referred sigma is zero")
+    return values["input"] ** 2 / total
+
+
+def least_share(shares):
+    """The corner with the least input share and its share."""
+    value, corner = measure_worst("input share", shares, "min", (0, None))
+    return corner, value
+
+
+def worst_corner(estimates):
+    """The corner with the greatest estimated sigma and its sigma."""
+    value, corner = measure_worst("offset estimate", estimates, "max", (0, None))
+    return corner, value
+
+
+def measure_worst(figure, values, sense, valid):
+    try:
+        return measure.worst(figure, values, sense, valid)
+    except measure.MeasureError as error:
+        raise StudyError(str(error)) from None
+
+
+def ratios(plain, loaded):
+    """Loaded over plain delay at each corner."""
+    if set(plain) != set(loaded):
+        raise StudyError(f"plain delays at {', '.join(plain)} but loaded ones at {', '.join(loaded)}")
+    return {corner: number(f"loaded delay at {corner}", loaded[corner])
+            / number(f"plain delay at {corner}", plain[corner]) for corner in plain}
+
+
+# area
+
+def pitch_um(sized):
+    """Four bitcell widths, as the bitcell generator draws the design's cell."""
+    from layout import bitcell
+    from layout.common import new_layout
+    _, geometry = bitcell.draw(new_layout(), sized["bitcell"])
+    return BITCELLS * geometry["width"] / 1000
+
+
+def area(found, table, pitch):
+    """(area estimate in um2, its height in um, gate area in um2) of a candidate on the pitch. Every piece is folded
+    into fingers no wider than the pitch less one active space and stacked down the cell with one active space
+    between, as layout.area.estimate_um2 places an undrawn cell."""
+    finger = pitch - ACTIV_SPACE
+    height = gates = 0.0
+    for part in found.parts:
+        width, length = table[f"{part.name}_w"] / part.pieces, table[f"{part.name}_l"]
+        fingers = math.ceil(width / finger - 1e-9)
+        height += part.instances * (fingers * (length + FINGER_EXTRA) + ENDS + ACTIV_SPACE)
+        gates += part.instances * width * length
+    return pitch * height, height, gates
+
+
+# simulation
+
+def wiring(found):
+    return {net: DRAWN_WIRING_FF[role] for net, role in found.roles.items()}
+
+
+def delay_deck(found, sized, folder, loaded=False):
+    cells = offset.write_cell(sized, folder, found.amplifier, wiring=wiring(found) if loaded else None)
+    return netlist.Deck("benches/sa_delay.sp.j2", netlist.context(sized), cells)
+
+
+def delay(found, sized, corner, folder, loaded=False):
+    """Sense delay and kickback of one corner; a run without a decision raises."""
+    at = sim.as_corner(corner)
+    base = Path(folder) / ("loaded" if loaded else "plain") / at.name
+    deck = delay_deck(found, sized, base / "deck", loaded)
+    values = sim.run(deck, base / "run", at, figures=DELAY_FIGURES)
+    if values["dout_ok"] != 1:
+        raise StudyError(f"DOUT did not decide both ways at {at.name} (run folder {base / 'run'})")
+    return values
+
+
+@dataclass
+class Result:
+    candidate: Candidate
+    table: dict
+    corners: list
+    plain: dict
+    loaded: dict
+    estimates: dict
+    worst: str
+    samples: list
+    seeds: range
+    area: tuple
+    gates: int
+    pitch: float
+
+    @property
+    def sigma_mv(self):
+        return statistics.stdev(self.samples)
+
+    @property
+    def shares(self):
+        return {corner: input_share({pair: share.referred_mv for pair, share in estimate.shares.items()})
+                for corner, estimate in self.estimates.items()}
+
+
+def study(name, samples=SAMPLES, corners=None, folder=None, workers=None, sizes_path=None, design_path=None):
+    """Every figure of one candidate."""
+    found, table = load(sizes_path or candidate_path(name), name)
+    sized = design(found, table, design_path)
+    corners = [sim.as_corner(corner) for corner in (corners or sim.load_corners().values())]
+    base = project.folder(folder, RUNS) / name
+    fitted = offset.coefficients()
+
+    cell = offset.write_cell(sized, base / "clean", found.amplifier)
+    gates = gates_to_output((cell / "sense_amp.spice").read_text(), found.latch)
+
+    runs = [(at, loaded) for loaded in (False, True) for at in corners]
+    jobs = [lambda at=at, loaded=loaded: delay(found, sized, at, base / "delay", loaded) for at, loaded in runs]
+    found_delays = sim.parallel(jobs, workers)
+    plain = {at.name: values for (at, loaded), values in zip(runs, found_delays) if not loaded}
+    loaded = {at.name: values for (at, loaded), values in zip(runs, found_delays) if loaded}
+    estimates = {estimate.corner: estimate
+                 for estimate in offset.estimates(sized, corners, fitted, base / "estimate", workers, found.amplifier)}
+
+    worst, _ = worst_corner({corner: estimate.sigma_mv for corner, estimate in estimates.items()})
+    seeds = range(FIRST_SEED, FIRST_SEED + samples)
+    values = offset.monte_carlo(sized, worst, seeds, base / "monte_carlo", workers, found.amplifier)
+
+    pitch = pitch_um(sized)
+    return Result(found, table, [at.name for at in corners], plain, loaded, estimates, worst, values, seeds,
+                  area(found, table, pitch), gates, pitch)
+
+
+# report
+
+def size_rows(result):
+    rows = ["| device | W (um) | L (um) | pieces of each device |", "|---|---|---|---|"]
+    for part in result.candidate.parts:
+        rows.append(f"| {part.name.replace('_', ' ')} | {result.table[f'{part.name}_w']:.2f} | "
+                    f"{result.table[f'{part.name}_l']:.2f} | {part.pieces} |")
+    return rows
+
+
+def corner_rows(result):
+    rows = ["| corner | plain delay (ps) | loaded delay (ps) | ratio | kickback (mV) | nominal offset (mV) | "
+            "estimate (mV) | input share |", "|---|---|---|---|---|---|---|---|"]
+    ratio = ratios({corner: result.plain[corner]["sense_delay_ps"] for corner in result.corners},
+                   {corner: result.loaded[corner]["sense_delay_ps"] for corner in result.corners})
+    for corner in result.corners:
+        estimate = result.estimates[corner]
+        rows.append(f"| {corner} | {result.plain[corner]['sense_delay_ps']:.1f} | "
+                    f"{result.loaded[corner]['sense_delay_ps']:.1f} | {ratio[corner]:.2f} | "
+                    f"{result.plain[corner]['kickback_mv']:.1f} | {estimate.nominal_mv:.2f} | "
+                    f"{estimate.sigma_mv:.2f} | {result.shares[corner]:.2f} |")
+    return rows
+
+
+def factor_rows(result):
+    pairs = list(result.candidate.pairs)
+    rows = ["| corner | " + " | ".join(f"{pair.replace('_', ' ')}" for pair in pairs) + " |",
+            "|---|" + "---|" * len(pairs)]
+    for corner in result.corners:
+        shares = result.estimates[corner].shares
+        rows.append(f"| {corner} | " + " | ".join(f"{shares[pair].factor:.3f} x {shares[pair].pair_sigma_mv:.2f}"
+                                                   for pair in pairs) + " |")
+    return rows
+
+
+def summary_rows(result):
+    corners = result.corners
+    loaded, corner = measure_worst("loaded delay", {at: result.loaded[at]["sense_delay_ps"] for at in corners},
+                                   "max", (0, None))
+    kick, kick_corner = measure_worst("kickback", {at: result.plain[at]["kickback_mv"] for at in corners},
+                                      "max", (0, None))
+    share_corner, share = least_share(result.shares)
+    area_um2, height, gates = result.area
+    seeds = f"{result.seeds.start} to {result.seeds.stop - 1}"
+    verdict = lambda met: "met" if met else "missed"
+    return [
+        "| figure | value | target | status |", "|---|---|---|---|",
+        f"| loaded sense delay, worst corner | {loaded:.1f} ps ({corner}) | at most {DELAY_TARGET_PS:g} ps | "
+        f"{verdict(loaded <= DELAY_TARGET_PS)} |",
+        f"| offset sigma at {result.worst}, {len(result.samples)} samples, seeds {seeds} | {result.sigma_mv:.2f} mV "
+        f"(mean {statistics.mean(result.samples):.2f} mV) | at most {SIGMA_TARGET_MV:g} mV | "
+        f"{verdict(result.sigma_mv <= SIGMA_TARGET_MV)} |",
+        f"| input share of the offset variance, least | {share:.2f} ({share_corner}) | at least 2/3 | "
+        f"{verdict(share >= SHARE_TARGET)} |",
+        f"| kickback, worst corner | {kick:.1f} mV ({kick_corner}) | printed | |",
+        f"| gates from the latch to DOUT | {result.gates} | at most {MOST_GATES} | {verdict(result.gates <= MOST_GATES)} |",
+        f"| area estimate on the {result.pitch:.2f} um pitch | {area_um2:.1f} um2 ({height:.2f} um high) | "
+        f"{result.pitch:.2f} um wide | {verdict(all(result.table[f'{part.name}_w'] / part.pieces <= result.pitch - ACTIV_SPACE for part in result.candidate.parts))} |",
+        f"| gate area | {gates:.2f} um2 | | |",
+    ]
+
+
+def report(result):
+    lines = [f"## {result.candidate.title} ({result.candidate.name})", "", *size_rows(result), "",
+             *corner_rows(result), "", *factor_rows(result), "", *summary_rows(result), ""]
+    return "\n".join(lines)
+
+
+def role_rows():
+    lines = ["| net | " + " | ".join(CANDIDATES) + " | fF |", "|---|" + "---|" * (len(CANDIDATES) + 1)]
+    for role, value in DRAWN_WIRING_FF.items():
+        nets = [", ".join(net for net, taken in found.roles.items() if taken == role) or "none"
+                for found in CANDIDATES.values()]
+        lines.append(f"| {role} | " + " | ".join(nets) + f" | {value:g} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m samsize.model.amplifier",
+                                     description="Topology study of the sense amplifier's candidates.")
+    parser.add_argument("--candidates", nargs="*", default=list(CANDIDATES))
+    parser.add_argument("--samples", type=int, default=SAMPLES,
+                        help=f"whole-amplifier mismatch samples at the worst corner, seeds {FIRST_SEED} on")
+    parser.add_argument("--corners", nargs="*")
+    parser.add_argument("--workers", type=int)
+    parser.add_argument("--folder", help=f"run folder (default: {RUNS} of the project)")
+    args = parser.parse_args(argv)
+    try:
+        if args.samples < 2:
+            raise StudyError(f"--samples {args.samples}: a Monte Carlo set needs two samples or more")
+        for name in args.candidates:
+            candidate(name)
+        print(role_rows())
+        print()
+        for name in args.candidates:
+            result = study(name, args.samples, args.corners, args.folder, args.workers)
+            print(report(result), flush=True)
+    except (StudyError, offset.OffsetError, sim.SimError, sizes.SizesError, project.ProjectError) as error:
+        print(f"amplifier: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
