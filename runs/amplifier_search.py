@@ -1,12 +1,14 @@
 """Search of one sense-amplifier candidate's sizes against the study's targets at its slowest and its worst offset
 corner, with Optuna's TPE sampler on a fixed seed.
 
-Usage: python3 runs/amplifier_search.py CANDIDATE [TRIALS] [SEED]
+Usage: PYTHONPATH=. python3 runs/amplifier_search.py CANDIDATE [TRIALS] [SEED] [SIGMA_TARGET_MV]
 
 Each trial runs the sense-delay bench plain and with the drawn cell's wiring at ss_hot, and the offset estimate at
 fs_hot. The cost adds the natural logarithm of each figure's excess over its target (loaded delay, estimated sigma,
-input share, nominal offset), so a trial that meets every target costs 0. The trials go to
-build/amplifier_search/CANDIDATE/trials.jsonl and the best one is printed as a sizes section.
+input share, nominal offset), so a trial that meets every target costs 0. The sigma target defaults to the study's,
+and a lower one leaves room for the estimate, which reads about 10 % under a whole-amplifier Monte Carlo. The first
+trial is the candidate's sizes file. The trials go to
+build/amplifier_search/CANDIDATE/seed_SEED/trials.jsonl and the best one is printed as a sizes section.
 """
 
 import json
@@ -82,10 +84,10 @@ def figures(found, sized, folder):
     return result
 
 
-def cost(result):
+def cost(result, sigma_target_mv):
     if result.get("loaded_ps") is None or result.get("sigma_mv") is None:
         return 10.0
-    return (excess(result["loaded_ps"], amplifier.DELAY_TARGET_PS) + excess(result["sigma_mv"], amplifier.SIGMA_TARGET_MV)
+    return (excess(result["loaded_ps"], amplifier.DELAY_TARGET_PS) + excess(result["sigma_mv"], sigma_target_mv)
             + excess(amplifier.SHARE_TARGET, max(result["share"], 1e-3))
             + excess(max(abs(result["nominal_mv"]), NOMINAL_TARGET_MV), NOMINAL_TARGET_MV))
 
@@ -94,8 +96,9 @@ def main(argv):
     name = argv[0]
     trials = int(argv[1]) if len(argv) > 1 else 60
     seed = int(argv[2]) if len(argv) > 2 else 15
+    sigma_target_mv = float(argv[3]) if len(argv) > 3 else amplifier.SIGMA_TARGET_MV
     found, table = amplifier.load(amplifier.candidate_path(name), name)
-    folder = project.path("build", "amplifier_search", name)
+    folder = project.path("build", "amplifier_search", name, f"seed_{seed}")
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "trials.jsonl"
     log.write_text("")
@@ -111,7 +114,7 @@ def main(argv):
                 sizes[key] = trial.suggest_categorical(key, choice)
         sized = amplifier.design(found, sizes)
         result = figures(found, sized, folder / f"trial_{trial.number}")
-        value = cost(result)
+        value = cost(result, sigma_target_mv)
         with log.open("a") as stream:
             stream.write(json.dumps({"trial": trial.number, "cost": value, **result, "sizes": sizes}) + "\n")
         print(f"trial {trial.number}: cost {value:.3f} {json.dumps(result)}", flush=True)

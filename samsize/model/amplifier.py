@@ -321,6 +321,11 @@ def area(found, table, pitch):
     return pitch * height, height, gates
 
 
+def fits(found, table, pitch):
+    """Every piece is one finger of a row of the pitch."""
+    return all(table[f"{part.name}_w"] / part.pieces <= pitch - ACTIV_SPACE + 1e-9 for part in found.parts)
+
+
 # simulation
 
 def wiring(found):
@@ -409,8 +414,8 @@ def size_rows(result):
 def corner_rows(result):
     rows = ["| corner | plain delay (ps) | loaded delay (ps) | ratio | kickback (mV) | nominal offset (mV) | "
             "estimate (mV) | input share |", "|---|---|---|---|---|---|---|---|"]
-    ratio = ratios({corner: result.plain[corner]["sense_delay_ps"] for corner in result.corners},
-                   {corner: result.loaded[corner]["sense_delay_ps"] for corner in result.corners})
+    ratio = ratios({corner: values["sense_delay_ps"] for corner, values in result.plain.items()},
+                   {corner: values["sense_delay_ps"] for corner, values in result.loaded.items()})
     for corner in result.corners:
         estimate = result.estimates[corner]
         rows.append(f"| {corner} | {result.plain[corner]['sense_delay_ps']:.1f} | "
@@ -453,13 +458,13 @@ def summary_rows(result):
         f"| kickback, worst corner | {kick:.1f} mV ({kick_corner}) | printed | |",
         f"| gates from the latch to DOUT | {result.gates} | at most {MOST_GATES} | {verdict(result.gates <= MOST_GATES)} |",
         f"| area estimate on the {result.pitch:.2f} um pitch | {area_um2:.1f} um2 ({height:.2f} um high) | "
-        f"{result.pitch:.2f} um wide | {verdict(all(result.table[f'{part.name}_w'] / part.pieces <= result.pitch - ACTIV_SPACE for part in result.candidate.parts))} |",
+        f"{result.pitch:.2f} um wide | {verdict(fits(result.candidate, result.table, result.pitch))} |",
         f"| gate area | {gates:.2f} um2 | | |",
     ]
 
 
 def report(result):
-    lines = [f"## {result.candidate.title} ({result.candidate.name})", "", *size_rows(result), "",
+    lines = [f"### {result.candidate.title} ({result.candidate.name})", "", *size_rows(result), "",
              *corner_rows(result), "", *factor_rows(result), "", *summary_rows(result), ""]
     return "\n".join(lines)
 
