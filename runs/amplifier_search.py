@@ -2,6 +2,7 @@
 corner, with Optuna's TPE sampler on a fixed seed.
 
 Usage: PYTHONPATH=. python3 runs/amplifier_search.py CANDIDATE [TRIALS] [SEED] [SIGMA_TARGET_MV]
+       PYTHONPATH=. python3 runs/amplifier_search.py --confirm CANDIDATE SEED TRIAL...
 
 Each trial runs the sense-delay bench plain and with the drawn cell's wiring at ss_hot, and the offset estimate at
 fs_hot. The cost adds the natural logarithm of each figure's excess over its target (loaded delay, estimated sigma,
@@ -9,10 +10,14 @@ input share, nominal offset), so a trial that meets every target costs 0. The si
 and a lower one leaves room for the estimate, which reads about 10 % under a whole-amplifier Monte Carlo. The first
 trial is the candidate's sizes file. The trials go to
 build/amplifier_search/CANDIDATE/seed_SEED/trials.jsonl and the best one is printed as a sizes section.
+
+With --confirm, the named trials of a search get a whole-amplifier Monte Carlo of 40 samples at fs_hot on seeds
+12501 to 12540, which the study's own samples (12001 on) never reach below 500 samples.
 """
 
 import json
 import math
+import statistics
 import sys
 
 import optuna
@@ -92,7 +97,27 @@ def cost(result, sigma_target_mv):
             + excess(max(abs(result["nominal_mv"]), NOMINAL_TARGET_MV), NOMINAL_TARGET_MV))
 
 
+CONFIRM_SEEDS = range(12501, 12541)
+
+
+def confirm(name, seed, trials):
+    found = amplifier.candidate(name)
+    folder = project.path("build", "amplifier_search", name, f"seed_{seed}")
+    rows = {row["trial"]: row for row in map(json.loads, (folder / "trials.jsonl").read_text().splitlines())}
+    for number in trials:
+        row = rows[number]
+        sized = amplifier.design(found, row["sizes"])
+        values = offset.monte_carlo(sized, OFFSET_CORNER, CONFIRM_SEEDS, folder / "confirm" / f"trial_{number}",
+                                    WORKERS, found.amplifier)
+        print(f"trial {number}: {len(values)} samples at {OFFSET_CORNER}, sigma {statistics.stdev(values):.2f} mV, "
+              f"mean {statistics.mean(values):.2f} mV; estimate {row['sigma_mv']:.2f} mV, input share "
+              f"{row['share']:.2f}, loaded delay at {DELAY_CORNER} {row['loaded_ps']:.1f} ps", flush=True)
+
+
 def main(argv):
+    if argv[0] == "--confirm":
+        confirm(argv[1], int(argv[2]), [int(word) for word in argv[3:]])
+        return
     name = argv[0]
     trials = int(argv[1]) if len(argv) > 1 else 60
     seed = int(argv[2]) if len(argv) > 2 else 15
