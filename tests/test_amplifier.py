@@ -93,6 +93,8 @@ def test_gate_count_ignores_the_keeper_and_needs_a_path():
     assert amplifier.gates_to_output(text, ("OUTN", "OUTP")) == 2
     with pytest.raises(StudyError, match="no path from the latch to DOUT"):
         amplifier.gates_to_output(text.replace("XDN DOUT", "XDN OTHER"), ("OUTN", "OUTP"))
+    with pytest.raises(StudyError, match="latch net OUTX drives no device"):
+        amplifier.gates_to_output(text, ("OUTN", "OUTX"))
     with pytest.raises(StudyError, match="not a transistor line"):
         amplifier.gates_to_output(text + "\nXR A B resistor", ("OUTN", "OUTP"))
 

@@ -24,8 +24,8 @@ SIGMA_TARGET_MV = 8.5
 SHARE_TARGET = 2 / 3
 MOST_GATES = 2
 
-# wiring of the drawn double-tail latch per net in fF, every piece summed:
-# signoff extract signoff/slice.toml sense_amp, then capacitance.net_capacitance_ff
+# wiring of the drawn double-tail latch per net in fF, every piece summed (signoff extract signoff/slice.toml
+# sense_amp of the cell at c15a88b, then capacitance.net_capacitance_ff)
 DRAWN_WIRING_FF = {
     "OUTN": 13.8, "OUTP": 13.5, "DIN": 9.5, "DIP": 11.7, "TAIL": 9.4, "LTAIL": 5.4, "SAEB": 6.8,
     "SETN": 9.2, "CLRN": 9.6, "HOLD": 11.7, "HOLDB": 12.8, "SET_MID": 1.7, "CLR_MID": 2.9,
@@ -227,7 +227,7 @@ def gates_to_output(text, latch, output="DOUT", keeper="XKP"):
         for node in (drain, source):
             if node not in SUPPLIES and node != gate:
                 edges.setdefault(gate, set()).add(node)
-    missing = [net for net in (*latch, output) if net not in edges and net != output]
+    missing = [net for net in latch if net not in edges]
     if missing:
         raise StudyError(f"latch net {missing[0]} drives no device")
 
