@@ -91,3 +91,189 @@ The cell is 23.53 x 16.02 um and is clean in drc and lvs. `make guard-ring` prin
 The sa_pair_half_width fault is not caught. With the pair at half width the row gives 8.67 to 9.80 mV with capacitance only and 8.66 to 9.89 mV with R and C, 0.1 to 0.2 mV under the limit at fs_hot, as the hand model's 7.8 to 9.2 mV foretold. It is listed in `signoff/pending`.
 
 The sense delay is 2 to 3.6 times its limit, and the extracted cell is 1.4 to 1.9 times slower than its schematic (373 to 484 ps). At tt the input stage takes about 250 ps to release the latch, the latch output crosses half supply about 300 ps after SAE, and the buffer, both NAND gates and the output inverter take about 100 ps each in the extracted cell. Three routes were tried and recorded above: StrongARM sizes (fast ones miss the offset by a factor of 2, matched ones take 380 to 560 ps on the schematic), double-tail sizes for speed (stronger tails and smaller intermediate devices raise the estimate to 12 to 23 mV with no gain in delay), and larger output gates (no gain). The row stays unmet. A more compact layout with shorter tracks, and an output path without the buffer stage, are the routes not yet tried.
+
+## Topology study
+
+The double-tail latch above meets the offset and misses the sense delay by a factor of 2 to 3.6, and at 23.53 um it is more than twice the four-column pitch of 10.72 um. Two further topologies were drawn as schematic cells and measured with the same benches, so that the next amplifier is chosen on figures. Each template renders subcircuit `sense_amp` with the ports `DL DLB SAE DOUT VDD VSS`, so the benches take it unchanged as `cells/sense_amp.spice`. Neither cell replaces the signed-off one, which CI still judges.
+
+| candidate | template | sizes |
+|---|---|---|
+| StrongARM latch | `templates/cells/sense_amp_strongarm.spice.j2` | `design/candidates/strongarm.toml` |
+| double-tail latch | `templates/cells/sense_amp_double_tail.spice.j2` | `design/candidates/double_tail.toml` |
+
+Only sg13_lv_nmos and sg13_lv_pmos devices with ng=1 are used. The input pair of each candidate is drawn in two halves per side for the common-centroid quad, so its width is on a 20 nm grid. A candidate's sizes file holds one section named after the candidate, and `samsize.model.amplifier` refuses it when a key is unknown or missing, a width is off the grid of its pieces, or one piece lies outside the kit's 0.15 to 10 um width or 0.13 to 10 um length.
+
+### StrongARM latch
+
+An NMOS input pair on DL and DLB shares an NMOS tail gated by SAE. Its drains SN and SP feed the sources of a cross-coupled NMOS pair, whose drains OUTN and OUTP are the latch outputs with a cross-coupled PMOS pair above them. Four PMOS devices reset SN, SP, OUTN and OUTP to VDD while SAE is low. OUTN falls when DL is above DLB.
+
+### Double-tail latch
+
+The input stage is an NMOS pair with an NMOS tail gated by SAE and two PMOS resets on its outputs DIN and DIP. The latch stage is a cross-coupled pair with a PMOS tail gated by SAEB, the inverse of SAE made in the cell, and two NMOS intermediate devices gated by DIN and DIP hold the latch outputs OUTN and OUTP at VSS until the input stage has fallen. OUTN rises when DL is above DLB. The topology is that of the signed-off cell, with a stronger tail (0.59 um against 0.45 um) on a wider, shorter pair (8.24/0.13 against 4.00/0.26) and a new output stage.
+
+### Output stage
+
+Both candidates drive DOUT from the latch through at most two gates. Each latch output drives one inverter and one driver device, and DOUTB is the mirror image of DOUT, so both latch outputs carry the same load whatever DOUT holds.
+
+| candidate | DOUT pulled up by | DOUT pulled down by | latch outputs while SAE is low |
+|---|---|---|---|
+| StrongARM | PMOS gated by OUTN | NMOS gated by the inverse of OUTP | both high |
+| double-tail | PMOS gated by the inverse of OUTN | NMOS gated by OUTP | both low |
+
+Both drivers of DOUT are off while SAE is low, and a keeper of two cross-coupled inverters (0.15/0.26 um devices) between DOUT and DOUTB holds the value. The keeper is not on the timed path and is left out of the gate count, which `gates_to_output` takes from the rendered netlist as the longest path from a latch output to DOUT.
+
+The driver gated by a latch output turns on while both outputs still move together at the start of a decision. A held DOUT that starts to move then couples back into that latch output through the driver's gate-drain capacitance, and the amplifier leans towards the value it holds. In the StrongARM, where the PMOS driver sits directly on the falling latch output, two PMOS devices used as capacitors (neutral pmos) couple each latch output to the opposite output net, so a moving DOUT pulls both outputs alike. The nominal offsets below show what remains of the lean with DOUT held low before each trial.
+
+### Measurements
+
+`python3 -m samsize.model.amplifier --workers 5` makes every figure of both candidates at the five corners. It runs one ngspice process per run, with one thread each, on five workers, and writes its runs under `build/model/amplifier`.
+
+- The sense delay and the kickback come from `templates/benches/sa_delay.sp.j2` as it stands in this tree, with 14.6 fF on each data line ("plain"). The run is repeated with a capacitor from each net of the candidate to VSS ("loaded"), whose value is the wiring that extraction found on the net of the same role in the drawn double-tail cell. The ratio is loaded over plain delay.
+- The offset estimate is the referral factor of each device pair times its Pelgrom sigma from the fitted coefficients (runs/model.md), added in quadrature. A factor is found by the offset bench's bisection with a 10 mV source in series with the gate of one side of that pair, in a copy of the cell, as for the signed-off cell. The nominal offset is the same bench's run without a shift, with DOUT held low before the trial.
+- The input share is the input pair's referred variance over the sum.
+- The offset sigma is taken from whole-amplifier Monte Carlo samples at the corner with the greatest estimate, each in its own process with `mos_CORNER_mismatch` and its own seed from 12001 on.
+- The area is estimated with the rule of `layout.area.estimate_um2` on a pitch of four bitcell widths from the bitcell generator. Every piece is folded into fingers no wider than the pitch less one active space, and the rows are stacked with one active space between. The gate area is the sum of W times L over every piece.
+
+The wiring per net was read from `signoff extract signoff/slice.toml sense_amp` of the signed-off cell (after `make netlists build/gds/sense_amp.gds`) and summed over all pieces of each net with `samsize.model.capacitance.net_capacitance_ff`. The cell and its sizes are those of commit c15a88b.
+
+| net of the drawn cell | role | StrongARM net | double-tail net | wiring (fF) |
+|---|---|---|---|---|
+| OUTN, OUTP | latch outputs | OUTN, OUTP | OUTN, OUTP | 13.8, 13.5 |
+| DIN, DIP | first-stage outputs | SN, SP | DIN, DIP | 9.5, 11.7 |
+| TAIL | input tail | TAIL | TAIL | 9.4 |
+| LTAIL | latch tail | none | LTAIL | 5.4 |
+| SAEB | SAE inverter output | none | SAEB | 6.8 |
+| SETN, CLRN | buffer outputs | NN, NP (inverter outputs) | NN, NP (inverter outputs) | 9.2, 9.6 |
+| HOLDB | output latch node | DOUTB | DOUTB | 12.8 |
+| DOUT | output | DOUT | DOUT | 6.2 |
+| DL, DLB | data lines | DL, DLB | DL, DLB | 4.2, 3.6 |
+
+DOUTB takes the larger of the two output-latch nodes (HOLDB), because it is the keeper's inner node. HOLD and the NAND stacks' middle nodes (1.7 and 2.9 fF) have no counterpart in either candidate.
+
+### Sizes
+
+The sizes were chosen with `runs/amplifier_search.py`, a TPE search on a fixed seed over the widths and lengths of each candidate. Each trial runs the plain and loaded sense delay at ss_hot and the offset estimate at fs_hot, and its cost adds the natural logarithm of each figure's excess over its target. The best trials were then given a whole-amplifier Monte Carlo of 40 samples at fs_hot on seeds 12501 to 12540, apart from the study's own samples, with `--confirm`. For the double-tail trials the estimate reads 9 to 17 % under these samples, so the chosen trial has an estimate of 7.00 mV rather than one near the 8.5 mV target.
+
+| search (`PYTHONPATH=. python3 runs/amplifier_search.py ...`) | trial | loaded delay at ss_hot (ps) | estimate at fs_hot (mV) | 40 samples at fs_hot (mV) | input share at fs_hot |
+|---|---|---|---|---|---|
+| `double_tail 60 15` | 41 (chosen) | 487.0 | 7.00 | 7.66 | 0.74 |
+| `double_tail 40 16 7.6` | 0 (trial 23 of `double_tail 60 15`) | 420.8 | 7.92 | 9.13 | 0.66 |
+| `double_tail 40 16 7.6` | 34 | 361.0 | 8.15 | 9.76 | 0.63 |
+| `double_tail 40 16 7.6` | 37 | 388.0 | 8.20 | 9.69 | 0.74 |
+| `double_tail 40 16 7.6` | 39 | 394.1 | 8.01 | 9.40 | 0.69 |
+| `double_tail 40 16 7.6` | 33 | 455.7 | 7.26 | 8.24 | 0.73 |
+| `double_tail 40 16 7.6` | 35 | 434.9 | 6.91 | 7.55 | 0.65 |
+| `double_tail 40 16 7.6` | 36 | 403.3 | 6.90 | 7.76 | 0.62 |
+| `strongarm 40 16 7.6` (from trial 50 of `strongarm 60 15`) | 18 (chosen) | 445.2 | 7.78 | 7.23 | 0.45 |
+
+The confirmations are `--confirm double_tail 15 41`, `--confirm double_tail 16 0 37 39 34 33 35 36` and `--confirm strongarm 16 18`. The fastest trials of the searches show what the offset costs. The double-tail latch reached 350.0 ps with an estimate of 8.36 mV and an input share of 0.50 (trial 37 of `double_tail 60 15`), and the StrongARM latch reached 270.1 ps with 14.64 mV and 0.11 (trial 4 of `strongarm 40 16 7.6`).
+
+### Figures
+
+The figures below are from `python3 -m samsize.model.amplifier --workers 5` on commit b86a954. The offset sigmas are from 40 samples (seeds 12001 to 12040), chosen to size the candidates while the offset bench is being rewritten to hold DOUT low and high and report the mean of the two thresholds. The 200-sample runs, `python3 -m samsize.model.amplifier --samples 200 --workers 5` (seeds 12001 to 12200), wait for that bench.
+
+Each candidate has three tables: its sizes, its figures at each corner, and each pair's referral factor times its pair sigma in mV. A summary of the targets follows them.
+
+#### Double-tail latch (double_tail)
+
+| device | W (um) | L (um) | pieces of each device |
+|---|---|---|---|
+| input | 8.24 | 0.13 | 2 |
+| tail | 0.59 | 0.13 | 1 |
+| reset | 0.73 | 0.13 | 1 |
+| intermediate | 2.98 | 0.26 | 1 |
+| latch nmos | 2.66 | 0.26 | 1 |
+| latch pmos | 7.58 | 0.26 | 1 |
+| latch tail | 9.74 | 0.13 | 1 |
+| enable nmos | 1.84 | 0.13 | 1 |
+| enable pmos | 1.39 | 0.13 | 1 |
+| inverter nmos | 1.18 | 0.13 | 1 |
+| inverter pmos | 0.87 | 0.13 | 1 |
+| driver nmos | 1.50 | 0.13 | 1 |
+| driver pmos | 4.82 | 0.13 | 1 |
+| keeper nmos | 0.15 | 0.26 | 1 |
+| keeper pmos | 0.15 | 0.26 | 1 |
+
+| corner | plain delay (ps) | loaded delay (ps) | ratio | kickback (mV) | nominal offset (mV) | estimate (mV) | input share |
+|---|---|---|---|---|---|---|---|
+| tt | 270.4 | 379.6 | 1.40 | 293.7 | -0.05 | 6.45 | 0.89 |
+| ss_hot | 345.3 | 487.0 | 1.41 | 222.3 | -0.05 | 6.50 | 0.86 |
+| ff_cold | 218.8 | 305.8 | 1.40 | 351.9 | -0.15 | 6.38 | 0.90 |
+| sf_cold | 252.1 | 353.9 | 1.40 | 270.4 | -0.05 | 6.30 | 0.94 |
+| fs_hot | 300.6 | 423.8 | 1.41 | 295.9 | 0.05 | 7.00 | 0.74 |
+
+| corner | input | intermediate | latch nmos | latch pmos | reset | inverter |
+|---|---|---|---|---|---|---|
+| tt | 1.006 x 6.06 | 0.273 x 6.17 | 0.039 x 6.51 | 0.469 x 2.59 | 0.010 x 10.23 | 0.000 x 8.35 |
+| ss_hot | 0.996 x 6.06 | 0.313 x 6.17 | 0.039 x 6.51 | 0.547 x 2.59 | 0.000 x 10.23 | 0.000 x 8.35 |
+| ff_cold | 0.996 x 6.06 | 0.273 x 6.17 | 0.039 x 6.51 | 0.439 x 2.59 | 0.000 x 10.23 | 0.010 x 8.35 |
+| sf_cold | 1.006 x 6.06 | 0.215 x 6.17 | 0.020 x 6.51 | 0.342 x 2.59 | 0.000 x 10.23 | 0.000 x 8.35 |
+| fs_hot | 0.996 x 6.06 | 0.449 x 6.17 | 0.098 x 6.51 | 0.811 x 2.59 | 0.000 x 10.23 | 0.010 x 8.35 |
+
+| figure | value | target | status |
+|---|---|---|---|
+| loaded sense delay, worst corner | 487.0 ps (ss_hot) | at most 200 ps | missed |
+| offset sigma at fs_hot, 40 samples, seeds 12001 to 12040 | 6.23 mV (mean 0.12 mV) | at most 8.5 mV | met |
+| input share of the offset variance, least | 0.74 (fs_hot) | at least 2/3 | met |
+| kickback, worst corner | 351.9 mV (ff_cold) | printed | |
+| gates from the latch to DOUT | 2 | at most 2 | met |
+| area estimate on the 10.72 um pitch | 320.1 um2 (29.86 um high) | 10.72 um wide | met |
+| gate area | 13.30 um2 | | |
+
+#### StrongARM latch (strongarm)
+
+| device | W (um) | L (um) | pieces of each device |
+|---|---|---|---|
+| input | 12.90 | 0.13 | 2 |
+| tail | 1.77 | 0.13 | 1 |
+| latch nmos | 8.57 | 0.26 | 1 |
+| latch pmos | 1.05 | 0.13 | 1 |
+| reset | 0.82 | 0.13 | 1 |
+| inverter nmos | 0.64 | 0.13 | 1 |
+| inverter pmos | 1.72 | 0.13 | 1 |
+| driver nmos | 1.59 | 0.13 | 1 |
+| driver pmos | 4.40 | 0.13 | 1 |
+| keeper nmos | 0.15 | 0.26 | 1 |
+| keeper pmos | 0.15 | 0.26 | 1 |
+| neutral pmos | 2.83 | 0.13 | 1 |
+
+| corner | plain delay (ps) | loaded delay (ps) | ratio | kickback (mV) | nominal offset (mV) | estimate (mV) | input share |
+|---|---|---|---|---|---|---|---|
+| tt | 217.3 | 337.0 | 1.55 | 503.8 | 0.05 | 7.09 | 0.54 |
+| ss_hot | 282.2 | 445.2 | 1.58 | 468.1 | 2.78 | 6.99 | 0.56 |
+| ff_cold | 175.9 | 271.2 | 1.54 | 528.8 | -0.44 | 7.07 | 0.55 |
+| sf_cold | 229.8 | 347.7 | 1.51 | 481.4 | -0.24 | 6.71 | 0.61 |
+| fs_hot | 220.9 | 351.5 | 1.59 | 519.8 | 1.71 | 7.78 | 0.45 |
+
+| corner | input | latch nmos | latch pmos | reset | stage reset | inverter |
+|---|---|---|---|---|---|---|
+| tt | 0.996 x 5.24 | 1.211 x 3.88 | 0.098 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.029 x 9.87 |
+| ss_hot | 0.996 x 5.24 | 1.172 x 3.88 | 0.107 x 8.68 | 0.010 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 |
+| ff_cold | 0.996 x 5.24 | 1.211 x 3.88 | 0.088 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 |
+| sf_cold | 0.996 x 5.24 | 1.074 x 3.88 | 0.068 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 |
+| fs_hot | 0.996 x 5.24 | 1.436 x 3.88 | 0.166 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.029 x 9.87 |
+
+| figure | value | target | status |
+|---|---|---|---|
+| loaded sense delay, worst corner | 445.2 ps (ss_hot) | at most 200 ps | missed |
+| offset sigma at fs_hot, 40 samples, seeds 12001 to 12040 | 6.66 mV (mean -0.24 mV) | at most 8.5 mV | met |
+| input share of the offset variance, least | 0.45 (fs_hot) | at least 2/3 | missed |
+| kickback, worst corner | 528.8 mV (ff_cold) | printed | |
+| gates from the latch to DOUT | 2 | at most 2 | met |
+| area estimate on the 10.72 um pitch | 303.6 um2 (28.32 um high) | 10.72 um wide | met |
+| gate area | 11.80 um2 | | |
+
+### Choice
+
+The double-tail latch is chosen. It meets the offset target with a 40-sample sigma of 6.23 mV at fs_hot (7.66 mV on the confirmation seeds), its input pair carries 74 to 94 % of the offset variance at every corner, and its nominal offset stays within 0.15 mV at every corner with DOUT held low. The StrongARM latch is 9 % faster with the wiring load at ss_hot (445.2 against 487.0 ps), but its latch NMOS pair is referred with a factor of 1.07 to 1.44, so the input pair carries only 45 to 61 % of the variance and the half-width fault would not move the offset as the plan requires. It also leans 2.78 mV towards the held value at ss_hot and kicks the data lines by up to 529 mV, against 352 mV for the double-tail latch.
+
+| target | limit | double-tail latch | StrongARM latch |
+|---|---|---|---|
+| loaded sense delay, every corner | at most 200 ps | missed, 487.0 ps (ss_hot) | missed, 445.2 ps (ss_hot) |
+| offset sigma, worst corner | at most 8.5 mV | met, 6.23 mV at fs_hot (40 samples) | met, 6.66 mV at fs_hot (40 samples) |
+| input share, every corner | at least 2/3 | met, 0.74 (fs_hot) | missed, 0.45 (fs_hot) |
+| kickback, worst corner | printed | 351.9 mV (ff_cold) | 528.8 mV (ff_cold) |
+| gates from the latch to DOUT | at most 2 | 2 | 2 |
+| width | 10.72 um | every piece fits one row | every piece fits one row |
+
+The sense delay is missed by both candidates, by a factor of 2.4 for the double-tail latch. Its input stage sets the delay, because the tail that keeps the input stage's gain high enough for the offset discharges DIN and DIP slowly. At ss_hot with the wiring, DIN reaches half supply 275 ps after SAE, OUTN 332 ps, NN 431 ps and DOUT 487 ps after it (`PYTHONPATH=. python3 runs/amplifier_nodes.py double_tail ss_hot loaded`). In the StrongARM latch SN takes 118 ps, OUTN 251 ps and OUTP 257 ps, and the falling DOUT follows its inverter at 445 ps. A stronger tail shortens the first step and lowers the gain, so the intermediate and latch PMOS pairs are referred more strongly: the fastest double-tail trial of the search took 350.0 ps with its input pair at half of the variance. The wiring of the drawn cell adds a factor of 1.40 to 1.41 on the schematic delay, and every stage after the input stage drives 9 to 14 fF of it. A cell drawn on the 10.72 um pitch is expected to carry less wiring than the 23.53 um cell it was extracted from, which the next issue will measure.
