@@ -310,7 +310,8 @@ def result(delays=None):
     figures = lambda delay, kick: {"sense_delay_ps": delay, "kickback_mv": kick, "dout_ok": 1.0}
     plain = {"tt": figures(100.0, 50.0), "ss_hot": figures(150.0, 40.0)}
     wired = delays or {"tt": figures(150.0, 45.0), "ss_hot": figures(240.0, 35.0)}
-    shares = {pair: offset.Share(1.0 if pair == "input" else 0.5, 4.0) for pair in found.pairs}
+    factors = {"input": 1.0, "latch_pmos": 0.5}
+    shares = {pair: offset.Share(factors.get(pair, 0.0), 4.0) for pair in found.pairs}
     estimates = {corner: offset.Estimate(corner, 0.1, shares) for corner in corners}
     return amplifier.Result(found, sized["double_tail"], corners, plain, wired, estimates, "ss_hot", [1.0, -1.0, 2.0],
                             range(12001, 12004), (300.0, 28.0, 20.0), 2, 10.72)
@@ -318,11 +319,11 @@ def result(delays=None):
 
 def test_report_gives_every_figure():
     text = amplifier.report(result())
-    assert "| tt | 100.0 | 150.0 | 1.50 | 50.0 | 0.10 | 6.00 | 0.44 |" in text
-    assert "| ss_hot | 150.0 | 240.0 | 1.60 | 40.0 | 0.10 | 6.00 | 0.44 |" in text
+    assert "| tt | 100.0 | 150.0 | 1.50 | 50.0 | 0.10 | 4.47 | 0.80 |" in text
+    assert "| ss_hot | 150.0 | 240.0 | 1.60 | 40.0 | 0.10 | 4.47 | 0.80 |" in text
     assert "| loaded sense delay, worst corner | 240.0 ps (ss_hot) | at most 200 ps | missed |" in text
     assert "| offset sigma at ss_hot, 3 samples, seeds 12001 to 12003 | 1.53 mV (mean 0.67 mV) |" in text
-    assert "| input share of the offset variance, least | 0.44 (tt) | at least 2/3 | missed |" in text
+    assert "| input share of the offset variance, least | 0.80 (tt) | at least 2/3 | met |" in text
     assert "| kickback, worst corner | 50.0 mV (tt) |" in text
 
 
