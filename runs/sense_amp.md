@@ -109,7 +109,7 @@ An NMOS input pair on DL and DLB shares an NMOS tail gated by SAE. Its drains SN
 
 ### Double-tail latch
 
-The input stage is an NMOS pair with an NMOS tail gated by SAE and two PMOS resets on its outputs DIN and DIP. The latch stage is a cross-coupled pair with a PMOS tail gated by SAEB, the inverse of SAE made in the cell, and two NMOS intermediate devices gated by DIN and DIP hold the latch outputs OUTN and OUTP at VSS until the input stage has fallen. OUTN rises when DL is above DLB. The topology is that of the signed-off cell, with a stronger tail (0.59 um against 0.45 um) on a wider, shorter pair (8.24/0.13 against 4.00/0.26) and a new output stage.
+The input stage is an NMOS pair with an NMOS tail gated by SAE and two PMOS resets on its outputs DIN and DIP. The latch stage is a cross-coupled pair with a PMOS tail gated by SAEB, the inverse of SAE made in the cell, and two NMOS intermediate devices gated by DIN and DIP hold the latch outputs OUTN and OUTP at VSS until the input stage has fallen. OUTN rises when DL is above DLB. The topology is that of the signed-off cell, with a stronger tail (0.76 um against 0.45 um) on a wider, shorter pair (8.26/0.13 against 4.00/0.26) and a new output stage.
 
 ### Output stage
 
@@ -152,11 +152,15 @@ DOUTB takes the larger of the two output-latch nodes (HOLDB), because it is the 
 
 ### Sizes
 
-The sizes were chosen with `runs/amplifier_search.py`, a TPE search on a fixed seed over the widths and lengths of each candidate. Each trial runs the plain and loaded sense delay at ss_hot and the offset estimate at fs_hot, and its cost adds the natural logarithm of each figure's excess over its target. The best trials were then given a whole-amplifier Monte Carlo of 40 samples at fs_hot on seeds 12501 to 12540, apart from the study's own samples, with `--confirm`. For the double-tail trials the estimate reads 9 to 17 % under these samples, so the chosen trial has an estimate of 7.00 mV rather than one near the 8.5 mV target.
+The sizes were chosen with `runs/amplifier_search.py`, a TPE search on a fixed seed over the widths and lengths of each candidate. Each trial runs the plain and loaded sense delay at ss_hot and the offset estimate at fs_hot, and its cost adds the natural logarithm of each figure's excess over its target. The best trials were then given a whole-amplifier Monte Carlo of 40 samples at fs_hot on seeds 12501 to 12540, apart from the study's own samples, with `--confirm`. For the double-tail trials the estimate reads 7 to 17 % under these samples, so the chosen trial has an estimate of 7.25 mV rather than one near the 8.5 mV target.
 
 | search (`PYTHONPATH=. python3 runs/amplifier_search.py ...`) | trial | loaded delay at ss_hot (ps) | estimate at fs_hot (mV) | 40 samples at fs_hot (mV) | input share at fs_hot |
 |---|---|---|---|---|---|
-| `double_tail 60 15` | 41 (chosen) | 487.0 | 7.00 | 7.66 | 0.74 |
+| `double_tail 60 17 7.0` (from trial 41 of `double_tail 60 15`) | 54 (chosen) | 433.8 | 7.25 | 7.80 | 0.69 |
+| `double_tail 60 17 7.0` | 46 | 403.1 | 7.49 | 8.56 | 0.70 |
+| `double_tail 60 17 7.0` | 43 | 403.1 | 7.69 | 8.74 | 0.73 |
+| `double_tail 60 17 7.0` | 29 | 409.5 | 7.64 | 8.77 | 0.72 |
+| `double_tail 60 15` | 41 | 487.0 | 7.00 | 7.66 | 0.74 |
 | `double_tail 40 16 7.6` | 0 (trial 23 of `double_tail 60 15`) | 420.8 | 7.92 | 9.13 | 0.66 |
 | `double_tail 40 16 7.6` | 34 | 361.0 | 8.15 | 9.76 | 0.63 |
 | `double_tail 40 16 7.6` | 37 | 388.0 | 8.20 | 9.69 | 0.74 |
@@ -166,11 +170,11 @@ The sizes were chosen with `runs/amplifier_search.py`, a TPE search on a fixed s
 | `double_tail 40 16 7.6` | 36 | 403.3 | 6.90 | 7.76 | 0.62 |
 | `strongarm 40 16 7.6` (from trial 50 of `strongarm 60 15`) | 18 (chosen) | 445.2 | 7.78 | 7.23 | 0.45 |
 
-The confirmations are `--confirm double_tail 15 41`, `--confirm double_tail 16 0 37 39 34 33 35 36` and `--confirm strongarm 16 18`. The fastest trials of the searches show what the offset costs. The double-tail latch reached 350.0 ps with an estimate of 8.36 mV and an input share of 0.50 (trial 37 of `double_tail 60 15`), and the StrongARM latch reached 270.1 ps with 14.64 mV and 0.11 (trial 4 of `strongarm 40 16 7.6`).
+The confirmations are `--confirm double_tail 17 46 43 29 54`, `--confirm double_tail 15 41`, `--confirm double_tail 16 0 37 39 34 33 35 36` and `--confirm strongarm 16 18`. The searches ran before the output-stage and keeper pairs were added to the estimate, whose factors are 0.00 to 0.02 in both candidates.
 
 ### Figures
 
-The figures below are from `python3 -m samsize.model.amplifier --workers 5` on commit b86a954. The offset sigmas are from 40 samples (seeds 12001 to 12040), chosen to size the candidates while the offset bench is being rewritten to hold DOUT low and high and report the mean of the two thresholds. The 200-sample runs, `python3 -m samsize.model.amplifier --samples 200 --workers 5` (seeds 12001 to 12200), wait for that bench.
+The figures below are from `python3 -m samsize.model.amplifier --workers 5` on commit 7e97286. The offset sigmas are from 40 samples (seeds 12001 to 12040), chosen to size the candidates while the offset bench is being rewritten to hold DOUT low and high and report the mean of the two thresholds. The 200-sample runs, `python3 -m samsize.model.amplifier --samples 200 --workers 5` (seeds 12001 to 12200), wait for that bench.
 
 Each candidate has three tables: its sizes, its figures at each corner, and each pair's referral factor times its pair sigma in mV. A summary of the targets follows them.
 
@@ -178,47 +182,47 @@ Each candidate has three tables: its sizes, its figures at each corner, and each
 
 | device | W (um) | L (um) | pieces of each device |
 |---|---|---|---|
-| input | 8.24 | 0.13 | 2 |
-| tail | 0.59 | 0.13 | 1 |
-| reset | 0.73 | 0.13 | 1 |
-| intermediate | 2.98 | 0.26 | 1 |
-| latch nmos | 2.66 | 0.26 | 1 |
-| latch pmos | 7.58 | 0.26 | 1 |
-| latch tail | 9.74 | 0.13 | 1 |
-| enable nmos | 1.84 | 0.13 | 1 |
-| enable pmos | 1.39 | 0.13 | 1 |
-| inverter nmos | 1.18 | 0.13 | 1 |
-| inverter pmos | 0.87 | 0.13 | 1 |
-| driver nmos | 1.50 | 0.13 | 1 |
-| driver pmos | 4.82 | 0.13 | 1 |
+| input | 8.26 | 0.13 | 2 |
+| tail | 0.76 | 0.13 | 1 |
+| reset | 0.57 | 0.13 | 1 |
+| intermediate | 3.95 | 0.18 | 1 |
+| latch nmos | 2.62 | 0.26 | 1 |
+| latch pmos | 7.57 | 0.26 | 1 |
+| latch tail | 8.61 | 0.13 | 1 |
+| enable nmos | 1.71 | 0.13 | 1 |
+| enable pmos | 1.38 | 0.13 | 1 |
+| inverter nmos | 1.73 | 0.13 | 1 |
+| inverter pmos | 0.90 | 0.13 | 1 |
+| driver nmos | 1.06 | 0.13 | 1 |
+| driver pmos | 3.99 | 0.13 | 1 |
 | keeper nmos | 0.15 | 0.26 | 1 |
 | keeper pmos | 0.15 | 0.26 | 1 |
 
 | corner | plain delay (ps) | loaded delay (ps) | ratio | kickback (mV) | nominal offset (mV) | estimate (mV) | input share |
 |---|---|---|---|---|---|---|---|
-| tt | 270.4 | 379.6 | 1.40 | 293.7 | -0.05 | 6.45 | 0.89 |
-| ss_hot | 345.3 | 487.0 | 1.41 | 222.3 | -0.05 | 6.50 | 0.86 |
-| ff_cold | 218.8 | 305.8 | 1.40 | 351.9 | -0.15 | 6.38 | 0.90 |
-| sf_cold | 252.1 | 353.9 | 1.40 | 270.4 | -0.05 | 6.30 | 0.94 |
-| fs_hot | 300.6 | 423.8 | 1.41 | 295.9 | 0.05 | 7.00 | 0.74 |
+| tt | 243.8 | 336.7 | 1.38 | 357.0 | -0.05 | 6.46 | 0.89 |
+| ss_hot | 312.8 | 433.8 | 1.39 | 283.1 | -0.05 | 6.50 | 0.86 |
+| ff_cold | 196.0 | 270.6 | 1.38 | 416.0 | -0.15 | 6.42 | 0.88 |
+| sf_cold | 227.3 | 314.1 | 1.38 | 339.1 | -0.05 | 6.31 | 0.93 |
+| fs_hot | 271.8 | 379.1 | 1.39 | 358.9 | -0.05 | 7.25 | 0.69 |
 
-| corner | input | intermediate | latch nmos | latch pmos | reset | inverter |
-|---|---|---|---|---|---|---|
-| tt | 1.006 x 6.06 | 0.273 x 6.17 | 0.039 x 6.51 | 0.469 x 2.59 | 0.010 x 10.23 | 0.000 x 8.35 |
-| ss_hot | 0.996 x 6.06 | 0.313 x 6.17 | 0.039 x 6.51 | 0.547 x 2.59 | 0.000 x 10.23 | 0.000 x 8.35 |
-| ff_cold | 0.996 x 6.06 | 0.273 x 6.17 | 0.039 x 6.51 | 0.439 x 2.59 | 0.000 x 10.23 | 0.010 x 8.35 |
-| sf_cold | 1.006 x 6.06 | 0.215 x 6.17 | 0.020 x 6.51 | 0.342 x 2.59 | 0.000 x 10.23 | 0.000 x 8.35 |
-| fs_hot | 0.996 x 6.06 | 0.449 x 6.17 | 0.098 x 6.51 | 0.811 x 2.59 | 0.000 x 10.23 | 0.010 x 8.35 |
+| corner | input | intermediate | latch nmos | latch pmos | reset | inverter | driver pmos | driver nmos | keeper |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.006 x 6.06 | 0.273 x 6.66 | 0.049 x 6.56 | 0.420 x 2.59 | 0.010 x 11.48 | 0.000 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
+| ss_hot | 0.996 x 6.06 | 0.313 x 6.66 | 0.049 x 6.56 | 0.469 x 2.59 | 0.000 x 11.48 | 0.010 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
+| ff_cold | 0.996 x 6.06 | 0.283 x 6.66 | 0.049 x 6.56 | 0.410 x 2.59 | 0.000 x 11.48 | 0.010 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
+| sf_cold | 1.006 x 6.06 | 0.215 x 6.66 | 0.029 x 6.56 | 0.303 x 2.59 | 0.000 x 11.48 | 0.000 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
+| fs_hot | 0.996 x 6.06 | 0.508 x 6.66 | 0.117 x 6.56 | 0.781 x 2.59 | 0.000 x 11.48 | 0.020 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
 
 | figure | value | target | status |
 |---|---|---|---|
-| loaded sense delay, worst corner | 487.0 ps (ss_hot) | at most 200 ps | missed |
-| offset sigma at fs_hot, 40 samples, seeds 12001 to 12040 | 6.23 mV (mean 0.12 mV) | at most 8.5 mV | met |
-| input share of the offset variance, least | 0.74 (fs_hot) | at least 2/3 | met |
-| kickback, worst corner | 351.9 mV (ff_cold) | printed | |
+| loaded sense delay, worst corner | 433.8 ps (ss_hot) | at most 200 ps | missed |
+| offset sigma at fs_hot, 40 samples, seeds 12001 to 12040 | 6.47 mV (mean 0.15 mV) | at most 8.5 mV | met |
+| input share of the offset variance, least | 0.69 (fs_hot) | at least 2/3 | met |
+| kickback, worst corner | 416.0 mV (ff_cold) | printed | |
 | gates from the latch to DOUT | 2 | at most 2 | met |
-| area estimate on the 10.72 um pitch | 320.1 um2 (29.86 um high) | 10.72 um wide | met |
-| gate area | 13.30 um2 | | |
+| area estimate on the 10.72 um pitch | 318.4 um2 (29.70 um high) | 10.72 um wide | met |
+| gate area | 12.79 um2 | | |
 
 #### StrongARM latch (strongarm)
 
@@ -242,16 +246,16 @@ Each candidate has three tables: its sizes, its figures at each corner, and each
 | tt | 217.3 | 337.0 | 1.55 | 503.8 | 0.05 | 7.09 | 0.54 |
 | ss_hot | 282.2 | 445.2 | 1.58 | 468.1 | 2.78 | 6.99 | 0.56 |
 | ff_cold | 175.9 | 271.2 | 1.54 | 528.8 | -0.44 | 7.07 | 0.55 |
-| sf_cold | 229.8 | 347.7 | 1.51 | 481.4 | -0.24 | 6.71 | 0.61 |
+| sf_cold | 229.8 | 347.7 | 1.51 | 481.4 | -0.24 | 6.72 | 0.61 |
 | fs_hot | 220.9 | 351.5 | 1.59 | 519.8 | 1.71 | 7.78 | 0.45 |
 
-| corner | input | latch nmos | latch pmos | reset | stage reset | inverter |
-|---|---|---|---|---|---|---|
-| tt | 0.996 x 5.24 | 1.211 x 3.88 | 0.098 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.029 x 9.87 |
-| ss_hot | 0.996 x 5.24 | 1.172 x 3.88 | 0.107 x 8.68 | 0.010 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 |
-| ff_cold | 0.996 x 5.24 | 1.211 x 3.88 | 0.088 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 |
-| sf_cold | 0.996 x 5.24 | 1.074 x 3.88 | 0.068 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 |
-| fs_hot | 0.996 x 5.24 | 1.436 x 3.88 | 0.166 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.029 x 9.87 |
+| corner | input | latch nmos | latch pmos | reset | stage reset | inverter | driver pmos | driver nmos | neutral | keeper |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.996 x 5.24 | 1.211 x 3.88 | 0.098 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.029 x 9.87 | 0.020 x 4.93 | 0.000 x 11.98 | 0.010 x 5.76 | 0.000 x 15.34 |
+| ss_hot | 0.996 x 5.24 | 1.172 x 3.88 | 0.107 x 8.68 | 0.010 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 | 0.010 x 4.93 | 0.000 x 11.98 | 0.010 x 5.76 | 0.000 x 15.34 |
+| ff_cold | 0.996 x 5.24 | 1.211 x 3.88 | 0.088 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 | 0.010 x 4.93 | 0.010 x 11.98 | 0.010 x 5.76 | 0.000 x 15.34 |
+| sf_cold | 0.996 x 5.24 | 1.074 x 3.88 | 0.068 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 | 0.010 x 4.93 | 0.010 x 11.98 | 0.000 x 5.76 | 0.000 x 15.34 |
+| fs_hot | 0.996 x 5.24 | 1.436 x 3.88 | 0.166 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.029 x 9.87 | 0.020 x 4.93 | 0.000 x 11.98 | 0.010 x 5.76 | 0.000 x 15.34 |
 
 | figure | value | target | status |
 |---|---|---|---|
@@ -265,15 +269,15 @@ Each candidate has three tables: its sizes, its figures at each corner, and each
 
 ### Choice
 
-The double-tail latch is chosen. It meets the offset target with a 40-sample sigma of 6.23 mV at fs_hot (7.66 mV on the confirmation seeds), its input pair carries 74 to 94 % of the offset variance at every corner, and its nominal offset stays within 0.15 mV at every corner with DOUT held low. The StrongARM latch is 9 % faster with the wiring load at ss_hot (445.2 against 487.0 ps), but its latch NMOS pair is referred with a factor of 1.07 to 1.44, so the input pair carries only 45 to 61 % of the variance and the half-width fault would not move the offset as the plan requires. It also leans 2.78 mV towards the held value at ss_hot and kicks the data lines by up to 529 mV, against 352 mV for the double-tail latch.
+The double-tail latch is chosen. It meets the offset target with a 40-sample sigma of 6.47 mV at fs_hot (7.80 mV on the confirmation seeds), its input pair carries 69 to 93 % of the offset variance at every corner, and its nominal offset stays within 0.15 mV at every corner with DOUT held low. The StrongARM latch is faster on the plain schematic (282.2 against 312.8 ps at ss_hot) but no faster with the wiring load (445.2 against 433.8 ps), because the wiring slows it by a factor of 1.51 to 1.59 against 1.38 to 1.39. Its latch NMOS pair is referred with a factor of 1.07 to 1.44, so the input pair carries only 45 to 61 % of the variance and the half-width fault would not move the offset as the plan requires. It also leans 2.78 mV towards the held value at ss_hot, over the project's 2 mV row, and kicks the data lines by up to 529 mV, against 416 mV for the double-tail latch.
 
 | target | limit | double-tail latch | StrongARM latch |
 |---|---|---|---|
-| loaded sense delay, every corner | at most 200 ps | missed, 487.0 ps (ss_hot) | missed, 445.2 ps (ss_hot) |
-| offset sigma, worst corner | at most 8.5 mV | met, 6.23 mV at fs_hot (40 samples) | met, 6.66 mV at fs_hot (40 samples) |
-| input share, every corner | at least 2/3 | met, 0.74 (fs_hot) | missed, 0.45 (fs_hot) |
-| kickback, worst corner | printed | 351.9 mV (ff_cold) | 528.8 mV (ff_cold) |
+| loaded sense delay, every corner | at most 200 ps | missed, 433.8 ps (ss_hot) | missed, 445.2 ps (ss_hot) |
+| offset sigma, worst corner | at most 8.5 mV | met, 6.47 mV at fs_hot (40 samples) | met, 6.66 mV at fs_hot (40 samples) |
+| input share, every corner | at least 2/3 | met, 0.69 (fs_hot) | missed, 0.45 (fs_hot) |
+| kickback, worst corner | printed | 416.0 mV (ff_cold) | 528.8 mV (ff_cold) |
 | gates from the latch to DOUT | at most 2 | 2 | 2 |
 | width | 10.72 um | every piece fits one row | every piece fits one row |
 
-The sense delay is missed by both candidates, by a factor of 2.4 for the double-tail latch. Its input stage sets the delay, because the tail that keeps the input stage's gain high enough for the offset discharges DIN and DIP slowly. At ss_hot with the wiring, DIN reaches half supply 275 ps after SAE, OUTN 332 ps, NN 431 ps and DOUT 487 ps after it (`PYTHONPATH=. python3 runs/amplifier_nodes.py double_tail ss_hot loaded`). In the StrongARM latch SN takes 118 ps, OUTN 251 ps and OUTP 257 ps, and the falling DOUT follows its inverter at 445 ps. A stronger tail shortens the first step and lowers the gain, so the intermediate and latch PMOS pairs are referred more strongly: the fastest double-tail trial of the search took 350.0 ps with its input pair at half of the variance. The wiring of the drawn cell adds a factor of 1.40 to 1.41 on the schematic delay, and every stage after the input stage drives 9 to 14 fF of it. A cell drawn on the 10.72 um pitch is expected to carry less wiring than the 23.53 um cell it was extracted from, which the next issue will measure.
+The sense delay is missed by both candidates, by a factor of 2.2 for the double-tail latch. Its input stage takes half of the delay, because the tail that keeps the input stage's gain high enough for the offset discharges DIN and DIP slowly. At ss_hot with the wiring, DIN reaches half supply 211 ps after SAE, OUTN 296 ps, NN 372 ps and DOUT 425 ps after it, and on the other read OUTP takes 306 ps and the falling DOUT 434 ps (`PYTHONPATH=. python3 runs/amplifier_nodes.py double_tail ss_hot loaded`). A stronger tail shortens the first step and lowers the gain, so the intermediate and latch PMOS pairs are referred more strongly. The fastest double-tail trials of the searches took 350.0 ps with the input pair at half of the variance (trial 37 of `double_tail 60 15`, estimate 8.36 mV) and 355.9 ps with 0.43 of it (trial 12 of `double_tail 60 17 7.0`, estimate 9.01 mV). The fastest StrongARM trial took 270.1 ps with an estimate of 14.64 mV and an input share of 0.11 (trial 4 of `strongarm 40 16 7.6`). The wiring of the drawn cell adds a factor of 1.38 to 1.39 on the schematic delay, and every stage after the input stage drives 9 to 14 fF of it. A cell drawn on the 10.72 um pitch is expected to carry less wiring than the 23.53 um cell it was extracted from, which the next issue will measure.
