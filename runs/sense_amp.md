@@ -94,7 +94,7 @@ The sense delay is 2 to 3.6 times its limit, and the extracted cell is 1.4 to 1.
 
 ## Topology study
 
-The double-tail latch above meets the offset and misses the sense delay by a factor of 2 to 3.6, and at 23.53 um it is more than twice the four-column pitch of 10.72 um. Two further topologies were drawn as schematic cells and measured with the same benches, so that the next amplifier is chosen on figures. Each template renders subcircuit `sense_amp` with the ports `DL DLB SAE DOUT VDD VSS`, so the benches take it unchanged as `cells/sense_amp.spice`. Neither cell replaces the signed-off one, which CI still judges.
+The double-tail latch above meets the offset and misses the sense delay by a factor of 2 to 3.6, and at 23.53 um it is more than twice the four-column pitch of 10.72 um. Two further topologies were written as schematic cells and measured with the same benches, so that the next amplifier is chosen on figures. Each template renders subcircuit `sense_amp` with the ports `DL DLB SAE DOUT VDD VSS`, so the benches take it unchanged as `cells/sense_amp.spice`. Neither cell replaces the signed-off one, which CI still judges.
 
 | candidate | template | sizes |
 |---|---|---|
