@@ -186,46 +186,65 @@ def snm_folder(folder):
 
 # offset search of the sa_offset bench
 OFFSET_RESOLUTION_V = 1e-4
+# a trial may still be resolving only this close to the flip it finds
+OFFSET_RESOLVING_V = 1e-3
 OFFSET_TRIALS = "sa_offset_trials.txt"
+HELD = ("low", "high")
 
 
 def read_trials(path):
-    """Supply and the (input difference, DOUT before the trial, DOUT after it) rows of an offset search, in V.
-    The file gives the input difference in uV."""
+    """Supply and, for DOUT held low and held high before each trial, the (input difference, DOUT before the
+    trial, DOUT after it) rows of an offset search, in V. The file gives the input difference in uV."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "supply_v" or lines[1] != ["vdiff_uv", "preset_dout_v",
-                                                                                       "dout_v"]:
+    if (len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "supply_v"
+            or lines[1] != ["held", "vdiff_uv", "preset_dout_v", "dout_v"]):
         raise MeasureError(f"{path}: not an offset search (no supply and header lines)")
-    for number, line in enumerate(lines[2:], 3):
-        if len(line) != 3:
-            raise MeasureError(f"{path}:{number}: expected three numbers, found {len(line)} words")
     try:
         supply = float(lines[0][1])
-        rows = [(float(vdiff) * 1e-6, float(preset), float(dout)) for vdiff, preset, dout in lines[2:]]
     except ValueError:
-        raise MeasureError(f"{path}: a line is not a row of numbers") from None
+        raise MeasureError(f"{path}: supply {lines[0][1]!r} is not a number") from None
     if not (math.isfinite(supply) and supply > 0):
         raise MeasureError(f"{path}: supply {supply!r} V is not positive")
-    for number, row in enumerate(rows, 3):
-        if not all(map(math.isfinite, row)):
+
+    searches = {}
+    for number, line in enumerate(lines[2:], 3):
+        if len(line) != 4:
+            raise MeasureError(f"{path}:{number}: expected a held value and three numbers, found {len(line)} words")
+        held = line[0]
+        if held not in HELD:
+            raise MeasureError(f"{path}:{number}: held value {held!r} is neither low nor high")
+        if held in searches and held != list(searches)[-1]:
+            raise MeasureError(f"{path}:{number}: the trials with DOUT held {held} are split")
+        try:
+            vdiff, preset, dout = (float(word) for word in line[1:])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {' '.join(line)[:60]}") from None
+        if not all(map(math.isfinite, (vdiff, preset, dout))):
             raise MeasureError(f"{path}:{number}: a value is not finite")
-    return supply, rows
+        searches.setdefault(held, []).append((vdiff * 1e-6, preset, dout))
+    for held in HELD:
+        if held not in searches:
+            raise MeasureError(f"{path}: no trials with DOUT held {held}")
+    return supply, searches
 
 
-def offset_from_trials(supply, rows, resolution_v=OFFSET_RESOLUTION_V, where="offset search"):
+def offset_from_trials(supply, rows, resolution_v=OFFSET_RESOLUTION_V, where="offset search", held="low"):
     """Input offset in V from a bisection: the first two trials bracket the search range, every later one sits
-    at the middle of the bracket left so far, and DOUT must be held low before each trial."""
+    at the middle of the bracket left so far, and DOUT must be held at the held value before each trial."""
+    if held not in HELD:
+        raise MeasureError(f"{where}: held value {held!r} is neither low nor high")
+    where = f"{where}, DOUT held {held}"
     if len(rows) < 3:
         raise MeasureError(f"{where}: {len(rows)} trials, too few for a search")
     for vdiff, preset, dout in rows:
-        if preset > supply / 10:
+        if (preset > supply / 10) if held == "low" else (preset < supply * 9 / 10):
             raise MeasureError(f"{where}: DOUT is at {preset:.3f} V before the trial at {vdiff * 1e3:.3f} mV, "
-                               "not held low")
+                               f"not held {held}")
     # a trial close to the flip may still be resolving and is taken at half supply; the two ends of the range
-    # must be decided outright
+    # must be decided outright, and so must every trial farther from the flip than OFFSET_RESOLVING_V
     for vdiff, _, dout in rows[:2]:
         if supply / 10 < dout < supply * 9 / 10:
             raise MeasureError(f"{where}: undecided, DOUT at {dout:.3f} V after the trial at {vdiff * 1e3:.3f} mV")
@@ -249,13 +268,26 @@ def offset_from_trials(supply, rows, resolution_v=OFFSET_RESOLUTION_V, where="of
     if high - low > resolution_v * (1 + 1e-9):
         raise MeasureError(f"{where}: the search stops at {(high - low) * 1e3:.4f} mV, wider than "
                            f"{resolution_v * 1e3:g} mV")
-    return (low + high) / 2
+    flip = (low + high) / 2
+    for vdiff, _, dout in rows[2:]:
+        if supply / 10 < dout < supply * 9 / 10 and abs(vdiff - flip) > OFFSET_RESOLVING_V * (1 + 1e-9):
+            raise MeasureError(f"{where}: undecided, DOUT at {dout:.3f} V after the trial at {vdiff * 1e3:.3f} mV, "
+                               f"{abs(vdiff - flip) * 1e3:.3f} mV from the flip at {flip * 1e3:.3f} mV")
+    return flip
+
+
+def offset_thresholds(low_v, high_v):
+    """The offset figures in mV from the thresholds found with DOUT held low and held high: their mean, half
+    their gap, and each of them."""
+    return {"offset_mv": (low_v + high_v) / 2 * 1000, "offset_gap_mv": abs(high_v - low_v) / 2 * 1000,
+            "offset_low_mv": low_v * 1000, "offset_high_mv": high_v * 1000}
 
 
 def offset_folder(folder):
     path = Path(folder) / OFFSET_TRIALS
-    supply, rows = read_trials(path)
-    return {"offset_mv": offset_from_trials(supply, rows, where=str(path)) * 1000}
+    supply, searches = read_trials(path)
+    found = {held: offset_from_trials(supply, searches[held], where=str(path), held=held) for held in HELD}
+    return offset_thresholds(found["low"], found["high"])
 
 
 SENSES = ("max", "min")

@@ -143,15 +143,17 @@ def test_swapped_curves_give_the_same_smaller_lobe():
 
 # offset search
 
-def search_rows(offset_v, halvings=11, low=-0.1, high=0.1, supply=1.2):
-    """Trials of a comparator that flips above offset_v, as the sa_offset bench writes them (six digits in uV)."""
+def search_rows(offset_v, halvings=11, low=-0.1, high=0.1, supply=1.2, held="low"):
+    """Trials of a comparator that flips above offset_v, as the sa_offset bench writes them (six digits in uV),
+    with DOUT at the held value before each trial."""
     def decide(vdiff):
         return supply if vdiff > offset_v else 0.0
 
-    rows = [(low, 0.0, decide(low)), (high, 0.0, decide(high))]
+    preset = 0.0 if held == "low" else supply
+    rows = [(low, preset, decide(low)), (high, preset, decide(high))]
     for _ in range(halvings):
         trial = float(f"{(low + high) / 2 * 1e6:.6g}") * 1e-6
-        rows.append((trial, 0.0, decide(trial)))
+        rows.append((trial, preset, decide(trial)))
         if decide(trial) > supply / 2:
             high = trial
         else:
@@ -159,21 +161,23 @@ def search_rows(offset_v, halvings=11, low=-0.1, high=0.1, supply=1.2):
     return rows
 
 
+@pytest.mark.parametrize("held", ["low", "high"])
 @pytest.mark.parametrize("offset_v", [0.0123456, -0.0431, 0.0, 0.0999])
-def test_offset_search_finds_the_flip(offset_v):
-    found = measure.offset_from_trials(1.2, search_rows(offset_v))
+def test_offset_search_finds_the_flip(offset_v, held):
+    found = measure.offset_from_trials(1.2, search_rows(offset_v, held=held), held=held)
     assert abs(found - offset_v) <= measure.OFFSET_RESOLUTION_V / 2 + 1e-9
 
 
-def test_offset_search_just_past_its_resolution_fails():
+@pytest.mark.parametrize("held", ["low", "high"])
+def test_offset_search_just_past_its_resolution_fails(held):
     # ten halvings of 200 mV leave 0.195 mV, eleven leave 0.098 mV
     with pytest.raises(MeasureError, match="wider than 0.1 mV"):
-        measure.offset_from_trials(1.2, search_rows(0.01, halvings=10))
+        measure.offset_from_trials(1.2, search_rows(0.01, halvings=10, held=held), held=held)
     # a range of 204.8 mV halved eleven times ends exactly on 0.1 mV
-    rows = search_rows(0.01, low=-0.1024, high=0.1024, halvings=11)
-    assert measure.offset_from_trials(1.2, rows) == pytest.approx(0.01, abs=0.05e-3)
+    rows = search_rows(0.01, low=-0.1024, high=0.1024, halvings=11, held=held)
+    assert measure.offset_from_trials(1.2, rows, held=held) == pytest.approx(0.01, abs=0.05e-3)
     with pytest.raises(MeasureError, match="wider than 0.0999 mV"):
-        measure.offset_from_trials(1.2, rows, resolution_v=0.0999e-3)
+        measure.offset_from_trials(1.2, rows, resolution_v=0.0999e-3, held=held)
 
 
 def test_offset_search_that_never_flips_fails():
@@ -193,8 +197,55 @@ def test_offset_search_needs_a_held_and_decided_dout():
     with pytest.raises(MeasureError, match="undecided"):
         measure.offset_from_trials(1.2, rows[:1] + [(rows[1][0], 0.0, 1.0)] + rows[2:])
     # a trial near the flip that is still resolving is taken at half supply, in both directions
-    resolving_high = rows[:4] + [(vdiff, 0.0, 0.61 if dout > 0.6 else 0.59)] + rows[5:]
-    assert measure.offset_from_trials(1.2, resolving_high) == measure.offset_from_trials(1.2, rows)
+    for index in (-1, -2):
+        vdiff, _, dout = rows[index]
+        resolving = rows[:index] + [(vdiff, 0.0, 0.61 if dout > 0.6 else 0.59)] + rows[index:][1:]
+        assert measure.offset_from_trials(1.2, resolving) == measure.offset_from_trials(1.2, rows)
+
+
+@pytest.mark.parametrize("held", ["low", "high"])
+def test_resolving_trial_far_from_the_flip_fails(monkeypatch, held):
+    rows = search_rows(0.01, held=held)
+    flip = measure.offset_from_trials(1.2, rows, held=held)
+    index = 7
+    vdiff, preset, dout = rows[index]
+    distance = abs(vdiff - flip)
+    assert 0.5e-3 < distance < 2e-3
+    resolving = rows[:index] + [(vdiff, preset, 0.59 if dout < 0.6 else 0.61)] + rows[index + 1:]
+    monkeypatch.setattr(measure, "OFFSET_RESOLVING_V", distance * (1 + 1e-6))
+    assert measure.offset_from_trials(1.2, resolving, held=held) == flip
+    monkeypatch.setattr(measure, "OFFSET_RESOLVING_V", distance * (1 - 1e-6))
+    with pytest.raises(MeasureError, match="undecided, DOUT at 0.(590|610) V after the trial"):
+        measure.offset_from_trials(1.2, resolving, held=held)
+
+
+def test_resolving_trial_limit_is_1_mv():
+    rows = search_rows(0.01)
+    flip = measure.offset_from_trials(1.2, rows)
+    for index, expected in ((7, True), (6, False)):
+        vdiff, preset, dout = rows[index]
+        resolving = rows[:index] + [(vdiff, preset, 0.59 if dout < 0.6 else 0.61)] + rows[index + 1:]
+        assert (abs(vdiff - flip) <= 1e-3) is expected
+        if expected:
+            assert measure.offset_from_trials(1.2, resolving) == flip
+        else:
+            with pytest.raises(MeasureError, match="mV from the flip"):
+                measure.offset_from_trials(1.2, resolving)
+
+
+def test_offset_search_held_high_needs_dout_high_before_each_trial():
+    rows = search_rows(0.01, held="high")
+    vdiff, _, dout = rows[4]
+    with pytest.raises(MeasureError, match="not held high"):
+        measure.offset_from_trials(1.2, rows[:4] + [(vdiff, 1.07, dout)] + rows[5:], held="high")
+    assert measure.offset_from_trials(1.2, rows[:4] + [(vdiff, 1.09, dout)] + rows[5:], held="high") == pytest.approx(
+        measure.offset_from_trials(1.2, rows, held="high"))
+    with pytest.raises(MeasureError, match="not held high"):
+        measure.offset_from_trials(1.2, search_rows(0.01), held="high")
+    with pytest.raises(MeasureError, match="not held low"):
+        measure.offset_from_trials(1.2, rows)
+    with pytest.raises(MeasureError, match="neither low nor high"):
+        measure.offset_from_trials(1.2, rows, held="middle")
 
 
 def test_offset_search_off_the_middle_fails():
@@ -204,38 +255,109 @@ def test_offset_search_off_the_middle_fails():
         measure.offset_from_trials(1.2, rows[:5] + [(vdiff + 1e-6, preset, dout)] + rows[6:])
 
 
-def write_trials(path, rows, supply="1.2", header="vdiff_uv preset_dout_v dout_v"):
-    lines = [f"supply_v {supply}", header] + [f"{vdiff * 1e6:.6g} {preset} {dout}" for vdiff, preset, dout in rows]
-    path.write_text("\n".join(lines) + "\n")
+def trial_lines(searches, supply="1.2", header="held vdiff_uv preset_dout_v dout_v"):
+    return [f"supply_v {supply}", header] + [f"{held} {vdiff * 1e6:.6g} {preset} {dout}"
+                                             for held, rows in searches.items() for vdiff, preset, dout in rows]
+
+
+def write_trials(folder, low_v, high_v, supply="1.2"):
+    searches = {"low": search_rows(low_v), "high": search_rows(high_v, held="high")}
+    path = folder / measure.OFFSET_TRIALS
+    path.write_text("\n".join(trial_lines(searches, supply)) + "\n")
     return path
 
 
-def test_offset_folder_prints_the_offset(tmp_path, capsys):
-    write_trials(tmp_path / measure.OFFSET_TRIALS, search_rows(-0.0217))
+@pytest.mark.parametrize("low_v, high_v", [(0.0123, 0.0081), (0.0081, 0.0123), (-0.0217, 0.0033), (0.0033, -0.0217)])
+def test_offset_is_the_mean_and_the_gap_is_half_the_difference(tmp_path, low_v, high_v):
+    write_trials(tmp_path, low_v, high_v)
+    found = measure.offset_folder(tmp_path)
+    assert set(found) == {"offset_mv", "offset_gap_mv", "offset_low_mv", "offset_high_mv"}
+    assert found["offset_low_mv"] == pytest.approx(low_v * 1e3, abs=0.05)
+    assert found["offset_high_mv"] == pytest.approx(high_v * 1e3, abs=0.05)
+    assert found["offset_mv"] == pytest.approx((low_v + high_v) / 2 * 1e3, abs=0.05)
+    assert found["offset_gap_mv"] == pytest.approx(abs(high_v - low_v) / 2 * 1e3, abs=0.05)
+    assert found["offset_gap_mv"] > 0
+
+
+def test_offset_thresholds_by_hand():
+    assert measure.offset_thresholds(0.012, 0.008) == pytest.approx(
+        {"offset_mv": 10.0, "offset_gap_mv": 2.0, "offset_low_mv": 12.0, "offset_high_mv": 8.0})
+    assert measure.offset_thresholds(0.008, 0.012) == pytest.approx(
+        {"offset_mv": 10.0, "offset_gap_mv": 2.0, "offset_low_mv": 8.0, "offset_high_mv": 12.0})
+
+
+def test_offset_folder_prints_every_figure(tmp_path, capsys):
+    write_trials(tmp_path, -0.0217, -0.0193)
     assert measure.main(["offset", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out.strip()
-    assert printed.startswith("offset_mv = ") and abs(float(printed.split()[-1]) + 21.7) <= 0.05
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert list(printed) == ["offset_mv", "offset_gap_mv", "offset_low_mv", "offset_high_mv"]
+    assert abs(float(printed["offset_mv"]) + 20.5) <= 0.05
+    assert abs(float(printed["offset_gap_mv"]) - 1.2) <= 0.05
+
+
+def test_offset_folder_reads_signoff_dir(tmp_path, capsys, monkeypatch):
+    write_trials(tmp_path, 0.002, 0.001)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["offset"]) == 0
+    assert capsys.readouterr().out.startswith("offset_mv = 1.5")
+
+
+ROW = "low -100000 0 0"
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "supply_v 1.2\nvdiff_v preset_dout_v dout_v\n-100000 0 0\n",
-    "supply_v 1.2\nvdiff_uv preset_dout_v dout_v\n-100000 0\n",
-    "supply_v 1.2\nvdiff_uv preset_dout_v dout_v\n-100000 0 low\n",
-    "supply_v nan\nvdiff_uv preset_dout_v dout_v\n-100000 0 0\n",
-    "supply_v 1.2\nvdiff_uv preset_dout_v dout_v\n-100000 0 inf\n",
+    "supply_v 1.2\n",
+    "supply_v 1.2\nvdiff_uv preset_dout_v dout_v\n-100000 0 0\n",
+    "supply_v 1.2\nheld vdiff_v preset_dout_v dout_v\nlow -100000 0 0\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nlow -100000 0\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nlow -100000 0 low\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nmiddle -100000 0 0\n",
+    "supply_v nan\nheld vdiff_uv preset_dout_v dout_v\nlow -100000 0 0\n",
+    "supply_v 1.2v\nheld vdiff_uv preset_dout_v dout_v\nlow -100000 0 0\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nlow -100000 0 inf\n",
 ])
-def test_garbled_offset_file_fails(tmp_path, text):
-    path = tmp_path / measure.OFFSET_TRIALS
-    path.write_text(text)
+def test_garbled_offset_file_fails(tmp_path, text, capsys):
+    (tmp_path / measure.OFFSET_TRIALS).write_text(text)
     with pytest.raises(MeasureError):
         measure.offset_folder(tmp_path)
+    assert measure.main(["offset", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
 
 
-def test_missing_offset_file_fails(tmp_path):
+def test_truncated_or_reordered_offset_file_fails(tmp_path, capsys):
+    lines = write_trials(tmp_path, 0.004, 0.003).read_text().splitlines()
+    path = tmp_path / measure.OFFSET_TRIALS
+    cases = {
+        "no trials with DOUT held high": lines[:15],
+        "wider than 0.1 mV": lines[:-1],
+        "found 3 words": lines[:-1] + [" ".join(lines[-1].split()[:3])],
+        "held low are split": lines[:20] + lines[2:3] + lines[20:],
+    }
+    for message, kept in cases.items():
+        path.write_text("\n".join(kept) + "\n")
+        with pytest.raises(MeasureError, match=message):
+            measure.offset_folder(tmp_path)
+    assert measure.main(["offset", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_undecided_offset_file_fails(tmp_path, capsys):
+    searches = {"low": search_rows(0.004), "high": search_rows(0.003, held="high")}
+    vdiff, preset, _ = searches["high"][1]
+    searches["high"][1] = (vdiff, preset, 0.6)
+    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
+    with pytest.raises(MeasureError, match="DOUT held high: undecided, DOUT at 0.600 V"):
+        measure.offset_folder(tmp_path)
+    assert measure.main(["offset", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_missing_offset_file_fails(tmp_path, capsys):
     with pytest.raises(MeasureError, match="no such file"):
         measure.offset_folder(tmp_path)
     assert measure.main(["offset", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 # squares drawn on the butterfly

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from samsize import sizes
+from samsize import sim, sizes
 from samsize.model import offset, pelgrom
 from samsize.model.offset import OffsetError
 
@@ -68,3 +68,22 @@ def test_input_shift_moves_the_offset_by_itself(tmp_path):
     nominal = offset.offset_mv(SIZED, "tt", tmp_path / "nominal")
     shifted = offset.offset_mv(SIZED, "tt", tmp_path / "shifted", "input", 0.02)
     assert abs(shifted - nominal) == pytest.approx(20.0, abs=0.2)
+
+
+# design review A1: the schematic cell's thresholds with DOUT held low and held high
+
+CORNERS = ["tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot"]
+
+
+@pytest.fixture(scope="module")
+def held_thresholds(tmp_path_factory):
+    base = tmp_path_factory.mktemp("held")
+    jobs = [lambda corner=corner: offset.offset_mv(SIZED, corner, base / corner, thresholds=True) for corner in CORNERS]
+    return dict(zip(CORNERS, sim.parallel(jobs)))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_thresholds_held_low_and_high_agree_within_1_mv(held_thresholds, corner):
+    mean, (low, high) = held_thresholds[corner]
+    assert mean == pytest.approx((low + high) / 2, abs=1e-9)
+    assert abs(low - high) <= 1.0

@@ -348,31 +348,61 @@ def subckt_ports(path):
     raise CapacitanceError(f"{path}: no .subckt line")
 
 
-def tile_node_ff(path, probe, corner, folder=None):
-    """Total small-signal capacitance in fF of one bitline port of an extracted bitcell tile, devices and wiring,
-    with every wordline low, every bitline and VDD at VDD, and each cell holding VDD on its BL side."""
+def tile_node_ff(path, probe, corner, folder=None, levels=None, nodesets=None):
+    """Total small-signal capacitance in fF of one port of a cell netlist, devices and wiring, every port held at
+    its DC level. By default the cell is a bitcell tile: every wordline low, every bitline and VDD at VDD, and each
+    cell holding VDD on its BL side. levels maps each port to a SPICE level ("{vdd}", "0"), and nodesets maps inner
+    nodes to their starting volts."""
     path = Path(path).resolve()
     at = sim.as_corner(corner)
     cell, ports = subckt_ports(path)
     if probe not in ports:
         raise CapacitanceError(f"{path}: {cell} has no port {probe}")
-    levels = {}
-    for port in ports:
-        name = port.upper()
-        if name.startswith(("BL", "VDD")):
-            levels[port] = "{vdd}"
-        elif name.startswith(("WL", "VSS")):
-            levels[port] = "0"
-        else:
-            raise CapacitanceError(f"{path}: port {port} has no known level")
+    if levels is None:
+        levels = {}
+        for port in ports:
+            name = port.upper()
+            if name.startswith(("BL", "VDD")):
+                levels[port] = "{vdd}"
+            elif name.startswith(("WL", "VSS")):
+                levels[port] = "0"
+            else:
+                raise CapacitanceError(f"{path}: port {port} has no known level")
+    missing = [port for port in ports if port not in levels]
+    if missing:
+        raise CapacitanceError(f"{path}: port {missing[0]} has no known level")
     nodes = {word.lower() for _, line in netlist_lines(path) for word in line.split()[1:] if "=" not in word}
-    nodesets = {node: (at.vdd if node.startswith("q_") else 0) for node in sorted(nodes)
-                if re.fullmatch(r"qb?_\d+_\d+", node)}
+    if nodesets is None:
+        nodesets = {node: (at.vdd if node.startswith("q_") else 0) for node in sorted(nodes)
+                    if re.fullmatch(r"qb?_\d+_\d+", node)}
+    else:
+        absent = [node for node in nodesets if node.lower() not in nodes]
+        if absent:
+            raise CapacitanceError(f"{path}: {cell} has no node {absent[0]}")
+        nodesets = {node.lower(): level for node, level in nodesets.items()}
     tile = {"netlist": str(path), "cell": cell, "ports": ports, "levels": levels, "probe": probe,
             "nodesets": nodesets}
     run = project.folder(folder, RUNS, "node_cap", "tile") / f"{cell}_{probe}"
     deck = render(NODE_BENCH, tile=tile, frequency=FREQUENCY_HZ)
     return sim.run(deck, run / at.name, at, figures=[probe.lower()])[probe.lower()]
+
+
+def amplifier_input_ff(path, corner, folder=None):
+    """Total small-signal capacitance in fF of DL of a sense_amp netlist, devices and wiring, at its operating
+    point between reads: SAE low, DL and DLB at VDD, the output latch holding DOUT low."""
+    at = sim.as_corner(corner)
+    levels = {"DL": "{vdd}", "DLB": "{vdd}", "SAE": "0", "DOUT": "0", "VDD": "{vdd}", "VSS": "0"}
+    return tile_node_ff(path, "DL", at, folder, levels, {"hold": 0, "holdb": at.vdd})
+
+
+def amplifier_cell(sizes, folder=None):
+    """The schematic sense_amp cell of a sizes file, rendered into its own folder. Returns its path."""
+    try:
+        values = netlist.context(sizes_file.load(sizes))
+    except sizes_file.SizesError as error:
+        raise CapacitanceError(str(error)) from None
+    folder = project.folder(folder, RUNS, "amplifier", "cells")
+    return netlist.write_cells(values, folder, ["sense_amp"])[0]
 
 
 def compare_with_extraction(sizes, path, corner="tt", rows=2):
@@ -409,6 +439,9 @@ def main(argv=None):
     compare.add_argument("sizes")
     compare.add_argument("netlist")
     compare.add_argument("--corner", default="tt")
+    amplifier = commands.add_parser("amplifier", help="the sense amplifier's input against the data-line budget")
+    amplifier.add_argument("sizes")
+    amplifier.add_argument("--netlist", help="an extracted sense_amp netlist, measured beside the schematic cell")
     args = parser.parse_args(argv)
     try:
         if args.command == "budgets":
@@ -420,6 +453,17 @@ def main(argv=None):
             for name, (found, measured) in node_caps_ff(args.sizes, args.corner).items():
                 print(f"{name:20s} operating point {found:8.4f} fF  AC {measured:8.4f} fF  "
                       f"{100 * (found / measured - 1):+6.2f} %")
+        elif args.command == "amplifier":
+            cell = amplifier_cell(args.sizes)
+            for name in sim.load_corners():
+                budget = dataline_budget_ff(args.sizes, name).total_ff
+                schematic = amplifier_input_ff(cell, name, project.path(RUNS, "amplifier", "schematic"))
+                line = (f"{name}: data-line budget {budget:.3f} fF, amplifier input {schematic:.3f} fF on the "
+                        f"schematic")
+                if args.netlist:
+                    extracted = amplifier_input_ff(args.netlist, name, project.path(RUNS, "amplifier", "netlist"))
+                    line += f", {extracted:.3f} fF on {args.netlist}"
+                print(f"{line}; budget less input {budget - schematic:.3f} fF")
         else:
             for probe, figures in compare_with_extraction(args.sizes, args.netlist, args.corner).items():
                 print(f"{probe}: " + ", ".join(f"{key} {value:.3f}" for key, value in figures.items()) + " fF; "

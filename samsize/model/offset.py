@@ -64,15 +64,25 @@ def render(sized, folder, shifted=None, shift_v=0.0):
     return netlist.Deck("benches/sa_offset.sp.j2", netlist.context(sizes=sized), folder / "cells")
 
 
-def offset_mv(sized, corner, folder, shifted=None, shift_v=0.0, seed=None):
-    """Input offset in mV of one run: nominal devices, or one mismatch sample when a seed is given."""
+def offset_figures(sized, corner, folder, shifted=None, shift_v=0.0, seed=None):
+    """The offset figures in mV of one run (samsize.measure.offset_folder): nominal devices, or one mismatch
+    sample when a seed is given."""
     deck = render(sized, Path(folder) / "deck", shifted, shift_v)
     run = Path(folder) / "run"
     sim.run(deck, run, corner, mismatch=seed is not None, seed=seed)
     try:
-        return measure.offset_folder(run)["offset_mv"]
+        return measure.offset_folder(run)
     except measure.MeasureError as error:
         raise OffsetError(f"{error} (run folder {run})") from None
+
+
+def offset_mv(sized, corner, folder, shifted=None, shift_v=0.0, seed=None, thresholds=False):
+    """Input offset in mV of one run, the mean of the thresholds found with DOUT held low and held high. With
+    thresholds, the pair (held low, held high) is returned as well: (offset, (low, high))."""
+    found = offset_figures(sized, corner, folder, shifted, shift_v, seed)
+    if thresholds:
+        return found["offset_mv"], (found["offset_low_mv"], found["offset_high_mv"])
+    return found["offset_mv"]
 
 
 def pair_sigma_mv(sized, pair, coefficients):

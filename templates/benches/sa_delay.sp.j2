@@ -2,6 +2,7 @@
 
 {{ run.header("sense_amp") }}
 .param swing=0.1
+* the data-line load less the amplifier's own input, which the cell brings
 .param dataline={{ sizes.load.dataline_ff }}f
 
 * three decisions, 2 ns apart: the first presets DOUT low, the second reads DL high (DOUT rises) and the

@@ -1,57 +1,88 @@
-* sa_offset: input offset of the sense amplifier, found by bisection inside one run
+* sa_offset: input offset of the sense amplifier with DOUT held low and held high, found by bisection inside one run
 
 {{ run.header("sense_amp") }}
 .param vdiff_uv=0
+.param held_high=0
 .param common={vdd-0.05}
+* the same data-line load as the sense-delay bench
+.param dataline={{ sizes.load.dataline_ff }}f
 
-* the first decision presets DOUT low with 100 mV the other way; the second one is the trial
-.param preset=0.1
+* Each trial follows a preset decision of 100 mV that leaves DOUT at the held value, so the trial must move DOUT
+* the other way to flip. The preset has 600 ps; the trial has 1 ns, because a decision near the offset resolves
+* slowly.
+.param preset=0.1 direction={2*held_high-1}
+.param first=300p second=1900p
 vsupply vdd 0 dc {vdd}
-* the preset decision has 600 ps; the trial has 1 ns, because a decision near the offset resolves slowly
-vdl dl 0 pwl(0 {common-preset/2} 1100p {common-preset/2} 1120p {common+vdiff_uv*0.5e-6})
-vdlb dlb 0 pwl(0 {common+preset/2} 1100p {common+preset/2} 1120p {common-vdiff_uv*0.5e-6})
-vsae sae 0 pwl(0 0 300p 0 320p {vdd} 900p {vdd} 920p 0 1900p 0 1920p {vdd} 2920p {vdd} 2940p 0)
+
+* data lines set through switches onto their loads and released 50 ps before SAE rises
+vset_dl set_dl 0 pwl(0 {common+direction*preset/2} 1100p {common+direction*preset/2} 1120p {common+vdiff_uv*0.5e-6})
+vset_dlb set_dlb 0 pwl(0 {common-direction*preset/2} 1100p {common-direction*preset/2} 1120p {common-vdiff_uv*0.5e-6})
+vrelease release 0 pwl(0 {vdd} {first-50p} {vdd} {first-40p} 0 1000p 0 1010p {vdd} {second-50p} {vdd} {second-40p} 0)
+sset_dl set_dl dl release 0 line_switch
+sset_dlb set_dlb dlb release 0 line_switch
+.model line_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+cdl dl 0 {dataline}
+cdlb dlb 0 {dataline}
+
+* SAE through two inverters of kit devices
+vsae_in sae_in 0 pwl(0 0 {first-40p} 0 {first-20p} {vdd} {first+560p} {vdd} {first+580p} 0
++ {second-40p} 0 {second-20p} {vdd} {second+960p} {vdd} {second+980p} 0)
+xbuffer_p sae_n sae_in vdd vdd sg13_lv_pmos w=2u l=0.13u
+xbuffer_n sae_n sae_in 0 0 sg13_lv_nmos w=1u l=0.13u
+xdriver_p sae sae_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdriver_n sae sae_n 0 0 sg13_lv_nmos w=2u l=0.13u
+
 xsa dl dlb sae dout vdd 0 sense_amp
 cload dout 0 10f
 
 {% call run.control() %}
 * search range in uV, which keeps the six digits that ngspice prints, and count of halvings: 200 mV over
 * 2^11 leaves an interval under 0.1 mV
-set low = -100000
-set high = 100000
 let halvings = 11
-let index = 0
 let supply = @vsupply[dc]
+let half = supply / 2
 echo "supply_v $&supply" > sa_offset_trials.txt
-echo "vdiff_uv preset_dout_v dout_v" >> sa_offset_trials.txt
-while index < halvings + 2
-  if index = 0
-    set trial = $low
+echo "held vdiff_uv preset_dout_v dout_v" >> sa_offset_trials.txt
+foreach held_value 0 1
+  alterparam held_high = $held_value
+  if $held_value = 1
+    set held = high
   else
-    if index = 1
-      set trial = $high
-    else
-      let middle = ($low + $high) / 2
-      set trial = $&middle
-    end
+    set held = low
   end
-  alterparam vdiff_uv = $trial
-  reset
-  * the regenerating latch sets its own time step, so the print step can be coarse
-  tran 20p 3200p
-  meas tran preset_dout find v(dout) at=1850p
-  meas tran dout find v(dout) at=3100p
-  echo $trial $&preset_dout $&dout >> sa_offset_trials.txt
-  let half = @vsupply[dc] / 2
-  if index > 1
-    if dout > half
-      set high = $trial
+  set low = -100000
+  set high = 100000
+  let index = 0
+  while index < halvings + 2
+    if index = 0
+      set trial = $low
     else
-      set low = $trial
+      if index = 1
+        set trial = $high
+      else
+        let middle = ($low + $high) / 2
+        set trial = $&middle
+      end
     end
+    alterparam vdiff_uv = $trial
+    reset
+    * the regenerating latch sets its own time step, so the print step can be coarse
+    tran 20p 4200p
+    * DOUT is read 1.2 ns after SAE falls, because the output latch holds it and a slow corner after extraction
+    * is still slewing 200 ps after SAE falls
+    meas tran preset_dout find v(dout) at=1800p
+    meas tran dout find v(dout) at=4100p
+    echo $held $trial $&preset_dout $&dout >> sa_offset_trials.txt
+    if index > 1
+      if dout > half
+        set high = $trial
+      else
+        set low = $trial
+      end
+    end
+    destroy all
+    let index = index + 1
   end
-  destroy all
-  let index = index + 1
 end
 {% endcall %}
 .end
