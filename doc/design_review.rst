@@ -221,3 +221,41 @@ The tool was tried as a new user would try it, on a fresh clone with an empty ho
      - low
      - One parser serves every command, every option has help, and bad input exits 2 with ``samsize:``.
      - ``tests/test_cli.py``.
+
+Findings from the review of the amplifier redesign
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The offset bench preset DOUT low before every trial and drove DL and DLB from ideal sources, so it measured one threshold only and no kickback, and a shift towards the held value passed the sigma row.
+     - high
+     - The offset bench bisects each sample twice, with DOUT held low and held high before the trial, on data lines set through switches onto their loads and released before SAE. It prints the mean of the two thresholds as the offset, each threshold and half their gap. The rows ``sa_offset_held_low`` and ``sa_offset_held_high`` of ``signoff/slice.toml`` hold each threshold within 2 mV at every corner, nominally.
+     - ``test_thresholds_held_low_and_high_agree_within_1_mv`` in ``tests/test_offset.py`` at the five corners on the schematic, and the reading in ``tests/test_measure.py``. The drawn cell misses both rows after extraction and they are in ``signoff/pending`` with their figures (A6).
+   * - A2
+     - A schematic delay target leaves no room for what extraction costs, which was a factor of 1.49 to 1.83 for the drawn double-tail latch.
+     - high
+     - The study gives each candidate's sense delay on the schematic and with the drawn cell's wiring per inner net, and their ratio. The amplifier's target holds after extraction (200 ps).
+     - runs/sense_amp.md, the topology study: the wiring costs a factor of 1.38 to 1.39 for the double-tail candidate and 1.51 to 1.59 for the StrongARM candidate. The extracted ratio of the drawn cell comes with the next issue, which draws it.
+   * - A3
+     - Extraction makes the benches slower, and CI approaches its 60 minutes.
+     - medium
+     - The cycle time is sized again for the new amplifier, so every slice bench is shorter, and each CI run records the time of each check.
+     - The CI run of each issue, with its check times in the closing note. runs/slice.md gives the cycle of the sizes file and the runs that confirm it.
+   * - A5
+     - The sense-delay bench loaded each data line with the hand model's whole budget, which already counts the amplifier's input gates, and the amplifier cell brings them again.
+     - medium
+     - Each data line carries the budget at its worst corner less the amplifier's own input capacitance, measured by AC on the amplifier cell (9.8 fF from 14.52 fF less 4.81 fF at ss_hot). The sizes file says so in its source text. The offset bench uses the same load.
+     - ``tests/test_amplifier_input.py`` compares the AC input capacitance with the kit's gate capacitance per um and checks that both benches carry the sizes file's load. The comparison of the sense-delay bench's decision with the decision inside the read bench at the same input has not been run yet.
+   * - A6
+     - The drawn double-tail cell is asymmetric outside its input pair, and after extraction it needs DL about 20 mV above DLB to read a 1 whatever it holds, which a sigma row cannot see.
+     - high
+     - The next amplifier is drawn mirror-symmetric about its centre line along the whole signal path. The nominal-offset rows of A1 run on the extracted cell at every corner, so an asymmetric layout fails CI.
+     - ``sa_offset_held_low`` and ``sa_offset_held_high`` in ``signoff run``, listed in ``signoff/pending`` with 34.4 to 43.6 mV and 34.2 to 36.3 mV after extraction for the drawn cell. The capacitance report of mirrored nets comes with the next issue's layout.

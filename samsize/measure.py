@@ -190,6 +190,7 @@ OFFSET_RESOLUTION_V = 1e-4
 OFFSET_RESOLVING_V = 1e-3
 OFFSET_TRIALS = "sa_offset_trials.txt"
 HELD = ("low", "high")
+PROBE = "probe"
 
 
 def read_trials(path):
@@ -214,10 +215,15 @@ def read_trials(path):
         if len(line) != 4:
             raise MeasureError(f"{path}:{number}: expected a held value and three numbers, found {len(line)} words")
         held = line[0]
-        if held not in HELD:
+        if held not in (*HELD, PROBE):
             raise MeasureError(f"{path}:{number}: held value {held!r} is neither low nor high")
         if held in searches and held != list(searches)[-1]:
             raise MeasureError(f"{path}:{number}: the trials with DOUT held {held} are split")
+        # the two end trials of an abandoned narrow search with DOUT held high lie between the two searches
+        if held == PROBE and list(searches) != ["low"] and list(searches) != ["low", PROBE]:
+            raise MeasureError(f"{path}:{number}: a probe trial stands outside the two searches")
+        if held == "high" and PROBE in searches and len(searches[PROBE]) != 2:
+            raise MeasureError(f"{path}:{number}: {len(searches[PROBE])} probe trials, where a probe has two")
         try:
             vdiff, preset, dout = (float(word) for word in line[1:])
         except ValueError:

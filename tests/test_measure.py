@@ -380,3 +380,56 @@ def test_drawn_squares_are_the_figures_and_touch_both_curves(mode):
         on_qb_forced = [abs(np.interp(y, qb_to_q[0][order], qb_to_q[1][order]) - x) for x, y in corners]
         assert min(on_q_forced) <= step and min(on_qb_forced) <= step
         assert np.argmin(on_q_forced) != np.argmin(on_qb_forced)
+
+
+# the search held high starts from 3 mV around the threshold held low
+
+def near_rows(offset_v, around_v, held="high"):
+    return search_rows(offset_v, halvings=5, low=around_v - 0.0015, high=around_v + 0.0015, held=held)
+
+
+@pytest.mark.parametrize("low_v, high_v", [(0.0123, 0.0128), (0.0128, 0.0123), (-0.0217, -0.0231)])
+def test_near_search_held_high_finds_its_threshold(tmp_path, low_v, high_v):
+    searches = {"low": search_rows(low_v), "high": near_rows(high_v, around_v=low_v)}
+    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
+    found = measure.offset_folder(tmp_path)
+    assert found["offset_high_mv"] == pytest.approx(high_v * 1e3, abs=0.05)
+    assert found["offset_low_mv"] == pytest.approx(low_v * 1e3, abs=0.05)
+
+
+def test_probe_outside_the_near_range_is_left_out(tmp_path):
+    # thresholds 1.6 mV apart: the near range misses, and the full search finds the flip
+    low_v, high_v = 0.0050, 0.0066
+    probe = near_rows(high_v, around_v=low_v)[:2]
+    assert probe[0][2] < 0.6 and probe[1][2] < 0.6
+    searches = {"low": search_rows(low_v), "probe": probe, "high": search_rows(high_v, held="high")}
+    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
+    assert measure.offset_folder(tmp_path)["offset_high_mv"] == pytest.approx(high_v * 1e3, abs=0.05)
+
+
+def test_near_search_that_misses_without_a_probe_fails(tmp_path):
+    searches = {"low": search_rows(0.0050), "high": near_rows(0.0066, around_v=0.0050)}
+    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
+    with pytest.raises(MeasureError, match="DOUT held high: DOUT never flips in its range"):
+        measure.offset_folder(tmp_path)
+
+
+@pytest.mark.parametrize("order, message", [
+    (("probe", "low", "high"), "a probe trial stands outside the two searches"),
+    (("low", "high", "probe"), "a probe trial stands outside the two searches"),
+])
+def test_probe_out_of_place_fails(tmp_path, order, message):
+    rows = {"low": search_rows(0.0050), "probe": near_rows(0.0066, around_v=0.0050)[:2],
+            "high": search_rows(0.0066, held="high")}
+    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines({held: rows[held] for held in order})) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        measure.offset_folder(tmp_path)
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_probe_of_other_than_two_trials_fails(tmp_path, count):
+    probe = (near_rows(0.0066, around_v=0.0050)[:2] * 2)[:count]
+    searches = {"low": search_rows(0.0050), "probe": probe, "high": search_rows(0.0066, held="high")}
+    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
+    with pytest.raises(MeasureError, match=f"{count} probe trials, where a probe has two"):
+        measure.offset_folder(tmp_path)

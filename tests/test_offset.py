@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from samsize import sim, sizes
+from samsize import measure, netlist, sim, sizes
 from samsize.model import offset, pelgrom
 from samsize.model.offset import OffsetError
 
@@ -87,3 +87,19 @@ def test_thresholds_held_low_and_high_agree_within_1_mv(held_thresholds, corner)
     mean, (low, high) = held_thresholds[corner]
     assert mean == pytest.approx((low + high) / 2, abs=1e-9)
     assert abs(low - high) <= 1.0
+
+
+def test_thresholds_far_apart_fall_back_to_the_full_search(tmp_path):
+    """A stand-in cell whose DL gate sees 5 mV per volt of DOUT leans 6 mV towards the held value, so the search
+    held high misses its near range and searches the full one."""
+    cells = offset.write_cell(SIZED, tmp_path / "deck")
+    text = (cells / "sense_amp.spice").read_text().replace(".subckt sense_amp ", ".subckt sense_amp_inner ")
+    (cells / "sense_amp.spice").write_text(
+        text + ".subckt sense_amp DL DLB SAE DOUT VDD VSS\nblean DL_LEANED DL v = 0.005 * v(DOUT)\n"
+        "xinner DL_LEANED DLB SAE DOUT VDD VSS sense_amp_inner\n.ends sense_amp\n")
+    deck = netlist.Deck("benches/sa_offset.sp.j2", netlist.context(sizes=SIZED), cells)
+    sim.run(deck, tmp_path / "run", "tt")
+    trials = (tmp_path / "run" / measure.OFFSET_TRIALS).read_text()
+    assert [line.split()[0] for line in trials.splitlines()].count("probe") == 2
+    found = measure.offset_folder(tmp_path / "run")
+    assert found["offset_high_mv"] - found["offset_low_mv"] == pytest.approx(-6.0, abs=0.5)

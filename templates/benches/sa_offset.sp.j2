@@ -38,20 +38,32 @@ cload dout 0 10f
 {% call run.control() %}
 * search range in uV, which keeps the six digits that ngspice prints, and count of halvings: 200 mV over
 * 2^11 leaves an interval under 0.1 mV
-let halvings = 11
+let full_halvings = 11
+* the search with DOUT held high starts from 3 mV around the threshold held low, which 2^5 halvings bring under
+* 0.1 mV; where the two thresholds lie farther apart, its end trials are written as a probe and the full range
+* is searched
+let near_halvings = 5
+let near_uv = 1500
 let supply = @vsupply[dc]
 let half = supply / 2
 echo "supply_v $&supply" > sa_offset_trials.txt
 echo "held vdiff_uv preset_dout_v dout_v" >> sa_offset_trials.txt
+let found_uv = 0
 foreach held_value 0 1
   alterparam held_high = $held_value
   if $held_value = 1
     set held = high
+    let from_uv = found_uv - near_uv
+    let to_uv = found_uv + near_uv
+    set low = $&from_uv
+    set high = $&to_uv
+    let halvings = near_halvings
   else
     set held = low
+    set low = -100000
+    set high = 100000
+    let halvings = full_halvings
   end
-  set low = -100000
-  set high = 100000
   let index = 0
   while index < halvings + 2
     if index = 0
@@ -67,13 +79,34 @@ foreach held_value 0 1
     alterparam vdiff_uv = $trial
     reset
     * the regenerating latch sets its own time step, so the print step can be coarse
-    tran 20p 4200p
-    * DOUT is read 1.2 ns after SAE falls, because the output latch holds it and a slow corner after extraction
+    tran 20p 3500p
+    * DOUT is read 520 ps after SAE falls, because the output latch holds it and a slow corner after extraction
     * is still slewing 200 ps after SAE falls
     meas tran preset_dout find v(dout) at=1800p
-    meas tran dout find v(dout) at=4100p
-    echo $held $trial $&preset_dout $&dout >> sa_offset_trials.txt
+    meas tran dout find v(dout) at=3400p
+    * the first end trial is kept in strings, because destroy all removes the vectors of each transient
+    if index = 0
+      set first_trial = $trial
+      set first_preset = "$&preset_dout"
+      set first_dout = "$&dout"
+    end
+    if index = 1
+      * both ends are written once it is known whether they bracket the flip
+      let bracketed = $first_dout lt half and dout gt half
+      if halvings = near_halvings and not bracketed
+        echo probe $first_trial $first_preset $first_dout >> sa_offset_trials.txt
+        echo probe $trial $&preset_dout $&dout >> sa_offset_trials.txt
+        set low = -100000
+        set high = 100000
+        let halvings = full_halvings
+        let index = -1
+      else
+        echo $held $first_trial $first_preset $first_dout >> sa_offset_trials.txt
+        echo $held $trial $&preset_dout $&dout >> sa_offset_trials.txt
+      end
+    end
     if index > 1
+      echo $held $trial $&preset_dout $&dout >> sa_offset_trials.txt
       if dout > half
         set high = $trial
       else
@@ -83,6 +116,7 @@ foreach held_value 0 1
     destroy all
     let index = index + 1
   end
+  let found_uv = ($low + $high) / 2
 end
 {% endcall %}
 .end
