@@ -408,6 +408,96 @@ def study(name, samples=SAMPLES, corners=None, folder=None, workers=None, sizes_
                   area(found, table, pitch), gates, pitch)
 
 
+# offset at every corner
+
+NOMINAL_TARGET_MV = 2.0
+HELD_GAP_TARGET_MV = 1.0
+ESTIMATE_TOLERANCE = 0.15
+ESTIMATE_CORNERS = ("tt", "fs_hot")
+
+
+@dataclass
+class CornerOffset:
+    corner: str
+    nominal: dict
+    samples: list
+    estimate: float
+
+    @property
+    def sigma_mv(self):
+        return statistics.stdev(sample["offset_mv"] for sample in self.samples)
+
+    @property
+    def mean_mv(self):
+        return statistics.mean(sample["offset_mv"] for sample in self.samples)
+
+    @property
+    def gap_mv(self):
+        return statistics.mean(sample["offset_gap_mv"] for sample in self.samples)
+
+    @property
+    def ratio(self):
+        return self.estimate / self.sigma_mv
+
+
+def every_corner(name, samples=200, corners=None, folder=None, workers=None, sizes_path=None, design_path=None):
+    """Whole-amplifier Monte Carlo at every corner on the study's seeds, with the nominal thresholds for both held
+    values and the offset estimate beside each sigma."""
+    found, table = load(sizes_path or candidate_path(name), name)
+    sized = design(found, table, design_path)
+    corners = [sim.as_corner(corner) for corner in (corners or sim.load_corners().values())]
+    base = project.folder(folder, RUNS) / name / "every_corner"
+    seeds = range(FIRST_SEED, FIRST_SEED + samples)
+
+    jobs = [lambda at=at: offset.offset_figures(sized, at, base / "nominal" / at.name, amplifier=found.amplifier)
+            for at in corners]
+    nominal = dict(zip((at.name for at in corners), sim.parallel(jobs, workers)))
+    estimates = {estimate.corner: estimate.sigma_mv
+                 for estimate in offset.estimates(sized, corners, offset.coefficients(), base / "estimate", workers,
+                                                  found.amplifier)}
+
+    found_corners = []
+    for at in corners:
+        values = offset.monte_carlo(sized, at, seeds, base / "monte_carlo", workers, found.amplifier, figures=True)
+        found_corners.append(CornerOffset(at.name, nominal[at.name], values, estimates[at.name]))
+    return found, seeds, found_corners
+
+
+def nominal_met(nominal):
+    low, high = number("offset held low", nominal["offset_low_mv"]), number("offset held high",
+                                                                               nominal["offset_high_mv"])
+    return (abs(low) <= NOMINAL_TARGET_MV and abs(high) <= NOMINAL_TARGET_MV
+            and abs(high - low) <= HELD_GAP_TARGET_MV)
+
+
+def estimate_met(ratio):
+    return abs(number("estimate over samples", ratio) - 1) <= ESTIMATE_TOLERANCE
+
+
+def every_corner_report(found, seeds, corners):
+    verdict = lambda met: "met" if met else "missed"
+    count = len(corners[0].samples) if corners else 0
+    lines = [f"### {found.title} ({found.name}) at every corner, {count} samples, seeds {seeds.start} to "
+             f"{seeds.stop - 1}", "",
+             "| corner | sigma (mV) | mean (mV) | mean half gap (mV) | estimate (mV) | estimate over sigma | "
+             "sigma at most 8.5 mV |", "|---|---|---|---|---|---|---|"]
+    for item in corners:
+        lines.append(f"| {item.corner} | {item.sigma_mv:.2f} | {item.mean_mv:.2f} | {item.gap_mv:.2f} | "
+                     f"{item.estimate:.2f} | {item.ratio:.3f} | {verdict(item.sigma_mv <= SIGMA_TARGET_MV)} |")
+    lines += ["", "| corner | held low (mV) | held high (mV) | high less low (mV) | within 2 mV, 1 mV apart |",
+              "|---|---|---|---|---|"]
+    for item in corners:
+        low, high = item.nominal["offset_low_mv"], item.nominal["offset_high_mv"]
+        lines.append(f"| {item.corner} | {low:.2f} | {high:.2f} | {high - low:.2f} | "
+                     f"{verdict(nominal_met(item.nominal))} |")
+    compared = [item for item in corners if item.corner in ESTIMATE_CORNERS]
+    if compared:
+        lines += ["", "| corner | estimate over sigma | within 15 % |", "|---|---|---|"]
+        for item in compared:
+            lines.append(f"| {item.corner} | {item.ratio:.3f} | {verdict(estimate_met(item.ratio))} |")
+    return "\n".join(lines + [""])
+
+
 # report
 
 def size_rows(result):
@@ -494,12 +584,19 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="*")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--folder", help=f"run folder (default: {RUNS} of the project)")
+    parser.add_argument("--every-corner", action="store_true",
+                        help="whole-amplifier Monte Carlo and nominal thresholds at every corner")
     args = parser.parse_args(argv)
     try:
         if args.samples < 2:
             raise StudyError(f"--samples {args.samples}: a Monte Carlo set needs two samples or more")
         for name in args.candidates:
             candidate(name)
+        if args.every_corner:
+            for name in args.candidates:
+                print(every_corner_report(*every_corner(name, args.samples, args.corners, args.folder,
+                                                        args.workers)), flush=True)
+            return 0
         print(role_rows())
         print()
         for name in args.candidates:

@@ -151,15 +151,17 @@ def coefficients():
     return {kind: pelgrom.fit(kind) for kind in ("nmos", "pmos")}
 
 
-def monte_carlo(sized, corner, seeds, folder=None, workers=None, amplifier=SIGNED_OFF):
-    """Offsets in mV of whole-amplifier mismatch samples, one process and seed each."""
+def monte_carlo(sized, corner, seeds, folder=None, workers=None, amplifier=SIGNED_OFF, figures=False):
+    """Offsets in mV of whole-amplifier mismatch samples, one process and seed each. With figures, each sample's
+    whole set of offset figures is returned instead of its offset."""
     at = sim.as_corner(corner)
     base = project.folder(folder, RUNS, "monte_carlo") / at.name
-    jobs = [lambda seed=seed: offset_mv(sized, at, base / f"sample_{seed}", seed=seed, amplifier=amplifier)
+    jobs = [lambda seed=seed: offset_figures(sized, at, base / f"sample_{seed}", seed=seed, amplifier=amplifier)
             for seed in seeds]
-    values = sim.parallel(jobs, workers)
+    found = sim.parallel(jobs, workers)
+    values = [sample["offset_mv"] for sample in found]
     sim.check_spread(values, f"offset samples in {base}")
-    return values
+    return found if figures else values
 
 
 def hand_factor(sized, corner, folder=None):
