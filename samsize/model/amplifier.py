@@ -20,6 +20,10 @@ DELAY_FIGURES = ["sense_delay_ps", "kickback_mv", "dout_ok"]
 
 # targets of the study
 DELAY_TARGET_PS = 200.0
+READ_ACCESS_PS = 1200.0
+BL_DIFF_MV = 50.0
+WRITE_PS = 400.0
+WORDS = 32
 SIGMA_TARGET_MV = 8.5
 SHARE_TARGET = 2 / 3
 MOST_GATES = 2
@@ -498,6 +502,113 @@ def every_corner_report(found, seeds, corners):
     return "\n".join(lines + [""])
 
 
+# slice with a candidate
+
+SLICE_FIGURES = {
+    "read": ["access_ps", "bl_diff_mv", "dout_ok", "wl_to_sae_ps"],
+    "pattern": ["words_correct"],
+    "write": ["write_ps"],
+    "leakage": ["leakage_nw"],
+}
+SLICE_BENCHES = ("read", "pattern")
+
+
+def slice_decks(sized, folder, found=None, benches=SLICE_BENCHES):
+    """The slice's benches on its cells rendered from the sizes, with the candidate's cell written over
+    cells/sense_amp.spice when one is given."""
+    values = netlist.context(sized)
+    netlist.write_cells(values, Path(folder) / "cells")
+    if found is not None:
+        offset.write_cell(sized, folder, found.amplifier)
+    return {bench: netlist.bench(bench, values, folder) for bench in benches}
+
+
+def slice_runs(sized, folder, found=None, corners=None, benches=SLICE_BENCHES, workers=None):
+    """Figures of each bench at each corner, {corner: {bench: figures}}. A run that fails keeps its error as
+    the bench's entry, so one failing corner does not hide the others."""
+    corners = [sim.as_corner(corner) for corner in (corners or sim.load_corners().values())]
+    decks = slice_decks(sized, Path(folder) / "deck", found, benches)
+
+    def one(bench, at):
+        try:
+            return sim.run(decks[bench], Path(folder) / bench / at.name, at, figures=SLICE_FIGURES[bench])
+        except sim.SimError as error:
+            return str(error)
+
+    runs = [(bench, at) for at in corners for bench in benches]
+    found_runs = sim.parallel([lambda bench=bench, at=at: one(bench, at) for bench, at in runs], workers)
+    results = {at.name: {} for at in corners}
+    for (bench, at), values in zip(runs, found_runs):
+        results[at.name][bench] = values
+    return results
+
+
+def with_cycle(sized, cycle_ps):
+    changed = {name: dict(table) for name, table in sized.items()}
+    if cycle_ps is not None:
+        changed["timing"]["cycle_ps"] = cycle_ps
+    return changed
+
+
+def slice_study(name, corners=None, folder=None, workers=None, cycle_ps=None, signed_off=False, benches=None,
+                sizes_path=None, design_path=None):
+    """The slice's benches at every corner with the candidate in place of the signed-off amplifier, or with the
+    signed-off one, at the design's cycle or another."""
+    found, table = load(sizes_path or candidate_path(name), name)
+    sized = with_cycle(design(found, table, design_path), cycle_ps)
+    label = "signed_off" if signed_off else name
+    base = project.folder(folder, RUNS) / "slice" / f"{label}_{sized['timing']['cycle_ps']:g}"
+    benches = tuple(benches or (SLICE_FIGURES if signed_off else SLICE_BENCHES))
+    return slice_runs(sized, base, None if signed_off else found, corners, benches, workers)
+
+
+def slice_met(figures, cycle_ps):
+    """Rows of the slice met by one corner's figures: access within the limit and below the cycle, the
+    differential at SAE, DOUT at the data read and every word read back."""
+    read, pattern = figures.get("read"), figures.get("pattern")
+    checks = {}
+    if read is not None:
+        if isinstance(read, str):
+            checks["read"] = False
+        else:
+            checks["read"] = (read["dout_ok"] == 1 and 0 < read["access_ps"] <= min(READ_ACCESS_PS, cycle_ps)
+                              and read["bl_diff_mv"] >= BL_DIFF_MV)
+    if pattern is not None:
+        checks["pattern"] = not isinstance(pattern, str) and pattern["words_correct"] >= WORDS
+    write = figures.get("write")
+    if write is not None:
+        checks["write"] = not isinstance(write, str) and 0 < write["write_ps"] <= WRITE_PS
+    leakage = figures.get("leakage")
+    if leakage is not None:
+        checks["leakage"] = not isinstance(leakage, str) and leakage["leakage_nw"] > 0
+    return checks
+
+
+def slice_report(results, cycle_ps, title):
+    lines = [f"#### {title}, cycle {cycle_ps:g} ps", "",
+             "| corner | access (ps) | differential at SAE (mV) | WL to SAE (ps) | dout_ok | words correct | "
+             "write (ps) | leakage (nW) | rows |", "|---|---|---|---|---|---|---|---|---|"]
+
+    def cell(figures, bench, name, form):
+        values = figures.get(bench)
+        if values is None:
+            return ""
+        if isinstance(values, str):
+            return "failed"
+        return form.format(values[name])
+
+    failures = []
+    for corner, figures in results.items():
+        met = slice_met(figures, cycle_ps)
+        failures += [f"{corner} {bench}: {values}" for bench, values in figures.items() if isinstance(values, str)]
+        lines.append(f"| {corner} | {cell(figures, 'read', 'access_ps', '{:.1f}')} | "
+                     f"{cell(figures, 'read', 'bl_diff_mv', '{:.1f}')} | {cell(figures, 'read', 'wl_to_sae_ps', '{:.1f}')} | "
+                     f"{cell(figures, 'read', 'dout_ok', '{:.0f}')} | {cell(figures, 'pattern', 'words_correct', '{:.0f}')} | "
+                     f"{cell(figures, 'write', 'write_ps', '{:.1f}')} | {cell(figures, 'leakage', 'leakage_nw', '{:.2f}')} | "
+                     f"{'met' if all(met.values()) else 'missed'} |")
+    return "\n".join(lines + [""] + failures + ([""] if failures else []))
+
+
 # report
 
 def size_rows(result):
@@ -586,12 +697,29 @@ def main(argv=None):
     parser.add_argument("--folder", help=f"run folder (default: {RUNS} of the project)")
     parser.add_argument("--every-corner", action="store_true",
                         help="whole-amplifier Monte Carlo and nominal thresholds at every corner")
+    parser.add_argument("--slice", action="store_true",
+                        help="read and pattern benches of the slice with the candidate as its amplifier")
+    parser.add_argument("--signed-off", action="store_true",
+                        help="with --slice, also every slice bench with the signed-off amplifier")
+    parser.add_argument("--cycle", type=float, help="with --slice, the cycle in ps instead of the design's")
     args = parser.parse_args(argv)
     try:
         if args.samples < 2:
             raise StudyError(f"--samples {args.samples}: a Monte Carlo set needs two samples or more")
         for name in args.candidates:
             candidate(name)
+        if args.slice:
+            cycle = args.cycle
+            for name in args.candidates:
+                results = slice_study(name, args.corners, args.folder, args.workers, cycle)
+                print(slice_report(results, cycle or design(*load(candidate_path(name), name))["timing"]["cycle_ps"],
+                                   f"slice with the {candidate(name).title}"), flush=True)
+            if args.signed_off:
+                results = slice_study(args.candidates[0], args.corners, args.folder, args.workers, cycle,
+                                      signed_off=True)
+                print(slice_report(results, cycle or sizes.load(project.path("design", "sizes.toml"))["timing"]
+                                   ["cycle_ps"], "slice with the signed-off amplifier"), flush=True)
+            return 0
         if args.every_corner:
             for name in args.candidates:
                 print(every_corner_report(*every_corner(name, args.samples, args.corners, args.folder,
