@@ -312,15 +312,16 @@ def result(delays=None):
     wired = delays or {"tt": figures(150.0, 45.0), "ss_hot": figures(240.0, 35.0)}
     factors = {"input": 1.0, "latch_pmos": 0.5}
     shares = {pair: offset.Share(factors.get(pair, 0.0), 4.0) for pair in found.pairs}
-    estimates = {corner: offset.Estimate(corner, 0.1, shares) for corner in corners}
+    held = {"tt": (0.05, 0.15), "ss_hot": (0.3, -0.1)}
+    estimates = {corner: offset.Estimate(corner, 0.1, shares, held[corner]) for corner in corners}
     return amplifier.Result(found, sized["double_tail"], corners, plain, wired, estimates, "ss_hot", [1.0, -1.0, 2.0],
                             range(12001, 12004), (300.0, 28.0, 20.0), 2, 10.72)
 
 
 def test_report_gives_every_figure():
     text = amplifier.report(result())
-    assert "| tt | 100.0 | 150.0 | 1.50 | 50.0 | 0.10 | 4.47 | 0.80 |" in text
-    assert "| ss_hot | 150.0 | 240.0 | 1.60 | 40.0 | 0.10 | 4.47 | 0.80 |" in text
+    assert "| tt | 100.0 | 150.0 | 1.50 | 50.0 | 0.10 | 0.05, 0.15 | 4.47 | 0.80 |" in text
+    assert "| ss_hot | 150.0 | 240.0 | 1.60 | 40.0 | 0.10 | 0.30, -0.10 | 4.47 | 0.80 |" in text
     assert "| loaded sense delay, worst corner | 240.0 ps (ss_hot) | at most 200 ps | missed |" in text
     assert "| offset sigma at ss_hot, 3 samples, seeds 12001 to 12003 | 1.53 mV (mean 0.67 mV) |" in text
     assert "| input share of the offset variance, least | 0.80 (tt) | at least 2/3 | met |" in text

@@ -69,3 +69,51 @@ def test_garbled_figure_fails(value):
         budget.read_budget(150, value, 80, 60)
     with pytest.raises(BudgetError, match="must be a positive number"):
         budget.write_budget(SIZES, value, 20, GATE, JUNCTION, DRIVE, RESISTANCE, 1.2)
+
+
+DOUBLE_TAIL = {"double_tail": {
+    "input_w": 8.0, "reset_w": 0.5, "tail_w": 1.0, "intermediate_w": 4.0, "intermediate_l": 0.26,
+    "latch_nmos_w": 2.0, "latch_nmos_l": 0.26, "latch_pmos_w": 6.0, "latch_pmos_l": 0.26, "latch_tail_w": 8.0,
+    "inverter_nmos_w": 1.5, "inverter_nmos_l": 0.13, "inverter_pmos_w": 1.0, "inverter_pmos_l": 0.13,
+    "driver_nmos_w": 1.0, "driver_nmos_l": 0.13, "driver_pmos_w": 4.0, "driver_pmos_l": 0.13,
+    "keeper_nmos_w": 0.2, "keeper_nmos_l": 0.26, "keeper_pmos_w": 0.2, "keeper_pmos_l": 0.26,
+}}
+
+
+def test_double_tail_sense_by_hand():
+    # input stage: intermediate gate 4.0 um at 0.26 (8.0 fF), input drains 8.0 x 0.5, reset drain 0.5 x 0.6,
+    # pulled by half of 500 x 1.0 uA
+    first = (8.0 + 4.0 + 0.3) * 0.6 / 250 * 1e3
+    # latch output: nmos gate 2.0 at 0.26 (4.0 fF), pmos gate 6.0 at 0.26 (14.4 fF), nmos drains (2.0 + 4.0) x 0.5,
+    # pmos drain 6.0 x 0.6, inverter gates 1.5 x 1.0 + 1.0 x 1.2, driver nmos gate 1.0 x 1.0, lifted by half of
+    # 200 x 8.0 uA
+    latch = (4.0 + 14.4 + 3.0 + 3.6 + 1.5 + 1.2 + 1.0) * 0.6 / 800 * 1e3
+    assert budget.double_tail_sense_ps(DOUBLE_TAIL, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(first + latch)
+
+
+def test_driver_output_by_hand():
+    # DOUT: 10 fF, driver and keeper junctions (1.0 + 0.2) x 0.5 and (4.0 + 0.2) x 0.6, keeper gates at 0.26
+    # (0.4 + 0.48 fF)
+    dout_ff = 10 + 0.6 + 2.52 + 0.4 + 0.48
+    # inverter: junctions 1.5 x 0.5 + 1.0 x 0.6, driver pmos gate 4.0 x 1.2, pulled by 500 x 1.5 uA
+    inverter = (0.75 + 0.6 + 4.8) * 0.6 / 750 * 1e3
+    # rising: 200 x 4.0 uA less the keeper nmos, 500 x 0.2 x 0.13 / 0.26; falling: 500 x 1.0 less the keeper
+    # pmos, 200 x 0.2 / 2
+    rising = inverter + dout_ff * 0.6 / (800 - 50) * 1e3
+    falling = dout_ff * 0.6 / (500 - 20) * 1e3
+    assert falling > rising
+    assert budget.driver_output_ps(DOUBLE_TAIL, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(falling)
+    # a pmos driver of 1.0 um leaves the rising read as the slower one: DOUT's pmos junction is 1.2 x 0.6, the
+    # inverter carries 1.0 x 1.2 of driver gate, and 200 x 1.0 uA less the keeper's 50 lifts DOUT
+    weak = {"double_tail": dict(DOUBLE_TAIL["double_tail"], driver_pmos_w=1.0)}
+    dout_ff = 10 + 0.6 + 0.72 + 0.4 + 0.48
+    rising = (0.75 + 0.6 + 1.2) * 0.6 / 750 * 1e3 + dout_ff * 0.6 / (200 - 50) * 1e3
+    falling = dout_ff * 0.6 / (500 - 20) * 1e3
+    assert rising > falling
+    assert budget.driver_output_ps(weak, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(rising)
+
+
+def test_a_keeper_that_outdrives_a_driver_fails():
+    strong = {"double_tail": dict(DOUBLE_TAIL["double_tail"], keeper_pmos_w=6.0, keeper_pmos_l=0.13)}
+    with pytest.raises(BudgetError, match="outdrives"):
+        budget.driver_output_ps(strong, GATE, JUNCTION, DRIVE, 1.2)

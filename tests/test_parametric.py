@@ -246,7 +246,7 @@ def test_sense_enable_edges_follow_t_sae(rendered):
     _, _, decks = rendered
     line = re.search(r"(?m)^vsae_src \S+ 0 pwl\((.*)\)$", text_of(decks["read"]))[1]
     moving = re.findall(r"\{\((\d+)\+timing_t_sae_ps\)\*1p\}", line)
-    assert [int(offset) for offset in moving] == [3800, 3820, 12800, 12820, 21800, 21820]
+    assert [int(offset) for offset in moving] == [2550, 2570, 8550, 8570, 14550, 14570]
     for signal in ("vpre_n_src", "vwl5_src", "vcol2_src", "vwe_src", "vdin_src"):
         wave = re.search(rf"(?m)^{signal} \S+ 0 pwl\((.*)\)$", text_of(decks["read"]))[1]
         assert "timing_t_sae_ps" not in wave, signal
@@ -256,12 +256,12 @@ def test_latest_t_sae_of_the_cycle(tmp_path):
     """At the last t_sae that the cycle admits, the edge is still an expression; 1 ps later the cycle fails."""
     sized = copy.deepcopy(sizes.load(DESIGN))
     cycles = [("read", 5, 2, 0)]
-    sized["timing"]["t_sae_ps"] = 1749
+    sized["timing"]["t_sae_ps"] = 1149
     plain = stimulus.waveforms(cycles, sized)["sae"]
     found = parametric.waveforms(cycles, parametric.symbolic(sized))["sae"]
     assert "timing_t_sae_ps" in found
-    assert_same_netlist(plain, substituted(found, {"timing_t_sae_ps": 1749}), "sae")
-    sized["timing"]["t_sae_ps"] = 1750
+    assert_same_netlist(plain, substituted(found, {"timing_t_sae_ps": 1149}), "sae")
+    sized["timing"]["t_sae_ps"] = 1150
     with pytest.raises(stimulus.StimulusError, match="does not fit"):
         parametric.waveforms(cycles, parametric.symbolic(sized))
 
@@ -297,7 +297,7 @@ def test_size_outside_um_fails(text):
     ("{{ um(1 - sizes.bitcell.pull_down_w) }}", 0.4e-6),
     ("{{ um(2 * sizes.bitcell.pass_gate_w + sizes.bitcell.pull_up_w) }}", 0.75e-6),
     ("{{ um(-sizes.bitcell.pull_up_w + 1) }}", 0.85e-6),
-    ("{{ um(sizes.load.dataline_ff) }}", 14.6e-6),
+    ("{{ um(sizes.load.dataline_ff) }}", 9.8e-6),
 ])
 def test_arithmetic_on_a_size_stays_an_expression(text, value):
     found = template(text)
@@ -309,7 +309,7 @@ def test_arithmetic_on_a_size_stays_an_expression(text, value):
 
 def test_cycle_edges_stay_literal():
     found = template("{{ timing(sizes).cycle }} {{ timing(sizes).precharge_end }} {{ timing(sizes).access }}")
-    assert found == "3000 750 800"
+    assert found == "2000 500 550"
 
 
 # snm files of each candidate
@@ -412,14 +412,14 @@ def test_batch_equals_literal_runs(tmp_path):
 # values that stay literal
 
 def test_fixed_values_are_the_cycle_and_the_load():
-    assert parametric.fixed_values(sizes.load(DESIGN)) == {"timing.cycle_ps": 3000, "load.dataline_ff": 14.6}
+    assert parametric.fixed_values(sizes.load(DESIGN)) == {"timing.cycle_ps": 2000, "load.dataline_ff": 9.8}
 
 
 def test_candidate_with_the_same_fixed_values_passes():
     parametric.check_fixed(sizes.load(DESIGN), sizes.load(SECOND))
 
 
-@pytest.mark.parametrize("section, key, value", [("timing", "cycle_ps", 3001), ("load", "dataline_ff", 14.59),
+@pytest.mark.parametrize("section, key, value", [("timing", "cycle_ps", 2001), ("load", "dataline_ff", 9.79),
                                                  ("load", "dataline_ff", None)])
 @pytest.mark.parametrize("changed_in", ["candidate", "decks"])
 def test_candidate_with_other_fixed_values_fails(section, key, value, changed_in):

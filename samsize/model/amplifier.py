@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from samsize import measure, netlist, project, sim, sizes
-from samsize.model import offset
+from samsize.model import budget, hand, offset
 
 RUNS = Path("build") / "model" / "amplifier"
 CANDIDATE_FOLDER = Path("design") / "candidates"
@@ -20,10 +20,6 @@ DELAY_FIGURES = ["sense_delay_ps", "kickback_mv", "dout_ok"]
 
 # targets of the study
 DELAY_TARGET_PS = 200.0
-READ_ACCESS_PS = 1200.0
-BL_DIFF_MV = 50.0
-WRITE_PS = 400.0
-WORDS = 32
 SIGMA_TARGET_MV = 8.5
 SHARE_TARGET = 2 / 3
 MOST_GATES = 2
@@ -468,13 +464,15 @@ def every_corner(name, samples=200, corners=None, folder=None, workers=None, siz
 
 
 def nominal_met(nominal):
-    low, high = number("offset held low", nominal["offset_low_mv"]), number("offset held high",
-                                                                               nominal["offset_high_mv"])
+    """Both nominal thresholds within the held-offset rows' 2 mV, and within 1 mV of each other."""
+    low = number("offset held low", nominal.get("offset_low_mv"))
+    high = number("offset held high", nominal.get("offset_high_mv"))
     return (abs(low) <= NOMINAL_TARGET_MV and abs(high) <= NOMINAL_TARGET_MV
             and abs(high - low) <= HELD_GAP_TARGET_MV)
 
 
 def estimate_met(ratio):
+    """The estimate within 15 % of the samples' sigma."""
     return abs(number("estimate over samples", ratio) - 1) <= ESTIMATE_TOLERANCE
 
 
@@ -507,27 +505,23 @@ def every_corner_report(found, seeds, corners):
 SLICE_FIGURES = {
     "read": ["access_ps", "bl_diff_mv", "dout_ok", "wl_to_sae_ps"],
     "pattern": ["words_correct"],
-    "write": ["write_ps"],
-    "leakage": ["leakage_nw"],
 }
-SLICE_BENCHES = ("read", "pattern")
 
 
-def slice_decks(sized, folder, found=None, benches=SLICE_BENCHES):
-    """The slice's benches on its cells rendered from the sizes, with the candidate's cell written over
-    cells/sense_amp.spice when one is given."""
+def slice_decks(sized, folder, found):
+    """The slice's read and pattern benches on its cells rendered from the sizes, with the candidate's cell
+    written over cells/sense_amp.spice."""
     values = netlist.context(sized)
     netlist.write_cells(values, Path(folder) / "cells")
-    if found is not None:
-        offset.write_cell(sized, folder, found.amplifier)
-    return {bench: netlist.bench(bench, values, folder) for bench in benches}
+    offset.write_cell(sized, folder, found.amplifier)
+    return {bench: netlist.bench(bench, values, folder) for bench in SLICE_FIGURES}
 
 
-def slice_runs(sized, folder, found=None, corners=None, benches=SLICE_BENCHES, workers=None):
+def slice_runs(sized, folder, found, corners=None, workers=None):
     """Figures of each bench at each corner, {corner: {bench: figures}}. A run that fails keeps its error as
     the bench's entry, so one failing corner does not hide the others."""
     corners = [sim.as_corner(corner) for corner in (corners or sim.load_corners().values())]
-    decks = slice_decks(sized, Path(folder) / "deck", found, benches)
+    decks = slice_decks(sized, Path(folder) / "deck", found)
 
     def one(bench, at):
         try:
@@ -535,7 +529,7 @@ def slice_runs(sized, folder, found=None, corners=None, benches=SLICE_BENCHES, w
         except sim.SimError as error:
             return str(error)
 
-    runs = [(bench, at) for at in corners for bench in benches]
+    runs = [(bench, at) for at in corners for bench in SLICE_FIGURES]
     found_runs = sim.parallel([lambda bench=bench, at=at: one(bench, at) for bench, at in runs], workers)
     results = {at.name: {} for at in corners}
     for (bench, at), values in zip(runs, found_runs):
@@ -546,67 +540,117 @@ def slice_runs(sized, folder, found=None, corners=None, benches=SLICE_BENCHES, w
 def with_cycle(sized, cycle_ps):
     changed = {name: dict(table) for name, table in sized.items()}
     if cycle_ps is not None:
+        if not cycle_ps > 0:
+            raise StudyError(f"cycle {cycle_ps:g} ps: a cycle must be positive")
         changed["timing"]["cycle_ps"] = cycle_ps
     return changed
 
 
-def slice_study(name, corners=None, folder=None, workers=None, cycle_ps=None, signed_off=False, benches=None,
-                sizes_path=None, design_path=None):
-    """The slice's benches at every corner with the candidate in place of the signed-off amplifier, or with the
-    signed-off one, at the design's cycle or another."""
+def slice_study(name, corners=None, folder=None, workers=None, cycle_ps=None, sizes_path=None, design_path=None):
+    """The slice's read and pattern benches at every corner with the candidate in place of the signed-off
+    amplifier, at the design's cycle or another. Returns (cycle in ps, results)."""
     found, table = load(sizes_path or candidate_path(name), name)
     sized = with_cycle(design(found, table, design_path), cycle_ps)
-    label = "signed_off" if signed_off else name
-    base = project.folder(folder, RUNS) / "slice" / f"{label}_{sized['timing']['cycle_ps']:g}"
-    benches = tuple(benches or (SLICE_FIGURES if signed_off else SLICE_BENCHES))
-    return slice_runs(sized, base, None if signed_off else found, corners, benches, workers)
+    cycle = sized["timing"]["cycle_ps"]
+    base = project.folder(folder, RUNS) / "slice" / f"{name}_{cycle:g}"
+    return cycle, slice_runs(sized, base, found, corners, workers)
 
 
-def slice_met(figures, cycle_ps):
-    """Rows of the slice met by one corner's figures: access within the limit and below the cycle, the
-    differential at SAE, DOUT at the data read and every word read back."""
-    read, pattern = figures.get("read"), figures.get("pattern")
-    checks = {}
-    if read is not None:
-        if isinstance(read, str):
-            checks["read"] = False
-        else:
-            checks["read"] = (read["dout_ok"] == 1 and 0 < read["access_ps"] <= min(READ_ACCESS_PS, cycle_ps)
-                              and read["bl_diff_mv"] >= BL_DIFF_MV)
-    if pattern is not None:
-        checks["pattern"] = not isinstance(pattern, str) and pattern["words_correct"] >= WORDS
-    write = figures.get("write")
-    if write is not None:
-        checks["write"] = not isinstance(write, str) and 0 < write["write_ps"] <= WRITE_PS
-    leakage = figures.get("leakage")
-    if leakage is not None:
-        checks["leakage"] = not isinstance(leakage, str) and leakage["leakage_nw"] > 0
-    return checks
+def slice_failures(results):
+    """Runs that failed, as 'corner bench: error' lines."""
+    return [f"{corner} {bench}: {values}" for corner, figures in results.items()
+            for bench, values in figures.items() if isinstance(values, str)]
 
 
 def slice_report(results, cycle_ps, title):
     lines = [f"#### {title}, cycle {cycle_ps:g} ps", "",
-             "| corner | access (ps) | differential at SAE (mV) | WL to SAE (ps) | dout_ok | words correct | "
-             "write (ps) | leakage (nW) | rows |", "|---|---|---|---|---|---|---|---|---|"]
+             "| corner | access (ps) | differential at SAE (mV) | WL to SAE (ps) | DOUT right | words correct |",
+             "|---|---|---|---|---|---|"]
 
     def cell(figures, bench, name, form):
         values = figures.get(bench)
         if values is None:
-            return ""
+            return "not run"
         if isinstance(values, str):
             return "failed"
         return form.format(values[name])
 
-    failures = []
     for corner, figures in results.items():
-        met = slice_met(figures, cycle_ps)
-        failures += [f"{corner} {bench}: {values}" for bench, values in figures.items() if isinstance(values, str)]
         lines.append(f"| {corner} | {cell(figures, 'read', 'access_ps', '{:.1f}')} | "
-                     f"{cell(figures, 'read', 'bl_diff_mv', '{:.1f}')} | {cell(figures, 'read', 'wl_to_sae_ps', '{:.1f}')} | "
-                     f"{cell(figures, 'read', 'dout_ok', '{:.0f}')} | {cell(figures, 'pattern', 'words_correct', '{:.0f}')} | "
-                     f"{cell(figures, 'write', 'write_ps', '{:.1f}')} | {cell(figures, 'leakage', 'leakage_nw', '{:.2f}')} | "
-                     f"{'met' if all(met.values()) else 'missed'} |")
+                     f"{cell(figures, 'read', 'bl_diff_mv', '{:.1f}')} | "
+                     f"{cell(figures, 'read', 'wl_to_sae_ps', '{:.1f}')} | "
+                     f"{cell(figures, 'read', 'dout_ok', '{:.0f}')} | "
+                     f"{cell(figures, 'pattern', 'words_correct', '{:.0f}')} |")
+    failures = slice_failures(results)
     return "\n".join(lines + [""] + failures + ([""] if failures else []))
+
+
+# hand checks
+
+HAND_CORNERS = ("tt", "fs_hot")
+BUDGET_CORNERS = ("tt", "ss_hot")
+HAND_TOLERANCE = 0.30
+BUDGET_TOLERANCE = 0.20
+
+
+def hand_check(name, corners=HAND_CORNERS, folder=None, workers=None, sizes_path=None, design_path=None):
+    """The intermediate pair's referral factor by hand and as the estimate finds it, at each corner:
+    [(corner, simulated, offset.HandFactor)]."""
+    found, table = load(sizes_path or candidate_path(name), name)
+    sized = design(found, table, design_path)
+    base = project.folder(folder, RUNS) / name / "hand"
+    simulated = offset.estimates(sized, corners, offset.coefficients(), base / "estimate", workers, found.amplifier)
+    return [(item.corner, item.shares["intermediate"].factor,
+             offset.hand_factor(sized, item.corner, base / "release", found.amplifier)) for item in simulated]
+
+
+def hand_met(simulated, least, greatest):
+    """The simulated factor lies within the hand bracket widened by the tolerance."""
+    return least * (1 - HAND_TOLERANCE) <= number("simulated factor", simulated) <= greatest * (1 + HAND_TOLERANCE)
+
+
+def hand_report(rows):
+    lines = ["| corner | gm/Id, outputs at VDD and at release (1/V) | fall to release (V) | Cgd over line (fF) | "
+             "factor by hand | factor simulated | simulated over hand | within 30 % |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner, simulated, hand in rows:
+        middle = (hand.least + hand.greatest) / 2
+        lines.append(f"| {corner} | {hand.early:.2f} and {hand.late:.2f} | {hand.fall:.3f} | "
+                     f"{hand.input_cgd_ff:.2f} / {hand.line_ff:.2f} = {hand.kick:.3f} | "
+                     f"{hand.least:.3f} to {hand.greatest:.3f} | {simulated:.3f} | {simulated / middle:.2f} | "
+                     f"{'met' if hand_met(simulated, hand.least, hand.greatest) else 'missed'} |")
+    return "\n".join(lines + [""])
+
+
+def budget_rows(name, results, sizes_path=None, design_path=None):
+    """The hand model's access with the candidate's sense and output parts, taken from the bench's own time from
+    WL to SAE as samsize.model.checks does, against the read bench: [(corner, sense, output, model, bench)]."""
+    found, table = load(sizes_path or candidate_path(name), name)
+    sized = design(found, table, design_path)
+    rows = []
+    for corner in BUDGET_CORNERS:
+        read = results.get(corner, {}).get("read")
+        if read is None or isinstance(read, str):
+            raise StudyError(f"no read figures of the slice at {corner} for the budget")
+        at = sim.as_corner(corner)
+        sense, output = hand.amplifier_parts(sized, hand.device_figures(at), at.vdd, found.amplifier.section)
+        rows.append((corner, sense, output, read["wl_to_sae_ps"] + sense + output, read["access_ps"]))
+    return rows
+
+
+def budget_met(model, bench):
+    """The model's access within 20 % of the read bench's."""
+    return abs(number("model access", model) / number("bench access", bench) - 1) <= BUDGET_TOLERANCE
+
+
+def budget_report(rows):
+    lines = ["| corner | sense (ps) | output (ps) | WL to SAE, bench (ps) | model access (ps) | bench access (ps) | "
+             "model over bench | within 20 % |", "|---|---|---|---|---|---|---|---|"]
+    for corner, sense, output, model, bench in rows:
+        ratio = model / bench
+        lines.append(f"| {corner} | {sense:.1f} | {output:.1f} | {model - sense - output:.1f} | {model:.1f} | "
+                     f"{bench:.1f} | {ratio:.3f} | {'met' if budget_met(model, bench) else 'missed'} |")
+    return "\n".join(lines + [""])
 
 
 # report
@@ -619,9 +663,17 @@ def size_rows(result):
     return rows
 
 
+def held_cell(held):
+    """The nominal thresholds held low and held high, or 'not run' where the estimate has none."""
+    if held is None:
+        return "not run"
+    low, high = held
+    return f"{number('offset held low', low):.2f}, {number('offset held high', high):.2f}"
+
+
 def corner_rows(result):
     rows = ["| corner | plain delay (ps) | loaded delay (ps) | ratio | kickback (mV) | nominal offset (mV) | "
-            "estimate (mV) | input share |", "|---|---|---|---|---|---|---|---|"]
+            "held low, held high (mV) | estimate (mV) | input share |", "|---|---|---|---|---|---|---|---|---|"]
     ratio = ratios({corner: values["sense_delay_ps"] for corner, values in result.plain.items()},
                    {corner: values["sense_delay_ps"] for corner, values in result.loaded.items()})
     for corner in result.corners:
@@ -629,7 +681,7 @@ def corner_rows(result):
         rows.append(f"| {corner} | {result.plain[corner]['sense_delay_ps']:.1f} | "
                     f"{result.loaded[corner]['sense_delay_ps']:.1f} | {ratio[corner]:.2f} | "
                     f"{result.plain[corner]['kickback_mv']:.1f} | {estimate.nominal_mv:.2f} | "
-                    f"{estimate.sigma_mv:.2f} | {result.shares[corner]:.2f} |")
+                    f"{held_cell(estimate.held_mv)} | {estimate.sigma_mv:.2f} | {result.shares[corner]:.2f} |")
     return rows
 
 
@@ -699,8 +751,8 @@ def main(argv=None):
                         help="whole-amplifier Monte Carlo and nominal thresholds at every corner")
     parser.add_argument("--slice", action="store_true",
                         help="read and pattern benches of the slice with the candidate as its amplifier")
-    parser.add_argument("--signed-off", action="store_true",
-                        help="with --slice, also every slice bench with the signed-off amplifier")
+    parser.add_argument("--hand-check", action="store_true",
+                        help="the intermediate pair's referral factor by hand against the estimate's")
     parser.add_argument("--cycle", type=float, help="with --slice, the cycle in ps instead of the design's")
     args = parser.parse_args(argv)
     try:
@@ -709,16 +761,18 @@ def main(argv=None):
         for name in args.candidates:
             candidate(name)
         if args.slice:
-            cycle = args.cycle
+            failed = False
             for name in args.candidates:
-                results = slice_study(name, args.corners, args.folder, args.workers, cycle)
-                print(slice_report(results, cycle or design(*load(candidate_path(name), name))["timing"]["cycle_ps"],
-                                   f"slice with the {candidate(name).title}"), flush=True)
-            if args.signed_off:
-                results = slice_study(args.candidates[0], args.corners, args.folder, args.workers, cycle,
-                                      signed_off=True)
-                print(slice_report(results, cycle or sizes.load(project.path("design", "sizes.toml"))["timing"]
-                                   ["cycle_ps"], "slice with the signed-off amplifier"), flush=True)
+                cycle, results = slice_study(name, args.corners, args.folder, args.workers, args.cycle)
+                print(slice_report(results, cycle, f"slice with the {candidate(name).title}"), flush=True)
+                failed = failed or bool(slice_failures(results))
+                if not failed and all(corner in results for corner in BUDGET_CORNERS):
+                    print(budget_report(budget_rows(name, results)), flush=True)
+            return 1 if failed else 0
+        if args.hand_check:
+            for name in args.candidates:
+                print(hand_report(hand_check(name, args.corners or HAND_CORNERS, args.folder, args.workers)),
+                      flush=True)
             return 0
         if args.every_corner:
             for name in args.candidates:
@@ -730,7 +784,8 @@ def main(argv=None):
         for name in args.candidates:
             result = study(name, args.samples, args.corners, args.folder, args.workers)
             print(report(result), flush=True)
-    except (StudyError, offset.OffsetError, sim.SimError, sizes.SizesError, project.ProjectError) as error:
+    except (StudyError, offset.OffsetError, sim.SimError, sizes.SizesError, project.ProjectError,
+            budget.BudgetError, hand.ModelError) as error:
         print(f"amplifier: {error}", file=sys.stderr)
         return 1
     return 0

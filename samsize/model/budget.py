@@ -68,6 +68,58 @@ def output_ps(sizes, gate, junction, drive, vdd):
     return buffer + first_nand + second_nand + inverter
 
 
+def gate_pair_ff(gate, table, name):
+    return gate_ff(gate, "nmos", table[f"{name}_nmos_w"], table[f"{name}_nmos_l"]) + gate_ff(
+        gate, "pmos", table[f"{name}_pmos_w"], table[f"{name}_pmos_l"])
+
+
+def short_drive_ua(drive, kind, width_um, length_um):
+    """Saturated current of a device, scaled from the shortest length by 0.13 / L."""
+    return drive[kind] * width_um * 0.13 / length_um
+
+
+def double_tail_sense_ps(sizes, gate, junction, drive, vdd, section="double_tail"):
+    """Decision of a double-tail candidate at a large input: half of the input tail's current pulls each
+    first-stage output from VDD to half supply, then half of the latch tail's current lifts one latch output from
+    VSS to half supply. That output carries the other side's latch gates, its inverter and the pull-down driver
+    of the opposite output."""
+    amplifier = sizes[section]
+    first_ff = (gate_ff(gate, "nmos", amplifier["intermediate_w"], amplifier["intermediate_l"])
+                + junction["nmos"] * amplifier["input_w"] + junction["pmos"] * amplifier["reset_w"])
+    first = charge_time_ps(first_ff, vdd / 2, drive["nmos"] * amplifier["tail_w"] / 2)
+    output_ff = (gate_ff(gate, "nmos", amplifier["latch_nmos_w"], amplifier["latch_nmos_l"])
+                 + gate_ff(gate, "pmos", amplifier["latch_pmos_w"], amplifier["latch_pmos_l"])
+                 + junction["nmos"] * (amplifier["latch_nmos_w"] + amplifier["intermediate_w"])
+                 + junction["pmos"] * amplifier["latch_pmos_w"]
+                 + gate_pair_ff(gate, amplifier, "inverter")
+                 + gate_ff(gate, "nmos", amplifier["driver_nmos_w"], amplifier["driver_nmos_l"]))
+    latch = charge_time_ps(output_ff, vdd / 2, drive["pmos"] * amplifier["latch_tail_w"] / 2)
+    return first + latch
+
+
+def driver_output_ps(sizes, gate, junction, drive, vdd, section="double_tail"):
+    """The slower of the two reads from a latch output to DOUT at half supply. DOUT rises through the inverter
+    and the pmos driver, and falls through the nmos driver alone, each against the keeper device that holds the
+    old value."""
+    amplifier = sizes[section]
+    dout_ff = (DOUT_LOAD_FF + junction["nmos"] * (amplifier["driver_nmos_w"] + amplifier["keeper_nmos_w"])
+               + junction["pmos"] * (amplifier["driver_pmos_w"] + amplifier["keeper_pmos_w"])
+               + gate_pair_ff(gate, amplifier, "keeper"))
+    inverter_ff = (junction["nmos"] * amplifier["inverter_nmos_w"] + junction["pmos"] * amplifier["inverter_pmos_w"]
+                   + gate_ff(gate, "pmos", amplifier["driver_pmos_w"], amplifier["driver_pmos_l"]))
+    inverter = stage_ps(inverter_ff, short_drive_ua(drive, "nmos", amplifier["inverter_nmos_w"],
+                                                    amplifier["inverter_nmos_l"]), vdd)
+    up_ua = (short_drive_ua(drive, "pmos", amplifier["driver_pmos_w"], amplifier["driver_pmos_l"])
+             - short_drive_ua(drive, "nmos", amplifier["keeper_nmos_w"], amplifier["keeper_nmos_l"]))
+    down_ua = (short_drive_ua(drive, "nmos", amplifier["driver_nmos_w"], amplifier["driver_nmos_l"])
+               - short_drive_ua(drive, "pmos", amplifier["keeper_pmos_w"], amplifier["keeper_pmos_l"]))
+    if up_ua <= 0 or down_ua <= 0:
+        raise BudgetError("the keeper outdrives a driver of DOUT, so DOUT never moves")
+    rising = inverter + stage_ps(dout_ff, up_ua, vdd)
+    falling = stage_ps(dout_ff, down_ua, vdd)
+    return max(rising, falling)
+
+
 def read_budget(wordline_ps, development_ps, sense, output):
     """Parts of a read in ps. Access (WL at 50 % to DOUT) is everything after the wordline rise."""
     parts = {"wordline": positive("wordline rise", wordline_ps), "development": positive("development", development_ps),

@@ -74,8 +74,25 @@ def wordline(corner, figures, bitcell):
     return swing.Wordline.from_driver(figures["half_drive_pmos"], figures["resistance"]["pmos"], load_ff, at.vdd)
 
 
-def evaluate(corner, sized, figures):
-    """Every model figure of one corner at the given sizes."""
+# sense and output parts of the read budget for each amplifier's sizes section
+AMPLIFIERS = {
+    "sense_amp": (budget.sense_ps, budget.output_ps),
+    "double_tail": (budget.double_tail_sense_ps, budget.driver_output_ps),
+}
+
+
+def amplifier_parts(sized, figures, vdd, section="sense_amp"):
+    """(sense, output) in ps of the amplifier whose sizes section is named."""
+    if section not in AMPLIFIERS:
+        raise ModelError(f"no read budget for amplifier {section!r}; amplifiers are {', '.join(AMPLIFIERS)}")
+    sense, output = AMPLIFIERS[section]
+    extra = {} if section == "sense_amp" else {"section": section}
+    return (sense(sized, figures["gate"], figures["junction"], figures["drive"], vdd, **extra),
+            output(sized, figures["gate"], figures["junction"], figures["drive"], vdd, **extra))
+
+
+def evaluate(corner, sized, figures, amplifier="sense_amp"):
+    """Every model figure of one corner at the given sizes, with the read budget of the named amplifier."""
     at = sim.as_corner(corner)
     bitcell = sized["bitcell"]
     bitline = capacitance.bitline_budget_ff(sized, at)
@@ -89,9 +106,7 @@ def evaluate(corner, sized, figures):
     mux_ohm = figures["resistance"]["pmos"] / sized["column_mux"]["pmos_w"]
     development = swing.time_to_differential_ps(TARGET_MV, line, cell, bitline.total_ff, dataline.total_ff, mux_ohm)
 
-    read = budget.read_budget(line.time_ps(at.vdd / 2), development,
-                              budget.sense_ps(sized, figures["gate"], figures["junction"], figures["drive"], at.vdd),
-                              budget.output_ps(sized, figures["gate"], figures["junction"], figures["drive"], at.vdd))
+    read = budget.read_budget(line.time_ps(at.vdd / 2), development, *amplifier_parts(sized, figures, at.vdd, amplifier))
     write = budget.write_budget(sized, bitline.total_ff, dataline.total_ff, figures["gate"], figures["junction"],
                                 figures["drive"], figures["resistance"], at.vdd)
     return Corner(at.name, read_ua, bitline, dataline, line.time_ps(at.vdd / 2), line.rise_ps(), development,

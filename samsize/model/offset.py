@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from samsize import measure, netlist, project, sim, sizes
-from samsize.model import pelgrom
+from samsize.model import capacitance, pelgrom
 
 RUNS = Path("build") / "model" / "offset"
 SHIFT_V = 0.01
@@ -57,9 +57,12 @@ class Share:
 
 @dataclass
 class Estimate:
+    """An offset estimate at one corner: the nominal offset (mean of the two held thresholds), each pair's share,
+    and the nominal thresholds (held low, held high) in mV."""
     corner: str
     nominal_mv: float
     shares: dict
+    held_mv: tuple = None
 
     @property
     def sigma_mv(self):
@@ -127,16 +130,17 @@ def estimates(sized, corners, coefficients, folder=None, workers=None, amplifier
     names = [None, *amplifier.pairs]
     runs = [(at, name) for at in corners for name in names]
     jobs = [lambda at=at, name=name: offset_mv(sized, at, base / at.name / (name or "nominal"), name,
-                                               SHIFT_V if name else 0.0, amplifier=amplifier)
+                                               SHIFT_V if name else 0.0, thresholds=name is None,
+                                               amplifier=amplifier)
             for at, name in runs]
     found = dict(zip(((at.name, name) for at, name in runs), sim.parallel(jobs, workers)))
     found_estimates = []
     for at in corners:
-        nominal = found[(at.name, None)]
+        nominal, held = found[(at.name, None)]
         shares = {name: Share(abs(found[(at.name, name)] - nominal) / (SHIFT_V * 1e3),
                               pair_sigma_mv(sized, name, coefficients, amplifier))
                   for name in amplifier.pairs}
-        found_estimates.append(Estimate(at.name, nominal, shares))
+        found_estimates.append(Estimate(at.name, nominal, shares, held))
     return found_estimates
 
 
@@ -164,21 +168,74 @@ def monte_carlo(sized, corner, seeds, folder=None, workers=None, amplifier=SIGNE
     return found if figures else values
 
 
-def hand_factor(sized, corner, folder=None):
+@dataclass
+class HandFactor:
+    """A referral factor by hand: its bracket, the input stage's gm/Id at the bracket's two ends, the fall of the
+    stage's outputs before the latch is released, and the kickback term (0 for the signed-off cell)."""
+    least: float
+    greatest: float
+    early: float
+    late: float
+    fall: float
+    kick: float = 0.0
+    input_cgd_ff: float = 0.0
+    line_ff: float = 0.0
+
+
+def amplifier_input_ff(sized, at, folder, amplifier):
+    """Small-signal capacitance in fF of DL of a candidate cell between reads (SAE low, DL and DLB at VDD, DOUT
+    held low), by AC on its schematic."""
+    cells = write_cell(sized, Path(folder) / "input", amplifier)
+    levels = {"DL": "{vdd}", "DLB": "{vdd}", "SAE": "0", "DOUT": "0", "VDD": "{vdd}", "VSS": "0"}
+    try:
+        return capacitance.tile_node_ff(cells / "sense_amp.spice", "DL", at, Path(folder) / "input" / "run",
+                                        levels, {"doutb": at.vdd})
+    except capacitance.CapacitanceError as error:
+        raise OffsetError(str(error)) from None
+
+
+def hand_factor(sized, corner, folder=None, amplifier=SIGNED_OFF):
     """Referral factor of the intermediate pair by hand: the input stage turns an input difference into a
     difference of its output currents of gm/Id times it, and both outputs fall together until the intermediate
-    devices release the latch, about VDD less their threshold, so the factor is 1 / (gm/Id (VDD - Vth)). The input
-    pair's gm/Id falls while the tail pulls its source down, so the factor is bracketed by gm/Id as evaluation
-    starts and once the tail node has reached VSS.
+    devices release the latch, so the stage's gain to the release is gm/Id times that fall and the factor is its
+    inverse.
 
-    Returns (least factor, greatest factor, gm/Id at the start and at the end in 1/V, the fall in V)."""
+    For the signed-off cell the fall is taken as VDD less the intermediate devices' threshold, and gm/Id falls
+    while the tail pulls the pair's source down, so the factor is bracketed by gm/Id as evaluation starts and
+    once the tail node has reached VSS.
+
+    For a double-tail candidate, whose tail limits the stage's current, the fall ends where an intermediate device
+    sinks less than its side's share of the latch tail's current, and gm/Id is taken with the stage's outputs at
+    VDD and at that level. Its data lines float once their switches open, so the falling output of each side
+    pulls its own data line down through the input device's gate-drain capacitance Cgd: the difference that
+    reaches the gates is the input less Cgd / C times the outputs' difference, C being the line's load and the
+    cell's input, and the factor becomes 1 / (gm/Id fall) + Cgd / C."""
     at = sim.as_corner(corner)
-    folder = project.folder(folder, RUNS, "hand")
-    deck = netlist.Deck("benches/input_stage.sp.j2", netlist.context(sizes=sized))
-    found = sim.run(deck, Path(folder) / at.name, at, figures=["gm_over_id", "late_gm_over_id", "intermediate_vth"])
-    fall = at.vdd - found["intermediate_vth"]
+    folder = Path(project.folder(folder, RUNS, "hand"))
+    kick = cgd = line = 0.0
+    if amplifier.section == "sense_amp":
+        deck = netlist.Deck("benches/input_stage.sp.j2", netlist.context(sizes=sized))
+        found = sim.run(deck, folder / at.name, at, figures=["gm_over_id", "late_gm_over_id", "intermediate_vth"])
+        fall = at.vdd - found["intermediate_vth"]
+    elif amplifier.section == "double_tail":
+        deck = netlist.Deck("benches/release.sp.j2", netlist.context(sizes=sized, section=amplifier.section))
+        found = sim.run(deck, folder / at.name, at,
+                        figures=["gm_over_id", "late_gm_over_id", "release_v", "input_cgd_ff"])
+        fall = at.vdd - found["release_v"]
+        cgd = found["input_cgd_ff"]
+        line = sized["load"]["dataline_ff"] + amplifier_input_ff(sized, at, folder / at.name, amplifier)
+        if not (cgd > 0 and line > 0):
+            raise OffsetError(f"hand factor at {at.name}: Cgd {cgd:g} fF, line {line:g} fF, not both positive "
+                              f"(run folder {folder / at.name})")
+        kick = cgd / line
+    else:
+        raise OffsetError(f"no hand factor for amplifier {amplifier.section!r}")
     early, late = found["gm_over_id"], found["late_gm_over_id"]
-    return 1 / (early * fall), 1 / (late * fall), early, late, fall
+    if not (early > 0 and late > 0 and fall > 0):
+        raise OffsetError(f"hand factor at {at.name}: gm/Id {early:g} and {late:g} /V, fall {fall:g} V, "
+                          f"not all positive (run folder {folder / at.name})")
+    least, greatest = sorted((1 / (early * fall) + kick, 1 / (late * fall) + kick))
+    return HandFactor(least, greatest, early, late, fall, kick, cgd, line)
 
 
 def main(argv=None):
@@ -198,12 +255,12 @@ def main(argv=None):
                 clean = estimate(sized, corner, fitted, workers=args.workers)
                 values = monte_carlo(sized, corner, range(101, 101 + args.monte_carlo), workers=args.workers)
                 sigma = statistics.stdev(values)
-                least, greatest, early, late, fall = hand_factor(sized, corner)
+                hand = hand_factor(sized, corner)
                 print(f"{corner}: estimate {clean.sigma_mv:.2f} mV, {len(values)} samples {sigma:.2f} mV "
                       f"(mean {statistics.mean(values):.2f} mV), estimate over samples {clean.sigma_mv / sigma:.3f}")
                 print(f"{corner}: intermediate factor {clean.shares['intermediate'].factor:.3f} simulated, "
-                      f"{least:.3f} to {greatest:.3f} by hand (gm/Id {early:.2f} falling to {late:.2f} /V, "
-                      f"fall {fall:.3f} V)")
+                      f"{hand.least:.3f} to {hand.greatest:.3f} by hand (gm/Id {hand.early:.2f} falling to "
+                      f"{hand.late:.2f} /V, fall {hand.fall:.3f} V)")
             return 0
         corners = args.corners or list(sim.load_corners())
         print("| corner | nominal (mV) | " + " | ".join(f"{name} factor x sigma (mV)" for name in PAIRS)

@@ -67,7 +67,7 @@ inverter_pmos_l = 0.13
 
 [timing]
 t_sae_ps = 210
-cycle_ps = 3000
+cycle_ps = 2000
 
 [load]
-dataline_ff = 14.6
+dataline_ff = 9.8
