@@ -62,6 +62,10 @@ class Spec:
 
     @property
     def sense(self):
+        """Which end is worst: "max" for a lone upper limit, "min" for a lone lower one, and "both" for a band,
+        where the value farthest past or nearest to either limit is worst."""
+        if self.minimum is not None and self.maximum is not None:
+            return "both"
         return "max" if self.maximum is not None else "min"
 
 
@@ -162,8 +166,10 @@ def to_spec(entry, benches, corners, where):
     if figure.split(".")[0] not in benches:
         raise RerunError(f"{where}: no [[bench]] named {figure.split('.')[0]!r}")
     minimum, maximum = number_or_none(entry, "min", where), number_or_none(entry, "max", where)
-    if (minimum is None) == (maximum is None):
-        raise RerunError(f"{where}: a binding row needs exactly one of min and max")
+    if minimum is None and maximum is None:
+        raise RerunError(f"{where}: a binding row needs a min, a max or both")
+    if minimum is not None and maximum is not None and minimum > maximum:
+        raise RerunError(f"{where}: min {minimum:g} is above max {maximum:g}")
 
     samples = entry.get("samples", 0)
     if isinstance(samples, bool) or not isinstance(samples, int) or samples == 1 or samples < 0:
@@ -173,6 +179,8 @@ def to_spec(entry, benches, corners, where):
         raise RerunError(f"{where}: statistic {statistic!r} is not one of {', '.join(STATISTICS)}")
     if statistic != "worst" and not samples:
         raise RerunError(f"{where}: statistic {statistic} needs samples")
+    if samples and minimum is not None and maximum is not None:
+        raise RerunError(f"{where}: a row with both a min and a max is judged on nominal runs and takes no samples")
 
     names = entry.get("corners", list(corners))
     if not isinstance(names, list) or not names or not all(isinstance(item, str) for item in names):
@@ -311,12 +319,25 @@ def within(value, minimum, maximum):
     return (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
 
 
+def farthest(figure, values, minimum, maximum):
+    """The value of a two-sided row that lies farthest past either limit, or nearest to one when all are inside,
+    and its corner. A tie goes to the corner named first."""
+    # the values are checked as numbers first, so that a garbled one fails before any arithmetic
+    measure.worst(figure, values, "max")
+    excess = {corner: max(minimum - value, value - maximum) for corner, value in values.items()}
+    _, corner = measure.worst(figure, excess, "max")
+    return values[corner], corner
+
+
 def judge(row, sense, reasons=()):
     """Worst value and corner of a row over its corners, and whether it meets its limit."""
     # a figure with a lone upper limit must be positive, so that a sign error cannot meet it
     valid = (0, None) if row.minimum is None else None
     try:
-        row.worst, row.corner = measure.worst(row.figure, row.values, sense, valid)
+        if sense == "both":
+            row.worst, row.corner = farthest(row.figure, row.values, row.minimum, row.maximum)
+        else:
+            row.worst, row.corner = measure.worst(row.figure, row.values, sense, valid)
     except measure.MeasureError as error:
         row.worst, row.corner, row.met = None, None, False
         row.error = "; ".join([str(error), *reasons])

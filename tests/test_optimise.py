@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from samsize import measure, netlist, optimise, rerun, sim
+from samsize import measure, netlist, optimise, rerun, sim, sizes
 from samsize.optimise import OptimiseError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,8 +150,10 @@ def test_broken_candidate_ranks_below_every_working_one(fake, monkeypatch):
     def mixed(candidates, *args):
         results = fake_evaluate(candidates, *args)
         results[0].physical.append("DOUT did not end at the data read")
+        # the working ones decide 100 ps inside the design's cycle, as slowly as a working candidate can
+        cycle = sizes.load(ROOT / "design" / "sizes.toml")["timing"]["cycle_ps"]
         for result in results[1:]:
-            result.figures["sense_delay_ps"] = {corner: 2900.0 for corner in result.figures["sense_delay_ps"]}
+            result.figures["sense_delay_ps"] = {corner: cycle - 100.0 for corner in result.figures["sense_delay_ps"]}
         return results
     monkeypatch.setattr(optimise, "evaluate", mixed)
     study = run_fake(fake / "study", 2)

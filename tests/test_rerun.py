@@ -72,6 +72,36 @@ def test_row_at_its_limit_is_met(minimum, maximum, value, sense):
     assert row.met and row.error is None
 
 
+@pytest.mark.parametrize("values, worst, corner", [
+    ({"tt": 1.0, "ss_hot": -2.01}, -2.01, "ss_hot"), ({"tt": -2.01, "ss_hot": 1.0}, -2.01, "tt"),
+    ({"tt": 2.01, "ss_hot": -1.0}, 2.01, "tt"), ({"tt": -1.0, "ss_hot": 2.01}, 2.01, "ss_hot"),
+])
+def test_band_row_just_past_either_limit_is_unmet(values, worst, corner):
+    row = rerun.judge(Row("held", "sa_offset.offset_low_mv", "mV", -2.0, 2.0, dict(values)), "both")
+    assert (row.met, row.worst, row.corner) == (False, worst, corner)
+
+
+@pytest.mark.parametrize("values, worst, corner", [
+    ({"tt": 0.5, "ss_hot": -1.99}, -1.99, "ss_hot"), ({"tt": 1.99, "ss_hot": -0.5}, 1.99, "tt"),
+    ({"tt": -2.0, "ss_hot": 2.0}, -2.0, "tt"),
+])
+def test_band_row_inside_takes_the_value_nearest_a_limit(values, worst, corner):
+    row = rerun.judge(Row("held", "sa_offset.offset_low_mv", "mV", -2.0, 2.0, dict(values)), "both")
+    assert (row.met, row.worst, row.corner) == (True, worst, corner)
+
+
+def test_band_row_of_an_uneven_band_measures_from_each_limit():
+    # 9.5 lies 0.5 under its max, 1.0 lies 1.0 over its min, so 9.5 is the worst
+    row = rerun.judge(Row("band", "bench.figure", "", 0.0, 10.0, {"tt": 1.0, "ss_hot": 9.5}), "both")
+    assert (row.worst, row.corner) == (9.5, "ss_hot")
+
+
+@pytest.mark.parametrize("value", [None, "1.0", math.nan])
+def test_band_row_with_a_garbled_value_fails(value):
+    row = rerun.judge(Row("held", "sa_offset.offset_low_mv", "mV", -2.0, 2.0, {"tt": 0.1, "ss_hot": value}), "both")
+    assert not row.met and row.worst is None and "ss_hot" in row.error
+
+
 def test_negative_value_under_a_lone_max_fails():
     row = rerun.judge(Row("sense_delay", "sa_delay.sense_delay_ps", "ps", None, 250.0, {"tt": 100.0, "ss_hot": -5.0}),
                       "max")
@@ -108,8 +138,10 @@ def test_signoff_configuration_gives_the_binding_rows():
     plan = rerun.load_config()
     names = [spec.name for spec in plan.specs]
     assert names == ["sa_offset_sigma", "sense_delay", "read_access", "write_time", "read_snm", "bl_diff_at_sae",
-                     "pattern", "read_snm_low_supply"]
-    low = plan.specs[-1]
+                     "pattern", "read_snm_low_supply", "sa_offset_held_low", "sa_offset_held_high"]
+    held = {spec.name: spec for spec in plan.specs}["sa_offset_held_low"]
+    assert (held.minimum, held.maximum, held.sense, held.samples) == (-2.0, 2.0, "both", 0)
+    low = {spec.name: spec for spec in plan.specs}["read_snm_low_supply"]
     assert low.corners == ("fs_hot",) and dict(low.at) == {"vdd": 1.08} and low.statistic == "3sigma"
     assert [goal.name for goal in plan.goals] == ["bl_diff_over_offset"]
 
@@ -120,7 +152,9 @@ def test_signoff_configuration_gives_the_binding_rows():
     ('corners = ["fs_hot"]', 'corners = ["nokit_hot"]', "unknown corner nokit_hot"),
     ("at = {vdd = 1.08}", "at = {cload = 1.0}", "at.cload"),
     ("samples = 3", "samples = 1", "samples = 1"),
-    ("min = 120\n", "", "exactly one of min and max"),
+    ("min = 120\n", "", "needs a min, a max or both"),
+    ("min = 120\n", "min = 120\nmax = 119\n", "min 120 is above max 119"),
+    ("min = 120\n", "min = 120\nmax = 900\n", "takes no samples"),
     ("min = 120", 'min = "120"', "min = '120' is not a number"),
 ])
 def test_garbled_row_fails(tmp_path, old, new, message):
