@@ -62,12 +62,45 @@ def test_every_corner_report_gives_each_corner():
     corners = [corner_offset("tt", [1.0, -1.0, 3.0], 2.2), corner_offset("ss_hot", [0.0, 9.0, 18.0], 9.0, 2.5, 0.0)]
     text = amplifier.every_corner_report(found, range(12001, 12004), corners)
     assert "3 samples, seeds 12001 to 12003" in text
-    assert "| tt | 2.00 | 1.00 | 0.50 | 2.20 | 1.100 | met |" in text
-    assert "| ss_hot | 9.00 | 9.00 | 0.50 | 9.00 | 1.000 | missed |" in text
+    assert "| tt | 2.00 | 1.00 | 0.50 | 2.20 | 1.100 | 0 | met |" in text
+    assert "| ss_hot | 9.00 | 9.00 | 0.50 | 9.00 | 1.000 | 0 | missed |" in text
     assert "| tt | 0.10 | 0.20 | 0.10 | met |" in text
     assert "| ss_hot | 2.50 | 0.00 | -2.50 | missed |" in text
     assert "| tt | 1.100 | met |" in text
     assert "| ss_hot |" not in text.split("within 15 %")[1]
+
+
+def test_a_sample_that_did_not_decide_misses_its_corner():
+    found, _ = loaded()
+    item = corner_offset("ff_cold", [1.0, -1.0, 3.0], 2.2)
+    item.failures.append((12200, "DOUT held high: undecided"))
+    assert not item.met and item.sigma_mv == pytest.approx(2.0)
+    text = amplifier.every_corner_report(found, range(12001, 12004), [item])
+    assert "| ff_cold | 2.00 | 1.00 | 0.50 | 2.20 | 1.100 | 1 | missed |" in text
+    assert "- ff_cold, seed 12200: DOUT held high: undecided" in text
+
+
+def test_a_corner_with_fewer_than_two_decided_samples_fails():
+    item = corner_offset("tt", [1.0], 2.2)
+    with pytest.raises(StudyError, match="1 samples decided"):
+        item.sigma_mv
+
+
+def test_a_garbled_sample_figure_fails():
+    item = corner_offset("tt", [1.0, 2.0], 2.2)
+    item.samples[1]["offset_mv"] = None
+    with pytest.raises(StudyError, match="offset_mv"):
+        item.mean_mv
+
+
+def test_a_sample_run_that_fails_gives_its_reason(monkeypatch, tmp_path):
+    found, sized = loaded()
+
+    def undecided(*args, **kwargs):
+        raise offset.OffsetError("DOUT held high: undecided")
+    monkeypatch.setattr(offset, "offset_figures", undecided)
+    assert amplifier.sample_figures(sized, sim.as_corner("tt"), tmp_path, 12001, found.amplifier) == \
+        "DOUT held high: undecided"
 
 
 # slice with a candidate

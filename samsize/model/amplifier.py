@@ -6,7 +6,7 @@ import math
 import statistics
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from samsize import measure, netlist, project, sim, sizes
@@ -418,31 +418,53 @@ ESTIMATE_CORNERS = ("tt", "fs_hot")
 
 @dataclass
 class CornerOffset:
+    """One corner of the every-corner run: the nominal figures, the samples that decided, the samples that did not
+    ((seed, reason) each) and the estimate in mV."""
     corner: str
     nominal: dict
     samples: list
     estimate: float
+    failures: list = field(default_factory=list)
+
+    def figure(self, name):
+        if len(self.samples) < 2:
+            raise StudyError(f"{self.corner}: {len(self.samples)} samples decided, too few for a sigma")
+        return [number(name, sample.get(name)) for sample in self.samples]
 
     @property
     def sigma_mv(self):
-        return statistics.stdev(sample["offset_mv"] for sample in self.samples)
+        return statistics.stdev(self.figure("offset_mv"))
 
     @property
     def mean_mv(self):
-        return statistics.mean(sample["offset_mv"] for sample in self.samples)
+        return statistics.mean(self.figure("offset_mv"))
 
     @property
     def gap_mv(self):
-        return statistics.mean(sample["offset_gap_mv"] for sample in self.samples)
+        return statistics.mean(self.figure("offset_gap_mv"))
 
     @property
     def ratio(self):
         return self.estimate / self.sigma_mv
 
+    @property
+    def met(self):
+        """Every sample decided and the sigma is within the target."""
+        return not self.failures and self.sigma_mv <= SIGMA_TARGET_MV
+
+
+def sample_figures(sized, at, folder, seed, amplifier):
+    """The offset figures of one mismatch sample, or the reason it has none."""
+    try:
+        return offset.offset_figures(sized, at, folder, seed=seed, amplifier=amplifier)
+    except (offset.OffsetError, sim.SimError) as error:
+        return str(error)
+
 
 def every_corner(name, samples=200, corners=None, folder=None, workers=None, sizes_path=None, design_path=None):
     """Whole-amplifier Monte Carlo at every corner on the study's seeds, with the nominal thresholds for both held
-    values and the offset estimate beside each sigma."""
+    values and the offset estimate beside each sigma. A sample that does not decide is kept as a failure of its
+    corner, so one such sample does not hide the other corners."""
     found, table = load(sizes_path or candidate_path(name), name)
     sized = design(found, table, design_path)
     corners = [sim.as_corner(corner) for corner in (corners or sim.load_corners().values())]
@@ -456,10 +478,18 @@ def every_corner(name, samples=200, corners=None, folder=None, workers=None, siz
                  for estimate in offset.estimates(sized, corners, offset.coefficients(), base / "estimate", workers,
                                                   found.amplifier)}
 
+    runs = [(at, seed) for at in corners for seed in seeds]
+    results = sim.parallel([lambda at=at, seed=seed: sample_figures(
+        sized, at, base / "monte_carlo" / at.name / f"sample_{seed}", seed, found.amplifier) for at, seed in runs],
+        workers)
     found_corners = []
     for at in corners:
-        values = offset.monte_carlo(sized, at, seeds, base / "monte_carlo", workers, found.amplifier, figures=True)
-        found_corners.append(CornerOffset(at.name, nominal[at.name], values, estimates[at.name]))
+        mine = [(seed, values) for (where, seed), values in zip(runs, results) if where.name == at.name]
+        decided = [values for _, values in mine if not isinstance(values, str)]
+        failures = [(seed, values) for seed, values in mine if isinstance(values, str)]
+        if len(decided) >= 2:
+            sim.check_spread([values["offset_mv"] for values in decided], f"offset samples at {at.name}")
+        found_corners.append(CornerOffset(at.name, nominal[at.name], decided, estimates[at.name], failures))
     return found, seeds, found_corners
 
 
@@ -482,16 +512,19 @@ def every_corner_report(found, seeds, corners):
     lines = [f"### {found.title} ({found.name}) at every corner, {count} samples, seeds {seeds.start} to "
              f"{seeds.stop - 1}", "",
              "| corner | sigma (mV) | mean (mV) | mean half gap (mV) | estimate (mV) | estimate over sigma | "
-             "sigma at most 8.5 mV |", "|---|---|---|---|---|---|---|"]
+             "samples not decided | every sample decided, sigma at most 8.5 mV |", "|---|---|---|---|---|---|---|---|"]
     for item in corners:
         lines.append(f"| {item.corner} | {item.sigma_mv:.2f} | {item.mean_mv:.2f} | {item.gap_mv:.2f} | "
-                     f"{item.estimate:.2f} | {item.ratio:.3f} | {verdict(item.sigma_mv <= SIGMA_TARGET_MV)} |")
+                     f"{item.estimate:.2f} | {item.ratio:.3f} | {len(item.failures)} | {verdict(item.met)} |")
     lines += ["", "| corner | held low (mV) | held high (mV) | high less low (mV) | within 2 mV, 1 mV apart |",
               "|---|---|---|---|---|"]
     for item in corners:
         low, high = item.nominal["offset_low_mv"], item.nominal["offset_high_mv"]
         lines.append(f"| {item.corner} | {low:.2f} | {high:.2f} | {high - low:.2f} | "
                      f"{verdict(nominal_met(item.nominal))} |")
+    failed = [f"{item.corner}, seed {seed}: {reason}" for item in corners for seed, reason in item.failures]
+    if failed:
+        lines += ["", "Samples that did not decide, left out of the sigma:", ""] + [f"- {line}" for line in failed]
     compared = [item for item in corners if item.corner in ESTIMATE_CORNERS]
     if compared:
         lines += ["", "| corner | estimate over sigma | within 15 % |", "|---|---|---|"]
