@@ -238,24 +238,34 @@ Findings from the review of the amplifier redesign
      - The offset bench preset DOUT low before every trial and drove DL and DLB from ideal sources, so it measured one threshold only and no kickback, and a shift towards the held value passed the sigma row.
      - high
      - The offset bench bisects each sample twice, with DOUT held low and held high before the trial, on data lines set through switches onto their loads and released before SAE. It prints the mean of the two thresholds as the offset, each threshold and half their gap. The rows ``sa_offset_held_low`` and ``sa_offset_held_high`` of ``signoff/slice.toml`` hold each threshold within 2 mV at every corner, nominally.
-     - ``test_thresholds_held_low_and_high_agree_within_1_mv`` in ``tests/test_offset.py`` at the five corners on the schematic, and the reading in ``tests/test_measure.py``. The drawn cell misses both rows after extraction and they are in ``signoff/pending`` with their figures (A6).
+     - ``test_thresholds_held_low_and_high_agree_within_1_mv`` in ``tests/test_offset.py`` at the five corners on the schematic, and the reading in ``tests/test_measure.py``. On the schematic the signed-off cell gives 0.05 to 0.15 mV held low and -0.18 to 0.00 mV held high (``signoff sim signoff/slice.toml sa_offset --schematic --samples 0``), and the double-tail candidate -0.15 to -0.05 and 0.09 to 0.18 mV (runs/sense_amp.md). The drawn cell misses both rows after extraction and they are in ``signoff/pending`` with their figures (A6). ``samsize rerun`` judges a row with both a min and a max by the value farthest past or nearest to either limit (``tests/test_rerun.py``).
    * - A2
      - A schematic delay target leaves no room for what extraction costs, which was a factor of 1.49 to 1.83 for the drawn double-tail latch.
      - high
      - The study gives each candidate's sense delay on the schematic and with the drawn cell's wiring per inner net, and their ratio. The amplifier's target holds after extraction (200 ps).
-     - runs/sense_amp.md, the topology study: the wiring costs a factor of 1.38 to 1.39 for the double-tail candidate and 1.51 to 1.59 for the StrongARM candidate. The extracted ratio of the drawn cell comes with the next issue, which draws it.
+     - runs/sense_amp.md, the topology study (``python3 -m samsize.model.amplifier --samples 200``): the wiring costs a factor of 1.38 to 1.40 for the double-tail candidate and 1.45 to 1.57 for the StrongARM candidate. The extracted ratio of the drawn cell comes with the next issue, which draws it.
    * - A3
      - Extraction makes the benches slower, and CI approaches its 60 minutes.
      - medium
      - The cycle time is sized again for the new amplifier, so every slice bench is shorter, and each CI run records the time of each check.
-     - The CI run of each issue, with its check times in the closing note. runs/slice.md gives the cycle of the sizes file and the runs that confirm it.
+     - The cycle is 2000 ps. ``signoff sim signoff/slice.toml read write pattern leakage`` at 2000 and at 1500 ps met every slice row on the schematic with the signed-off amplifier, with figures within 1 % of those at 3000 ps except the smallest leakage (runs/slice.md), and the candidate's read and pattern benches pass at 2000 ps. Leakage at an operating point is not done yet. The CI run of each issue gives its check times in the closing note.
    * - A5
      - The sense-delay bench loaded each data line with the hand model's whole budget, which already counts the amplifier's input gates, and the amplifier cell brings them again.
      - medium
      - Each data line carries the budget at its worst corner less the amplifier's own input capacitance, measured by AC on the amplifier cell (9.8 fF from 14.52 fF less 4.81 fF at ss_hot). The sizes file says so in its source text. The offset bench uses the same load.
-     - ``tests/test_amplifier_input.py`` compares the AC input capacitance with the kit's gate capacitance per um and checks that both benches carry the sizes file's load. The comparison of the sense-delay bench's decision with the decision inside the read bench at the same input has not been run yet.
+     - ``tests/test_amplifier_input.py`` compares the AC input capacitance with the kit's gate capacitance per um and checks that both benches carry the sizes file's load. The candidates are run on the same load; the double-tail candidate's own input is 8.87 fF by AC, which its cell brings. The comparison of the sense-delay bench's decision with the decision inside the read bench at the same input has not been run yet.
    * - A6
      - The drawn double-tail cell is asymmetric outside its input pair, and after extraction it needs DL about 20 mV above DLB to read a 1 whatever it holds, which a sigma row cannot see.
      - high
      - The next amplifier is drawn mirror-symmetric about its centre line along the whole signal path. The nominal-offset rows of A1 run on the extracted cell at every corner, so an asymmetric layout fails CI.
-     - ``sa_offset_held_low`` and ``sa_offset_held_high`` in ``signoff run``, listed in ``signoff/pending`` with 34.4 to 43.6 mV and 34.2 to 36.3 mV after extraction for the drawn cell. The capacitance report of mirrored nets comes with the next issue's layout.
+     - ``sa_offset_held_low`` and ``sa_offset_held_high`` in ``signoff run``, listed in ``signoff/pending`` with 34.4 to 43.7 mV and 34.2 to 36.3 mV after extraction for the drawn cell (``signoff sim signoff/slice.toml sa_offset``, whose 40 samples per corner give a sigma of 6.07 to 6.36 mV around means of 34.2 to 39.4 mV, read from its run folders with ``samsize.measure.offset_folder``). The capacitance report of mirrored nets comes with the next issue's layout.
+   * - A7
+     - The hand check of the double-tail candidate's intermediate factor gave 0.19 to 0.23 from the input stage's gm/Id and fall, half of the 0.41 to 0.45 that the offset bench finds, because each falling stage output pulls its own floating data line down through the input device's gate-drain capacitance (4.98 fF against 18.67 fF of line), which takes back part of the input difference.
+     - medium
+     - The hand factor adds Cgd over the line's capacitance to 1 / (gm/Id fall), with Cgd from the input device's operating point and the line as the sizes file's load plus the cell's own input by AC. The offset estimate's factors are taken on the loaded, switched data lines, so they already hold the effect. A larger pair raises Cgd with the line fixed, so a wider input pair refers the later pairs more strongly on this bench than on ideal sources.
+     - ``python3 -m samsize.model.amplifier --hand-check``: simulated over hand 0.89 at tt and 0.95 at fs_hot (runs/sense_amp.md). ``tests/test_amplifier_checks.py`` holds the hand factor at tt within 30 % of the simulated one and checks the formula with given figures.
+   * - A8
+     - The hand model's access with the double-tail candidate is 0.68 to 0.71 of the slice's read bench, outside its 20 % goal.
+     - low
+     - None yet: the model leaves out the time from SAE to the input stage's current and charges each output gate at its saturated current with no allowance for its slow input edge (runs/slice.md). The read bench, not the model, decides the read rows.
+     - ``python3 -m samsize.model.amplifier --slice --candidates double_tail``, listed as a miss in runs/slice.md; ``tests/test_budget.py`` checks the candidate's sense and output parts by hand.

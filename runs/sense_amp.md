@@ -86,6 +86,8 @@ At tt the simulated factor lies inside the hand bracket, and the gain it implies
 | sense_delay | at most 250 ps | 536 to 898 ps | 554 to 917 ps | ss_hot | missed |
 | kickback (stretch) | none | 174 to 257 mV | 173 to 253 mV | | printed |
 
+With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`--schematic --samples 0`). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22 and stay in `signoff/pending` until the next issue replaces the cell (design review A6).
+
 The cell is 23.53 x 16.02 um and is clean in drc and lvs. `make guard-ring` prints `guard_ring: PASS largest gap 0.000 um`, and with the guard_ring_gap fault it prints FAIL with a gap of 7.960 um, which the fault entry catches.
 
 The sa_pair_half_width fault is not caught. With the pair at half width the row gives 8.67 to 9.80 mV with capacitance only and 8.66 to 9.89 mV with R and C, 0.1 to 0.2 mV under the limit at fs_hot, as the hand model's 7.8 to 9.2 mV foretold. It is listed in `signoff/pending`.
@@ -126,12 +128,12 @@ The driver gated by a latch output turns on while both outputs still move togeth
 
 ### Measurements
 
-`python3 -m samsize.model.amplifier --workers 5` makes every figure of both candidates at the five corners. It runs one ngspice process per run, with one thread each, on five workers, and writes its runs under `build/model/amplifier`.
+`python3 -m samsize.model.amplifier --samples 200` makes every figure of both candidates at the five corners. It runs one ngspice process per run, with one thread each, on the workers it is given, and writes its runs under `build/model/amplifier`. `--every-corner` adds the Monte Carlo and both nominal thresholds at every corner, and `--hand-check` one referral factor by hand.
 
-- The sense delay and the kickback come from `templates/benches/sa_delay.sp.j2` as it stands in this tree, with 14.6 fF on each data line ("plain"). The run is repeated with a capacitor from each net of the candidate to VSS ("loaded"), whose value is the wiring that extraction found on the net of the same role in the drawn double-tail cell. The ratio is loaded over plain delay.
-- The offset estimate is the referral factor of each device pair times its Pelgrom sigma from the fitted coefficients (runs/model.md), added in quadrature. A factor is found by the offset bench's bisection with a 10 mV source in series with the gate of one side of that pair, in a copy of the cell, as for the signed-off cell. The nominal offset is the same bench's run without a shift, with DOUT held low before the trial.
+- The sense delay and the kickback come from `templates/benches/sa_delay.sp.j2` as it stands in this tree, with the sizes file's 9.8 fF on each data line ("plain"): the hand model's data-line budget at ss_hot less the signed-off cell's own input, 4.81 fF by AC (design review A5). A candidate brings its own input gates; the double-tail candidate's DL measures 8.87 fF by AC between reads (the hand check below). The run is repeated with a capacitor from each net of the candidate to VSS ("loaded"), whose value is the wiring that extraction found on the net of the same role in the drawn double-tail cell. The ratio is loaded over plain delay.
+- The offset estimate is the referral factor of each device pair times its Pelgrom sigma from the fitted coefficients (runs/model.md), added in quadrature. A factor is found by the offset bench's bisection with a 10 mV source in series with the gate of one side of that pair, in a copy of the cell, as for the signed-off cell. The bench bisects each run twice, with DOUT held low and held high before the trial, on data lines set through switches onto 9.8 fF each and released before SAE (design review A1). The offset is the mean of the two thresholds, and the nominal offset is the bench's run without a shift, whose two thresholds are printed beside it.
 - The input share is the input pair's referred variance over the sum.
-- The offset sigma is taken from whole-amplifier Monte Carlo samples at the corner with the greatest estimate, each in its own process with `mos_CORNER_mismatch` and its own seed from 12001 on.
+- The offset sigma is taken from whole-amplifier Monte Carlo samples at the corner with the greatest estimate, each in its own process with `mos_CORNER_mismatch` and its own seed from 12001 on. signoff's own samples use other seeds.
 - The area is estimated with the rule of `layout.area.estimate_um2` on a pitch of four bitcell widths from the bitcell generator. Every piece is folded into fingers no wider than the pitch less one active space, and the rows are stacked with one active space between. The gate area is the sum of W times L over every piece.
 
 The wiring per net was read from `signoff extract signoff/slice.toml sense_amp` of the signed-off cell (after `make netlists build/gds/sense_amp.gds`) and summed over all pieces of each net with `samsize.model.capacitance.net_capacitance_ff`. The cell and its sizes are those of commit c15a88b.
@@ -170,7 +172,7 @@ The sizes were chosen with `runs/amplifier_search.py`, a TPE search on a fixed s
 | `double_tail 40 16 7.6` | 36 | 403.3 | 6.90 | 7.76 | 0.62 |
 | `strongarm 40 16 7.6` (from trial 50 of `strongarm 60 15`) | 18 (chosen) | 445.2 | 7.78 | 7.23 | 0.45 |
 
-The confirmations are `--confirm double_tail 17 46 43 29 54`, `--confirm double_tail 15 41`, `--confirm double_tail 16 0 37 39 34 33 35 36` and `--confirm strongarm 16 18`. The searches ran before the output-stage and keeper pairs were added to the estimate, whose factors are 0.00 to 0.02 in both candidates.
+The confirmations are `--confirm double_tail 17 46 43 29 54`, `--confirm double_tail 15 41`, `--confirm double_tail 16 0 37 39 34 33 35 36` and `--confirm strongarm 16 18`. The searches ran before the output-stage and keeper pairs were added to the estimate, whose factors are 0.00 to 0.02 in both candidates. The searches and confirmations ran on the benches as they stood before design review A1 and A5 were fixed: one threshold with DOUT held low, data lines on ideal sources in the offset bench, and 14.6 fF on each data line in the sense-delay bench. The figures below are from the fixed benches, and they moved: the StrongARM candidate's latch NMOS pair is referred with 0.43 to 0.60 instead of 1.07 to 1.44, so its input share rose from 0.45 to 0.61 to 0.80 to 0.89, and the double-tail candidate's intermediate pair with 0.40 to 0.45 instead of 0.21 to 0.51.
 
 ### Figures
 
