@@ -124,7 +124,7 @@ Both candidates drive DOUT from the latch through at most two gates. Each latch 
 
 Both drivers of DOUT are off while SAE is low, and a keeper of two cross-coupled inverters (0.15/0.26 um devices) between DOUT and DOUTB holds the value. The keeper is not on the timed path and is left out of the gate count, which `gates_to_output` takes from the rendered netlist as the longest path from a latch output to DOUT.
 
-The driver gated by a latch output turns on while both outputs still move together at the start of a decision. A held DOUT that starts to move then couples back into that latch output through the driver's gate-drain capacitance, and the amplifier leans towards the value it holds. In the StrongARM, where the PMOS driver sits directly on the falling latch output, two PMOS devices used as capacitors (neutral pmos) couple each latch output to the opposite output net, so a moving DOUT pulls both outputs alike. The nominal offsets below show what remains of the lean with DOUT held low before each trial.
+The driver gated by a latch output turns on while both outputs still move together at the start of a decision. A held DOUT that starts to move then couples back into that latch output through the driver's gate-drain capacitance, and the amplifier leans towards the value it holds. In the StrongARM, where the PMOS driver sits directly on the falling latch output, two PMOS devices used as capacitors (neutral pmos) couple each latch output to the opposite output net, so a moving DOUT pulls both outputs alike. The nominal thresholds below, with DOUT held low and held high before each trial, show what remains of the lean.
 
 ### Measurements
 
@@ -176,7 +176,7 @@ The confirmations are `--confirm double_tail 17 46 43 29 54`, `--confirm double_
 
 ### Figures
 
-The figures below are from `python3 -m samsize.model.amplifier --workers 5` on commit 7e97286. The offset sigmas are from 40 samples (seeds 12001 to 12040), chosen to size the candidates while the offset bench is being rewritten to hold DOUT low and high and report the mean of the two thresholds. The 200-sample runs, `python3 -m samsize.model.amplifier --samples 200 --workers 5` (seeds 12001 to 12200), wait for that bench.
+The figures below are from `python3 -m samsize.model.amplifier --samples 200 --workers 2` on commit d14584d, on the fixed offset and sense-delay benches. The offset sigma of each candidate is from 200 samples at its worst corner (seeds 12001 to 12200), and the nominal offset is the mean of the two thresholds, printed beside it held low and held high.
 
 Each candidate has three tables: its sizes, its figures at each corner, and each pair's referral factor times its pair sigma in mV. A summary of the targets follows them.
 
@@ -200,28 +200,28 @@ Each candidate has three tables: its sizes, its figures at each corner, and each
 | keeper nmos | 0.15 | 0.26 | 1 |
 | keeper pmos | 0.15 | 0.26 | 1 |
 
-| corner | plain delay (ps) | loaded delay (ps) | ratio | kickback (mV) | nominal offset (mV) | estimate (mV) | input share |
-|---|---|---|---|---|---|---|---|
-| tt | 243.8 | 336.7 | 1.38 | 357.0 | -0.05 | 6.46 | 0.89 |
-| ss_hot | 312.8 | 433.8 | 1.39 | 283.1 | -0.05 | 6.50 | 0.86 |
-| ff_cold | 196.0 | 270.6 | 1.38 | 416.0 | -0.15 | 6.42 | 0.88 |
-| sf_cold | 227.3 | 314.1 | 1.38 | 339.1 | -0.05 | 6.31 | 0.93 |
-| fs_hot | 271.8 | 379.1 | 1.39 | 358.9 | -0.05 | 7.25 | 0.69 |
+| corner | plain delay (ps) | loaded delay (ps) | ratio | kickback (mV) | nominal offset (mV) | held low, held high (mV) | estimate (mV) | input share |
+|---|---|---|---|---|---|---|---|---|
+| tt | 247.0 | 341.6 | 1.38 | 442.6 | 0.02 | -0.15, 0.18 | 6.87 | 0.78 |
+| ss_hot | 316.4 | 439.2 | 1.39 | 353.9 | 0.02 | -0.05, 0.09 | 6.91 | 0.77 |
+| ff_cold | 198.8 | 274.9 | 1.38 | 499.0 | 0.02 | -0.15, 0.18 | 6.82 | 0.79 |
+| sf_cold | 230.5 | 318.9 | 1.38 | 414.9 | -0.03 | -0.15, 0.09 | 6.76 | 0.80 |
+| fs_hot | 273.2 | 381.9 | 1.40 | 447.3 | 0.02 | -0.05, 0.09 | 7.07 | 0.73 |
 
 | corner | input | intermediate | latch nmos | latch pmos | reset | inverter | driver pmos | driver nmos | keeper |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.006 x 6.06 | 0.273 x 6.66 | 0.049 x 6.56 | 0.420 x 2.59 | 0.010 x 11.48 | 0.000 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
-| ss_hot | 0.996 x 6.06 | 0.313 x 6.66 | 0.049 x 6.56 | 0.469 x 2.59 | 0.000 x 11.48 | 0.010 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
-| ff_cold | 0.996 x 6.06 | 0.283 x 6.66 | 0.049 x 6.56 | 0.410 x 2.59 | 0.000 x 11.48 | 0.010 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
-| sf_cold | 1.006 x 6.06 | 0.215 x 6.66 | 0.029 x 6.56 | 0.303 x 2.59 | 0.000 x 11.48 | 0.000 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
-| fs_hot | 0.996 x 6.06 | 0.508 x 6.66 | 0.117 x 6.56 | 0.781 x 2.59 | 0.000 x 11.48 | 0.020 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
+| tt | 1.001 x 6.06 | 0.410 x 6.66 | 0.073 x 6.56 | 0.635 x 2.59 | 0.005 x 11.48 | 0.005 x 7.41 | 0.000 x 5.09 | 0.005 x 14.48 | 0.000 x 15.34 |
+| ss_hot | 1.001 x 6.06 | 0.420 x 6.66 | 0.068 x 6.56 | 0.664 x 2.59 | 0.000 x 11.48 | 0.010 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
+| ff_cold | 1.001 x 6.06 | 0.400 x 6.66 | 0.068 x 6.56 | 0.596 x 2.59 | 0.000 x 11.48 | 0.010 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
+| sf_cold | 0.996 x 6.06 | 0.400 x 6.66 | 0.049 x 6.56 | 0.557 x 2.59 | 0.000 x 11.48 | 0.010 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
+| fs_hot | 0.996 x 6.06 | 0.454 x 6.66 | 0.117 x 6.56 | 0.762 x 2.59 | 0.000 x 11.48 | 0.020 x 7.41 | 0.000 x 5.09 | 0.000 x 14.48 | 0.000 x 15.34 |
 
 | figure | value | target | status |
 |---|---|---|---|
-| loaded sense delay, worst corner | 433.8 ps (ss_hot) | at most 200 ps | missed |
-| offset sigma at fs_hot, 40 samples, seeds 12001 to 12040 | 6.47 mV (mean 0.15 mV) | at most 8.5 mV | met |
-| input share of the offset variance, least | 0.69 (fs_hot) | at least 2/3 | met |
-| kickback, worst corner | 416.0 mV (ff_cold) | printed | |
+| loaded sense delay, worst corner | 439.2 ps (ss_hot) | at most 200 ps | missed |
+| offset sigma at fs_hot, 200 samples, seeds 12001 to 12200 | 7.57 mV (mean -0.12 mV) | at most 8.5 mV | met |
+| input share of the offset variance, least | 0.73 (fs_hot) | at least 2/3 | met |
+| kickback, worst corner | 499.0 mV (ff_cold) | printed | |
 | gates from the latch to DOUT | 2 | at most 2 | met |
 | area estimate on the 10.72 um pitch | 318.4 um2 (29.70 um high) | 10.72 um wide | met |
 | gate area | 12.79 um2 | | |
@@ -243,43 +243,121 @@ Each candidate has three tables: its sizes, its figures at each corner, and each
 | keeper pmos | 0.15 | 0.26 | 1 |
 | neutral pmos | 2.83 | 0.13 | 1 |
 
-| corner | plain delay (ps) | loaded delay (ps) | ratio | kickback (mV) | nominal offset (mV) | estimate (mV) | input share |
-|---|---|---|---|---|---|---|---|
-| tt | 217.3 | 337.0 | 1.55 | 503.8 | 0.05 | 7.09 | 0.54 |
-| ss_hot | 282.2 | 445.2 | 1.58 | 468.1 | 2.78 | 6.99 | 0.56 |
-| ff_cold | 175.9 | 271.2 | 1.54 | 528.8 | -0.44 | 7.07 | 0.55 |
-| sf_cold | 229.8 | 347.7 | 1.51 | 481.4 | -0.24 | 6.72 | 0.61 |
-| fs_hot | 220.9 | 351.5 | 1.59 | 519.8 | 1.71 | 7.78 | 0.45 |
+| corner | plain delay (ps) | loaded delay (ps) | ratio | kickback (mV) | nominal offset (mV) | held low, held high (mV) | estimate (mV) | input share |
+|---|---|---|---|---|---|---|---|---|
+| tt | 233.6 | 353.1 | 1.51 | 574.5 | -0.05 | -0.73, 0.63 | 5.67 | 0.86 |
+| ss_hot | 297.6 | 460.8 | 1.55 | 540.0 | 0.03 | 0.15, -0.09 | 5.71 | 0.84 |
+| ff_cold | 190.4 | 285.7 | 1.50 | 606.0 | -0.05 | -0.83, 0.73 | 5.66 | 0.86 |
+| sf_cold | 255.6 | 370.5 | 1.45 | 542.0 | -0.05 | -0.63, 0.54 | 5.54 | 0.89 |
+| fs_hot | 229.3 | 360.9 | 1.57 | 594.6 | -0.08 | -0.34, 0.17 | 5.88 | 0.80 |
 
 | corner | input | latch nmos | latch pmos | reset | stage reset | inverter | driver pmos | driver nmos | neutral | keeper |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.996 x 5.24 | 1.211 x 3.88 | 0.098 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.029 x 9.87 | 0.020 x 4.93 | 0.000 x 11.98 | 0.010 x 5.76 | 0.000 x 15.34 |
-| ss_hot | 0.996 x 5.24 | 1.172 x 3.88 | 0.107 x 8.68 | 0.010 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 | 0.010 x 4.93 | 0.000 x 11.98 | 0.010 x 5.76 | 0.000 x 15.34 |
-| ff_cold | 0.996 x 5.24 | 1.211 x 3.88 | 0.088 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 | 0.010 x 4.93 | 0.010 x 11.98 | 0.010 x 5.76 | 0.000 x 15.34 |
-| sf_cold | 0.996 x 5.24 | 1.074 x 3.88 | 0.068 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 | 0.010 x 4.93 | 0.010 x 11.98 | 0.000 x 5.76 | 0.000 x 15.34 |
-| fs_hot | 0.996 x 5.24 | 1.436 x 3.88 | 0.166 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.029 x 9.87 | 0.020 x 4.93 | 0.000 x 11.98 | 0.010 x 5.76 | 0.000 x 15.34 |
+| tt | 1.001 x 5.24 | 0.498 x 3.88 | 0.107 x 8.68 | 0.005 x 9.70 | 0.005 x 9.70 | 0.014 x 9.87 | 0.009 x 4.93 | 0.005 x 11.98 | 0.005 x 5.76 | 0.000 x 15.34 |
+| ss_hot | 1.001 x 5.24 | 0.518 x 3.88 | 0.117 x 8.68 | 0.005 x 9.70 | 0.005 x 9.70 | 0.014 x 9.87 | 0.005 x 4.93 | 0.000 x 11.98 | 0.000 x 5.76 | 0.000 x 15.34 |
+| ff_cold | 1.001 x 5.24 | 0.483 x 3.88 | 0.112 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 | 0.010 x 4.93 | 0.000 x 11.98 | 0.005 x 5.76 | 0.000 x 15.34 |
+| sf_cold | 0.996 x 5.24 | 0.430 x 3.88 | 0.093 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.010 x 9.87 | 0.000 x 4.93 | 0.005 x 11.98 | 0.000 x 5.76 | 0.005 x 15.34 |
+| fs_hot | 1.001 x 5.24 | 0.601 x 3.88 | 0.142 x 8.68 | 0.000 x 9.70 | 0.000 x 9.70 | 0.020 x 9.87 | 0.010 x 4.93 | 0.005 x 11.98 | 0.005 x 5.76 | 0.000 x 15.34 |
 
 | figure | value | target | status |
 |---|---|---|---|
-| loaded sense delay, worst corner | 445.2 ps (ss_hot) | at most 200 ps | missed |
-| offset sigma at fs_hot, 40 samples, seeds 12001 to 12040 | 6.66 mV (mean -0.24 mV) | at most 8.5 mV | met |
-| input share of the offset variance, least | 0.45 (fs_hot) | at least 2/3 | missed |
-| kickback, worst corner | 528.8 mV (ff_cold) | printed | |
+| loaded sense delay, worst corner | 460.8 ps (ss_hot) | at most 200 ps | missed |
+| offset sigma at fs_hot, 200 samples, seeds 12001 to 12200 | 5.59 mV (mean 0.41 mV) | at most 8.5 mV | met |
+| input share of the offset variance, least | 0.80 (fs_hot) | at least 2/3 | met |
+| kickback, worst corner | 606.0 mV (ff_cold) | printed | |
 | gates from the latch to DOUT | 2 | at most 2 | met |
 | area estimate on the 10.72 um pitch | 303.6 um2 (28.32 um high) | 10.72 um wide | met |
 | gate area | 11.80 um2 | | |
 
+### Offset at every corner
+
+`python3 -m samsize.model.amplifier --every-corner --samples 200 --workers 3` on commit ba607dc, once for each candidate, runs 200 whole-amplifier samples at every corner on seeds 12001 to 12200, the nominal thresholds with DOUT held low and held high, and the estimate at every corner. A sample whose trial leaves DOUT between the levels counts against its corner and is left out of the sigma. The target is a sigma of at most 8.5 mV at every corner, and the estimate must lie within 15 % of the samples' sigma at tt and fs_hot.
+
+#### Double-tail latch
+
+| corner | sigma (mV) | mean (mV) | mean half gap (mV) | estimate (mV) | estimate over sigma | samples not decided | every sample decided, sigma at most 8.5 mV |
+|---|---|---|---|---|---|---|---|
+| tt | 7.25 | -0.11 | 0.14 | 6.87 | 0.947 | 0 | met |
+| ss_hot | 7.32 | -0.09 | 0.07 | 6.91 | 0.943 | 0 | met |
+| ff_cold | 7.26 | -0.11 | 0.16 | 6.82 | 0.939 | 0 | met |
+| sf_cold | 7.12 | -0.11 | 0.13 | 6.76 | 0.949 | 0 | met |
+| fs_hot | 7.57 | -0.12 | 0.06 | 7.07 | 0.935 | 0 | met |
+
+| corner | held low (mV) | held high (mV) | high less low (mV) | within 2 mV, 1 mV apart |
+|---|---|---|---|---|
+| tt | -0.15 | 0.18 | 0.33 | met |
+| ss_hot | -0.05 | 0.09 | 0.14 | met |
+| ff_cold | -0.15 | 0.18 | 0.33 | met |
+| sf_cold | -0.15 | 0.09 | 0.23 | met |
+| fs_hot | -0.05 | 0.09 | 0.14 | met |
+
+| corner | estimate over sigma | within 15 % |
+|---|---|---|
+| tt | 0.947 | met |
+| fs_hot | 0.935 | met |
+
+#### StrongARM latch
+
+| corner | sigma (mV) | mean (mV) | mean half gap (mV) | estimate (mV) | estimate over sigma | samples not decided | every sample decided, sigma at most 8.5 mV |
+|---|---|---|---|---|---|---|---|
+| tt | 5.45 | 0.34 | 0.64 | 5.67 | 1.042 | 0 | met |
+| ss_hot | 5.50 | 0.43 | 0.16 | 5.71 | 1.039 | 0 | met |
+| ff_cold | 5.43 | 0.36 | 0.80 | 5.66 | 1.043 | 1 | missed |
+| sf_cold | 5.34 | 0.34 | 0.60 | 5.54 | 1.038 | 0 | met |
+| fs_hot | 5.59 | 0.41 | 0.27 | 5.88 | 1.052 | 0 | met |
+
+| corner | held low (mV) | held high (mV) | high less low (mV) | within 2 mV, 1 mV apart |
+|---|---|---|---|---|
+| tt | -0.73 | 0.63 | 1.36 | missed |
+| ss_hot | 0.15 | -0.09 | -0.23 | met |
+| ff_cold | -0.83 | 0.73 | 1.56 | missed |
+| sf_cold | -0.63 | 0.54 | 1.17 | missed |
+| fs_hot | -0.34 | 0.17 | 0.52 | met |
+
+Samples that did not decide, left out of the sigma:
+
+- ff_cold, seed 12200: DOUT held high: undecided, DOUT at 1.000 V after the trial at -4.799 mV
+
+| corner | estimate over sigma | within 15 % |
+|---|---|---|
+| tt | 1.042 | met |
+| fs_hot | 1.052 | met |
+
+The double-tail candidate meets the sigma target at every corner with 7.12 to 7.57 mV, every one of its 1000 samples decides, its two nominal thresholds lie within 0.18 mV of zero and 0.33 mV of each other, and its estimate reads 5 to 7 % under the samples. The StrongARM candidate has the lower sigma, 5.34 to 5.59 mV, and its estimate reads 4 to 5 % over, but one of its samples at ff_cold left DOUT at 1.000 V, between the levels, 520 ps after SAE fell, in the trial 1.5 mV above its threshold held low with which the search held high begins. Its latch outputs reset when SAE falls, so a decision that is not complete by then is left to the weak keeper. Its thresholds held low and held high lie 1.17 to 1.56 mV apart at tt, ff_cold and sf_cold, more than the 1 mV of design review A1's test: the value that DOUT holds moves its threshold by up to 0.83 mV each way, towards reading the opposite value.
+
+### One factor by hand
+
+For the double-tail candidate the intermediate pair's factor is redone by hand for its first stage. The input stage turns an input difference into a difference of its outputs of gm/Id times the fall of those outputs before the latch is released. The release is where an intermediate device sinks less current than its side's share of the latch tail's (`templates/benches/release.sp.j2`), and gm/Id is taken with the stage's outputs at VDD and at that level. That gives 1 / (gm/Id fall) = 0.19 to 0.23, half of what the offset bench finds. The bench's data lines float once their switches open, and each falling stage output pulls its own line down through the input device's gate-drain capacitance Cgd, so the difference that reaches the gates is the input less Cgd / C times the outputs' difference, C being the line's 9.8 fF load plus the cell's own input by AC. The factor by hand is then 1 / (gm/Id fall) + Cgd / C. `python3 -m samsize.model.amplifier --hand-check --candidates double_tail --workers 2` on commit d14584d:
+
+| corner | gm/Id, outputs at VDD and at release (1/V) | fall to release (V) | Cgd over line (fF) | factor by hand | factor simulated | simulated over hand | within 30 % |
+|---|---|---|---|---|---|---|---|
+| tt | 11.03 and 11.36 | 0.454 | 4.98 / 18.67 = 0.267 | 0.461 to 0.466 | 0.410 | 0.89 | met |
+| fs_hot | 9.71 and 8.54 | 0.519 | 4.98 / 18.67 = 0.267 | 0.465 to 0.492 | 0.454 | 0.95 | met |
+
+The simulated factor lies 5 to 11 % under the hand value, within 30 %, so a factor-of-2 error in the referral would show. Without the kickback term it would lie 2.1 times over. The effect is that of design review A7: on loaded data lines the input stage's gain up to the release is about half what ideal sources give.
+
 ### Choice
 
-The double-tail latch is chosen. It meets the offset target with a 40-sample sigma of 6.47 mV at fs_hot (7.80 mV on the confirmation seeds), its input pair carries 69 to 93 % of the offset variance at every corner, and its nominal offset stays within 0.15 mV at every corner with DOUT held low. The StrongARM latch is faster on the plain schematic (282.2 against 312.8 ps at ss_hot) but no faster with the wiring load (445.2 against 433.8 ps), because the wiring slows it by a factor of 1.51 to 1.59 against 1.38 to 1.39. Its latch NMOS pair is referred with a factor of 1.07 to 1.44, so the input pair carries only 45 to 61 % of the variance and the half-width fault would not move the offset as the plan requires. It also leans 2.78 mV towards the held value at ss_hot, over the project's 2 mV row, and kicks the data lines by up to 529 mV, against 416 mV for the double-tail latch.
+The double-tail latch stays the choice. With the drawn cell's wiring it is the faster of the two at every corner (274.9 to 439.2 ps against 285.7 to 460.8 ps), because the wiring slows it by 1.38 to 1.40 against 1.45 to 1.57. It kicks the data lines by at most 499.0 mV against 606.0 mV, every one of its samples decides, and its thresholds held low and held high agree within 0.33 mV. The StrongARM latch is faster on the plain schematic at ss_hot (297.6 against 316.4 ps), has the lower offset sigma (5.34 to 5.59 against 7.12 to 7.57 mV) and the smaller area estimate (303.6 against 318.4 um2). Both meet the offset and input-share targets, so the StrongARM's lower sigma buys margin on a target that the double-tail latch also meets, while its undecided sample, its held-value lean and its kickback count against it.
 
 | target | limit | double-tail latch | StrongARM latch |
 |---|---|---|---|
-| loaded sense delay, every corner | at most 200 ps | missed, 433.8 ps (ss_hot) | missed, 445.2 ps (ss_hot) |
-| offset sigma, worst corner | at most 8.5 mV | met, 6.47 mV at fs_hot (40 samples) | met, 6.66 mV at fs_hot (40 samples) |
-| input share, every corner | at least 2/3 | met, 0.69 (fs_hot) | missed, 0.45 (fs_hot) |
-| kickback, worst corner | printed | 416.0 mV (ff_cold) | 528.8 mV (ff_cold) |
+| loaded sense delay, every corner | at most 200 ps | missed, 439.2 ps (ss_hot) | missed, 460.8 ps (ss_hot) |
+| plain sense delay and ratio | reported | 198.8 to 316.4 ps, 1.38 to 1.40 | 190.4 to 297.6 ps, 1.45 to 1.57 |
+| offset sigma, 200 samples, every corner | at most 8.5 mV | met, 7.12 to 7.57 mV (fs_hot) | 5.34 to 5.59 mV (fs_hot), one sample undecided at ff_cold |
+| input share, every corner | at least 2/3 | met, 0.73 (fs_hot) | met, 0.80 (fs_hot) |
+| nominal thresholds held low and high | within 2 mV, 1 mV apart | met, 0.33 mV apart at most | within 2 mV, 1.56 mV apart (ff_cold) |
+| estimate over 200-sample sigma at tt and fs_hot | within 15 % | met, 0.935 to 0.947 | met, 1.042 to 1.052 |
+| kickback, worst corner | printed | 499.0 mV (ff_cold) | 606.0 mV (ff_cold) |
 | gates from the latch to DOUT | at most 2 | 2 | 2 |
 | width | 10.72 um | every piece fits one row | every piece fits one row |
+| area estimate | reported | 318.4 um2 | 303.6 um2 |
 
-The sense delay is missed by both candidates, by a factor of 2.2 for the double-tail latch. Its input stage takes half of the delay, because the tail that keeps the input stage's gain high enough for the offset discharges DIN and DIP slowly. At ss_hot with the wiring, DIN reaches half supply 211 ps after SAE, OUTN 296 ps, NN 372 ps and DOUT 425 ps after it, and on the other read OUTP takes 306 ps and the falling DOUT 434 ps (`PYTHONPATH=. python3 runs/amplifier_nodes.py double_tail ss_hot loaded`). A stronger tail shortens the first step and lowers the gain, so the intermediate and latch PMOS pairs are referred more strongly. The fastest double-tail trials of the searches took 350.0 ps with the input pair at half of the variance (trial 37 of `double_tail 60 15`, estimate 8.36 mV) and 355.9 ps with 0.43 of it (trial 12 of `double_tail 60 17 7.0`, estimate 9.01 mV). The fastest StrongARM trial took 270.1 ps with an estimate of 14.64 mV and an input share of 0.11 (trial 4 of `strongarm 40 16 7.6`). The wiring of the drawn cell adds a factor of 1.38 to 1.39 on the schematic delay, and every stage after the input stage drives 9 to 14 fF of it. A cell drawn on the 10.72 um pitch is expected to carry less wiring than the 23.53 um cell it was extracted from, which the next issue will measure.
+### Targets for the next issue
+
+The next issue draws the double-tail candidate and proves these after R and C extraction. Their state on the schematic:
+
+- Sense delay at most 200 ps at every corner after extraction, with its schematic delay and their ratio: missed. The best figure is 198.8 to 316.4 ps on the schematic and 274.9 to 439.2 ps with the drawn cell's wiring, worst at ss_hot. The trade-off that holds it is the input stage's tail: the offset needs the stage's gain, which needs a low current density, and its tail discharges DIN and DIP slowly. At ss_hot with the wiring DIN reaches half supply 215 ps after SAE, the tail node alone taking 50 ps, OUTN 300 ps, NN 376 ps and DOUT 429 ps, and on the other read OUTP 311 ps and the falling DOUT 439 ps (`PYTHONPATH=. python3 runs/amplifier_nodes.py double_tail ss_hot loaded` on commit 059e243). The fastest double-tail trials of the searches, on the benches before the fix, took 350.0 and 355.9 ps with the input pair at half or less of the variance. A cell drawn on the 10.72 um pitch is expected to carry less wiring than the 23.53 um cell whose wiring loads this study.
+- Offset sigma at most 8.5 mV from 200 samples at every corner on the schematic, on seeds other than signoff's: met, 7.12 to 7.57 mV.
+- The input pair carrying at least two thirds of the offset variance at every corner: met, 0.73 to 0.80. Halving its width doubles its share's variance, so the sigma would rise by a factor of the square root of one plus the share, 1.31 to 1.34.
+- Kickback, printed with its worst corner: 499.0 mV at ff_cold on the 9.8 fF floating lines of the sense-delay bench.
