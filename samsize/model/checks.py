@@ -78,15 +78,71 @@ def compare_slice(sizes_path, build=None, corners=CORNERS):
     return rows
 
 
+DECISION_GOAL = 0.10
+READ_DECISION = ["access_0", "access_1", "wl_to_sae_0", "wl_to_sae_1", "bl_diff_mv"]
+
+
+def inside_read_ps(found):
+    """The amplifier's decision inside the read bench, SAE at 50 % to DOUT at 50 %, the slower of the two reads:
+    each read's access less its own time from WL to SAE, both measured from WL at 50 %."""
+    times = []
+    for data in (0, 1):
+        access, sae = found.get(f"access_{data}"), found.get(f"wl_to_sae_{data}")
+        if not all(isinstance(value, float) and 0 < value < 1e-6 for value in (access, sae)) or access <= sae:
+            raise sim.SimError(f"read of {data}: access {access!r} s and WL to SAE {sae!r} s give no decision time")
+        times.append((access - sae) * 1e12)
+    return max(times)
+
+
+def decision_met(inside, alone):
+    """The sense-delay bench's decision within 10 % of the decision inside the read bench."""
+    if not all(isinstance(value, float) and value > 0 for value in (inside, alone)):
+        raise sim.SimError(f"decision times {inside!r} and {alone!r} ps are not both positive")
+    return abs(alone / inside - 1) <= DECISION_GOAL
+
+
+def compare_decision(sizes_path, folder=None, corners=CORNERS):
+    """The sense-delay bench's decision at the read bench's own differential at SAE, against the decision inside
+    the read bench, at the sizes of the design file (design review A5): [(corner, input mV, inside, alone)]."""
+    sized = sizes.load(sizes_path)
+    folder = Path(project.folder(folder, RUNS, "decision"))
+    values = netlist.context(sized)
+    netlist.write_cells(values, folder / "cells")
+    read = netlist.bench("read", values, folder)
+    rows = []
+    for corner in corners:
+        at = sim.as_corner(corner)
+        found = sim.run(read, folder / "read" / at.name, at, figures=READ_DECISION)
+        inside = inside_read_ps(found)
+        swing_mv = found["bl_diff_mv"]
+        if not swing_mv > 0:
+            raise sim.SimError(f"read bench at {at.name}: differential at SAE {swing_mv} mV")
+        deck = netlist.Deck("benches/sa_delay.sp.j2", netlist.context(sized, swing_v=swing_mv / 1000),
+                            folder / "cells")
+        alone = sim.run(deck, folder / "sa_delay" / at.name, at, figures=["sense_delay_ps"])["sense_delay_ps"]
+        rows.append((at.name, swing_mv, inside, alone))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m samsize.model.checks",
                                      description="Hand model against the transient swing bench at tt and ss_hot.")
     parser.add_argument("--sizes", help="sizes file (default: design/sizes.toml of the project)")
     parser.add_argument("--slice", action="store_true",
                         help="compare with the read and write benches of the slice instead of the swing bench")
+    parser.add_argument("--decision", action="store_true",
+                        help="the sense-delay bench's decision against the one inside the read bench at its input")
     args = parser.parse_args(argv)
     args.sizes = args.sizes or project.path("design", "sizes.toml")
     try:
+        if args.decision:
+            print("| corner | differential at SAE in the read bench (mV) | decision inside the read bench (ps) | "
+                  "sense-delay bench at that input (ps) | bench over read | within 10 % |")
+            print("|---|---|---|---|---|---|")
+            for corner, swing_mv, inside, alone in compare_decision(args.sizes):
+                print(f"| {corner} | {swing_mv:.1f} | {inside:.1f} | {alone:.1f} | {alone / inside:.3f} | "
+                      f"{'met' if decision_met(inside, alone) else 'missed'} |")
+            return 0
         rows = compare_slice(args.sizes) if args.slice else compare(args.sizes)
     except (sim.SimError, sizes.SizesError, swing.SwingError, hand.ModelError) as error:
         print(f"checks: {error}", file=sys.stderr)

@@ -1,7 +1,7 @@
-* sa_delay: sense delay and kickback of the sense amplifier with 100 mV on loaded data lines
+* sa_delay: sense delay and kickback of the sense amplifier with 100 mV, or the caller's swing_v, on loaded data lines
 
 {{ run.header("sense_amp") }}
-.param swing=0.1
+.param swing={{ swing_v | default(0.1) }}
 * the data-line load less the amplifier's own input, which the cell brings
 .param dataline={{ sizes.load.dataline_ff }}f
 
