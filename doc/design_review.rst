@@ -253,7 +253,7 @@ Findings from the review of the amplifier redesign
      - The sense-delay bench loaded each data line with the hand model's whole budget, which already counts the amplifier's input gates, and the amplifier cell brings them again.
      - medium
      - Each data line carries the budget at its worst corner less the amplifier's own input capacitance, measured by AC on the amplifier cell (9.8 fF from 14.52 fF less 4.81 fF at ss_hot). The sizes file says so in its source text. The offset bench uses the same load.
-     - ``tests/test_amplifier_input.py`` compares the AC input capacitance with the kit's gate capacitance per um and checks that both benches carry the sizes file's load. The candidates are run on the same load; the double-tail candidate's own input is 8.87 fF by AC, which its cell brings. The comparison of the sense-delay bench's decision with the decision inside the read bench at the same input has not been run yet.
+     - ``tests/test_amplifier_input.py`` compares the AC input capacitance with the kit's gate capacitance per um and checks that both benches carry the sizes file's load. The candidates are run on the same load; the double-tail candidate's own input is 8.87 fF by AC, which its cell brings. ``python3 -m samsize.model.checks --decision`` sets the sense-delay bench, at the read bench's own differential at SAE, beside the decision inside the read bench for the signed-off cell: 369.2 against 365.5 ps at tt (209.7 mV) and 512.0 against 473.3 ps at ss_hot (82.5 mV), within 1.0 and 8.2 %, inside the 10 % of the review's test (runs/sense_amp.md). ``tests/test_decision.py`` checks the reading and the goal.
    * - A6
      - The drawn double-tail cell is asymmetric outside its input pair, and after extraction it needs DL about 20 mV above DLB to read a 1 whatever it holds, which a sigma row cannot see.
      - high

@@ -88,6 +88,15 @@ At tt the simulated factor lies inside the hand bracket, and the gain it implies
 
 With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`--schematic --samples 0`). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22 and stay in `signoff/pending` until the next issue replaces the cell (design review A6).
 
+The sense-delay bench carries on each data line the hand model's budget less the cell's own input (design review A5). `python3 -m samsize.model.checks --decision` on commit 4a4cf44 runs the slice's read bench on the schematic and then the sense-delay bench at the differential that the read bench had at SAE, and sets the two decisions, SAE at 50 % to DOUT at 50 %, side by side (the read bench's is the slower read's access less its own time from WL to SAE):
+
+| corner | differential at SAE in the read bench (mV) | decision inside the read bench (ps) | sense-delay bench at that input (ps) | bench over read | within 10 % |
+|---|---|---|---|---|---|
+| tt | 209.7 | 365.5 | 369.2 | 1.010 | met |
+| ss_hot | 82.5 | 473.3 | 512.0 | 1.082 | met |
+
+The bench agrees with the decision inside the read within the review's 10 % at both corners. It reads 8 % slow at ss_hot, where the read bench's lines go on developing through the mux after SAE while the bench's lines float.
+
 The cell is 23.53 x 16.02 um and is clean in drc and lvs. `make guard-ring` prints `guard_ring: PASS largest gap 0.000 um`, and with the guard_ring_gap fault it prints FAIL with a gap of 7.960 um, which the fault entry catches.
 
 The sa_pair_half_width fault is not caught. With the pair at half width the row gives 8.67 to 9.80 mV with capacitance only and 8.66 to 9.89 mV with R and C, 0.1 to 0.2 mV under the limit at fs_hot, as the hand model's 7.8 to 9.2 mV foretold. It is listed in `signoff/pending`.
