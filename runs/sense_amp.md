@@ -95,7 +95,7 @@ The sense-delay bench carries on each data line the hand model's budget less the
 | tt | 209.7 | 365.5 | 369.2 | 1.010 | met |
 | ss_hot | 82.5 | 473.3 | 512.0 | 1.082 | met |
 
-The bench agrees with the decision inside the read within the review's 10 % at both corners. It reads 8 % slow at ss_hot, where the read bench's lines go on developing through the mux after SAE while the bench's lines float.
+The bench agrees with the decision inside the read within the review's 10 % at both corners. It reads 8 % slow at ss_hot. The read bench's lines go on developing through the mux after SAE while the bench's lines float, which would account for a difference of that sense; the cause was not traced further.
 
 The cell is 23.53 x 16.02 um and is clean in drc and lvs. `make guard-ring` prints `guard_ring: PASS largest gap 0.000 um`, and with the guard_ring_gap fault it prints FAIL with a gap of 7.960 um, which the fault entry catches.
 
