@@ -1,6 +1,3 @@
-"""The amplifier study's every-corner offset, slice, hand-factor and budget parts: limits just past and just
-inside, and missing or garbled figures."""
-
 import math
 from pathlib import Path
 

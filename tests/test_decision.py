@@ -1,6 +1,3 @@
-"""The sense-delay bench's decision against the decision inside the read bench (design review A5): the decision
-time read from the read bench's figures, the 10 % goal, and garbled figures."""
-
 import math
 
 import pytest
