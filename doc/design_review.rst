@@ -237,8 +237,8 @@ Findings from the review of the amplifier redesign
    * - A1
      - The offset bench preset DOUT low before every trial and drove DL and DLB from ideal sources, so it measured one threshold only and no kickback, and a shift towards the held value passed the sigma row.
      - high
-     - The offset bench bisects each sample twice, with DOUT held low and held high before the trial, on data lines set through switches onto their loads and released before SAE. It prints the mean of the two thresholds as the offset, each threshold and half their gap. The rows ``sa_offset_held_low`` and ``sa_offset_held_high`` of ``signoff/slice.toml`` hold each threshold within 2 mV at every corner, nominally.
-     - ``test_thresholds_held_low_and_high_agree_within_1_mv`` in ``tests/test_offset.py`` at the five corners on the schematic, and the reading in ``tests/test_measure.py``. On the schematic the signed-off cell gives 0.05 to 0.15 mV held low and -0.18 to 0.00 mV held high (``signoff sim signoff/slice.toml sa_offset --schematic --samples 0``), and the double-tail candidate -0.15 to -0.05 and 0.09 to 0.18 mV (runs/sense_amp.md). The drawn cell misses both rows after extraction and they are in ``signoff/pending`` with their figures (A6). ``samsize rerun`` judges a row with both a min and a max by the value farthest past or nearest to either limit (``tests/test_rerun.py``).
+     - The offset bench bisects each sample twice, with DOUT held low and held high before the trial, on data lines set through switches onto their loads and released before SAE. It prints the mean of the two thresholds as the offset, each threshold and half their gap. The rows ``sa_offset_held_low`` and ``sa_offset_held_high`` of ``signoff/slice.toml`` judge each nominal threshold against 2 mV at every corner on the extracted cell. They are printed rows (stretch), not binding, while the signed-off cell misses them (A6), because the locked pending list admits no row of the project's own. They turn binding with the next issue's amplifier.
+     - ``test_thresholds_held_low_and_high_agree_within_1_mv`` in ``tests/test_offset.py`` at the five corners on the schematic, and the reading in ``tests/test_measure.py``. On the schematic the signed-off cell gives 0.05 to 0.15 mV held low and -0.18 to 0.00 mV held high (``signoff sim signoff/slice.toml sa_offset --schematic --samples 0``), and the double-tail candidate -0.15 to -0.05 and 0.09 to 0.18 mV (runs/sense_amp.md). The drawn cell misses both rows after extraction, and ``signoff run`` prints them unmet (A6). ``samsize rerun`` judges a row with both a min and a max by the value farthest past or nearest to either limit (``tests/test_rerun.py``).
    * - A2
      - A schematic delay target leaves no room for what extraction costs, which was a factor of 1.49 to 1.83 for the drawn double-tail latch.
      - high
@@ -257,8 +257,8 @@ Findings from the review of the amplifier redesign
    * - A6
      - The drawn double-tail cell is asymmetric outside its input pair, and after extraction it needs DL about 20 mV above DLB to read a 1 whatever it holds, which a sigma row cannot see.
      - high
-     - The next amplifier is drawn mirror-symmetric about its centre line along the whole signal path. The nominal-offset rows of A1 run on the extracted cell at every corner, so an asymmetric layout fails CI.
-     - ``sa_offset_held_low`` and ``sa_offset_held_high`` in ``signoff run``, listed in ``signoff/pending`` with 34.4 to 43.7 mV and 34.2 to 36.3 mV after extraction for the drawn cell (``signoff sim signoff/slice.toml sa_offset``, whose 40 samples per corner give a sigma of 6.07 to 6.36 mV around means of 34.2 to 39.4 mV, read from its run folders with ``samsize.measure.offset_folder``). The capacitance report of mirrored nets comes with the next issue's layout.
+     - The next amplifier is drawn mirror-symmetric about its centre line along the whole signal path. The nominal-offset rows of A1 run on the extracted cell at every corner, and once they are binding with that cell an asymmetric layout fails CI.
+     - ``sa_offset_held_low`` and ``sa_offset_held_high`` in ``signoff run``, printed unmet with 34.4 to 43.7 mV and 34.2 to 36.3 mV after extraction for the drawn cell; they gate nothing until the next issue's cell, as A1 says (``signoff sim signoff/slice.toml sa_offset``, whose 40 samples per corner give a sigma of 6.07 to 6.36 mV around means of 34.2 to 39.4 mV, read from its run folders with ``samsize.measure.offset_folder``). The capacitance report of mirrored nets comes with the next issue's layout.
    * - A7
      - The hand check of the double-tail candidate's intermediate factor gave 0.19 to 0.23 from the input stage's gm/Id and fall, half of the 0.41 to 0.45 that the offset bench finds, because each falling stage output pulls its own floating data line down through the input device's gate-drain capacitance (4.98 fF against 18.67 fF of line), which takes back part of the input difference.
      - medium

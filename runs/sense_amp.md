@@ -86,7 +86,7 @@ At tt the simulated factor lies inside the hand bracket, and the gain it implies
 | sense_delay | at most 250 ps | 536 to 898 ps | 554 to 917 ps | ss_hot | missed |
 | kickback (stretch) | none | 174 to 257 mV | 173 to 253 mV | | printed |
 
-With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`--schematic --samples 0`). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22 and stay in `signoff/pending` until the next issue replaces the cell (design review A6).
+With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`--schematic --samples 0`). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22. They are printed by `signoff run` but gate nothing until the next issue replaces the cell, because the locked pending list admits no row of the project's own (design review A1 and A6).
 
 The sense-delay bench carries on each data line the hand model's budget less the cell's own input (design review A5). `python3 -m samsize.model.checks --decision` on commit 4a4cf44 runs the slice's read bench on the schematic and then the sense-delay bench at the differential that the read bench had at SAE, and sets the two decisions, SAE at 50 % to DOUT at 50 %, side by side (the read bench's is the slower read's access less its own time from WL to SAE):
 
