@@ -59,7 +59,7 @@ Findings on the slice plan
      - A pair at 0.62 um2 gives 7.0 mV, and halving its width gives 9.9 mV, under the limit, so the half-width fault is not caught while the clean sigma is under about 7.1 mV.
      - medium
      - The hand model gives the half-width sigma beside the clean one. A fault that is still not caught stays listed, and the design is never weakened to catch it.
-     - The hand model gives 7.8 to 9.2 mV for the half-width pair beside 5.8 to 7.9 mV for the clean one (runs/sense_amp.md). The ``sa_pair_half_width`` fault of ``signoff/slice.toml`` records whether the row catches it. ``samsize rerun`` gives both sigmas on the same seeds, 12.42 mV for the half-width pair beside 10.75 mV for the clean one at fs_hot on the schematic (runs/rerun-design.md).
+     - The hand model gives 7.8 to 9.2 mV for the half-width pair beside 5.8 to 7.9 mV for the clean one (runs/sense_amp.md). The ``sa_pair_half_width`` fault of ``signoff/slice.toml`` records whether the row catches it. ``samsize rerun`` gives both sigmas on the same seeds, 12.42 mV for the half-width pair beside 10.75 mV for the clean one at fs_hot on the schematic (runs/rerun-design.md). On the offset bench of A1 the extracted cell gives 8.02 to 8.89 mV with the half-width pair against 6.07 to 6.36 mV clean, so the fault is still not caught and stays listed.
    * - R10
      - With the pull-down at the pass-gate width, the read SNM at fs_hot was 114.5 mV in the plan's trial, 5.5 mV under the limit, and every other corner passed.
      - medium
