@@ -25,23 +25,28 @@ def gate_ff(gate, kind, width_um, length_um=0.13):
     return gate[kind] * width_um * length_um / 0.13
 
 
-def sense_ps(sizes, gate, junction, drive, vdd):
+def decision_ps(amplifier, gate, junction, drive, vdd, output_ff):
     """Double-tail decision at a large input: the input stage's tail current, split over both sides, pulls the
     first-stage outputs from VDD to half supply, and the latch tail then lifts one latch output from VSS to half
-    supply.
+    supply. output_ff is what the latch output drives besides the latch itself.
 
     gate and junction are fF per um of width by kind; drive is saturated uA per um by kind."""
-    amplifier = sizes["sense_amp"]
     first_ff = (gate_ff(gate, "nmos", amplifier["intermediate_w"], amplifier["intermediate_l"])
                 + junction["nmos"] * amplifier["input_w"] + junction["pmos"] * amplifier["reset_w"])
     first = charge_time_ps(first_ff, vdd / 2, drive["nmos"] * amplifier["tail_w"] / 2)
-    output_ff = (gate_ff(gate, "nmos", amplifier["latch_nmos_w"], amplifier["latch_nmos_l"])
-                 + gate_ff(gate, "pmos", amplifier["latch_pmos_w"], amplifier["latch_pmos_l"])
-                 + junction["nmos"] * (amplifier["latch_nmos_w"] + amplifier["intermediate_w"])
-                 + junction["pmos"] * amplifier["latch_pmos_w"]
-                 + gate["nmos"] * amplifier["buffer_nmos_w"] + gate["pmos"] * amplifier["buffer_pmos_w"])
-    latch = charge_time_ps(output_ff, vdd / 2, drive["pmos"] * amplifier["latch_tail_w"] / 2)
+    latch_ff = (gate_ff(gate, "nmos", amplifier["latch_nmos_w"], amplifier["latch_nmos_l"])
+                + gate_ff(gate, "pmos", amplifier["latch_pmos_w"], amplifier["latch_pmos_l"])
+                + junction["nmos"] * (amplifier["latch_nmos_w"] + amplifier["intermediate_w"])
+                + junction["pmos"] * amplifier["latch_pmos_w"] + output_ff)
+    latch = charge_time_ps(latch_ff, vdd / 2, drive["pmos"] * amplifier["latch_tail_w"] / 2)
     return first + latch
+
+
+def sense_ps(sizes, gate, junction, drive, vdd):
+    """Decision of the signed-off cell, whose latch output drives one buffer inverter."""
+    amplifier = sizes["sense_amp"]
+    buffer_ff = gate["nmos"] * amplifier["buffer_nmos_w"] + gate["pmos"] * amplifier["buffer_pmos_w"]
+    return decision_ps(amplifier, gate, junction, drive, vdd, buffer_ff)
 
 
 def stage_ps(load_ff, drive_ua, vdd):
@@ -79,22 +84,12 @@ def short_drive_ua(drive, kind, width_um, length_um):
 
 
 def double_tail_sense_ps(sizes, gate, junction, drive, vdd, section="double_tail"):
-    """Decision of a double-tail candidate at a large input: half of the input tail's current pulls each
-    first-stage output from VDD to half supply, then half of the latch tail's current lifts one latch output from
-    VSS to half supply. That output carries the other side's latch gates, its inverter and the pull-down driver
-    of the opposite output."""
+    """Decision of a double-tail candidate, whose latch output drives its inverter and the pull-down driver of the
+    opposite output."""
     amplifier = sizes[section]
-    first_ff = (gate_ff(gate, "nmos", amplifier["intermediate_w"], amplifier["intermediate_l"])
-                + junction["nmos"] * amplifier["input_w"] + junction["pmos"] * amplifier["reset_w"])
-    first = charge_time_ps(first_ff, vdd / 2, drive["nmos"] * amplifier["tail_w"] / 2)
-    output_ff = (gate_ff(gate, "nmos", amplifier["latch_nmos_w"], amplifier["latch_nmos_l"])
-                 + gate_ff(gate, "pmos", amplifier["latch_pmos_w"], amplifier["latch_pmos_l"])
-                 + junction["nmos"] * (amplifier["latch_nmos_w"] + amplifier["intermediate_w"])
-                 + junction["pmos"] * amplifier["latch_pmos_w"]
-                 + gate_pair_ff(gate, amplifier, "inverter")
+    output_ff = (gate_pair_ff(gate, amplifier, "inverter")
                  + gate_ff(gate, "nmos", amplifier["driver_nmos_w"], amplifier["driver_nmos_l"]))
-    latch = charge_time_ps(output_ff, vdd / 2, drive["pmos"] * amplifier["latch_tail_w"] / 2)
-    return first + latch
+    return decision_ps(amplifier, gate, junction, drive, vdd, output_ff)
 
 
 def driver_output_ps(sizes, gate, junction, drive, vdd, section="double_tail"):
