@@ -471,12 +471,12 @@ def every_corner(name, samples=200, corners=None, folder=None, workers=None, siz
     base = project.folder(folder, RUNS) / name / "every_corner"
     seeds = range(FIRST_SEED, FIRST_SEED + samples)
 
-    jobs = [lambda at=at: offset.offset_figures(sized, at, base / "nominal" / at.name, amplifier=found.amplifier)
-            for at in corners]
-    nominal = dict(zip((at.name for at in corners), sim.parallel(jobs, workers)))
-    estimates = {estimate.corner: estimate.sigma_mv
+    # the estimate's own nominal run gives both thresholds
+    estimates = {estimate.corner: estimate
                  for estimate in offset.estimates(sized, corners, offset.coefficients(), base / "estimate", workers,
                                                   found.amplifier)}
+    nominal = {corner: {"offset_mv": estimate.nominal_mv, "offset_low_mv": estimate.held_mv[0],
+                        "offset_high_mv": estimate.held_mv[1]} for corner, estimate in estimates.items()}
 
     runs = [(at, seed) for at in corners for seed in seeds]
     results = sim.parallel([lambda at=at, seed=seed: sample_figures(
@@ -489,7 +489,7 @@ def every_corner(name, samples=200, corners=None, folder=None, workers=None, siz
         failures = [(seed, values) for seed, values in mine if isinstance(values, str)]
         if len(decided) >= 2:
             sim.check_spread([values["offset_mv"] for values in decided], f"offset samples at {at.name}")
-        found_corners.append(CornerOffset(at.name, nominal[at.name], decided, estimates[at.name], failures))
+        found_corners.append(CornerOffset(at.name, nominal[at.name], decided, estimates[at.name].sigma_mv, failures))
     return found, seeds, found_corners
 
 
