@@ -382,13 +382,14 @@ def test_drawn_squares_are_the_figures_and_touch_both_curves(mode):
         assert np.argmin(on_q_forced) != np.argmin(on_qb_forced)
 
 
-# the search held high starts from 3 mV around the threshold held low
+# the search held high starts from 24 mV around the threshold held low
 
 def near_rows(offset_v, around_v, held="high"):
-    return search_rows(offset_v, halvings=5, low=around_v - 0.0015, high=around_v + 0.0015, held=held)
+    return search_rows(offset_v, halvings=8, low=around_v - 0.012, high=around_v + 0.012, held=held)
 
 
-@pytest.mark.parametrize("low_v, high_v", [(0.0123, 0.0128), (0.0128, 0.0123), (-0.0217, -0.0231)])
+@pytest.mark.parametrize("low_v, high_v", [(0.0123, 0.0128), (0.0128, 0.0123), (-0.0217, -0.0231), (0.0350, 0.0461),
+                                            (0.0461, 0.0350)])
 def test_near_search_held_high_finds_its_threshold(tmp_path, low_v, high_v):
     searches = {"low": search_rows(low_v), "high": near_rows(high_v, around_v=low_v)}
     (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
@@ -398,8 +399,8 @@ def test_near_search_held_high_finds_its_threshold(tmp_path, low_v, high_v):
 
 
 def test_probe_outside_the_near_range_is_left_out(tmp_path):
-    # thresholds 1.6 mV apart: the near range misses, and the full search finds the flip
-    low_v, high_v = 0.0050, 0.0066
+    # thresholds 12.1 mV apart: the near range misses, and the full search finds the flip
+    low_v, high_v = 0.0050, 0.0171
     probe = near_rows(high_v, around_v=low_v)[:2]
     assert probe[0][2] < 0.6 and probe[1][2] < 0.6
     searches = {"low": search_rows(low_v), "probe": probe, "high": search_rows(high_v, held="high")}
@@ -408,7 +409,7 @@ def test_probe_outside_the_near_range_is_left_out(tmp_path):
 
 
 def test_near_search_that_misses_without_a_probe_fails(tmp_path):
-    searches = {"low": search_rows(0.0050), "high": near_rows(0.0066, around_v=0.0050)}
+    searches = {"low": search_rows(0.0050), "high": near_rows(0.0171, around_v=0.0050)}
     (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
     with pytest.raises(MeasureError, match="DOUT held high: DOUT never flips in its range"):
         measure.offset_folder(tmp_path)
@@ -419,8 +420,8 @@ def test_near_search_that_misses_without_a_probe_fails(tmp_path):
     (("low", "high", "probe"), "a probe trial stands outside the two searches"),
 ])
 def test_probe_out_of_place_fails(tmp_path, order, message):
-    rows = {"low": search_rows(0.0050), "probe": near_rows(0.0066, around_v=0.0050)[:2],
-            "high": search_rows(0.0066, held="high")}
+    rows = {"low": search_rows(0.0050), "probe": near_rows(0.0171, around_v=0.0050)[:2],
+            "high": search_rows(0.0171, held="high")}
     (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines({held: rows[held] for held in order})) + "\n")
     with pytest.raises(MeasureError, match=message):
         measure.offset_folder(tmp_path)
@@ -428,8 +429,8 @@ def test_probe_out_of_place_fails(tmp_path, order, message):
 
 @pytest.mark.parametrize("count", [1, 3])
 def test_probe_of_other_than_two_trials_fails(tmp_path, count):
-    probe = (near_rows(0.0066, around_v=0.0050)[:2] * 2)[:count]
-    searches = {"low": search_rows(0.0050), "probe": probe, "high": search_rows(0.0066, held="high")}
+    probe = (near_rows(0.0171, around_v=0.0050)[:2] * 2)[:count]
+    searches = {"low": search_rows(0.0050), "probe": probe, "high": search_rows(0.0171, held="high")}
     (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
     with pytest.raises(MeasureError, match=f"{count} probe trials, where a probe has two"):
         measure.offset_folder(tmp_path)

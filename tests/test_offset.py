@@ -89,17 +89,18 @@ def test_thresholds_held_low_and_high_agree_within_1_mv(held_thresholds, corner)
     assert abs(low - high) <= 1.0
 
 
-def test_thresholds_far_apart_fall_back_to_the_full_search(tmp_path):
-    """A stand-in cell whose DL gate sees 5 mV per volt of DOUT leans 6 mV towards the held value, so the search
-    held high misses its near range and searches the full one."""
+@pytest.mark.parametrize("lean, probes", [(0.009, 0), (0.011, 2)])
+def test_thresholds_far_apart_fall_back_to_the_full_search(tmp_path, lean, probes):
+    """A stand-in cell whose DL gate sees a share of DOUT leans that share of the supply towards the held value:
+    10.8 mV stays inside the search held high's near range, and 13.2 mV misses it, so the full range is searched."""
     cells = offset.write_cell(SIZED, tmp_path / "deck")
     text = (cells / "sense_amp.spice").read_text().replace(".subckt sense_amp ", ".subckt sense_amp_inner ")
     (cells / "sense_amp.spice").write_text(
-        text + ".subckt sense_amp DL DLB SAE DOUT VDD VSS\nblean DL_LEANED DL v = 0.005 * v(DOUT)\n"
+        text + f".subckt sense_amp DL DLB SAE DOUT VDD VSS\nblean DL_LEANED DL v = {lean} * v(DOUT)\n"
         "xinner DL_LEANED DLB SAE DOUT VDD VSS sense_amp_inner\n.ends sense_amp\n")
     deck = netlist.Deck("benches/sa_offset.sp.j2", netlist.context(sizes=SIZED), cells)
     sim.run(deck, tmp_path / "run", "tt")
     trials = (tmp_path / "run" / measure.OFFSET_TRIALS).read_text()
-    assert [line.split()[0] for line in trials.splitlines()].count("probe") == 2
+    assert [line.split()[0] for line in trials.splitlines()].count("probe") == probes
     found = measure.offset_folder(tmp_path / "run")
-    assert found["offset_high_mv"] - found["offset_low_mv"] == pytest.approx(-6.0, abs=0.5)
+    assert found["offset_high_mv"] - found["offset_low_mv"] == pytest.approx(-lean * 1200, abs=0.5)

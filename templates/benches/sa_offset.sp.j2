@@ -39,11 +39,11 @@ cload dout 0 10f
 * search range in uV, which keeps the six digits that ngspice prints, and count of halvings: 200 mV over
 * 2^11 leaves an interval under 0.1 mV
 let full_halvings = 11
-* the search with DOUT held high starts from 3 mV around the threshold held low, which 2^5 halvings bring under
-* 0.1 mV; where the two thresholds lie farther apart, its end trials are written as a probe and the full range
-* is searched
-let near_halvings = 5
-let near_uv = 1500
+* the search with DOUT held high starts from 24 mV around the threshold held low, which 2^8 halvings bring under
+* 0.1 mV, wide enough for the thresholds of the extracted cell, up to 12 mV apart; where they lie farther apart,
+* its end trials are written as a probe and the full range is searched
+let near_halvings = 8
+let near_uv = 12000
 let supply = @vsupply[dc]
 let half = supply / 2
 echo "supply_v $&supply" > sa_offset_trials.txt

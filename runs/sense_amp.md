@@ -86,7 +86,9 @@ At tt the simulated factor lies inside the hand bracket, and the gain it implies
 | sense_delay | at most 250 ps | 536 to 898 ps | 554 to 917 ps | ss_hot | missed |
 | kickback (stretch) | none | 174 to 257 mV | 173 to 253 mV | | printed |
 
-With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`--schematic --samples 0`). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22. They are printed by `signoff run` but gate nothing until the next issue replaces the cell, because the locked pending list admits no row of the project's own (design review A1 and A6).
+With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`--schematic --samples 0`). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22.
+
+The thresholds of the extracted cell lie up to about 12 mV apart (ss_hot), so the search held high, which then began 1.5 mV either side of the threshold held low, fell back to the full range at tt, ss_hot and fs_hot, and a sample took 28 trials. The search now begins 12 mV either side, which its 8 halvings bring under 0.1 mV, and the same ss_hot sample takes 23 trials and 9.1 s against 11.0 s on one core. Its thresholds agree within the 0.1 mV of the search (31.83 against 31.88 mV held high, 38.82 mV held low both times). The runs of this report were made before the change. A cell whose thresholds lie closer together pays 3 trials more per sample than with the narrow start. They are printed by `signoff run` but gate nothing until the next issue replaces the cell, because the locked pending list admits no row of the project's own (design review A1 and A6).
 
 The sense-delay bench carries on each data line the hand model's budget less the cell's own input (design review A5). `python3 -m samsize.model.checks --decision` on commit 4a4cf44 runs the slice's read bench on the schematic and then the sense-delay bench at the differential that the read bench had at SAE, and sets the two decisions, SAE at 50 % to DOUT at 50 %, side by side (the read bench's is the slower read's access less its own time from WL to SAE):
 
@@ -332,7 +334,7 @@ Samples that did not decide, left out of the sigma:
 | tt | 1.042 | met |
 | fs_hot | 1.052 | met |
 
-The double-tail candidate meets the sigma target at every corner with 7.12 to 7.57 mV, every one of its 1000 samples decides, its two nominal thresholds lie within 0.18 mV of zero and 0.33 mV of each other, and its estimate reads 5 to 7 % under the samples. The StrongARM candidate has the lower sigma, 5.34 to 5.59 mV, and its estimate reads 4 to 5 % over, but one of its samples at ff_cold left DOUT at 1.000 V, between the levels, 520 ps after SAE fell, in the trial 1.5 mV above its threshold held low with which the search held high begins. Its latch outputs reset when SAE falls, so a decision that is not complete by then is left to the weak keeper. Its thresholds held low and held high lie 1.17 to 1.56 mV apart at tt, ff_cold and sf_cold, more than the 1 mV of design review A1's test: the value that DOUT holds moves its threshold by up to 0.83 mV each way, towards reading the opposite value.
+The double-tail candidate meets the sigma target at every corner with 7.12 to 7.57 mV, every one of its 1000 samples decides, its two nominal thresholds lie within 0.18 mV of zero and 0.33 mV of each other, and its estimate reads 5 to 7 % under the samples. The StrongARM candidate has the lower sigma, 5.34 to 5.59 mV, and its estimate reads 4 to 5 % over, but one of its samples at ff_cold left DOUT at 1.000 V, between the levels, 520 ps after SAE fell, in the trial 1.5 mV above its threshold held low with which the search held high began in that run. Its latch outputs reset when SAE falls, so a decision that is not complete by then is left to the weak keeper. Its thresholds held low and held high lie 1.17 to 1.56 mV apart at tt, ff_cold and sf_cold, more than the 1 mV of design review A1's test: the value that DOUT holds moves its threshold by up to 0.83 mV each way, towards reading the opposite value.
 
 ### One factor by hand
 
