@@ -387,12 +387,14 @@ def tile_node_ff(path, probe, corner, folder=None, levels=None, nodesets=None):
     return sim.run(deck, run / at.name, at, figures=[probe.lower()])[probe.lower()]
 
 
-def amplifier_input_ff(path, corner, folder=None):
+def amplifier_input_ff(path, corner, folder=None, high_node="holdb", low_node="hold"):
     """Total small-signal capacitance in fF of DL of a sense_amp netlist, devices and wiring, at its operating
-    point between reads: SAE low, DL and DLB at VDD, the output latch holding DOUT low."""
+    point between reads: SAE low, DL and DLB at VDD, the output latch holding DOUT low. The output latch's inner
+    nodes are named for its start (a candidate has only DOUTB, given as high_node with low_node None)."""
     at = sim.as_corner(corner)
     levels = {"DL": "{vdd}", "DLB": "{vdd}", "SAE": "0", "DOUT": "0", "VDD": "{vdd}", "VSS": "0"}
-    return tile_node_ff(path, "DL", at, folder, levels, {"hold": 0, "holdb": at.vdd})
+    nodesets = {high_node: at.vdd, **({low_node: 0} if low_node else {})}
+    return tile_node_ff(path, "DL", at, folder, levels, nodesets)
 
 
 def amplifier_cell(sizes, folder=None):

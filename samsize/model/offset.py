@@ -155,17 +155,15 @@ def coefficients():
     return {kind: pelgrom.fit(kind) for kind in ("nmos", "pmos")}
 
 
-def monte_carlo(sized, corner, seeds, folder=None, workers=None, amplifier=SIGNED_OFF, figures=False):
-    """Offsets in mV of whole-amplifier mismatch samples, one process and seed each. With figures, each sample's
-    whole set of offset figures is returned instead of its offset."""
+def monte_carlo(sized, corner, seeds, folder=None, workers=None, amplifier=SIGNED_OFF):
+    """Offsets in mV of whole-amplifier mismatch samples, one process and seed each."""
     at = sim.as_corner(corner)
     base = project.folder(folder, RUNS, "monte_carlo") / at.name
-    jobs = [lambda seed=seed: offset_figures(sized, at, base / f"sample_{seed}", seed=seed, amplifier=amplifier)
+    jobs = [lambda seed=seed: offset_mv(sized, at, base / f"sample_{seed}", seed=seed, amplifier=amplifier)
             for seed in seeds]
-    found = sim.parallel(jobs, workers)
-    values = [sample["offset_mv"] for sample in found]
+    values = sim.parallel(jobs, workers)
     sim.check_spread(values, f"offset samples in {base}")
-    return found if figures else values
+    return values
 
 
 @dataclass
@@ -186,10 +184,9 @@ def amplifier_input_ff(sized, at, folder, amplifier):
     """Small-signal capacitance in fF of DL of a candidate cell between reads (SAE low, DL and DLB at VDD, DOUT
     held low), by AC on its schematic."""
     cells = write_cell(sized, Path(folder) / "input", amplifier)
-    levels = {"DL": "{vdd}", "DLB": "{vdd}", "SAE": "0", "DOUT": "0", "VDD": "{vdd}", "VSS": "0"}
     try:
-        return capacitance.tile_node_ff(cells / "sense_amp.spice", "DL", at, Path(folder) / "input" / "run",
-                                        levels, {"doutb": at.vdd})
+        return capacitance.amplifier_input_ff(cells / "sense_amp.spice", at, Path(folder) / "input" / "run",
+                                              "doutb", None)
     except capacitance.CapacitanceError as error:
         raise OffsetError(str(error)) from None
 
