@@ -103,7 +103,7 @@ The cell is 23.53 x 16.02 um and is clean in drc and lvs. `make guard-ring` prin
 
 The sa_pair_half_width fault is not caught. With the pair at half width the row gives 8.67 to 9.80 mV with capacitance only and 8.66 to 9.89 mV with R and C, 0.1 to 0.2 mV under the limit at fs_hot, as the hand model's 7.8 to 9.2 mV foretold. On the offset bench of design review A1 it gives 8.02 to 8.89 mV, against 6.07 to 6.36 mV for the clean cell (`signoff run signoff/slice.toml --only faults` on commit 059e243). It is listed in `signoff/pending`.
 
-The sense delay is 2 to 3.6 times its limit, and the extracted cell is 1.4 to 1.9 times slower than its schematic (373 to 484 ps). At tt the input stage takes about 250 ps to release the latch, the latch output crosses half supply about 300 ps after SAE, and the buffer, both NAND gates and the output inverter take about 100 ps each in the extracted cell. Three routes were tried and recorded above: StrongARM sizes (fast ones miss the offset by a factor of 2, matched ones take 380 to 560 ps on the schematic), double-tail sizes for speed (stronger tails and smaller intermediate devices raise the estimate to 12 to 23 mV with no gain in delay), and larger output gates (no gain). The row stays unmet. A more compact layout with shorter tracks, and an output path without the buffer stage, are the routes not yet tried.
+The sense delay is 2 to 3.6 times its limit, and the extracted cell is 1.4 to 1.9 times slower than its schematic (373 to 484 ps). With the sizes file's data-line load of 9.8 fF in place of 14.6 fF (design review A5) the row gives 560 to 928 ps, worst at ss_hot (CI on commit 004e736). At tt the input stage takes about 250 ps to release the latch, the latch output crosses half supply about 300 ps after SAE, and the buffer, both NAND gates and the output inverter take about 100 ps each in the extracted cell. Three routes were tried and recorded above: StrongARM sizes (fast ones miss the offset by a factor of 2, matched ones take 380 to 560 ps on the schematic), double-tail sizes for speed (stronger tails and smaller intermediate devices raise the estimate to 12 to 23 mV with no gain in delay), and larger output gates (no gain). The row stays unmet. A more compact layout with shorter tracks, and an output path without the buffer stage, are the routes not yet tried.
 
 ## Topology study
 
