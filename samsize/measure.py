@@ -3,7 +3,7 @@
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -190,18 +190,43 @@ OFFSET_RESOLUTION_V = 1e-4
 OFFSET_RESOLVING_V = 1e-3
 OFFSET_TRIALS = "sa_offset_trials.txt"
 HELD = ("low", "high")
-PROBE = "probe"
+TRIAL_HEADER = ["held", "vdiff_uv", "preset_dout_v", "dout_v"]
+
+
+@dataclass
+class Search:
+    """One held value's search as the bench wrote it: its start window in V, its trials as (input difference in
+    V, DOUT before the trial, DOUT after it), the windows it widened to, the trial count it wrote and the end
+    that it gave up on, if any."""
+    held: str
+    window: tuple
+    trials: list = field(default_factory=list)
+    widened: list = field(default_factory=list)
+    count: int | None = None
+    unbracketed: float | None = None
+
+
+def _numbers(path, number, words, count):
+    if len(words) != count:
+        raise MeasureError(f"{path}:{number}: expected {count} numbers after {words[0]!r}, found {len(words) - 1}")
+    try:
+        values = [float(word) for word in words[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: not a row of numbers: {' '.join(words)[:60]}") from None
+    if not all(map(math.isfinite, values)):
+        raise MeasureError(f"{path}:{number}: a value is not finite")
+    return values
 
 
 def read_trials(path):
-    """Supply and, for DOUT held low and held high before each trial, the (input difference, DOUT before the
-    trial, DOUT after it) rows of an offset search, in V. The file gives the input difference in uV."""
+    """Supply and the searches of an offset search file, DOUT held low and then held high. The file gives
+    input differences in uV: a window line opens each search, trial lines follow with widened lines among
+    them, and a trials line with the search's count closes it, or an unbracketed line ends the file."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if (len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "supply_v"
-            or lines[1] != ["held", "vdiff_uv", "preset_dout_v", "dout_v"]):
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "supply_v" or lines[1] != TRIAL_HEADER:
         raise MeasureError(f"{path}: not an offset search (no supply and header lines)")
     try:
         supply = float(lines[0][1])
@@ -211,71 +236,125 @@ def read_trials(path):
         raise MeasureError(f"{path}: supply {supply!r} V is not positive")
 
     searches = {}
-    for number, line in enumerate(lines[2:], 3):
-        if len(line) != 4:
-            raise MeasureError(f"{path}:{number}: expected a held value and three numbers, found {len(line)} words")
-        held = line[0]
-        if held not in (*HELD, PROBE):
-            raise MeasureError(f"{path}:{number}: held value {held!r} is neither low nor high")
-        if held in searches and held != list(searches)[-1]:
-            raise MeasureError(f"{path}:{number}: the trials with DOUT held {held} are split")
-        # the two end trials of an abandoned narrow search with DOUT held high lie between the two searches
-        if held == PROBE and list(searches) != ["low"] and list(searches) != ["low", PROBE]:
-            raise MeasureError(f"{path}:{number}: a probe trial stands outside the two searches")
-        if held == "high" and PROBE in searches and len(searches[PROBE]) != 2:
-            raise MeasureError(f"{path}:{number}: {len(searches[PROBE])} probe trials, where a probe has two")
-        try:
-            vdiff, preset, dout = (float(word) for word in line[1:])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers: {' '.join(line)[:60]}") from None
-        if not all(map(math.isfinite, (vdiff, preset, dout))):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
-        searches.setdefault(held, []).append((vdiff * 1e-6, preset, dout))
+    search = None
+    for number, words in enumerate(lines[2:], 3):
+        kind = words[0]
+        held = words[1] if len(words) > 1 else None
+        if kind in ("window", "widened", "trials", "unbracketed"):
+            if held not in HELD:
+                raise MeasureError(f"{path}:{number}: held value {held!r} is neither low nor high")
+            values = _numbers(path, number, words[1:], {"window": 3, "widened": 3, "trials": 2,
+                                                         "unbracketed": 2}[kind])
+        elif kind in HELD:
+            held = kind
+            values = _numbers(path, number, words, 4)
+        else:
+            raise MeasureError(f"{path}:{number}: unknown line {' '.join(words)[:60]!r}")
+
+        if kind == "window":
+            expected = HELD[len(searches)] if len(searches) < len(HELD) else None
+            if search is not None and search.count is None:
+                raise MeasureError(f"{path}:{number}: a window opens before the search held {search.held} closed")
+            if held != expected:
+                raise MeasureError(f"{path}:{number}: a window held {held} where the search held "
+                                   f"{expected or 'nothing'} comes next")
+            low, high = (value * 1e-6 for value in values)
+            if not low < high:
+                raise MeasureError(f"{path}:{number}: the window runs from {values[0]:g} to {values[1]:g} uV")
+            search = searches[held] = Search(held, (low, high))
+            continue
+        if search is None or search.held != held:
+            raise MeasureError(f"{path}:{number}: a line held {held} outside its search")
+        if search.count is not None or search.unbracketed is not None:
+            raise MeasureError(f"{path}:{number}: a line after the search held {held} closed")
+        if kind in HELD:
+            vdiff, preset, dout = values
+            search.trials.append((vdiff * 1e-6, preset, dout))
+        elif kind == "widened":
+            search.widened.append((len(search.trials), values[0] * 1e-6, values[1] * 1e-6))
+        elif kind == "trials":
+            if values[0] != int(values[0]) or values[0] < 0:
+                raise MeasureError(f"{path}:{number}: trial count {values[0]:g} is not a count")
+            search.count = int(values[0])
+        else:
+            search.unbracketed = values[0] * 1e-6
     for held in HELD:
+        if held in searches and searches[held].unbracketed is not None:
+            raise MeasureError(f"{path}: the search held {held} never flips inside "
+                               f"{abs(searches[held].unbracketed) * 1e3:.1f} mV of zero")
         if held not in searches:
-            raise MeasureError(f"{path}: no trials with DOUT held {held}")
+            raise MeasureError(f"{path}: no search with DOUT held {held}")
+        if searches[held].count is None:
+            raise MeasureError(f"{path}: the search held {held} has no trial count")
     return supply, searches
 
 
-def offset_from_trials(supply, rows, resolution_v=OFFSET_RESOLUTION_V, where="offset search", held="low"):
-    """Input offset in V from a bisection: the first two trials bracket the search range, every later one sits
-    at the middle of the bracket left so far, and DOUT must be held at the held value before each trial."""
+def offset_from_search(supply, search, resolution_v=OFFSET_RESOLUTION_V, where="offset search"):
+    """Input offset in V from one held value's search, replayed from its trials: each trial lies strictly inside
+    the bracket that the earlier trials prove, or is an end of the window not tried yet, an end that misses
+    widens the window on its side, and the last bracket is no wider than the resolution with both ends tried.
+    DOUT must be at the held value before each trial."""
+    held = search.held
     if held not in HELD:
         raise MeasureError(f"{where}: held value {held!r} is neither low nor high")
     where = f"{where}, DOUT held {held}"
-    if len(rows) < 3:
-        raise MeasureError(f"{where}: {len(rows)} trials, too few for a search")
-    for vdiff, preset, dout in rows:
+    if search.count != len(search.trials):
+        raise MeasureError(f"{where}: {len(search.trials)} trials written, where the search counts {search.count}")
+    for vdiff, preset, _ in search.trials:
         if (preset > supply / 10) if held == "low" else (preset < supply * 9 / 10):
             raise MeasureError(f"{where}: DOUT is at {preset:.3f} V before the trial at {vdiff * 1e3:.3f} mV, "
                                f"not held {held}")
-    # a trial close to the flip may still be resolving and is taken at half supply; the two ends of the range
-    # must be decided outright, and so must every trial farther from the flip than OFFSET_RESOLVING_V
-    for vdiff, _, dout in rows[:2]:
-        if supply / 10 < dout < supply * 9 / 10:
-            raise MeasureError(f"{where}: undecided, DOUT at {dout:.3f} V after the trial at {vdiff * 1e3:.3f} mV")
-    (low, _, low_dout), (high, _, high_dout) = rows[0], rows[1]
-    if not low < high:
-        raise MeasureError(f"{where}: the range runs from {low} to {high} V")
-    if low_dout > supply / 2:
-        raise MeasureError(f"{where}: DOUT flips already at {low * 1e3:.1f} mV, the bottom of the range")
-    if high_dout < supply / 2:
-        raise MeasureError(f"{where}: DOUT never flips in its range, up to {high * 1e3:.1f} mV")
-    for vdiff, _, dout in rows[2:]:
-        middle = (low + high) / 2
-        # the bench prints six digits of a trial in uV
-        if abs(vdiff - middle) > 1e-5 * abs(middle) + 1e-9:
-            raise MeasureError(f"{where}: trial at {vdiff * 1e3:.4f} mV is not at the middle of "
-                               f"{low * 1e3:.4f} to {high * 1e3:.4f} mV")
-        if dout > supply / 2:
-            high = vdiff
+
+    # the bench prints six digits of a trial in uV
+    def same(a, b):
+        return abs(a - b) <= 1e-5 * max(abs(a), abs(b)) + 1e-10
+
+    low, high = search.window
+    low_tried = high_tried = False
+    widened = list(search.widened)
+    for index, (vdiff, _, dout) in enumerate(search.trials):
+        above = dout > supply / 2
+        if same(vdiff, low) and not low_tried:
+            side = "low"
+        elif same(vdiff, high) and not high_tried:
+            side = "high"
+        elif low < vdiff < high and not same(vdiff, low) and not same(vdiff, high):
+            side = None
         else:
-            low = vdiff
-    if high - low > resolution_v * (1 + 1e-9):
+            raise MeasureError(f"{where}: the trial at {vdiff * 1e3:.4f} mV is already proved by the bracket "
+                               f"{low * 1e3:.4f} to {high * 1e3:.4f} mV")
+        grows = widened and widened[0][0] == index + 1
+        missed = (side == "low" and above) or (side == "high" and not above)
+        if missed != bool(grows):
+            raise MeasureError(f"{where}: the window end at {vdiff * 1e3:.4f} mV "
+                               + ("misses the flip and the window does not widen" if missed
+                                  else "is not an end that missed, yet the window widens"))
+        if missed:
+            _, new_low, new_high = widened.pop(0)
+            if side == "low" and not (same(new_high, vdiff) and new_low < vdiff):
+                raise MeasureError(f"{where}: the window widens to {new_low * 1e3:.4f} to {new_high * 1e3:.4f} mV "
+                                   f"below a missed end at {vdiff * 1e3:.4f} mV")
+            if side == "high" and not (same(new_low, vdiff) and new_high > vdiff):
+                raise MeasureError(f"{where}: the window widens to {new_low * 1e3:.4f} to {new_high * 1e3:.4f} mV "
+                                   f"above a missed end at {vdiff * 1e3:.4f} mV")
+            low, high = new_low, new_high
+            low_tried, high_tried = side == "high", side == "low"
+        elif above:
+            high, high_tried = vdiff, True
+        else:
+            low, low_tried = vdiff, True
+    if widened:
+        raise MeasureError(f"{where}: the window widens without an end trial that missed")
+    if not (low_tried and high_tried):
+        raise MeasureError(f"{where}: the search stops with the window end at "
+                           f"{(high if not high_tried else low) * 1e3:.4f} mV never tried")
+    if high - low > resolution_v * (1 + 1e-6):
         raise MeasureError(f"{where}: the search stops at {(high - low) * 1e3:.4f} mV, wider than "
                            f"{resolution_v * 1e3:g} mV")
+
+    # a trial close to the flip may still be resolving and is taken at half supply
     flip = (low + high) / 2
-    for vdiff, _, dout in rows[2:]:
+    for vdiff, _, dout in search.trials:
         if supply / 10 < dout < supply * 9 / 10 and abs(vdiff - flip) > OFFSET_RESOLVING_V * (1 + 1e-9):
             raise MeasureError(f"{where}: undecided, DOUT at {dout:.3f} V after the trial at {vdiff * 1e3:.3f} mV, "
                                f"{abs(vdiff - flip) * 1e3:.3f} mV from the flip at {flip * 1e3:.3f} mV")
@@ -290,10 +369,15 @@ def offset_thresholds(low_v, high_v):
 
 
 def offset_folder(folder):
+    """The offset figures of a run, with the sample's trial count over both searches and the number of times its
+    windows widened."""
     path = Path(folder) / OFFSET_TRIALS
     supply, searches = read_trials(path)
-    found = {held: offset_from_trials(supply, searches[held], where=str(path), held=held) for held in HELD}
-    return offset_thresholds(found["low"], found["high"])
+    found = {held: offset_from_search(supply, searches[held], where=str(path)) for held in HELD}
+    figures = offset_thresholds(found["low"], found["high"])
+    figures["trials"] = sum(searches[held].count for held in HELD)
+    figures["widened"] = sum(len(searches[held].widened) for held in HELD)
+    return figures
 
 
 SENSES = ("max", "min")

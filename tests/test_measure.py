@@ -143,140 +143,224 @@ def test_swapped_curves_give_the_same_smaller_lobe():
 
 # offset search
 
-def search_rows(offset_v, halvings=11, low=-0.1, high=0.1, supply=1.2, held="low"):
-    """Trials of a comparator that flips above offset_v, as the sa_offset bench writes them (six digits in uV),
-    with DOUT at the held value before each trial."""
+def search_lines(threshold_v, held="low", window=(-0.0512, 0.0512), supply=1.2, limit=0.1024, step_uv=100):
+    """One held value's search as the sa_offset bench writes it, for a comparator that flips above threshold_v:
+    bisection of the window on a 0.1 mV grid, an end tried only once the halvings close in on it, and a missed
+    end widening the window on its side by 6.4 mV and then twice the last growth."""
     def decide(vdiff):
-        return supply if vdiff > offset_v else 0.0
+        return supply if vdiff > threshold_v else 0.0
 
     preset = 0.0 if held == "low" else supply
-    rows = [(low, preset, decide(low)), (high, preset, decide(high))]
-    for _ in range(halvings):
-        trial = float(f"{(low + high) / 2 * 1e6:.6g}") * 1e-6
-        rows.append((trial, preset, decide(trial)))
-        if decide(trial) > supply / 2:
-            high = trial
+    low, high = (round(end * 1e6) for end in window)
+    low_tried = high_tried = False
+    growth = 6400
+    lines = [f"window {held} {low} {high}"]
+    count = 0
+    while True:
+        side = None
+        if high - low > step_uv:
+            trial = float(f"{(low + high) / 2:.6g}")
+        elif not low_tried:
+            trial, side = low, "low"
+        elif not high_tried:
+            trial, side = high, "high"
         else:
-            low = trial
-    return rows
+            break
+        dout = decide(trial * 1e-6)
+        lines.append(f"{held} {trial:.6g} {preset} {dout}")
+        count += 1
+        above = dout > supply / 2
+        if side is None:
+            if above:
+                high, high_tried = trial, True
+            else:
+                low, low_tried = trial, True
+        elif (side == "low") == above:
+            end = trial
+            if abs(end) > limit * 1e6:
+                lines.append(f"unbracketed {held} {end}")
+                return lines, None
+            if side == "low":
+                low, high, low_tried, high_tried = end - growth, end, False, True
+            else:
+                low, high, low_tried, high_tried = end, end + growth, True, False
+            growth *= 2
+            lines.append(f"widened {held} {low} {high}")
+        elif side == "low":
+            low_tried = True
+        else:
+            high_tried = True
+    lines.append(f"trials {held} {count}")
+    return lines, low * 1e-6
+
+
+def trial_file(low_v, high_v, supply="1.2", reach_high=0.0128):
+    low_lines, centre = search_lines(low_v)
+    high_lines, _ = search_lines(high_v, "high", (centre - reach_high, centre + reach_high))
+    return [f"supply_v {supply}", "held vdiff_uv preset_dout_v dout_v"] + low_lines + high_lines
+
+
+def write_trials(folder, low_v, high_v, supply="1.2"):
+    path = folder / measure.OFFSET_TRIALS
+    path.write_text("\n".join(trial_file(low_v, high_v, supply)) + "\n")
+    return path
+
+
+def one_search(lines, supply=1.2, **keywords):
+    path_lines = ["supply_v 1.2", "held vdiff_uv preset_dout_v dout_v"] + lines
+    held = lines[0].split()[1]
+    search = measure.Search(held, tuple(float(word) * 1e-6 for word in lines[0].split()[2:]))
+    for line in lines[1:]:
+        words = line.split()
+        if words[0] == held:
+            search.trials.append((float(words[1]) * 1e-6, float(words[2]), float(words[3])))
+        elif words[0] == "widened":
+            search.widened.append((len(search.trials), float(words[2]) * 1e-6, float(words[3]) * 1e-6))
+        elif words[0] == "trials":
+            search.count = int(words[2])
+    return measure.offset_from_search(supply, search, **keywords)
 
 
 @pytest.mark.parametrize("held", ["low", "high"])
-@pytest.mark.parametrize("offset_v", [0.0123456, -0.0431, 0.0, 0.0999])
-def test_offset_search_finds_the_flip(offset_v, held):
-    found = measure.offset_from_trials(1.2, search_rows(offset_v, held=held), held=held)
-    assert abs(found - offset_v) <= measure.OFFSET_RESOLUTION_V / 2 + 1e-9
+@pytest.mark.parametrize("threshold_v", [0.01234, -0.04315, 0.0, 0.05115, -0.05115, 0.03405])
+def test_offset_search_finds_the_flip(threshold_v, held):
+    lines, _ = search_lines(threshold_v, held)
+    assert not any(line.startswith("widened") for line in lines)
+    assert abs(one_search(lines) - threshold_v) <= measure.OFFSET_RESOLUTION_V / 2 + 1e-9
+
+
+@pytest.mark.parametrize("held", ["low", "high"])
+@pytest.mark.parametrize("threshold_v, widenings", [(0.05125, 1), (-0.05125, 1), (0.0577, 2), (-0.0999, 4),
+                                                     (0.1471, 4)])
+def test_offset_search_past_its_window_widens(threshold_v, widenings, held):
+    lines, _ = search_lines(threshold_v, held)
+    assert sum(line.startswith("widened") for line in lines) == widenings
+    assert abs(one_search(lines) - threshold_v) <= measure.OFFSET_RESOLUTION_V / 2 + 1e-9
+
+
+def test_offset_search_cost_of_a_centred_and_a_leaning_cell():
+    # ten halvings of the held-low window and eight of the held-high one, plus an end trial when the flip sits
+    # beside an end
+    assert len(trial_file(0.00015, -0.00025)) - 2 - 4 == 18
+    assert len(trial_file(0.04365, 0.03205)) - 2 - 4 == 18
 
 
 @pytest.mark.parametrize("held", ["low", "high"])
 def test_offset_search_just_past_its_resolution_fails(held):
-    # ten halvings of 200 mV leave 0.195 mV, eleven leave 0.098 mV
-    with pytest.raises(MeasureError, match="wider than 0.1 mV"):
-        measure.offset_from_trials(1.2, search_rows(0.01, halvings=10, held=held), held=held)
-    # a range of 204.8 mV halved eleven times ends exactly on 0.1 mV
-    rows = search_rows(0.01, low=-0.1024, high=0.1024, halvings=11, held=held)
-    assert measure.offset_from_trials(1.2, rows, held=held) == pytest.approx(0.01, abs=0.05e-3)
+    # a window of 51.2 mV on either side halves to exactly 0.1 mV, one of 51.3 mV to 0.1002 mV
+    lines, _ = search_lines(0.01005, held)
+    assert one_search(lines) == pytest.approx(0.01005, abs=1e-9)
     with pytest.raises(MeasureError, match="wider than 0.0999 mV"):
-        measure.offset_from_trials(1.2, rows, resolution_v=0.0999e-3, held=held)
+        one_search(lines, resolution_v=0.0999e-3)
+    wide, _ = search_lines(0.01005, held, window=(-0.0513, 0.0513), step_uv=100.3)
+    with pytest.raises(MeasureError, match="wider than 0.1 mV"):
+        one_search(wide)
 
 
-def test_offset_search_that_never_flips_fails():
-    with pytest.raises(MeasureError, match="never flips in its range"):
-        measure.offset_from_trials(1.2, search_rows(0.15))
-    with pytest.raises(MeasureError, match="flips already at -100.0 mV"):
-        measure.offset_from_trials(1.2, search_rows(-0.15))
+def test_offset_search_that_never_flips_fails(tmp_path):
+    for threshold_v in (0.15, -0.15):
+        lines, _ = search_lines(threshold_v)
+        assert lines[-1].startswith("unbracketed low")
+        path = tmp_path / measure.OFFSET_TRIALS
+        path.write_text("\n".join(["supply_v 1.2", "held vdiff_uv preset_dout_v dout_v"] + lines) + "\n")
+        with pytest.raises(MeasureError, match="held low never flips inside 14[67].[0-9] mV of zero"):
+            measure.offset_folder(tmp_path)
+
+
+def test_offset_search_spends_no_proved_trial():
+    lines, _ = search_lines(0.01)
+    # a repeat of the fourth trial, and a trial beyond the bracket, are both already proved
+    for extra in (lines[4], lines[4].replace(lines[4].split()[1], str(int(lines[4].split()[1]) + 3200))):
+        spent = lines[:5] + [extra] + lines[5:]
+        spent[-1] = f"trials low {int(lines[-1].split()[2]) + 1}"
+        with pytest.raises(MeasureError, match="already proved"):
+            one_search(spent)
+
+
+def test_offset_search_count_and_widening_must_match():
+    lines, _ = search_lines(0.0577)
+    with pytest.raises(MeasureError, match="where the search counts"):
+        one_search(lines[:-1] + ["trials low 99"])
+    without = [line for line in lines if not line.startswith("widened")]
+    with pytest.raises(MeasureError, match="misses the flip and the window does not widen"):
+        one_search(without)
+    plain, _ = search_lines(0.01)
+    spurious = plain[:4] + ["widened low -60000 -51200"] + plain[4:]
+    with pytest.raises(MeasureError, match="yet the window widens"):
+        one_search(spurious)
+    # the window end beside the flip is never tried
+    beside, _ = search_lines(0.05115)
+    untried = [line for line in beside if not line.startswith("low 51200 ")]
+    untried[-1] = f"trials low {int(beside[-1].split()[2]) - 1}"
+    with pytest.raises(MeasureError, match="never tried"):
+        one_search(untried)
 
 
 def test_offset_search_needs_a_held_and_decided_dout():
-    rows = search_rows(0.01)
-    vdiff, _, dout = rows[4]
+    lines, _ = search_lines(0.01)
+    words = lines[4].split()
     with pytest.raises(MeasureError, match="not held low"):
-        measure.offset_from_trials(1.2, rows[:4] + [(vdiff, 0.7, dout)] + rows[5:])
-    with pytest.raises(MeasureError, match="undecided"):
-        measure.offset_from_trials(1.2, [(rows[0][0], 0.0, 0.2)] + rows[1:])
-    with pytest.raises(MeasureError, match="undecided"):
-        measure.offset_from_trials(1.2, rows[:1] + [(rows[1][0], 0.0, 1.0)] + rows[2:])
+        one_search(lines[:4] + [f"low {words[1]} 0.7 {words[3]}"] + lines[5:])
     # a trial near the flip that is still resolving is taken at half supply, in both directions
-    for index in (-1, -2):
-        vdiff, _, dout = rows[index]
-        resolving = rows[:index] + [(vdiff, 0.0, 0.61 if dout > 0.6 else 0.59)] + rows[index:][1:]
-        assert measure.offset_from_trials(1.2, resolving) == measure.offset_from_trials(1.2, rows)
-
-
-@pytest.mark.parametrize("held", ["low", "high"])
-def test_resolving_trial_far_from_the_flip_fails(monkeypatch, held):
-    rows = search_rows(0.01, held=held)
-    flip = measure.offset_from_trials(1.2, rows, held=held)
-    index = 7
-    vdiff, preset, dout = rows[index]
-    distance = abs(vdiff - flip)
-    assert 0.5e-3 < distance < 2e-3
-    resolving = rows[:index] + [(vdiff, preset, 0.59 if dout < 0.6 else 0.61)] + rows[index + 1:]
-    monkeypatch.setattr(measure, "OFFSET_RESOLVING_V", distance * (1 + 1e-6))
-    assert measure.offset_from_trials(1.2, resolving, held=held) == flip
-    monkeypatch.setattr(measure, "OFFSET_RESOLVING_V", distance * (1 - 1e-6))
-    with pytest.raises(MeasureError, match="undecided, DOUT at 0.(590|610) V after the trial"):
-        measure.offset_from_trials(1.2, resolving, held=held)
+    flip = one_search(lines)
+    for index in (-2, -3):
+        words = lines[index].split()
+        dout = 0.61 if float(words[3]) > 0.6 else 0.59
+        resolving = lines[:index] + [f"low {words[1]} 0 {dout}"] + lines[index:][1:]
+        assert one_search(resolving) == flip
 
 
 def test_resolving_trial_limit_is_1_mv():
-    rows = search_rows(0.01)
-    flip = measure.offset_from_trials(1.2, rows)
-    for index, expected in ((7, True), (6, False)):
-        vdiff, preset, dout = rows[index]
-        resolving = rows[:index] + [(vdiff, preset, 0.59 if dout < 0.6 else 0.61)] + rows[index + 1:]
-        assert (abs(vdiff - flip) <= 1e-3) is expected
-        if expected:
-            assert measure.offset_from_trials(1.2, resolving) == flip
-        else:
-            with pytest.raises(MeasureError, match="mV from the flip"):
-                measure.offset_from_trials(1.2, resolving)
+    lines, _ = search_lines(0.01005)
+    flip = one_search(lines)
+    trials = [(index, line.split()) for index, line in enumerate(lines) if line.startswith("low ")]
+    near = [(index, words) for index, words in trials if abs(float(words[1]) * 1e-6 - flip) <= 1e-3]
+    far = [(index, words) for index, words in trials if abs(float(words[1]) * 1e-6 - flip) > 1e-3]
+    index, words = min(far, key=lambda item: abs(float(item[1][1]) * 1e-6 - flip))
+    assert abs(float(words[1]) * 1e-6 - flip) < 2e-3
+    resolving = lines[:index] + [f"low {words[1]} 0 {0.59 if float(words[3]) < 0.6 else 0.61}"] + lines[index + 1:]
+    with pytest.raises(MeasureError, match="mV from the flip"):
+        one_search(resolving)
+    index, words = max(near, key=lambda item: abs(float(item[1][1]) * 1e-6 - flip))
+    assert abs(float(words[1]) * 1e-6 - flip) > 0.4e-3
+    resolving = lines[:index] + [f"low {words[1]} 0 {0.59 if float(words[3]) < 0.6 else 0.61}"] + lines[index + 1:]
+    assert one_search(resolving) == flip
 
 
 def test_offset_search_held_high_needs_dout_high_before_each_trial():
-    rows = search_rows(0.01, held="high")
-    vdiff, _, dout = rows[4]
+    lines, _ = search_lines(0.01, "high")
+    words = lines[4].split()
     with pytest.raises(MeasureError, match="not held high"):
-        measure.offset_from_trials(1.2, rows[:4] + [(vdiff, 1.07, dout)] + rows[5:], held="high")
-    assert measure.offset_from_trials(1.2, rows[:4] + [(vdiff, 1.09, dout)] + rows[5:], held="high") == pytest.approx(
-        measure.offset_from_trials(1.2, rows, held="high"))
-    with pytest.raises(MeasureError, match="not held high"):
-        measure.offset_from_trials(1.2, search_rows(0.01), held="high")
+        one_search(lines[:4] + [f"high {words[1]} 1.07 {words[3]}"] + lines[5:])
+    assert one_search(lines[:4] + [f"high {words[1]} 1.09 {words[3]}"] + lines[5:]) == one_search(lines)
+    held_low, _ = search_lines(0.01, "low")
     with pytest.raises(MeasureError, match="not held low"):
-        measure.offset_from_trials(1.2, rows)
-    with pytest.raises(MeasureError, match="neither low nor high"):
-        measure.offset_from_trials(1.2, rows, held="middle")
+        one_search(held_low[:4] + [f"low {words[1]} 1.2 {words[3]}"] + held_low[5:])
 
 
-def test_offset_search_off_the_middle_fails():
-    rows = search_rows(0.01)
-    vdiff, preset, dout = rows[5]
-    with pytest.raises(MeasureError, match="not at the middle"):
-        measure.offset_from_trials(1.2, rows[:5] + [(vdiff + 1e-6, preset, dout)] + rows[6:])
-
-
-def trial_lines(searches, supply="1.2", header="held vdiff_uv preset_dout_v dout_v"):
-    return [f"supply_v {supply}", header] + [f"{held} {vdiff * 1e6:.6g} {preset} {dout}"
-                                             for held, rows in searches.items() for vdiff, preset, dout in rows]
-
-
-def write_trials(folder, low_v, high_v, supply="1.2"):
-    searches = {"low": search_rows(low_v), "high": search_rows(high_v, held="high")}
-    path = folder / measure.OFFSET_TRIALS
-    path.write_text("\n".join(trial_lines(searches, supply)) + "\n")
-    return path
-
-
-@pytest.mark.parametrize("low_v, high_v", [(0.0123, 0.0081), (0.0081, 0.0123), (-0.0217, 0.0033), (0.0033, -0.0217)])
+@pytest.mark.parametrize("low_v, high_v", [(0.01235, 0.00815), (0.00815, 0.01235), (-0.02175, 0.00335),
+                                           (0.00335, -0.02175), (0.04365, 0.03205), (0.03205, 0.04365)])
 def test_offset_is_the_mean_and_the_gap_is_half_the_difference(tmp_path, low_v, high_v):
     write_trials(tmp_path, low_v, high_v)
     found = measure.offset_folder(tmp_path)
-    assert set(found) == {"offset_mv", "offset_gap_mv", "offset_low_mv", "offset_high_mv"}
-    assert found["offset_low_mv"] == pytest.approx(low_v * 1e3, abs=0.05)
-    assert found["offset_high_mv"] == pytest.approx(high_v * 1e3, abs=0.05)
-    assert found["offset_mv"] == pytest.approx((low_v + high_v) / 2 * 1e3, abs=0.05)
-    assert found["offset_gap_mv"] == pytest.approx(abs(high_v - low_v) / 2 * 1e3, abs=0.05)
-    assert found["offset_gap_mv"] > 0
+    assert set(found) == {"offset_mv", "offset_gap_mv", "offset_low_mv", "offset_high_mv", "trials", "widened"}
+    assert found["offset_low_mv"] == pytest.approx(low_v * 1e3, abs=1e-6)
+    assert found["offset_high_mv"] == pytest.approx(high_v * 1e3, abs=1e-6)
+    assert found["offset_mv"] == pytest.approx((low_v + high_v) / 2 * 1e3, abs=1e-6)
+    assert found["offset_gap_mv"] == pytest.approx(abs(high_v - low_v) / 2 * 1e3, abs=1e-6)
+
+
+# the held-low search of 10.05 mV ends on the bracket 10.0 to 10.1 mV, so the search held high starts from
+# -2.8 to 22.8 mV
+@pytest.mark.parametrize("low_v, high_v, widened", [(0.01005, 0.02275, 0), (0.01005, 0.02285, 1),
+                                                    (0.01005, -0.00275, 0), (0.01005, -0.00285, 1)])
+def test_held_high_window_widens_on_the_side_that_misses(tmp_path, low_v, high_v, widened):
+    lines = write_trials(tmp_path, low_v, high_v).read_text().splitlines()
+    found = measure.offset_folder(tmp_path)
+    assert found["widened"] == widened
+    assert [line.split()[1] for line in lines if line.startswith("widened")] == ["high"] * widened
+    assert found["offset_high_mv"] == pytest.approx(high_v * 1e3, abs=1e-6)
+    assert found["trials"] == sum(1 for line in lines if line.split()[0] in ("low", "high"))
 
 
 def test_offset_thresholds_by_hand():
@@ -287,35 +371,39 @@ def test_offset_thresholds_by_hand():
 
 
 def test_offset_folder_prints_every_figure(tmp_path, capsys):
-    write_trials(tmp_path, -0.0217, -0.0193)
+    write_trials(tmp_path, -0.02175, -0.01935)
     assert measure.main(["offset", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    assert list(printed) == ["offset_mv", "offset_gap_mv", "offset_low_mv", "offset_high_mv"]
-    assert abs(float(printed["offset_mv"]) + 20.5) <= 0.05
-    assert abs(float(printed["offset_gap_mv"]) - 1.2) <= 0.05
+    assert list(printed) == ["offset_mv", "offset_gap_mv", "offset_low_mv", "offset_high_mv", "trials", "widened"]
+    assert float(printed["offset_mv"]) == pytest.approx(-20.55, abs=1e-4)
+    assert float(printed["offset_gap_mv"]) == pytest.approx(1.2, abs=1e-4)
+    assert float(printed["trials"]) == 18
 
 
 def test_offset_folder_reads_signoff_dir(tmp_path, capsys, monkeypatch):
-    write_trials(tmp_path, 0.002, 0.001)
+    write_trials(tmp_path, 0.00205, 0.00105)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["offset"]) == 0
-    assert capsys.readouterr().out.startswith("offset_mv = 1.5")
-
-
-ROW = "low -100000 0 0"
+    assert capsys.readouterr().out.startswith("offset_mv = 1.55")
 
 
 @pytest.mark.parametrize("text", [
     "",
     "supply_v 1.2\n",
     "supply_v 1.2\nvdiff_uv preset_dout_v dout_v\n-100000 0 0\n",
-    "supply_v 1.2\nheld vdiff_v preset_dout_v dout_v\nlow -100000 0 0\n",
-    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nlow -100000 0\n",
-    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nlow -100000 0 low\n",
-    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nmiddle -100000 0 0\n",
-    "supply_v nan\nheld vdiff_uv preset_dout_v dout_v\nlow -100000 0 0\n",
-    "supply_v 1.2v\nheld vdiff_uv preset_dout_v dout_v\nlow -100000 0 0\n",
-    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nlow -100000 0 inf\n",
+    "supply_v 1.2\nheld vdiff_v preset_dout_v dout_v\nwindow low -51200 51200\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nwindow low -51200 51200\nlow 0 0\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nwindow low -51200 51200\nlow 0 0 low\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nwindow middle -51200 51200\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nwindow low 51200 -51200\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nwindow high -51200 51200\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nlow 0 0 0\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nwindow low -51200 51200\nprobe 0 0 0\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nwindow low -51200 51200\ntrials low 1.5\n",
+    "supply_v nan\nheld vdiff_uv preset_dout_v dout_v\nwindow low -51200 51200\n",
+    "supply_v 1.2v\nheld vdiff_uv preset_dout_v dout_v\nwindow low -51200 51200\n",
+    "supply_v 1.2\nheld vdiff_uv preset_dout_v dout_v\nwindow low -51200 51200\nlow 0 0 inf\n",
+    "\x00\x81binary\n",
 ])
 def test_garbled_offset_file_fails(tmp_path, text, capsys):
     (tmp_path / measure.OFFSET_TRIALS).write_text(text)
@@ -326,13 +414,16 @@ def test_garbled_offset_file_fails(tmp_path, text, capsys):
 
 
 def test_truncated_or_reordered_offset_file_fails(tmp_path, capsys):
-    lines = write_trials(tmp_path, 0.004, 0.003).read_text().splitlines()
+    lines = write_trials(tmp_path, 0.00405, 0.00305).read_text().splitlines()
     path = tmp_path / measure.OFFSET_TRIALS
+    high = lines.index(next(line for line in lines if line.startswith("window high")))
     cases = {
-        "no trials with DOUT held high": lines[:15],
-        "wider than 0.1 mV": lines[:-1],
-        "found 3 words": lines[:-1] + [" ".join(lines[-1].split()[:3])],
-        "held low are split": lines[:20] + lines[2:3] + lines[20:],
+        "no search with DOUT held high": lines[:high],
+        "held high has no trial count": lines[:-1],
+        "found 2": lines[:-1] + [" ".join(lines[-2].split()[:3])],
+        "held low outside its search": lines[:high + 3] + lines[3:4] + lines[high + 3:],
+        "window held high where the search held low comes next": lines[:2] + lines[high:] + lines[2:high],
+        "after the search held low closed": lines[:high] + lines[3:4] + lines[high:],
     }
     for message, kept in cases.items():
         path.write_text("\n".join(kept) + "\n")
@@ -343,11 +434,13 @@ def test_truncated_or_reordered_offset_file_fails(tmp_path, capsys):
 
 
 def test_undecided_offset_file_fails(tmp_path, capsys):
-    searches = {"low": search_rows(0.004), "high": search_rows(0.003, held="high")}
-    vdiff, preset, _ = searches["high"][1]
-    searches["high"][1] = (vdiff, preset, 0.6)
-    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
-    with pytest.raises(MeasureError, match="DOUT held high: undecided, DOUT at 0.600 V"):
+    lines = write_trials(tmp_path, 0.00405, 0.00305).read_text().splitlines()
+    index = lines.index(next(line for line in lines if line.startswith("window high"))) + 2
+    words = lines[index].split()
+    assert abs(float(words[1]) * 1e-3 - 3.05) > 1
+    lines[index] = f"high {words[1]} {words[2]} {0.61 if float(words[3]) > 0.6 else 0.59}"
+    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="DOUT held high: undecided, DOUT at 0.(590|610) V"):
         measure.offset_folder(tmp_path)
     assert measure.main(["offset", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
@@ -380,57 +473,3 @@ def test_drawn_squares_are_the_figures_and_touch_both_curves(mode):
         on_qb_forced = [abs(np.interp(y, qb_to_q[0][order], qb_to_q[1][order]) - x) for x, y in corners]
         assert min(on_q_forced) <= step and min(on_qb_forced) <= step
         assert np.argmin(on_q_forced) != np.argmin(on_qb_forced)
-
-
-# the search held high starts from 24 mV around the threshold held low
-
-def near_rows(offset_v, around_v, held="high"):
-    return search_rows(offset_v, halvings=8, low=around_v - 0.012, high=around_v + 0.012, held=held)
-
-
-@pytest.mark.parametrize("low_v, high_v", [(0.0123, 0.0128), (0.0128, 0.0123), (-0.0217, -0.0231), (0.0350, 0.0461),
-                                            (0.0461, 0.0350)])
-def test_near_search_held_high_finds_its_threshold(tmp_path, low_v, high_v):
-    searches = {"low": search_rows(low_v), "high": near_rows(high_v, around_v=low_v)}
-    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
-    found = measure.offset_folder(tmp_path)
-    assert found["offset_high_mv"] == pytest.approx(high_v * 1e3, abs=0.05)
-    assert found["offset_low_mv"] == pytest.approx(low_v * 1e3, abs=0.05)
-
-
-def test_probe_outside_the_near_range_is_left_out(tmp_path):
-    # thresholds 12.1 mV apart: the near range misses, and the full search finds the flip
-    low_v, high_v = 0.0050, 0.0171
-    probe = near_rows(high_v, around_v=low_v)[:2]
-    assert probe[0][2] < 0.6 and probe[1][2] < 0.6
-    searches = {"low": search_rows(low_v), "probe": probe, "high": search_rows(high_v, held="high")}
-    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
-    assert measure.offset_folder(tmp_path)["offset_high_mv"] == pytest.approx(high_v * 1e3, abs=0.05)
-
-
-def test_near_search_that_misses_without_a_probe_fails(tmp_path):
-    searches = {"low": search_rows(0.0050), "high": near_rows(0.0171, around_v=0.0050)}
-    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
-    with pytest.raises(MeasureError, match="DOUT held high: DOUT never flips in its range"):
-        measure.offset_folder(tmp_path)
-
-
-@pytest.mark.parametrize("order, message", [
-    (("probe", "low", "high"), "a probe trial stands outside the two searches"),
-    (("low", "high", "probe"), "a probe trial stands outside the two searches"),
-])
-def test_probe_out_of_place_fails(tmp_path, order, message):
-    rows = {"low": search_rows(0.0050), "probe": near_rows(0.0171, around_v=0.0050)[:2],
-            "high": search_rows(0.0171, held="high")}
-    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines({held: rows[held] for held in order})) + "\n")
-    with pytest.raises(MeasureError, match=message):
-        measure.offset_folder(tmp_path)
-
-
-@pytest.mark.parametrize("count", [1, 3])
-def test_probe_of_other_than_two_trials_fails(tmp_path, count):
-    probe = (near_rows(0.0171, around_v=0.0050)[:2] * 2)[:count]
-    searches = {"low": search_rows(0.0050), "probe": probe, "high": search_rows(0.0171, held="high")}
-    (tmp_path / measure.OFFSET_TRIALS).write_text("\n".join(trial_lines(searches)) + "\n")
-    with pytest.raises(MeasureError, match=f"{count} probe trials, where a probe has two"):
-        measure.offset_folder(tmp_path)

@@ -89,18 +89,57 @@ def test_thresholds_held_low_and_high_agree_within_1_mv(held_thresholds, corner)
     assert abs(low - high) <= 1.0
 
 
-@pytest.mark.parametrize("lean, probes", [(0.009, 0), (0.011, 2)])
-def test_thresholds_far_apart_fall_back_to_the_full_search(tmp_path, lean, probes):
-    """A stand-in cell whose DL gate sees a share of DOUT leans that share of the supply towards the held value:
-    10.8 mV stays inside the search held high's near range, and 13.2 mV misses it, so the full range is searched."""
-    cells = offset.write_cell(SIZED, tmp_path / "deck")
-    text = (cells / "sense_amp.spice").read_text().replace(".subckt sense_amp ", ".subckt sense_amp_inner ")
-    (cells / "sense_amp.spice").write_text(
-        text + f".subckt sense_amp DL DLB SAE DOUT VDD VSS\nblean DL_LEANED DL v = {lean} * v(DOUT)\n"
-        "xinner DL_LEANED DLB SAE DOUT VDD VSS sense_amp_inner\n.ends sense_amp\n")
+# the offset search on a behavioural stand-in comparator with exact thresholds
+
+STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
+
+
+def standin_search(folder, low_uv, high_uv):
+    cells = Path(folder) / "cells"
+    cells.mkdir(parents=True)
+    text = STANDIN.read_text().replace("LOW_UV", f"({low_uv:g})").replace("HIGH_UV", f"({high_uv:g})")
+    (cells / "sense_amp.spice").write_text(text)
     deck = netlist.Deck("benches/sa_offset.sp.j2", netlist.context(sizes=SIZED), cells)
-    sim.run(deck, tmp_path / "run", "tt")
-    trials = (tmp_path / "run" / measure.OFFSET_TRIALS).read_text()
-    assert [line.split()[0] for line in trials.splitlines()].count("probe") == probes
-    found = measure.offset_folder(tmp_path / "run")
-    assert found["offset_high_mv"] - found["offset_low_mv"] == pytest.approx(-lean * 1200, abs=0.5)
+    sim.run(deck, Path(folder) / "run", "tt")
+    lines = (Path(folder) / "run" / measure.OFFSET_TRIALS).read_text().splitlines()
+    return lines, measure.offset_folder(Path(folder) / "run")
+
+
+def widened(lines, held):
+    return sum(1 for line in lines if line.split()[:2] == ["widened", held])
+
+
+# the held-low window is -51.2 to 51.2 mV; the held-high window is 12.8 mV either side of the low end of the
+# held-low bracket (51.1 mV for a held-low threshold of 51.15 mV, 51.2 mV for 51.25 mV, and so on)
+@pytest.mark.parametrize("low_uv, high_uv, widened_low, widened_high", [
+    (51150, 51100 + 12850, 0, 1),
+    (51250, 51200 - 12750, 1, 0),
+    (-51150, -51200 - 12850, 0, 1),
+    (-51250, -51300 + 12750, 1, 0),
+])
+def test_search_just_inside_and_just_past_each_window(tmp_path, low_uv, high_uv, widened_low, widened_high):
+    lines, found = standin_search(tmp_path, low_uv, high_uv)
+    assert found["offset_low_mv"] == pytest.approx(low_uv / 1000, abs=1e-6)
+    assert found["offset_high_mv"] == pytest.approx(high_uv / 1000, abs=1e-6)
+    assert (widened(lines, "low"), widened(lines, "high")) == (widened_low, widened_high)
+    assert found["widened"] == widened_low + widened_high
+    counts = {line.split()[1]: int(line.split()[2]) for line in lines if line.startswith("trials ")}
+    assert found["trials"] == counts["low"] + counts["high"]
+    assert counts == {held: sum(1 for line in lines if line.split()[0] == held) for held in measure.HELD}
+
+
+@pytest.mark.parametrize("low_uv, high_uv", [(4050, -1150), (-1150, 4050)])
+def test_search_held_low_and_high_in_both_orders(tmp_path, low_uv, high_uv):
+    lines, found = standin_search(tmp_path, low_uv, high_uv)
+    assert (found["offset_low_mv"], found["offset_high_mv"]) == pytest.approx((low_uv / 1000, high_uv / 1000),
+                                                                              abs=1e-6)
+    assert found["offset_gap_mv"] == pytest.approx(2.6, abs=1e-6)
+    assert found["trials"] == 18 and found["widened"] == 0
+
+
+def test_search_that_never_flips_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="held low never flips inside 147.2 mV of zero"):
+        standin_search(tmp_path, 150050, 150050)
+    lines = (tmp_path / "run" / measure.OFFSET_TRIALS).read_text().splitlines()
+    assert lines[-1] == "unbracketed low 147200"
+    assert not any(line.startswith("window high") for line in lines)
