@@ -258,7 +258,7 @@ Findings from the review of the amplifier redesign
      - The drawn double-tail cell is asymmetric outside its input pair, and after extraction it needs DL about 20 mV above DLB to read a 1 whatever it holds, which a sigma row cannot see.
      - high
      - The next amplifier is drawn mirror-symmetric about its centre line along the whole signal path. The nominal-offset rows of A1 run on the extracted cell at every corner, and once they are binding with that cell an asymmetric layout fails CI.
-     - ``sa_offset_held_low`` and ``sa_offset_held_high`` in ``signoff run``, printed unmet with 34.4 to 43.7 mV and 34.2 to 36.3 mV after extraction for the drawn cell; they gate nothing until the next issue's cell, as A1 says (``signoff sim signoff/slice.toml sa_offset``, whose 40 samples per corner give a sigma of 6.07 to 6.36 mV around means of 34.2 to 39.4 mV, read from its run folders with ``samsize.measure.offset_folder``). The capacitance report of mirrored nets comes with the next issue's layout.
+     - ``sa_offset_held_low`` and ``sa_offset_held_high`` in ``signoff run``, binding rows that the drawn cell misses with 34.45 to 43.75 mV and 34.15 to 36.25 mV after extraction, so both stand in ``signoff/pending`` with these figures until a drawn cell meets them (``signoff sim signoff/slice.toml sa_offset --samples 40`` on commit 75738b4, whose 40 samples per corner give a sigma of 6.06 to 6.37 mV, runs/sense_amp.md). The capacitance report of mirrored nets comes with the next issue's layout.
    * - A7
      - The hand check of the double-tail candidate's intermediate factor gave 0.19 to 0.23 from the input stage's gm/Id and fall, half of the 0.41 to 0.45 that the offset bench finds, because each falling stage output pulls its own floating data line down through the input device's gate-drain capacitance (4.98 fF against 18.67 fF of line), which takes back part of the input difference.
      - medium

@@ -88,7 +88,36 @@ At tt the simulated factor lies inside the hand bracket, and the gain it implies
 
 With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`--schematic --samples 0`). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22.
 
-The thresholds of the extracted cell lie up to about 12 mV apart (ss_hot), so the search held high, which then began 1.5 mV either side of the threshold held low, fell back to the full range at tt, ss_hot and fs_hot, and a sample took 28 trials. The search now begins 12 mV either side, which its 8 halvings bring under 0.1 mV, and the same ss_hot sample takes 23 trials and 8.3 s against 10.6 s on one core. Its thresholds agree within the 0.1 mV of the search (31.83 against 31.88 mV held high, 38.82 mV held low both times). The runs of this report were made before the change. A cell whose thresholds lie closer together pays 3 trials more per sample than with the narrow start. They are printed by `signoff run` but gate nothing until the next issue replaces the cell, because the locked pending list admits no row of the project's own (design review A1 and A6).
+The rows `sa_offset_held_low` and `sa_offset_held_high` are binding, and stand in `signoff/pending` with their figures until the drawn amplifier meets them (design review A1 and A6).
+
+### Offset search
+
+Each sample is bisected twice on a 0.1 mV grid, first with DOUT held low and then with DOUT held high. The held-low search starts from -51.2 to 51.2 mV, which covers the spread of the half-width fault's cell (thresholds of about 40 mV with a sigma near 9 mV). The held-high search starts from 12.8 mV either side of the low end of the held-low bracket, because the extracted cell's two thresholds lie up to 12 mV apart. An end of a window is tried only when the halvings have closed in on it, so every trial lies inside the bracket that the earlier trials leave, and a flip inside both windows costs 10 and 8 trials. An end that misses the flip widens the window on its side by 6.4 mV, and each later miss by twice the growth before it, and a sample whose flip lies beyond 147.2 mV writes `unbracketed` and fails. The trial file holds each search's window, its trials, each widening and its count, and `samsize.measure` replays the search from them and fails a trial that the bracket already proved, a count that differs, a missed end without its widening, an end never tried, a bracket wider than 0.1 mV, or a DOUT not at the held value before a trial. The bench prints `trials` and `widened` for each sample.
+
+`signoff sim signoff/slice.toml sa_offset --samples 40 -j 4` on commit 75738b4, on the extracted cell with R and C:
+
+| corner | trials per sample, mean of 40 | most | samples widened | sigma (mV) | nominal held low (mV) | nominal held high (mV) |
+|---|---|---|---|---|---|---|
+| tt | 18.00 | 18 | 0 | 6.09 | 37.25 | 35.25 |
+| ss_hot | 18.53 | 25 | 3 | 6.19 | 43.75 | 35.85 |
+| ff_cold | 18.00 | 18 | 0 | 6.06 | 34.45 | 34.15 |
+| sf_cold | 18.00 | 18 | 0 | 6.06 | 35.75 | 35.15 |
+| fs_hot | 18.35 | 25 | 2 | 6.37 | 41.75 | 36.25 |
+
+The search before this change took 23 trials of 3.5 ns for every sample. The nominal thresholds of both benches agree within the 0.1 mV of the search at every corner (the earlier bench's 37.26, 43.70, 34.42, 35.69 and 41.75 mV held low and 35.24, 35.87, 34.19, 35.18 and 36.26 mV held high, `signoff sim signoff/slice.toml sa_offset --samples 0` in a worktree of commit 6de6681). The five nominal runs took 45.6 s of CPU time against 63.6 s before.
+
+A cell whose thresholds lie within 2 mV of zero and of each other costs 18 trials, not the 14 or so that narrower start windows would give. A held-low window of 12.8 mV either side and a held-high window of 1.6 mV either side would cost 15 trials for such a cell, but every sample of today's cell would then widen its held-low window three times and most would widen the held-high one, which costs more than the 18.0 to 18.5 above. The windows were chosen for the cell that CI signs off today and for the half-width fault, which share most of the CI time.
+
+Each trial keeps SAE high for 1 ns and reads DOUT 520 ps after SAE falls, 3.3 ns in all, because the slowest extracted corner needs that long. `python3 runs/offset_trial.py OUT/spec/sa_offset/ss_hot` after `signoff sim signoff/slice.toml sa_offset --corner ss_hot --samples 0 --out OUT` on commit 75738b4 runs the extracted cell at ss_hot 0.2 mV past each threshold that its search found, and 0.2 mV short of it:
+
+| held | input (mV) | threshold (mV) | DOUT at the read (V) | DOUT 50 % after SAE rise (ps) | SAE 50 % fall after its rise (ps) | DOUT 90 % ahead of the read (ps) |
+|---|---|---|---|---|---|---|
+| low | 43.95 | 43.75 | 1.136 | 1373 | 1001 | 19 |
+| low | 43.55 | 43.75 | 0.000 | held | 1001 | held |
+| high | 35.65 | 35.85 | 0.002 | 1297 | 1001 | 90 |
+| high | 36.05 | 35.85 | 1.200 | held | 1001 | held |
+
+An input 0.2 mV past the threshold decides inside the trial with DOUT held either way, and the decision held low reaches 90 % of the supply 19 ps before the read. A trial nearer the flip than that may still be moving at the read, and the search takes it at half supply, as it may within 1 mV of the flip. The 200 ps saved come from the start of the run. A shorter reset between the preset decision and the trial was tried and left out: with SAE low for about 750 ps instead of 1 ns the extracted cell's thresholds moved towards the held value, to 53.85 mV held low and 23.15 mV held high at ss_hot and 50.35 and 26.05 mV at fs_hot (`signoff sim signoff/slice.toml sa_offset --samples 0` on that bench, in the working tree of commit 6de6681). The cell's internal nodes had not recovered from the preset decision, so the bench would have measured its own timing. The slice's cycle gives SAE about 770 ps low between reads, so the same lean can be expected in the slice's reads with this cell.
 
 The sense-delay bench carries on each data line the hand model's budget less the cell's own input (design review A5). `python3 -m samsize.model.checks --decision` on commit 4a4cf44 runs the slice's read bench on the schematic and then the sense-delay bench at the differential that the read bench had at SAE, and sets the two decisions, SAE at 50 % to DOUT at 50 %, side by side (the read bench's is the slower read's access less its own time from WL to SAE):
 
