@@ -138,7 +138,7 @@ def test_signoff_configuration_gives_the_binding_rows():
     plan = rerun.load_config()
     names = [spec.name for spec in plan.specs]
     assert names == ["sa_offset_sigma", "sense_delay", "read_access", "write_time", "read_snm", "bl_diff_at_sae",
-                     "pattern", "read_snm_low_supply"]
+                     "pattern", "read_snm_low_supply", "sa_offset_held_low", "sa_offset_held_high"]
     low = {spec.name: spec for spec in plan.specs}["read_snm_low_supply"]
     assert low.corners == ("fs_hot",) and dict(low.at) == {"vdd": 1.08} and low.statistic == "3sigma"
     assert [goal.name for goal in plan.goals] == ["bl_diff_over_offset"]
