@@ -104,7 +104,12 @@ def parser():
 
 def render_command(args, words):
     sizes_path = project.folder(args.sizes, "design", "sizes.toml")
-    for path in netlist.render(sizes_path, project.folder(args.build, "build"), vectors=args.vectors):
+    try:
+        written = netlist.render(sizes_path, project.folder(args.build, "build"), vectors=args.vectors)
+    except netlist.RenderError as error:
+        print(f"samsize: {error}", file=sys.stderr)
+        return 2
+    for path in written:
         print(path)
     return 0
 

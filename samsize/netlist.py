@@ -1,10 +1,13 @@
 """Cells and benches rendered from the Jinja2 templates with a sizes file."""
 
+import shutil
+import tempfile
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import jinja2
 
+from layout import area
 from samsize import pattern, project, sizes, stimulus
 
 CELLS = ["bitcell", "bitcell_2x2", "sense_amp", "precharge", "column_mux", "write_driver", "slice"]
@@ -162,6 +165,11 @@ def context(sized=None, vector_file=None, **extra):
     return found
 
 
+def load_sizes(path):
+    """A sizes file held to the kit's limits and to what every layout generator draws."""
+    return sizes.load(path, area.drawable_bounds())
+
+
 def cell_text(name, values):
     try:
         return environment().get_template(f"cells/{name}.spice.j2").render(**values)
@@ -170,12 +178,13 @@ def cell_text(name, values):
 
 
 def write_cells(values, folder, names=CELLS):
+    texts = {f"{name}.spice": cell_text(name, values) for name in names}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name in names:
-        path = folder / f"{name}.spice"
-        path.write_text(cell_text(name, values))
+    for name, text in texts.items():
+        path = folder / name
+        path.write_text(text)
         written.append(path)
     return written
 
@@ -187,16 +196,68 @@ def bench(name, values, build):
 
 def decks(sizes_path, build, vectors=None):
     """Write the cells into build/cells and return {bench: Deck} of every bench on them."""
-    values = context(sizes.load(sizes_path), vectors)
+    values = context(load_sizes(sizes_path), vectors)
     write_cells(values, Path(build) / "cells")
     return {name: bench(name, values, build) for name in BENCHES}
 
 
 def render(sizes_path, build, vectors=None):
     """Write every cell to build/cells and every bench to build/benches, as signoff reads them. Returns the written
-    paths."""
-    values = context(sizes.load(sizes_path), vectors)
-    written = write_cells(values, Path(build) / "cells")
-    for name in BENCHES:
-        written.append(Deck(f"benches/{name}.sp.j2", values).write(Path(build) / "benches"))
-    return written
+    paths.
+
+    Both folders are written into a staging folder inside build and take the place of the old ones only once every
+    file is written, so a failed render leaves build as it was. The rest of build (layouts, signoff runs) is not
+    touched."""
+    values = context(load_sizes(sizes_path), vectors)
+    benches = [Deck(f"benches/{name}.sp.j2", values) for name in BENCHES]
+    texts = {"cells": {f"{name}.spice": cell_text(name, values) for name in CELLS},
+             "benches": {deck.name: deck.text() for deck in benches}}
+
+    # a file in the way
+    build = Path(build)
+    for folder in (*reversed(build.parents), build, *(build / part for part in texts)):
+        if folder.exists() and not folder.is_dir():
+            if folder == build:
+                raise RenderError(f"{build}: a file, not a build folder")
+            raise RenderError(f"{folder}: a file, so the build folder {build} cannot hold the cells and benches")
+
+    made = next((folder for folder in (*reversed(build.parents), build) if not folder.exists()), None)
+    staging = None
+    try:
+        build.mkdir(parents=True, exist_ok=True)
+        staging = Path(tempfile.mkdtemp(prefix=".render-", dir=build))
+        for part, files in texts.items():
+            (staging / part).mkdir()
+            for name, text in files.items():
+                (staging / part / name).write_text(text)
+        swap(staging, build, list(texts))
+    except BaseException as error:
+        if staging is not None:
+            shutil.rmtree(staging, ignore_errors=True)
+        if made is not None:
+            shutil.rmtree(made, ignore_errors=True)
+        if isinstance(error, OSError):
+            raise RenderError(f"{build}: the cells and benches cannot be written ({error})") from None
+        raise
+    shutil.rmtree(staging, ignore_errors=True)
+    return [build / part / name for part, files in texts.items() for name in files]
+
+
+def swap(staging, build, parts):
+    """Move each staged folder into build. The old folders wait in staging until every move is done and are put
+    back if one fails."""
+    kept = staging / "previous"
+    kept.mkdir()
+    try:
+        for part in parts:
+            if (build / part).exists():
+                (build / part).rename(kept / part)
+        for part in parts:
+            (staging / part).rename(build / part)
+    except OSError:
+        for part in parts:
+            if not (staging / part).exists() and (build / part).exists():
+                shutil.rmtree(build / part)
+            if (kept / part).exists():
+                (kept / part).rename(build / part)
+        raise

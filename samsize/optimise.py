@@ -592,7 +592,7 @@ def prepare(config_path, start_path, design_path, corners, workers, folder):
         raise OptimiseError(f"{start_path}: no start point; run samsize model first") from None
     slice_area = layout_area()
     knobs = space(start, config, slice_area.drawable_bounds(), start_path)
-    design = sizes.load(design_path)
+    design = sizes.load(design_path, slice_area.drawable_bounds())
     base = base_sizes(design, start)
     return Setup(config, knobs, base, start, list(corners), offset.coefficients(), workers, Path(folder),
                  slice_area, design)

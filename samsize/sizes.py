@@ -12,12 +12,9 @@ from samsize.model.devices import DEVICES, TIMING
 # widths and lengths are drawn on this grid, in um
 GRID_UM = 0.01
 
-REQUIRED = {
-    "bitcell": ["pull_down_w", "pull_down_l", "pass_gate_w", "pass_gate_l", "pull_up_w", "pull_up_l"],
-}
-
-# line loads of the hand model, in fF
+# line loads in fF, of which the benches read only the data line's
 LOAD = ["dataline_ff", "bitline_ff"]
+BENCH_LOAD = ["dataline_ff"]
 
 # Device limits are read from the kit's technology file (nmos_minW, nmos_maxW, nmos_minL, nmos_maxL and the same
 # for pmos). Its pmos_model entry reads "pmos", but the SG13_dev pmos PCell draws sg13_lv_pmos, so the model names
@@ -39,14 +36,15 @@ class Section(dict):
             raise AttributeError(name) from None
 
 
-def section_keys():
+def section_keys(load):
     keys = {}
     for device in DEVICES:
         keys.setdefault(device.section, []).extend(device.keys)
-    return {**keys, "timing": list(TIMING), "load": LOAD}
+    return {**keys, "timing": list(TIMING), "load": load}
 
 
-KEYS = section_keys()
+KEYS = section_keys(LOAD)
+REQUIRED = section_keys(BENCH_LOAD)
 SIZED = {(device.section, key): (device, key[-1]) for device in DEVICES for key in device.keys}
 
 
@@ -108,13 +106,14 @@ def kit_limits():
     return limits, source
 
 
-def drawable_bounds(path):
-    # layout.common imports this module, so the generators are imported only here
-    try:
-        from layout import area
-    except ImportError as error:
-        raise SizesError(f"{path}: the layout generators' drawable bounds cannot be read ({error})") from None
-    return area.drawable_bounds()
+def check_grid(path, name, value, pieces):
+    """Each piece of a width is drawn on the grid, so the total is on a grid of that many steps."""
+    if on_grid(value / pieces):
+        return
+    if pieces == 1:
+        raise SizesError(f"{path}: {name} = {value!r} um is off the {GRID_UM * 1000:g} nm grid")
+    raise SizesError(f"{path}: {name} = {value!r} um cannot be drawn as {pieces} pieces on the "
+                     f"{GRID_UM * 1000:g} nm grid (steps of {pieces * GRID_UM * 1000:g} nm)")
 
 
 def check_size(path, name, value, device, dimension, kit, source, drawable):
@@ -155,28 +154,44 @@ def check_bounds(path, bounds):
                 raise SizesError(f"{path}: {name} = {pair!r} is not a [least, greatest] pair")
 
 
-def load(path):
-    """Read and check a sizes file. Sizes are in um; a key ending in _w or _l is a device width or length."""
-    path = Path(path)
+def read(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SizesError(f"{path}: no such sizes file") from None
+    except IsADirectoryError:
+        raise SizesError(f"{path}: a folder, not a sizes file") from None
+    except UnicodeDecodeError:
+        raise SizesError(f"{path}: not a text file, so not a sizes file") from None
+    except OSError as error:
+        raise SizesError(f"{path}: the sizes file cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: not readable as TOML: {error}") from None
 
-    # required keys
+
+def load(path, drawable=None):
+    """Read and check a sizes file. Sizes are in um, and a key ending in _w or _l is a device width or length.
+
+    drawable gives the layout generators' ranges as {(section, key): (least, greatest)}. The caller looks them up
+    (netlist.load_sizes does) because the generators read sizes files through this module. Without them the sizes
+    are held to the kit's limits only."""
+    path = Path(path)
+    data = read(path)
+
+    # everything a cell, bench or generator reads
     for block, keys in REQUIRED.items():
-        table = data.get(block)
-        if not isinstance(table, dict):
+        if block not in data:
             raise SizesError(f"{path}: missing section [{block}]")
+        table = data[block]
+        if not isinstance(table, dict):
+            raise SizesError(f"{path}: {block} = {table!r} is not a section")
         for key in keys:
             if key not in table:
                 raise SizesError(f"{path}: missing key {block}.{key}")
 
     # known keys and their values
     kit, source = kit_limits()
-    drawable = drawable_bounds(path)
+    drawable = drawable or {}
     sections = {}
     for block, table in data.items():
         if block == "source":
@@ -201,9 +216,8 @@ def load(path):
             if not math.isfinite(value) or value <= 0:
                 raise SizesError(f"{path}: {name} = {value!r} must be positive")
             if (block, key) in SIZED:
-                if not on_grid(value):
-                    raise SizesError(f"{path}: {name} = {value!r} um is off the {GRID_UM * 1000:g} nm grid")
                 device, dimension = SIZED[(block, key)]
+                check_grid(path, name, value, device.pieces if dimension == "w" else 1)
                 check_size(path, name, value, device, dimension, kit[device.kind][dimension], source,
                            drawable.get((block, key)))
         sections[block] = Section(table)

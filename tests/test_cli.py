@@ -1,4 +1,5 @@
 import argparse
+import re
 from pathlib import Path
 
 import pytest
@@ -138,3 +139,148 @@ def test_demo_writes_the_butterfly_plot(tmp_path, capsys):
     assert str(path) in printed
     assert "read SNM " in printed and "hold SNM " in printed
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# a render that fails leaves the build folder as it was
+
+DESIGN = (ROOT / "design" / "sizes.toml").read_text()
+
+
+def snapshot(folder):
+    return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+@pytest.fixture
+def built(tmp_path, capsys):
+    """A build folder after one good render, with a layout beside the cells."""
+    build = tmp_path / "build"
+    assert cli.main(["render", "--build", str(build)]) == 0
+    (build / "gds").mkdir()
+    (build / "gds" / "bitcell.gds").write_bytes(b"\0")
+    capsys.readouterr()
+    return build
+
+
+def sizes_file(tmp_path, text):
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("removed, message", [
+    (r"(?m)^tail_w = .*\n", "missing key sense_amp.tail_w"),
+    (r"(?ms)^\[sense_amp\]\n.*?(?=^\[)", "missing section [sense_amp]"),
+    (r"(?ms)^\[load\]\n.*?(?=^\[|\Z)", "missing section [load]"),
+    (r"(?ms)^\[timing\]\n.*?(?=^\[|\Z)", "missing section [timing]"),
+])
+def test_render_without_a_required_value_writes_nothing(tmp_path, capsys, built, removed, message):
+    text, count = re.subn(removed, "", DESIGN, count=1)
+    assert count == 1
+    path = sizes_file(tmp_path, text)
+    before = snapshot(built)
+    failing(capsys, ["render", "--sizes", str(path), "--build", str(built)], f"{path}: {message}\n")
+    assert snapshot(built) == before
+    failing(capsys, ["render", "--sizes", str(path), "--build", str(tmp_path / "fresh")], f"{path}: {message}\n")
+    assert not (tmp_path / "fresh").exists()
+
+
+@pytest.mark.parametrize("value", ["4.01", "4.805"])
+def test_render_refuses_an_off_grid_piece(tmp_path, capsys, value):
+    path = sizes_file(tmp_path, re.sub(r"(?m)^input_w = .*$", f"input_w = {value}", DESIGN))
+    message = f"{path}: sense_amp.input_w = {value} um cannot be drawn as 2 pieces on the 10 nm grid (steps of 20 nm)"
+    failing(capsys, ["render", "--sizes", str(path), "--build", str(tmp_path / "build")], message)
+    assert not (tmp_path / "build").exists()
+
+
+def test_render_takes_a_width_whose_pieces_are_on_grid(tmp_path, capsys):
+    path = sizes_file(tmp_path, re.sub(r"(?m)^input_w = .*$", "input_w = 4.02", DESIGN))
+    assert cli.main(["render", "--sizes", str(path), "--build", str(tmp_path / "build")]) == 0
+    text = (tmp_path / "build" / "cells" / "sense_amp.spice").read_text()
+    assert "w=2.01u" in text and "w=2.005u" not in text
+
+
+def test_render_refuses_a_binary_sizes_file(tmp_path, capsys):
+    path = tmp_path / "sizes.toml"
+    path.write_bytes(b"\x89PNG\r\n\x1a\n\x00\x00\x00\rIHDR")
+    failing(capsys, ["render", "--sizes", str(path), "--build", str(tmp_path / "build")],
+            f"samsize: {path}: not a text file, so not a sizes file\n")
+    assert not (tmp_path / "build").exists()
+
+
+def test_render_refuses_a_folder_as_sizes(tmp_path, capsys):
+    failing(capsys, ["render", "--sizes", str(tmp_path), "--build", str(tmp_path / "build")],
+            f"samsize: {tmp_path}: a folder, not a sizes file\n")
+    assert not (tmp_path / "build").exists()
+
+
+def test_render_refuses_a_file_as_build(tmp_path, capsys):
+    build = tmp_path / "build"
+    build.write_text("a file\n")
+    failing(capsys, ["render", "--build", str(build)], f"samsize: {build}: a file, not a build folder\n")
+    assert build.read_text() == "a file\n"
+
+
+@pytest.mark.parametrize("blocked", ["above", "cells", "benches"])
+def test_render_refuses_a_file_in_the_way(tmp_path, capsys, blocked):
+    build = tmp_path / "above" / "build"
+    if blocked == "above":
+        (tmp_path / "above").write_text("a file\n")
+        in_the_way = tmp_path / "above"
+    else:
+        build.mkdir(parents=True)
+        in_the_way = build / blocked
+        in_the_way.write_text("a file\n")
+    before = snapshot(tmp_path)
+    failing(capsys, ["render", "--build", str(build)],
+            f"samsize: {in_the_way}: a file, so the build folder {build} cannot hold the cells and benches\n")
+    assert snapshot(tmp_path) == before and not list(tmp_path.rglob(".render-*"))
+
+
+def test_render_replaces_cells_and_benches_only(tmp_path, capsys, built):
+    (built / "cells" / "stale.spice").write_text("* left from an older render\n")
+    path = sizes_file(tmp_path, re.sub(r"(?m)^pull_down_w = .*$", "pull_down_w = 0.41", DESIGN))
+    assert cli.main(["render", "--sizes", str(path), "--build", str(built)]) == 0
+    assert "w=0.41u" in (built / "cells" / "bitcell.spice").read_text()
+    assert not (built / "cells" / "stale.spice").exists()
+    assert (built / "gds" / "bitcell.gds").read_bytes() == b"\0"
+    assert sorted(path.name for path in built.iterdir()) == ["benches", "cells", "gds"]
+
+
+@pytest.mark.parametrize("fresh", [False, True])
+def test_failed_write_leaves_the_build_as_it_was(tmp_path, capsys, monkeypatch, built, fresh):
+    build = tmp_path / "fresh" / "build" if fresh else built
+    before = snapshot(built)
+    writes, real = [], Path.write_text
+
+    # the fifth file finds the disk full
+    def write_text(self, text, *args, **kwargs):
+        writes.append(self)
+        if len(writes) == 5:
+            raise OSError(28, "No space left on device", str(self))
+        return real(self, text, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", write_text)
+    failing(capsys, ["render", "--build", str(build)], f"samsize: {build}: the cells and benches cannot be written")
+    monkeypatch.undo()
+    assert len(writes) == 5 and ".render-" in str(writes[-1])
+    assert snapshot(built) == before and not list(tmp_path.rglob(".render-*"))
+    assert not (tmp_path / "fresh").exists()
+
+
+def test_failed_move_puts_the_old_folders_back(tmp_path, capsys, monkeypatch, built):
+    (built / "cells" / "stale.spice").write_text("* left from an older render\n")
+    before = snapshot(built)
+    refused, real = [], Path.rename
+
+    # the benches are the second folder moved in, so the new cells are in place by then
+    def rename(self, target):
+        if not refused and ".render-" in str(self) and Path(target) == built / "benches":
+            refused.append(self)
+            raise OSError(5, "Input/output error", str(target))
+        return real(self, target)
+
+    monkeypatch.setattr(Path, "rename", rename)
+    failing(capsys, ["render", "--build", str(built)], f"samsize: {built}: the cells and benches cannot be written")
+    monkeypatch.undo()
+    assert [path.name for path in refused] == ["benches"]
+    assert snapshot(built) == before and not list(tmp_path.rglob(".render-*"))

@@ -1,6 +1,8 @@
 import json
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -38,6 +40,89 @@ def test_missing_section_is_named(tmp_path):
     path = write(tmp_path, "source = 'none'\n")
     with pytest.raises(SizesError, match=r"missing section \[bitcell\]"):
         sizes.load(path)
+
+
+def without_key(section, key):
+    """The design's sizes with one key of one section left out."""
+    text = with_size(section, key, "0.5")
+    return text.replace(f"\n{key} = 0.5\n", "\n", 1)
+
+
+def without_section(section):
+    return re.sub(rf"(?ms)^\[{section}\]\n.*?(?=^\[|\Z)", "", GOOD)
+
+
+REQUIRED = [(section, key) for section, keys in sizes.REQUIRED.items() for key in keys]
+
+
+@pytest.mark.parametrize("section, key", REQUIRED)
+def test_every_key_the_benches_read_is_required(tmp_path, section, key):
+    path = write(tmp_path, without_key(section, key))
+    with pytest.raises(SizesError, match=f"^{re.escape(f'{path}: missing key {section}.{key}')}$"):
+        sizes.load(path)
+
+
+@pytest.mark.parametrize("section", list(sizes.REQUIRED))
+def test_every_section_the_benches_read_is_required(tmp_path, section):
+    path = write(tmp_path, without_section(section))
+    assert f"[{section}]" not in path.read_text()
+    with pytest.raises(SizesError, match=f"^{re.escape(f'{path}: missing section [{section}]')}$"):
+        sizes.load(path)
+
+
+def test_required_keys_alone_render(tmp_path):
+    # the templates are strict, so a value they read beyond the required ones would fail here
+    text = GOOD
+    for section, keys in sizes.KEYS.items():
+        for key in set(keys) - set(sizes.REQUIRED[section]):
+            text = re.sub(rf"(?m)^{key} = .*\n", "", text)
+    path = write(tmp_path, text)
+    loaded = {section: sorted(table) for section, table in sizes.load(path).items()}
+    assert loaded == {section: sorted(keys) for section, keys in sizes.REQUIRED.items()}
+    written = netlist.render(path, tmp_path / "build")
+    assert len(written) == len(netlist.CELLS) + len(netlist.BENCHES)
+
+
+def test_bitline_load_may_be_given(tmp_path):
+    path = write(tmp_path, GOOD.replace("[load]\n", "[load]\nbitline_ff = 10.6\n"))
+    assert sizes.load(path)["load"].bitline_ff == 10.6
+
+
+def test_binary_file_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_bytes(b"\x89PNG\r\n\x1a\n\x00\x00\x00\rIHDR")
+    with pytest.raises(SizesError, match=f"^{re.escape(f'{path}: not a text file, so not a sizes file')}$"):
+        sizes.load(path)
+
+
+def test_control_characters_fail(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_bytes(b"\x00\x01\x02" + GOOD.encode())
+    with pytest.raises(SizesError, match=f"^{re.escape(str(path))}: not readable as TOML"):
+        sizes.load(path)
+
+
+def test_folder_fails(tmp_path):
+    with pytest.raises(SizesError, match=f"^{re.escape(f'{tmp_path}: a folder, not a sizes file')}$"):
+        sizes.load(tmp_path)
+
+
+def test_sizes_sit_below_the_layout():
+    # a fresh process, so that no other test has imported the generators already
+    script = ("import sys; from samsize import sizes; sizes.load(sys.argv[1]); "
+              "print(sorted(name for name in sys.modules if name.split('.')[0] == 'layout' "
+              "or name in ('samsize.netlist', 'samsize.cli')))")
+    result = subprocess.run([sys.executable, "-c", script, str(ROOT / "design" / "sizes.toml")], cwd=ROOT,
+                            capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "[]"
+
+
+@pytest.mark.parametrize("first", ["layout.area", "layout.common", "samsize.netlist"])
+def test_layout_and_netlist_import_first(first):
+    result = subprocess.run([sys.executable, "-c", f"import {first}, samsize.sizes"], cwd=ROOT,
+                            capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert result.returncode == 0, result.stderr
 
 
 @pytest.mark.parametrize("value, message", [('"0.6u"', "not a number"), ("true", "not a number"),
@@ -87,8 +172,31 @@ def test_rendered_array_has_four_cells(tmp_path):
 
 
 def test_every_section_is_checked(tmp_path):
-    path = write(tmp_path, with_value("input_w", "4.805"))
-    with pytest.raises(SizesError, match="sense_amp.input_w = 4.805 um is off the 10 nm grid"):
+    path = write(tmp_path, with_value("tail_w", "4.805"))
+    with pytest.raises(SizesError, match="sense_amp.tail_w = 4.805 um is off the 10 nm grid"):
+        sizes.load(path)
+
+
+# the input pair's width is drawn as 2 pieces, so the total steps by 20 nm
+
+@pytest.mark.parametrize("value", ["4.01", "4.03", "4.005"])
+def test_width_whose_pieces_are_off_grid_fails(tmp_path, value):
+    path = write(tmp_path, with_value("input_w", value))
+    message = (f"{path}: sense_amp.input_w = {float(value)!r} um cannot be drawn as 2 pieces on the 10 nm grid "
+               "(steps of 20 nm)")
+    with pytest.raises(SizesError, match=f"^{re.escape(message)}$"):
+        sizes.load(path)
+
+
+@pytest.mark.parametrize("value", ["4.00", "4.02"])
+def test_width_whose_pieces_are_on_grid_loads(tmp_path, value):
+    assert sizes.load(write(tmp_path, with_value("input_w", value)))["sense_amp"].input_w == float(value)
+
+
+def test_length_of_a_split_device_keeps_the_plain_grid(tmp_path):
+    assert sizes.load(write(tmp_path, with_value("input_l", "0.15")))["sense_amp"].input_l == 0.15
+    path = write(tmp_path, with_value("input_l", "0.155"))
+    with pytest.raises(SizesError, match=r"sense_amp\.input_l = 0\.155 um is off the 10 nm grid$"):
         sizes.load(path)
 
 
@@ -181,7 +289,8 @@ def test_size_past_a_generator_fails(tmp_path, section, key):
     message = (f"{path}: {section}.{key} = {float(value)!r} um is outside the drawable {least:.2f} to "
                f"{greatest:.2f} um of the {section} layout generator")
     with pytest.raises(SizesError, match=re.escape(message)):
-        sizes.load(path)
+        netlist.load_sizes(path)
+    assert sizes.load(path)[section][key] == float(value)
 
 
 @pytest.mark.parametrize("section, key", DRAWN)
@@ -189,16 +298,24 @@ def test_size_at_a_generator_bound_loads(tmp_path, section, key):
     from layout import area
     greatest = area.drawable_bounds()[(section, key)][1]
     path = write(tmp_path, with_size(section, key, f"{greatest:.2f}"))
-    assert sizes.load(path)[section][key] == pytest.approx(greatest)
+    assert netlist.load_sizes(path)[section][key] == pytest.approx(greatest)
 
 
-def test_lower_generator_bound_is_held(tmp_path, monkeypatch):
+def test_lower_generator_bound_is_held(tmp_path):
     # every generator starts at the kit's least today, so a raised least stands in for one that does not
-    monkeypatch.setattr(sizes, "drawable_bounds", lambda path: {("bitcell", "pull_up_w"): (0.20, 1.00)})
-    assert sizes.load(write(tmp_path, with_size("bitcell", "pull_up_w", "0.20")))["bitcell"].pull_up_w == 0.20
+    drawable = {("bitcell", "pull_up_w"): (0.20, 1.00)}
+    loaded = sizes.load(write(tmp_path, with_size("bitcell", "pull_up_w", "0.20")), drawable)
+    assert loaded["bitcell"].pull_up_w == 0.20
     path = write(tmp_path, with_size("bitcell", "pull_up_w", "0.19"))
     with pytest.raises(SizesError, match=r"bitcell\.pull_up_w = 0\.19 um is outside the drawable 0\.20 to 1\.00"):
-        sizes.load(path)
+        sizes.load(path, drawable)
+
+
+def test_render_refuses_a_size_past_a_generator(tmp_path, capsys):
+    path = write(tmp_path, with_size("bitcell", "pull_up_w", "1.01"))
+    assert cli.main(["render", "--sizes", str(path), "--build", str(tmp_path / "build")]) == 2
+    assert f"{path}: bitcell.pull_up_w = 1.01 um is outside the drawable" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
 
 
 @pytest.mark.parametrize("key, value, shown", [("pull_down_w", "0.10", "0.1"), ("pull_down_l", "0.10", "0.1"),

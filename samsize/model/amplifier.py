@@ -202,7 +202,8 @@ def candidate_path(name):
 
 def design(found, table, base=None):
     """The design's sizes, for the benches' load and timing, with the candidate's section beside them."""
-    sized = {key: dict(value) for key, value in sizes.load(base or project.path("design", "sizes.toml")).items()}
+    loaded = netlist.load_sizes(base or project.path("design", "sizes.toml"))
+    sized = {key: dict(value) for key, value in loaded.items()}
     sized[found.name] = dict(table)
     return sized
 

@@ -114,7 +114,7 @@ def slice_sizes(source):
     """Sizes in um of every device that loads BL or DL, from a sizes file or a {section: {key: um}} table."""
     if isinstance(source, (str, Path)):
         try:
-            source = sizes_file.load(source)
+            source = netlist.load_sizes(source)
         except sizes_file.SizesError as error:
             raise CapacitanceError(str(error)) from None
     checked = {}
@@ -400,7 +400,7 @@ def amplifier_input_ff(path, corner, folder=None, high_node="holdb", low_node="h
 def amplifier_cell(sizes, folder=None):
     """The schematic sense_amp cell of a sizes file, rendered into its own folder. Returns its path."""
     try:
-        values = netlist.context(sizes_file.load(sizes))
+        values = netlist.context(netlist.load_sizes(sizes))
     except sizes_file.SizesError as error:
         raise CapacitanceError(str(error)) from None
     folder = project.folder(folder, RUNS, "amplifier", "cells")

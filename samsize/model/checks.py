@@ -58,7 +58,7 @@ SLICE_FIGURES = {"read": ["access_ps", "bl_diff_mv", "wl_to_sae_ps"], "write": [
 def compare_slice(sizes_path, build=None, corners=CORNERS):
     """The model's differential at the bench's own SAE time, its access and its write budget, against the read and
     write benches of the slice at the sizes of the design file."""
-    sized = {name: dict(table) for name, table in sizes.load(sizes_path).items()}
+    sized = {name: dict(table) for name, table in netlist.load_sizes(sizes_path).items()}
     build = project.folder(build, "build", "model", "slice_checks")
     decks = netlist.decks(sizes_path, build)
     rows = []
@@ -104,7 +104,7 @@ def decision_met(inside, alone):
 def compare_decision(sizes_path, folder=None, corners=CORNERS):
     """The sense-delay bench's decision at the read bench's own differential at SAE, against the decision inside
     the read bench, at the sizes of the design file (design review A5): [(corner, input mV, inside, alone)]."""
-    sized = sizes.load(sizes_path)
+    sized = netlist.load_sizes(sizes_path)
     folder = Path(project.folder(folder, RUNS, "decision"))
     values = netlist.context(sized)
     netlist.write_cells(values, folder / "cells")

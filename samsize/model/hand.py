@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from samsize import netlist, project, sim, sizes
+from samsize import netlist, project, sim
 from samsize.model import budget, capacitance, current, pelgrom, start, swing
 from samsize.model.devices import DEVICES, TIMING
 
@@ -134,7 +134,7 @@ def threshold_coefficients(kind):
 
 def run(sizes_path, corners=None):
     """Start point and the figures of every corner. Returns (sizes, {corner: Corner}, notes)."""
-    bitcell = dict(sizes.load(sizes_path)["bitcell"])
+    bitcell = dict(netlist.load_sizes(sizes_path)["bitcell"])
     corners = list(corners or sim.load_corners())
     if not corners:
         raise ModelError("no corners to model")
@@ -207,5 +207,5 @@ def write_start(path, sized, sizes_path, limited):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
-    sizes.load(path)
+    netlist.load_sizes(path)
     return path

@@ -245,7 +245,8 @@ def main(argv=None):
                         help="compare the estimate with this many whole-amplifier samples (seeds 101 on)")
     args = parser.parse_args(argv)
     try:
-        sized = {name: dict(table) for name, table in sizes.load(project.folder(args.sizes, "design", "sizes.toml")).items()}
+        loaded = netlist.load_sizes(project.folder(args.sizes, "design", "sizes.toml"))
+        sized = {name: dict(table) for name, table in loaded.items()}
         fitted = coefficients()
         if args.monte_carlo:
             for corner in args.corners or ["tt"]:

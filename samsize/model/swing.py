@@ -282,7 +282,7 @@ def wordline_from_file(path, capacitance_ff, vdd):
 
 def render_bench(sizes_path, folder):
     """Write the bitcell into folder/cells. Returns the swing bench on it."""
-    sized = sizes.load(sizes_path)
+    sized = netlist.load_sizes(sizes_path)
     if "column_mux" not in sized:
         raise SwingError(f"{sizes_path}: the swing bench needs a [column_mux] section")
     values = netlist.context(sized)

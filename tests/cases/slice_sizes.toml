@@ -1,4 +1,4 @@
-# hand-written sizes of every slice device, for the hand-model tests (um, ps)
+# hand-written sizes of every slice device, for the hand-model tests (um, ps, fF)
 [bitcell]
 pull_down_w = 0.60
 pull_down_l = 0.13
@@ -68,3 +68,6 @@ inverter_pmos_l = 0.13
 [timing]
 t_sae_ps = 150
 cycle_ps = 2000
+
+[load]
+dataline_ff = 9.8
