@@ -181,7 +181,7 @@ def load(path, drawable=None):
     # everything a cell, bench or generator reads
     for block, keys in REQUIRED.items():
         if block not in data:
-            raise SizesError(f"{path}: missing section [{block}]")
+            raise SizesError(f"{path}: no section [{block}]")
         table = data[block]
         if not isinstance(table, dict):
             raise SizesError(f"{path}: {block} = {table!r} is not a section")

@@ -169,9 +169,9 @@ def sizes_file(tmp_path, text):
 
 @pytest.mark.parametrize("removed, message", [
     (r"(?m)^tail_w = .*\n", "missing key sense_amp.tail_w"),
-    (r"(?ms)^\[sense_amp\]\n.*?(?=^\[)", "missing section [sense_amp]"),
-    (r"(?ms)^\[load\]\n.*?(?=^\[|\Z)", "missing section [load]"),
-    (r"(?ms)^\[timing\]\n.*?(?=^\[|\Z)", "missing section [timing]"),
+    (r"(?ms)^\[sense_amp\]\n.*?(?=^\[)", "no section [sense_amp]"),
+    (r"(?ms)^\[load\]\n.*?(?=^\[|\Z)", "no section [load]"),
+    (r"(?ms)^\[timing\]\n.*?(?=^\[|\Z)", "no section [timing]"),
 ])
 def test_render_without_a_required_value_writes_nothing(tmp_path, capsys, built, removed, message):
     text, count = re.subn(removed, "", DESIGN, count=1)

@@ -38,7 +38,7 @@ def test_missing_key_is_named(tmp_path):
 
 def test_missing_section_is_named(tmp_path):
     path = write(tmp_path, "source = 'none'\n")
-    with pytest.raises(SizesError, match=r"missing section \[bitcell\]"):
+    with pytest.raises(SizesError, match=r"no section \[bitcell\]"):
         sizes.load(path)
 
 
@@ -66,7 +66,7 @@ def test_every_key_the_benches_read_is_required(tmp_path, section, key):
 def test_every_section_the_benches_read_is_required(tmp_path, section):
     path = write(tmp_path, without_section(section))
     assert f"[{section}]" not in path.read_text()
-    with pytest.raises(SizesError, match=f"^{re.escape(f'{path}: missing section [{section}]')}$"):
+    with pytest.raises(SizesError, match=f"^{re.escape(f'{path}: no section [{section}]')}$"):
         sizes.load(path)
 
 
