@@ -8,6 +8,7 @@ import pytest
 from samsize import sim
 from samsize.model import swing
 from samsize.model.swing import CellCurrent, SwingError, Trace, Wordline
+from samsize.sizes import SizesError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -249,8 +250,9 @@ def test_bench_holds_the_model_constants(tmp_path):
 def test_bench_without_mux_sizes_raises(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text((ROOT / "design" / "sizes.toml").read_text().split("[column_mux]")[0])
-    with pytest.raises(SwingError, match=r"needs a \[column_mux\] section"):
+    with pytest.raises(SizesError, match=f"^{re.escape(f'{path}: no section [column_mux]')}$"):
         swing.render_bench(path, tmp_path / "build")
+    assert not (tmp_path / "build").exists()
 
 
 def test_model_against_bench_at_tt_and_ss_hot(tmp_path):
