@@ -292,16 +292,6 @@ def test_pitch_is_four_bitcells():
     assert amplifier.pitch_um(DESIGN) == pytest.approx(10.72, abs=0.005)
 
 
-def test_samples_below_two_are_refused(capsys):
-    assert amplifier.main(["--samples", "1"]) == 1
-    assert "needs two samples or more" in capsys.readouterr().err
-
-
-def test_unknown_candidate_on_the_command_line_is_refused(capsys):
-    assert amplifier.main(["--candidates", "nokit"]) == 1
-    assert "unknown candidate 'nokit'" in capsys.readouterr().err
-
-
 # report
 
 def result(delays=None):

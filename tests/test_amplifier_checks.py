@@ -4,15 +4,21 @@ from pathlib import Path
 import pytest
 
 from samsize import sim
-from samsize.model import amplifier, offset
+from samsize.model import amplifier, offset, pelgrom
 from samsize.model.amplifier import StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "sizes.toml"
+NAMES = list(amplifier.CANDIDATES)
+
+
+def candidate_path(name):
+    return ROOT / "design" / "candidates" / f"{name}.toml"
 
 
 def loaded(name="double_tail"):
-    found, table = amplifier.load(ROOT / "design" / "candidates" / f"{name}.toml", name)
-    return found, amplifier.design(found, table, ROOT / "design" / "sizes.toml")
+    found, table = amplifier.load(candidate_path(name), name)
+    return found, amplifier.design(found, table, DESIGN)
 
 
 def held(low, high):
@@ -48,6 +54,82 @@ def test_garbled_estimate_ratio_fails(ratio):
         amplifier.estimate_met(ratio)
 
 
+# verdicts of the study at their limits
+
+def summary(delays=(150.0, 150.0), sigma_mv=1.0, shares=(0.8, 0.8), gates=2, pitch=10.72):
+    """The summary rows of a double-tail result at tt and ss_hot, the figures of each corner in that order."""
+    found, sized = loaded()
+    corners = ["tt", "ss_hot"]
+    figures = lambda delay: {"sense_delay_ps": delay, "kickback_mv": 40.0, "dout_ok": 1.0}
+    plain = {corner: figures(100.0) for corner in corners}
+    wired = {corner: figures(delay) for corner, delay in zip(corners, delays)}
+    estimates = {corner: offset.Estimate(corner, 0.0, {"input": offset.Share(1.0, math.sqrt(share)),
+                                                       "latch_pmos": offset.Share(1.0, math.sqrt(1 - share))})
+                 for corner, share in zip(corners, shares)}
+    result = amplifier.Result(found, sized["double_tail"], corners, plain, wired, estimates, "ss_hot",
+                              [-sigma_mv, 0.0, sigma_mv], range(12001, 12004), (300.0, 28.0, 12.0), gates, pitch)
+    return amplifier.summary_rows(result)
+
+
+def row(rows, figure):
+    """Value and status of the summary row whose figure begins with the words given."""
+    found = [[cell.strip() for cell in line.strip("|").split("|")] for line in rows if line.startswith(f"| {figure}")]
+    assert len(found) == 1, figure
+    return found[0][1], found[0][-1]
+
+
+@pytest.mark.parametrize("delays, value, status", [
+    ((199.9, 150.0), "199.9 ps (tt)", "met"), ((150.0, 199.9), "199.9 ps (ss_hot)", "met"),
+    ((200.1, 150.0), "200.1 ps (tt)", "missed"), ((150.0, 200.1), "200.1 ps (ss_hot)", "missed"),
+])
+def test_loaded_delay_verdict_at_200_ps(delays, value, status):
+    assert row(summary(delays=delays), "loaded sense delay") == (value, status)
+
+
+@pytest.mark.parametrize("sigma_mv, status", [(8.49, "met"), (8.51, "missed")])
+def test_sigma_verdict_at_8_5_mv(sigma_mv, status):
+    value, found = row(summary(sigma_mv=sigma_mv), "offset sigma")
+    assert value.startswith(f"{sigma_mv:.2f} mV") and found == status
+
+
+@pytest.mark.parametrize("shares, corner, status", [
+    ((0.667, 0.70), "tt", "met"), ((0.70, 0.667), "ss_hot", "met"),
+    ((0.666, 0.70), "tt", "missed"), ((0.70, 0.666), "ss_hot", "missed"),
+])
+def test_input_share_verdict_at_two_thirds(shares, corner, status):
+    value, found = row(summary(shares=shares), "input share")
+    assert value == f"0.67 ({corner})" and found == status
+
+
+@pytest.mark.parametrize("gates, status", [(2, "met"), (3, "missed")])
+def test_gate_count_verdict_at_two_gates(gates, status):
+    assert row(summary(gates=gates), "gates from the latch to DOUT") == (str(gates), status)
+
+
+@pytest.mark.parametrize("pitch, status", [(8.82, "met"), (8.81, "missed")])
+def test_pitch_verdict_at_the_widest_piece(pitch, status):
+    # the widest piece of the double-tail candidate is its 8.61 um latch tail, one active space under the pitch
+    assert row(summary(pitch=pitch), "area estimate")[1] == status
+
+
+@pytest.mark.parametrize("input_w, tail_w, met", [
+    (21.02, 1.0, True), (21.04, 1.0, False), (2.0, 10.51, True), (2.0, 10.52, False),
+])
+def test_fits_takes_the_widest_piece_wherever_it_lies(input_w, tail_w, met):
+    found = amplifier.Candidate("hand", "hand", (amplifier.Part("input", "nmos", pieces=2, instances=4),
+                                                  amplifier.Part("tail", "nmos", instances=1)), {}, {}, ())
+    table = {"input_w": input_w, "input_l": 0.13, "tail_w": tail_w, "tail_l": 0.13}
+    assert amplifier.fits(found, table, 10.72) is met
+
+
+@pytest.mark.parametrize("verdict", [amplifier.delay_met, amplifier.sigma_met, amplifier.share_met,
+                                     amplifier.gates_met])
+@pytest.mark.parametrize("value", [None, "1.0", math.nan])
+def test_garbled_figure_has_no_verdict(verdict, value):
+    with pytest.raises(StudyError, match="is not a finite number"):
+        verdict(value)
+
+
 def corner_offset(corner, offsets, estimate, low=0.1, high=0.2):
     samples = [{"offset_mv": value, "offset_gap_mv": 0.5} for value in offsets]
     return amplifier.CornerOffset(corner, held(low, high), samples, estimate)
@@ -65,6 +147,24 @@ def test_every_corner_report_gives_each_corner():
     assert "| ss_hot | 2.50 | 0.00 | -2.50 | missed |" in text
     assert "| tt | 1.100 | met |" in text
     assert "| ss_hot |" not in text.split("within 15 %")[1]
+
+
+@pytest.mark.parametrize("sigma_mv, met", [(8.49, True), (8.51, False)])
+def test_every_corner_sigma_verdict_at_8_5_mv(sigma_mv, met):
+    item = corner_offset("fs_hot", [-sigma_mv, 0.0, sigma_mv], 8.0)
+    assert item.met is met
+    text = amplifier.every_corner_report(loaded()[0], range(12001, 12004), [item])
+    assert f"| fs_hot | {sigma_mv:.2f} | 0.00 | 0.50 | 8.00 |" in text
+    assert text.splitlines()[4].endswith(f"| 0 | {'met' if met else 'missed'} |")
+
+
+def test_every_corner_header_counts_the_seeds_run():
+    found, _ = loaded()
+    first = corner_offset("tt", [1.0, -1.0], 2.2)
+    first.failures.append((12003, "DOUT held high: undecided"))
+    second = corner_offset("ss_hot", [1.0, 2.0, 4.0], 2.2)
+    text = amplifier.every_corner_report(found, range(12001, 12004), [first, second])
+    assert text.splitlines()[0].endswith("at every corner, 3 samples, seeds 12001 to 12003")
 
 
 def test_a_sample_that_did_not_decide_misses_its_corner():
@@ -110,6 +210,39 @@ def test_slice_report_names_a_failed_run():
     assert "| tt | 340.0 | 177.0 | 108.0 | 1 | 32 |" in text
     assert "| ss_hot | failed | failed | failed | failed | 31 |" in text
     assert amplifier.slice_failures(results) == ["ss_hot read: ngspice stopped"]
+
+
+def expanded(path):
+    """The lines of a netlist with each .include replaced by the lines of the file it names."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"]:
+            lines += expanded(Path(path).parent / words[1])
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(lines, name):
+    """The lines of each definition of a subcircuit."""
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    return [lines[start:lines.index(f".ends {name}", start) + 1] for start in starts]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_slice_decks_simulate_the_candidate(tmp_path, name):
+    found, sized = loaded(name)
+    alone = offset.write_cell(sized, tmp_path / "alone", found.amplifier) / "sense_amp.spice"
+    signed_off = offset.write_cell(sized, tmp_path / "signed_off") / "sense_amp.spice"
+    wanted = subcircuit(alone.read_text().splitlines(), "sense_amp")
+    unwanted = subcircuit(signed_off.read_text().splitlines(), "sense_amp")
+    assert wanted != unwanted
+    decks = amplifier.slice_decks(sized, tmp_path / "deck", found)
+    assert set(decks) == {"read", "pattern"}
+    for bench, deck in decks.items():
+        path = deck.write(tmp_path / "benches" / bench, deck.run())
+        assert subcircuit(expanded(path), "sense_amp") == wanted, bench
 
 
 def test_slice_failures_of_clean_runs_are_none():
@@ -181,12 +314,22 @@ def test_input_capacitance_needs_the_candidates_output_latch(tmp_path):
         offset.amplifier_input_ff(sized, sim.as_corner("tt"), tmp_path, offset.SIGNED_OFF)
 
 
-def test_hand_factor_of_the_double_tail_latch_at_tt(tmp_path):
-    found, sized = loaded()
-    hand = offset.hand_factor(sized, "tt", tmp_path, found.amplifier)
-    # the simulated factor of the study's hand check at tt is 0.410 (runs/sense_amp.md)
-    assert amplifier.hand_met(0.410, hand.least, hand.greatest)
+def test_simulated_factor_of_the_double_tail_latch_lies_in_its_hand_bracket_at_tt(monkeypatch, tmp_path):
+    # the referral factor does not depend on the Pelgrom coefficients, which only scale each pair's sigma
+    made_up = {"nmos": pelgrom.Coefficients("nmos", 5.0, 0.0, 0.0, 0.5, 0.0, 0.0),
+               "pmos": pelgrom.Coefficients("pmos", 3.0, 0.0, 0.0, 0.5, 0.0, 0.0)}
+    monkeypatch.setattr(offset, "coefficients", lambda: made_up)
+    [(corner, simulated, hand)] = amplifier.hand_check("double_tail", ["tt"], tmp_path, 2,
+                                                       candidate_path("double_tail"), DESIGN)
+    assert corner == "tt"
+    assert amplifier.hand_met(simulated, hand.least, hand.greatest)
     assert 0.15 < hand.kick < 0.4 and 0.3 < hand.fall < 0.7
+
+
+def test_hand_check_of_a_candidate_without_an_intermediate_pair_fails(tmp_path):
+    with pytest.raises(StudyError, match="candidate strongarm has no intermediate pair"):
+        amplifier.hand_check("strongarm", ["tt"], tmp_path, 1, candidate_path("strongarm"), DESIGN)
+    assert not any(tmp_path.iterdir())
 
 
 # budget

@@ -6,11 +6,11 @@ import math
 import statistics
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from samsize import measure, netlist, project, sim, sizes
-from samsize.model import budget, hand, offset
+from samsize import cli, measure, netlist, project, sim, sizes
+from samsize.model import budget, capacitance, hand, offset
 
 RUNS = Path("build") / "model" / "amplifier"
 CANDIDATE_FOLDER = Path("design") / "candidates"
@@ -333,6 +333,24 @@ def fits(found, table, pitch):
     return all(table[f"{part.name}_w"] / part.pieces <= pitch - ACTIV_SPACE + 1e-9 for part in found.parts)
 
 
+# verdicts of the study
+
+def delay_met(loaded_ps):
+    return number("loaded delay", loaded_ps) <= DELAY_TARGET_PS
+
+
+def sigma_met(sigma_mv):
+    return number("offset sigma", sigma_mv) <= SIGMA_TARGET_MV
+
+
+def share_met(share):
+    return number("input share", share) >= SHARE_TARGET
+
+
+def gates_met(gates):
+    return number("gates from the latch to DOUT", gates) <= MOST_GATES
+
+
 # simulation
 
 def wiring(found):
@@ -450,7 +468,7 @@ class CornerOffset:
     @property
     def met(self):
         """Every sample decided and the sigma is within the target."""
-        return not self.failures and self.sigma_mv <= SIGMA_TARGET_MV
+        return not self.failures and sigma_met(self.sigma_mv)
 
 
 def sample_figures(sized, at, folder, seed, amplifier):
@@ -508,8 +526,7 @@ def estimate_met(ratio):
 
 def every_corner_report(found, seeds, corners):
     verdict = lambda met: "met" if met else "missed"
-    count = len(corners[0].samples) if corners else 0
-    lines = [f"### {found.title} ({found.name}) at every corner, {count} samples, seeds {seeds.start} to "
+    lines = [f"### {found.title} ({found.name}) at every corner, {len(seeds)} samples, seeds {seeds.start} to "
              f"{seeds.stop - 1}", "",
              "| corner | sigma (mV) | mean (mV) | mean half gap (mV) | estimate (mV) | estimate over sigma | "
              "samples not decided | every sample decided, sigma at most 8.5 mV |", "|---|---|---|---|---|---|---|---|"]
@@ -630,9 +647,15 @@ def hand_check(name, corners=HAND_CORNERS, folder=None, workers=None, sizes_path
     """The intermediate pair's referral factor by hand and as the estimate finds it, at each corner:
     [(corner, simulated, offset.HandFactor)]."""
     found, table = load(sizes_path or candidate_path(name), name)
+    missing = lacking(found, "--hand-check", corners)
+    if missing:
+        raise StudyError(f"--hand-check: candidate {name} has {missing}")
     sized = design(found, table, design_path)
     base = project.folder(folder, RUNS) / name / "hand"
-    simulated = offset.estimates(sized, corners, offset.coefficients(), base / "estimate", workers, found.amplifier)
+
+    # the factor needs only the nominal run and the intermediate pair's own shift
+    referred = replace(found.amplifier, pairs={"intermediate": found.pairs["intermediate"]})
+    simulated = offset.estimates(sized, corners, offset.coefficients(), base / "estimate", workers, referred)
     return [(item.corner, item.shares["intermediate"].factor,
              offset.hand_factor(sized, item.corner, base / "release", found.amplifier)) for item in simulated]
 
@@ -653,6 +676,12 @@ def hand_report(rows):
                      f"{hand.least:.3f} to {hand.greatest:.3f} | {simulated:.3f} | {simulated / middle:.2f} | "
                      f"{'met' if hand_met(simulated, hand.least, hand.greatest) else 'missed'} |")
     return "\n".join(lines + [""])
+
+
+def budget_due(corners):
+    """The slice's corners hold both corners of the read budget."""
+    names = {sim.as_corner(corner).name for corner in corners}
+    return all(corner in names for corner in BUDGET_CORNERS)
 
 
 def budget_rows(name, results, sizes_path=None, design_path=None):
@@ -742,14 +771,15 @@ def summary_rows(result):
     return [
         "| figure | value | target | status |", "|---|---|---|---|",
         f"| loaded sense delay, worst corner | {loaded:.1f} ps ({corner}) | at most {DELAY_TARGET_PS:g} ps | "
-        f"{verdict(loaded <= DELAY_TARGET_PS)} |",
+        f"{verdict(delay_met(loaded))} |",
         f"| offset sigma at {result.worst}, {len(result.samples)} samples, seeds {seeds} | {result.sigma_mv:.2f} mV "
         f"(mean {statistics.mean(result.samples):.2f} mV) | at most {SIGMA_TARGET_MV:g} mV | "
-        f"{verdict(result.sigma_mv <= SIGMA_TARGET_MV)} |",
+        f"{verdict(sigma_met(result.sigma_mv))} |",
         f"| input share of the offset variance, least | {share:.2f} ({share_corner}) | at least 2/3 | "
-        f"{verdict(share >= SHARE_TARGET)} |",
+        f"{verdict(share_met(share))} |",
         f"| kickback, worst corner | {kick:.1f} mV ({kick_corner}) | printed | |",
-        f"| gates from the latch to DOUT | {result.gates} | at most {MOST_GATES} | {verdict(result.gates <= MOST_GATES)} |",
+        f"| gates from the latch to DOUT | {result.gates} | at most {MOST_GATES} | "
+        f"{verdict(gates_met(result.gates))} |",
         f"| area estimate on the {result.pitch:.2f} um pitch | {area_um2:.1f} um2 ({height:.2f} um high) | "
         f"{result.pitch:.2f} um wide | {verdict(fits(result.candidate, result.table, result.pitch))} |",
         f"| gate area | {gates:.2f} um2 | | |",
@@ -771,57 +801,128 @@ def role_rows():
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m samsize.model.amplifier",
-                                     description="Topology study of the sense amplifier's candidates.")
-    parser.add_argument("--candidates", nargs="*", default=list(CANDIDATES))
-    parser.add_argument("--samples", type=int, default=SAMPLES,
-                        help=f"whole-amplifier mismatch samples at the worst corner, seeds {FIRST_SEED} on")
-    parser.add_argument("--corners", nargs="*")
-    parser.add_argument("--workers", type=int)
-    parser.add_argument("--folder", help=f"run folder (default: {RUNS} of the project)")
-    parser.add_argument("--every-corner", action="store_true",
-                        help="whole-amplifier Monte Carlo and nominal thresholds at every corner")
-    parser.add_argument("--slice", action="store_true",
-                        help="read and pattern benches of the slice with the candidate as its amplifier")
-    parser.add_argument("--hand-check", action="store_true",
-                        help="the intermediate pair's referral factor by hand against the estimate's")
-    parser.add_argument("--cycle", type=float, help="with --slice, the cycle in ps instead of the design's")
-    args = parser.parse_args(argv)
+# command line
+
+ERRORS = (StudyError, offset.OffsetError, sim.SimError, sizes.SizesError, project.ProjectError, budget.BudgetError,
+          hand.ModelError, capacitance.CapacitanceError, measure.MeasureError, netlist.RenderError, OSError)
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser whose usage errors carry the prefix of the samsize command's errors."""
+
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        self.exit(2, f"samsize: amplifier: {message}\n")
+
+
+def sample_count(text):
+    value = cli.count(text)
+    if value < 2:
+        raise argparse.ArgumentTypeError(f"{value} is too few, a Monte Carlo set needs two samples or more")
+    return value
+
+
+def positive_cycle(text):
     try:
-        if args.samples < 2:
-            raise StudyError(f"--samples {args.samples}: a Monte Carlo set needs two samples or more")
-        for name in args.candidates:
-            candidate(name)
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a cycle in ps") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"cycle {text} ps: a cycle must be positive")
+    return value
+
+
+def lacking(found, mode, corners):
+    """What a candidate lacks that the mode needs, or None when the mode can run it."""
+    if mode == "--hand-check" and "intermediate" not in found.pairs:
+        return "no intermediate pair, whose referral factor the hand check compares with its hand value"
+    if mode == "--slice" and budget_due(corners) and found.name not in hand.AMPLIFIERS:
+        return (f"no read budget in the hand model, which the slice compares with its read bench at "
+                f"{' and '.join(BUDGET_CORNERS)}")
+    return None
+
+
+def slice_command(names, corners, folder, workers, cycle_ps):
+    failed = False
+    for name in names:
+        cycle, results = slice_study(name, corners, folder, workers, cycle_ps)
+        print(slice_report(results, cycle, f"slice with the {candidate(name).title}"), flush=True)
+        failed = failed or bool(slice_failures(results))
+        broken = [corner for corner in BUDGET_CORNERS if not isinstance(results.get(corner, {}).get("read"), dict)]
+        if not budget_due(corners):
+            print(f"Read budget not compared: it needs the slice at {' and '.join(BUDGET_CORNERS)}.\n", flush=True)
+        elif broken:
+            print(f"Read budget not compared: the read bench failed at {', '.join(broken)}.\n", flush=True)
+        else:
+            print(budget_report(budget_rows(name, results)), flush=True)
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = Parser(prog="python3 -m samsize.model.amplifier",
+                    description="Topology study of the sense amplifier's candidates.")
+    parser.add_argument("--root", help=cli.ROOT)
+    parser.add_argument("--candidates", nargs="+", default=list(CANDIDATES))
+    parser.add_argument("--samples", type=sample_count,
+                        help=f"whole-amplifier mismatch samples at the worst corner, or at every corner with "
+                        f"--every-corner, seeds {FIRST_SEED} on (default: {SAMPLES})")
+    parser.add_argument("--corners", nargs="+",
+                        help=f"corners (default: every corner of the specification, {' and '.join(HAND_CORNERS)} "
+                        f"with --hand-check)")
+    parser.add_argument("--workers", type=cli.count,
+                        help="ngspice processes at once (default: the cores this process may use)")
+    parser.add_argument("--folder", help=f"run folder (default: {RUNS} of the project)")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--every-corner", action="store_true",
+                       help="whole-amplifier Monte Carlo and nominal thresholds at every corner")
+    modes.add_argument("--slice", action="store_true",
+                       help="read and pattern benches of the slice with the candidate as its amplifier")
+    modes.add_argument("--hand-check", action="store_true",
+                       help="the intermediate pair's referral factor by hand against the estimate's")
+    parser.add_argument("--cycle", type=positive_cycle, help="with --slice, the cycle in ps instead of the design's")
+    args = parser.parse_args(argv)
+
+    mode = "--slice" if args.slice else "--hand-check" if args.hand_check else None
+    if args.cycle is not None and not args.slice:
+        parser.error("--cycle is used only with --slice")
+    if args.samples is not None and mode is not None:
+        parser.error(f"--samples is not used with {mode}")
+    samples = args.samples or SAMPLES
+
+    try:
+        project.use(args.root)
+        corners = args.corners or (list(HAND_CORNERS) if args.hand_check else list(sim.load_corners()))
+        for corner in corners:
+            sim.as_corner(corner)
+
+        # every input is checked before the first run, so that a refusal leaves no partial output
+        needs = {name: lacking(candidate(name), mode, corners) for name in args.candidates}
+        refused = {name: missing for name, missing in needs.items() if missing}
+        names = [name for name, missing in needs.items() if not missing]
+        for name in names:
+            design(*load(candidate_path(name), name))
+        for name, missing in refused.items():
+            print(f"samsize: {mode}: candidate {name} has {missing}", file=sys.stderr, flush=True)
+
+        code = 0
         if args.slice:
-            failed = False
-            for name in args.candidates:
-                cycle, results = slice_study(name, args.corners, args.folder, args.workers, args.cycle)
-                print(slice_report(results, cycle, f"slice with the {candidate(name).title}"), flush=True)
-                failed = failed or bool(slice_failures(results))
-                if not failed and all(corner in results for corner in BUDGET_CORNERS):
-                    print(budget_report(budget_rows(name, results)), flush=True)
-            return 1 if failed else 0
-        if args.hand_check:
-            for name in args.candidates:
-                print(hand_report(hand_check(name, args.corners or HAND_CORNERS, args.folder, args.workers)),
+            code = slice_command(names, corners, args.folder, args.workers, args.cycle)
+        elif args.hand_check:
+            for name in names:
+                print(hand_report(hand_check(name, corners, args.folder, args.workers)), flush=True)
+        elif args.every_corner:
+            for name in names:
+                print(every_corner_report(*every_corner(name, samples, corners, args.folder, args.workers)),
                       flush=True)
-            return 0
-        if args.every_corner:
-            for name in args.candidates:
-                print(every_corner_report(*every_corner(name, args.samples, args.corners, args.folder,
-                                                        args.workers)), flush=True)
-            return 0
-        print(role_rows())
-        print()
-        for name in args.candidates:
-            result = study(name, args.samples, args.corners, args.folder, args.workers)
-            print(report(result), flush=True)
-    except (StudyError, offset.OffsetError, sim.SimError, sizes.SizesError, project.ProjectError,
-            budget.BudgetError, hand.ModelError) as error:
-        print(f"amplifier: {error}", file=sys.stderr)
-        return 1
-    return 0
+        else:
+            print(role_rows())
+            print()
+            for name in names:
+                print(report(study(name, samples, corners, args.folder, args.workers)), flush=True)
+    except ERRORS as error:
+        print(f"samsize: {error}", file=sys.stderr)
+        return 2
+    return 2 if refused else code
 
 
 if __name__ == "__main__":
