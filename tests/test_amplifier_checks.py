@@ -106,6 +106,27 @@ def test_gate_count_verdict_at_two_gates(gates, status):
     assert row(summary(gates=gates), "gates from the latch to DOUT") == (str(gates), status)
 
 
+def sides(short, long):
+    """A netlist whose latch net short reaches DOUT through two gates and long through three."""
+    return "\n".join([
+        f"XS1 S {short} VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1",
+        "XS2 DOUT S VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1",
+        f"XL1 L1 {long} VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1",
+        "XL2 L2 L1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1",
+        "XL3 DOUT L2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1",
+    ])
+
+
+@pytest.mark.parametrize("short, long", [("OUTN", "OUTP"), ("OUTP", "OUTN")])
+@pytest.mark.parametrize("latch", [("OUTN", "OUTP"), ("OUTP", "OUTN")])
+def test_gate_count_takes_the_longer_side_of_the_latch(short, long, latch):
+    gates = amplifier.gates_to_output(sides(short, long), latch)
+    assert gates == 3 and not amplifier.gates_met(gates)
+    shortened = sides(short, long).replace("XL3 DOUT L2", "XL3 L3 L2").replace("XL2 L2 L1", "XL2 DOUT L1")
+    gates = amplifier.gates_to_output(shortened, latch)
+    assert gates == 2 and amplifier.gates_met(gates)
+
+
 @pytest.mark.parametrize("pitch, status", [(8.82, "met"), (8.81, "missed")])
 def test_pitch_verdict_at_the_widest_piece(pitch, status):
     # the widest piece of the double-tail candidate is its 8.61 um latch tail, one active space under the pitch
@@ -318,7 +339,7 @@ def test_simulated_factor_of_the_double_tail_latch_lies_in_its_hand_bracket_at_t
     # the referral factor does not depend on the Pelgrom coefficients, which only scale each pair's sigma
     made_up = {"nmos": pelgrom.Coefficients("nmos", 5.0, 0.0, 0.0, 0.5, 0.0, 0.0),
                "pmos": pelgrom.Coefficients("pmos", 3.0, 0.0, 0.0, 0.5, 0.0, 0.0)}
-    monkeypatch.setattr(offset, "coefficients", lambda: made_up)
+    monkeypatch.setattr(amplifier, "coefficients", lambda workers: made_up)
     [(corner, simulated, hand)] = amplifier.hand_check("double_tail", ["tt"], tmp_path, 2,
                                                        candidate_path("double_tail"), DESIGN)
     assert corner == "tt"
@@ -330,6 +351,13 @@ def test_hand_check_of_a_candidate_without_an_intermediate_pair_fails(tmp_path):
     with pytest.raises(StudyError, match="candidate strongarm has no intermediate pair"):
         amplifier.hand_check("strongarm", ["tt"], tmp_path, 1, candidate_path("strongarm"), DESIGN)
     assert not any(tmp_path.iterdir())
+
+
+def test_pelgrom_fit_keeps_to_the_studys_workers(monkeypatch):
+    asked = []
+    monkeypatch.setattr(pelgrom, "fit", lambda kind, workers=None: asked.append((kind, workers)) or kind)
+    assert amplifier.coefficients(2) == {"nmos": "nmos", "pmos": "pmos"}
+    assert asked == [("nmos", 2), ("pmos", 2)]
 
 
 # budget

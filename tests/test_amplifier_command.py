@@ -127,7 +127,7 @@ def test_hand_check_runs_the_candidates_it_can_and_refuses_the_strongarm(capsys,
         return [offset.Estimate(corner, 0.0, {pair: offset.Share(0.41, 6.0) for pair in found.pairs})
                 for corner in corners]
     monkeypatch.setattr(offset, "estimates", estimates)
-    monkeypatch.setattr(offset, "coefficients", dict)
+    monkeypatch.setattr(amplifier, "coefficients", lambda workers: {})
     monkeypatch.setattr(offset, "hand_factor", lambda sized, corner, folder, found: HAND)
     code, out, err = command(capsys, "--hand-check", "--corners", "tt", "--workers", "2", "--folder", tmp_path)
     assert code == 2

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from samsize import cli, measure, netlist, project, sim, sizes
-from samsize.model import budget, capacitance, hand, offset
+from samsize.model import budget, capacitance, hand, offset, pelgrom
 
 RUNS = Path("build") / "model" / "amplifier"
 CANDIDATE_FOLDER = Path("design") / "candidates"
@@ -353,6 +353,11 @@ def gates_met(gates):
 
 # simulation
 
+def coefficients(workers=None):
+    # offset.coefficients fits on every core, so the fit is asked for here to keep it to the study's workers
+    return {kind: pelgrom.fit(kind, workers) for kind in pelgrom.DEVICES}
+
+
 def wiring(found):
     return {net: DRAWN_WIRING_FF[role] for net, role in found.roles.items()}
 
@@ -404,7 +409,7 @@ def study(name, samples=SAMPLES, corners=None, folder=None, workers=None, sizes_
     sized = design(found, table, design_path)
     corners = [sim.as_corner(corner) for corner in (corners or sim.load_corners().values())]
     base = project.folder(folder, RUNS) / name
-    fitted = offset.coefficients()
+    fitted = coefficients(workers)
 
     cell = offset.write_cell(sized, base / "clean", found.amplifier)
     gates = gates_to_output((cell / "sense_amp.spice").read_text(), found.latch)
@@ -491,7 +496,7 @@ def every_corner(name, samples=200, corners=None, folder=None, workers=None, siz
 
     # the estimate's own nominal run gives both thresholds
     estimates = {estimate.corner: estimate
-                 for estimate in offset.estimates(sized, corners, offset.coefficients(), base / "estimate", workers,
+                 for estimate in offset.estimates(sized, corners, coefficients(workers), base / "estimate", workers,
                                                   found.amplifier)}
     nominal = {corner: {"offset_mv": estimate.nominal_mv, "offset_low_mv": estimate.held_mv[0],
                         "offset_high_mv": estimate.held_mv[1]} for corner, estimate in estimates.items()}
@@ -655,7 +660,7 @@ def hand_check(name, corners=HAND_CORNERS, folder=None, workers=None, sizes_path
 
     # the factor needs only the nominal run and the intermediate pair's own shift
     referred = replace(found.amplifier, pairs={"intermediate": found.pairs["intermediate"]})
-    simulated = offset.estimates(sized, corners, offset.coefficients(), base / "estimate", workers, referred)
+    simulated = offset.estimates(sized, corners, coefficients(workers), base / "estimate", workers, referred)
     return [(item.corner, item.shares["intermediate"].factor,
              offset.hand_factor(sized, item.corner, base / "release", found.amplifier)) for item in simulated]
 
@@ -862,7 +867,8 @@ def main(argv=None):
     parser = Parser(prog="python3 -m samsize.model.amplifier",
                     description="Topology study of the sense amplifier's candidates.")
     parser.add_argument("--root", help=cli.ROOT)
-    parser.add_argument("--candidates", nargs="+", default=list(CANDIDATES))
+    parser.add_argument("--candidates", nargs="+", default=list(CANDIDATES),
+                        help=f"candidates to run (default: {' '.join(CANDIDATES)})")
     parser.add_argument("--samples", type=sample_count,
                         help=f"whole-amplifier mismatch samples at the worst corner, or at every corner with "
                         f"--every-corner, seeds {FIRST_SEED} on (default: {SAMPLES})")
