@@ -32,7 +32,7 @@ def no_runs(monkeypatch):
 
 @pytest.fixture
 def slice_runs(monkeypatch):
-    """Every slice run answers with the same figures; the folders of the runs are kept in order."""
+    """Every slice run answers with the same figures, and the folders of the runs are kept in order."""
     folders = []
 
     def run(deck, folder, at="tt", mismatch=False, seed=None, figures=()):
