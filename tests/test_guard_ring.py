@@ -214,10 +214,30 @@ def test_pair_cell_without_gates_is_an_error(tmp_path):
     assert "has no gates" in result.stdout
 
 
-def test_wrong_arguments_are_an_error():
-    result = subprocess.run([sys.executable, "-m", "layout.rules.guard_ring"], capture_output=True, text=True, cwd=ROOT)
+def rule(*words):
+    return subprocess.run([sys.executable, "-m", "layout.rules.guard_ring", *words], capture_output=True, text=True,
+                          cwd=ROOT)
+
+
+@pytest.mark.parametrize("words", [[], ["one.gds", "two.gds"], ["--gap", "case.gds"]])
+def test_wrong_arguments_are_an_error(words):
+    result = rule(*words)
     assert result.returncode == 2
-    assert "usage" in result.stderr
+    assert result.stderr.startswith("usage: python3 -m layout.rules.guard_ring") and not result.stdout
+
+
+@pytest.mark.parametrize("word", ["-h", "--help"])
+def test_help_prints_the_usage(word):
+    result = rule(word)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("usage: python3 -m layout.rules.guard_ring [-h] LAYOUT.gds")
+    assert "no such GDS file" not in result.stdout + result.stderr
+
+
+def test_file_named_like_an_option_follows_a_double_dash():
+    result = rule("--", "-h")
+    assert result.returncode == 2
+    assert result.stdout.startswith("guard_ring: FAIL error: -h: no such GDS file")
 
 
 def generate(tmp_path, sizes):

@@ -1,5 +1,6 @@
 """Guard-ring rule: the input pair's gates lie in a hole of one closed, contacted substrate-tie ring."""
 
+import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -187,12 +188,14 @@ def check(path):
     return Verdict(len(gates), len(gates) - inside, gap * layout.dbu, problems)
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: guard_ring.py LAYOUT.gds", file=sys.stderr)
-        return 2
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m layout.rules.guard_ring",
+                                     description="Check that the gates of the sense amplifier's input pair lie "
+                                     "inside one closed, contacted substrate-tie ring.")
+    parser.add_argument("layout", metavar="LAYOUT.gds", help="GDS file whose top cell holds the input pair's cell")
+    args = parser.parse_args(argv)
     try:
-        verdict = check(argv[1])
+        verdict = check(args.layout)
     except RuleError as error:
         print(f"guard_ring: FAIL error: {error}")
         return 2
@@ -201,4 +204,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())
