@@ -3,35 +3,11 @@
 import argparse
 import sys
 
-from samsize import measure, netlist, optimise, parametric, pattern, project, rerun, sim, sizes, stimulus
-from samsize.model import budget, capacitance, current, hand, offset, start, swing
+from samsize import netlist, optimise, options, project, rerun
+from samsize.model import hand
+from samsize.options import ROOT, Parser
 
-# errors that stop a command, printed with their reason before it exits 2
-ERRORS = (project.ProjectError, sizes.SizesError, pattern.PatternError, stimulus.StimulusError, sim.SimError,
-          measure.MeasureError, parametric.ParametricError, optimise.OptimiseError, rerun.RerunError,
-          offset.OffsetError, hand.ModelError, budget.BudgetError, capacitance.CapacitanceError,
-          current.CurrentError, start.StartError, swing.SwingError, OSError)
-
-ROOT = "the samsize project (default: the one that holds the current directory)"
-
-
-class Parser(argparse.ArgumentParser):
-    """An argument parser whose usage errors carry the same prefix as every other error."""
-
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        command = " ".join(self.prog.split()[1:])
-        self.exit(2, f"samsize: {command + ': ' if command else ''}{message}\n")
-
-
-def count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a count") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{value} is not a count of 1 or more")
-    return value
+ERRORS = (*options.ERRORS, optimise.OptimiseError, rerun.RerunError)
 
 
 def parser():
@@ -65,40 +41,11 @@ def parser():
     design(model)
     model.set_defaults(run=model_command)
 
-    search = command("optimise", "Optuna search of the slice's sizes for the least worst-corner read access")
-    search.add_argument("--trials", type=count, required=True, help="trials of the study, counting resumed ones")
-    search.add_argument("--seed", type=int, required=True, help="seed of the sampler")
-    search.add_argument("--name", required=True, help="name of the study: letters, digits, - and _")
-    search.add_argument("--random", action="store_true",
-                        help="also run Optuna's random sampler for the same trials and seed, for the report")
-    search.add_argument("--resume", action="store_true", help="continue the study of this name")
-    search.add_argument("--corners", help="corners with commas between them (default: every corner of the "
-                        "specification)")
-    search.add_argument("--workers", type=count,
-                        help="ngspice processes at once (default: the cores this process may use)")
-    search.add_argument("--batch", type=count, help="trials simulated together (default: study.batch of the "
-                        "configuration)")
-    search.add_argument("--config", help="the optimiser's counts and targets (default: design/optimise.toml)")
-    search.add_argument("--start", help="the hand model's start point and bounds (default: build/model/start.toml)")
-    search.add_argument("--sizes", help="the sizes file whose cycle and load every candidate keeps "
-                        "(default: design/sizes.toml)")
-    search.add_argument("--studies", help="folder of the study folders (default: build/optimise)")
-    search.add_argument("--runs", help="folder of the report and plot (default: build/reports; pass runs to keep "
-                        "them)")
-    search.set_defaults(run=optimise.command)
+    search = command("optimise", optimise.SUMMARY)
+    optimise.arguments(search)
 
-    again = command("rerun", "every binding row of a sizes file, from fresh netlists in fresh ngspice processes")
-    again.add_argument("sizes", help="sizes file")
-    again.add_argument("--name", required=True, help="names build/rerun/NAME and the report rerun-NAME.md")
-    again.add_argument("--optimiser", metavar="JSON", help="the optimiser's figures, shown beside the re-run's")
-    again.add_argument("--workers", type=count,
-                       help="ngspice processes at once (default: the cores this process may use)")
-    again.add_argument("--corners", help="corners with commas between them, in place of each row's")
-    again.add_argument("--vectors", metavar="FILE", help="vector file of the pattern bench, whose every read the "
-                       "pattern row then counts (default: tests/cases/pattern.vec)")
-    again.add_argument("--folder", help="run folder (default: build/rerun/NAME)")
-    again.add_argument("--runs", help="folder of the report (default: build/reports; pass runs to keep it)")
-    again.set_defaults(run=rerun.command)
+    again = command("rerun", rerun.SUMMARY)
+    rerun.arguments(again)
     return main
 
 
@@ -134,14 +81,7 @@ def model_command(args, words):
 
 
 def main(argv=None):
-    words = sys.argv[1:] if argv is None else list(argv)
-    args = parser().parse_args(words)
-    try:
-        project.use(args.root)
-        return args.run(args, words)
-    except ERRORS as error:
-        print(f"samsize: {error}", file=sys.stderr)
-        return 2
+    return options.run(parser(), sys.argv[1:] if argv is None else list(argv), ERRORS)
 
 
 if __name__ == "__main__":

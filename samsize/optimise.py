@@ -12,11 +12,10 @@ import sys
 import time
 import tomllib
 import warnings
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from samsize import measure, netlist, parametric, project, sim, sizes
+from samsize import measure, netlist, options, parametric, project, sim, sizes
 from samsize.model import devices, offset
 
 CONFIG = Path("design") / "optimise.toml"
@@ -275,21 +274,21 @@ class Pool:
     """Jobs of one batch on a shared pool; each job's exception is kept with its key."""
 
     def __init__(self, workers):
-        self.executor = ThreadPoolExecutor(max_workers=max(1, workers))
-        self.futures = {}
+        self.workers = max(1, workers)
+        self.jobs = {}
 
     def add(self, key, job):
-        self.futures[key] = self.executor.submit(job)
+        self.jobs[key] = job
 
     def results(self):
-        found = {}
-        for key, future in self.futures.items():
+        def kept(job):
             try:
-                found[key] = (future.result(), None)
+                return job(), None
             except (sim.SimError, measure.MeasureError, offset.OffsetError, OSError) as error:
-                found[key] = (None, error)
-        self.executor.shutdown()
-        return found
+                return None, error
+
+        found = sim.parallel([lambda job=job: kept(job) for job in self.jobs.values()], self.workers)
+        return dict(zip(self.jobs, found))
 
 
 def evaluate(candidates, corners, folder, config, coefficients, workers):
@@ -1031,15 +1030,40 @@ def effective_targets(config):
 # command line
 
 NAME = re.compile(r"[A-Za-z0-9_-]+")
+SUMMARY = "Optuna search of the slice's sizes for the least worst-corner read access"
+
+
+def arguments(parser):
+    parser.add_argument("--trials", type=options.count, required=True,
+                        help="trials of the study, counting resumed ones")
+    parser.add_argument("--seed", type=int, required=True, help="seed of the sampler")
+    parser.add_argument("--name", required=True, help="name of the study: letters, digits, - and _")
+    parser.add_argument("--random", action="store_true",
+                        help="also run Optuna's random sampler for the same trials and seed, for the report")
+    parser.add_argument("--resume", action="store_true", help="continue the study of this name")
+    parser.add_argument("--corners", help="corners with commas between them (default: every corner of the "
+                        "specification)")
+    parser.add_argument("--workers", type=options.count,
+                        help="ngspice processes at once (default: the cores this process may use)")
+    parser.add_argument("--batch", type=options.count, help="trials simulated together (default: study.batch of the "
+                        "configuration)")
+    parser.add_argument("--config", help="the optimiser's counts and targets (default: design/optimise.toml)")
+    parser.add_argument("--start", help="the hand model's start point and bounds (default: build/model/start.toml)")
+    parser.add_argument("--sizes", help="the sizes file whose cycle and load every candidate keeps "
+                        "(default: design/sizes.toml)")
+    parser.add_argument("--studies", help="folder of the study folders (default: build/optimise)")
+    parser.add_argument("--runs", help="folder of the report and plot (default: build/reports; pass runs to keep "
+                        "them)")
+    parser.set_defaults(run=command)
 
 
 def main(argv=None):
-    from samsize import cli
-    return cli.main(["optimise", *(sys.argv[1:] if argv is None else argv)])
+    parser = options.alone("optimise", SUMMARY, arguments)
+    return options.run(parser, sys.argv[1:] if argv is None else list(argv), (OptimiseError,), ["optimise"])
 
 
 def command(args, words):
-    """samsize optimise, from the options of samsize.cli. Returns the exit code."""
+    """samsize optimise. Returns the exit code."""
     if not NAME.fullmatch(args.name):
         raise OptimiseError(f"name {args.name!r} must be letters, digits, - and _")
     args.config = project.folder(args.config, CONFIG)

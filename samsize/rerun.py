@@ -17,7 +17,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from samsize import measure, netlist, pattern, project, sim, sizes
+from samsize import measure, netlist, options, pattern, project, sim, sizes
 from samsize.model import offset
 
 CONFIG = Path("signoff") / "slice.toml"
@@ -727,13 +727,32 @@ def report(rows, name, command, sizes_path, wall_s, cores, optimiser=None, folde
     return "\n".join(text)
 
 
+# command line
+
+SUMMARY = "every binding row of a sizes file, from fresh netlists in fresh ngspice processes"
+
+
+def arguments(parser):
+    parser.add_argument("sizes", help="sizes file")
+    parser.add_argument("--name", required=True, help="names build/rerun/NAME and the report rerun-NAME.md")
+    parser.add_argument("--optimiser", metavar="JSON", help="the optimiser's figures, shown beside the re-run's")
+    parser.add_argument("--workers", type=options.count,
+                        help="ngspice processes at once (default: the cores this process may use)")
+    parser.add_argument("--corners", help="corners with commas between them, in place of each row's")
+    parser.add_argument("--vectors", metavar="FILE", help="vector file of the pattern bench, whose every read the "
+                        "pattern row then counts (default: tests/cases/pattern.vec)")
+    parser.add_argument("--folder", help="run folder (default: build/rerun/NAME)")
+    parser.add_argument("--runs", help="folder of the report (default: build/reports; pass runs to keep it)")
+    parser.set_defaults(run=command)
+
+
 def main(argv=None):
-    from samsize import cli
-    return cli.main(["rerun", *(sys.argv[1:] if argv is None else argv)])
+    parser = options.alone("rerun", SUMMARY, arguments)
+    return options.run(parser, sys.argv[1:] if argv is None else list(argv), (RerunError,), ["rerun"])
 
 
 def command(args, words):
-    """samsize rerun, from the options of samsize.cli. Returns 1 when a row is unmet or has no value."""
+    """samsize rerun. Returns 1 when a row is unmet or has no value."""
     args.runs = project.folder(args.runs, REPORTS)
     corners = [item.strip() for item in args.corners.split(",")] if args.corners is not None else None
     workers = args.workers or len(os.sched_getaffinity(0))

@@ -6,6 +6,7 @@ import re
 import shutil
 import statistics
 import subprocess
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -22,6 +23,12 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 BEGIN = netlist.BEGIN
 END = netlist.END
+
+
+# ngspice processes running now; after an interrupt no new one is started
+_running = set()
+_lock = threading.Lock()
+_stopped = False
 
 
 class SimError(RuntimeError):
@@ -140,11 +147,48 @@ def launch(run_deck):
     command = ["ngspice", "-b", run_deck.name]
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", "-eL", *command]
-    done = subprocess.run(command, cwd=run_deck.parent, env=env, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    log = done.stdout
+    with _lock:
+        if _stopped:
+            raise SimError(f"ngspice not started in {run_deck.parent}, because the run was interrupted")
+        process = subprocess.Popen(command, cwd=run_deck.parent, env=env, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        _running.add(process)
+    try:
+        log, _ = process.communicate()
+    except BaseException:
+        process.kill()
+        process.communicate()
+        raise
+    finally:
+        with _lock:
+            _running.discard(process)
     (run_deck.parent / "ngspice.out").write_text(log)
-    return done.returncode, log
+    return process.returncode, log
+
+
+def stop():
+    """Kill every ngspice of this process and start no other one, for the rest of the process. An interrupted
+    command calls it, so that its queued benches fail at once instead of running."""
+    global _stopped
+    with _lock:
+        _stopped = True
+        running = list(_running)
+    for process in running:
+        process.kill()
+
+
+def gather(pool, jobs):
+    """Results of the jobs run on a pool, in order. On an interrupt the queue is dropped and the running ngspice
+    processes are killed before the interrupt goes on, so that the pool's threads end within moments."""
+    try:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+    except KeyboardInterrupt:
+        stop()
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+    finally:
+        pool.shutdown()
 
 
 def parse_figures(lines, figures, where):
@@ -241,8 +285,7 @@ def parallel(jobs, workers=None):
     """Run callables on a pool of threads, each of which starts its own ngspice. Returns results in order.
     The pool defaults to the cores that this process may use, which taskset or a batch system can limit."""
     workers = max(1, workers or len(os.sched_getaffinity(0)))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: job(), jobs))
+    return gather(ThreadPoolExecutor(max_workers=workers), jobs)
 
 
 def sweep(deck, folder, corners, candidates, figures, workers=None, strict=True):

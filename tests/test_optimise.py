@@ -453,7 +453,7 @@ def test_more_workers_than_cores_report_the_cores(two_cores):
 def test_parallel_pool_defaults_to_the_cores_it_may_use(monkeypatch):
     pools = []
 
-    class Pool(optimise.ThreadPoolExecutor):
+    class Pool(sim.ThreadPoolExecutor):
         def __init__(self, max_workers):
             pools.append(max_workers)
             super().__init__(max_workers=max_workers)
