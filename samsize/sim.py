@@ -184,8 +184,8 @@ def gather(pool, jobs):
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
     except KeyboardInterrupt:
-        stop()
         pool.shutdown(wait=False, cancel_futures=True)
+        stop()
         raise
     finally:
         pool.shutdown()

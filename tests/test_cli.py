@@ -1,4 +1,6 @@
 import argparse
+import ast
+import importlib
 from pathlib import Path
 
 import pytest
@@ -31,6 +33,35 @@ def test_every_option_of_every_command_has_help():
             assert action.help, f"{parser.prog}: {action.dest} has no help"
     for choice in commands._choices_actions:
         assert choice.help, f"samsize {choice.dest} has no help"
+
+
+def imported(path):
+    """Every module named by an import anywhere in a file, functions included."""
+    names = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            names.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            names.update([node.module, *(f"{node.module}.{alias.name}" for alias in node.names)])
+    return names
+
+
+def test_command_line_sits_on_top():
+    files = sorted([*(ROOT / "samsize").rglob("*.py"), *(ROOT / "layout").rglob("*.py")])
+    assert ROOT / "samsize" / "rerun.py" in files and ROOT / "samsize" / "optimise.py" in files
+    below = [path.relative_to(ROOT) for path in files if path.name != "cli.py" and "samsize.cli" in imported(path)]
+    assert not below
+
+
+@pytest.mark.parametrize("name", ["rerun", "optimise"])
+def test_module_run_alone_reads_the_options_of_its_command(capsys, name):
+    with pytest.raises(SystemExit) as stop:
+        importlib.import_module(f"samsize.{name}").main(["-h"])
+    assert stop.value.code == 0
+    alone = capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        cli.main([name, "-h"])
+    assert alone == capsys.readouterr().out
 
 
 def test_top_help_lists_every_command(capsys):

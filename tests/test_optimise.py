@@ -2,6 +2,7 @@ import copy
 import json
 import os
 import shutil
+import signal
 import sqlite3
 import subprocess
 import sys
@@ -528,3 +529,49 @@ def test_default_run_of_three_trials_leaves_the_tracked_tree_alone(clone, status
     assert f"ran 3 trials with seed 11 in batches of 3 on {len(cores)} cores" in text and "| access_ps |" in text
     assert (clone / "build" / "reports" / "optimise-three.png").stat().st_size > 1000
     assert (folder / "best.toml").is_file() and (folder / "best.json").is_file()
+
+
+# interrupt
+
+def test_interrupted_search_kills_its_ngspice_and_writes_no_report(clone, tmp_path):
+    from test_rerun import interrupt
+
+    cores = sorted(os.sched_getaffinity(0))[-2:]
+    command = [sys.executable, "-m", "samsize.cli", "optimise", "--trials", "2", "--seed", "3", "--name", "stopped",
+               "--corners", "tt", "--config", "tests/cases/optimise/optimise.toml",
+               "--start", "tests/cases/optimise/start.toml", "--runs", str(tmp_path / "reports")]
+    code, error, started, left = interrupt(command, clone, tmp_path, len(cores), set(cores))
+    assert code == 130 and error == "samsize: interrupted\n"
+    assert len(started) == len(cores) and not left
+    assert not (tmp_path / "reports").exists()
+    assert not list((clone / "build" / "optimise").glob("stopped/best.*"))
+
+
+def test_interrupt_drops_the_queued_jobs_of_a_batch(monkeypatch):
+    from test_rerun import wait_for
+
+    monkeypatch.setattr(sim, "_stopped", False)
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    pool, ran, pools = optimise.Pool(1), [], []
+
+    class Executor(sim.ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            pools.append(self)
+            super().__init__(max_workers=max_workers)
+
+    def first():
+        wait_for(lambda: pools[0]._work_queue.qsize() == 2)
+        os.kill(os.getpid(), signal.SIGINT)
+        wait_for(lambda: sim._stopped)
+        ran.append("first")
+
+    monkeypatch.setattr(sim, "ThreadPoolExecutor", Executor)
+    pool.add(("read", "tt"), first)
+    pool.add(("write", "tt"), lambda: ran.append("second"))
+    pool.add(("snm", "tt"), lambda: ran.append("third"))
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            pool.results()
+    finally:
+        signal.signal(signal.SIGINT, previous)
+    assert ran == ["first"]

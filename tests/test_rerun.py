@@ -1,6 +1,11 @@
 import math
 import os
 import shutil
+import signal
+import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -12,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CONFIG = CASES / "rerun" / "slice.toml"
 SIZES = ROOT / "design" / "sizes.toml"
+STAND_IN = CASES / "interrupt" / "ngspice"
 
 # offset samples spread by each corner's sigma, and read SNM samples about 200 mV
 SIGMA_MV = {"tt": 6.0, "ss_hot": 7.0, "fs_hot": 8.0}
@@ -513,3 +519,124 @@ def test_failed_process_fails_every_figure(tmp_path, monkeypatch):
                                     ["access_ps", "bl_diff_mv"])
     assert not values and set(errors) == {"access_ps", "bl_diff_mv"}
     assert all("timestep too small" in error for error in errors.values())
+
+
+# interrupt
+
+def listed(path):
+    return [int(word) for word in path.read_text().split()] if path.exists() else []
+
+
+def alive(pid):
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except FileNotFoundError:
+        return False
+    return stat.rsplit(")", 1)[1].split()[0] != "Z"
+
+
+def wait_for(condition):
+    for _ in range(2400):
+        if condition():
+            return True
+        time.sleep(0.025)
+    return False
+
+
+def stand_in(tmp_path, monkeypatch=None):
+    """The environment that puts the stand-in ngspice first on PATH, and the file of its process ids."""
+    pids = tmp_path / "stand_in.pids"
+    environment = {"PATH": f"{STAND_IN.parent}{os.pathsep}{os.environ['PATH']}", "STAND_IN_PIDS": str(pids)}
+    for key, value in (environment.items() if monkeypatch else ()):
+        monkeypatch.setenv(key, value)
+    return dict(os.environ, **environment), pids
+
+
+def interrupt(command, cwd, tmp_path, running, cores=None):
+    """Run a command with the stand-in ngspice, send it SIGINT once that many stand-ins wait, and return its exit
+    code, its error output, every stand-in it started and those still alive when it ended."""
+    environment, pids = stand_in(tmp_path)
+
+    def begin():
+        # a shell's background job ignores SIGINT, and the command would inherit that
+        signal.signal(signal.SIGINT, signal.SIG_DFL)
+        if cores:
+            os.sched_setaffinity(0, cores)
+
+    child = subprocess.Popen(command, cwd=cwd, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                             text=True, preexec_fn=begin)
+    try:
+        waiting = wait_for(lambda: child.poll() is not None or len(listed(pids)) >= running)
+        assert waiting and child.poll() is None, f"no {running} stand-ins started: {child.stderr.read()}"
+        child.send_signal(signal.SIGINT)
+        # the time-out only guards the test against a hang; the counts below decide it
+        _, error = child.communicate(timeout=120)
+        return child.returncode, error, listed(pids), [pid for pid in listed(pids) if alive(pid)]
+    finally:
+        if child.poll() is None:
+            child.kill()
+            child.wait()
+        for pid in listed(pids):
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)
+
+
+def test_interrupted_rerun_kills_its_ngspice_and_writes_no_report(tmp_path):
+    command = [sys.executable, "-m", "samsize.rerun", str(SIZES), "--name", "stopped", "--workers", "2",
+               "--folder", str(tmp_path / "run"), "--runs", str(tmp_path / "reports"), "--root", str(ROOT)]
+    code, error, started, left = interrupt(command, ROOT, tmp_path, 2)
+    assert code == 130 and error == "samsize: interrupted\n"
+    assert len(started) == 2 and not left
+    assert not (tmp_path / "reports").exists()
+
+
+@pytest.fixture
+def sigint(monkeypatch):
+    """SIGINT raises KeyboardInterrupt in this process, and the stop of an interrupt is undone afterwards."""
+    monkeypatch.setattr(sim, "_stopped", False)
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, previous)
+
+
+def test_interrupt_drops_the_queued_jobs_of_a_pool(sigint, tmp_path, monkeypatch):
+    ran, pools = [], []
+
+    class Pool(sim.ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            pools.append(self)
+            super().__init__(max_workers=max_workers)
+
+    # the signal waits until both other jobs are queued, so that it meets the pool waiting for the first
+    def first():
+        wait_for(lambda: pools[0]._work_queue.qsize() == 2)
+        os.kill(os.getpid(), signal.SIGINT)
+        wait_for(lambda: sim._stopped)
+        ran.append("first")
+
+    monkeypatch.setattr(sim, "ThreadPoolExecutor", Pool)
+    with pytest.raises(KeyboardInterrupt):
+        sim.parallel([first, lambda: ran.append("second"), lambda: ran.append("third")], 1)
+    assert ran == ["first"]
+    (tmp_path / "run.sp").write_text("* never run\n")
+    with pytest.raises(sim.SimError, match="ngspice not started in .*, because the run was interrupted"):
+        sim.launch(tmp_path / "run.sp")
+
+
+def test_interrupt_kills_the_ngspice_that_the_main_thread_waits_for(sigint, tmp_path, monkeypatch):
+    _, pids = stand_in(tmp_path, monkeypatch)
+    (tmp_path / "run.sp").write_text("* held by the stand-in\n")
+
+    def signal_once_started():
+        if wait_for(lambda: listed(pids)):
+            os.kill(os.getpid(), signal.SIGINT)
+
+    threading.Thread(target=signal_once_started, daemon=True).start()
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            sim.launch(tmp_path / "run.sp")
+        assert len(listed(pids)) == 1 and not alive(listed(pids)[0]) and not sim._running
+    finally:
+        for pid in listed(pids):
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)
