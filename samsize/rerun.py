@@ -727,6 +727,17 @@ def report(rows, name, command, sizes_path, wall_s, cores, optimiser=None, folde
     return "\n".join(text)
 
 
+def summary(rows, name, path):
+    """One line of the binding rows that the re-run met and missed, and the report that lists the missed ones."""
+    binding = [row for row in rows if row.binding]
+    met = [row.name for row in binding if row.met and not row.error]
+    missed = [row.name for row in binding if row.error or not row.met]
+    line = f"rerun {name}: met {len(met)} of {len(binding)} binding rows ({', '.join(met) or 'none'})"
+    if not missed:
+        return line + ", missed none"
+    return line + f", missed {len(missed)} ({', '.join(missed)}), listed in {shown(path)}"
+
+
 # command line
 
 SUMMARY = "every binding row of a sizes file, from fresh netlists in fresh ngspice processes"
@@ -767,7 +778,7 @@ def command(args, words):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(table(rows))
-    print(path)
+    print(summary(rows, args.name, path))
     return 1 if any(row.error or (row.binding and not row.met) for row in rows) else 0
 
 

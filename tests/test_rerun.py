@@ -358,6 +358,20 @@ def test_report_says_what_fails():
     assert "- read_snm_low_supply has no value: snm.read_snm_mv at fs_hot: None is not a number." in text
 
 
+def test_summary_names_the_rows_met_and_missed(tmp_path):
+    half = Row("sa_offset_half_width", "sa_offset.offset_mv", "mV", None, 10.0, {"fs_hot": 12.4}, 12.4, "fs_hot",
+               False, binding=False)
+    path = tmp_path / "rerun-case.md"
+    assert rerun.summary(known_rows() + [half], "case", path) == (
+        "rerun case: met 1 of 3 binding rows (sa_offset_sigma), missed 2 (sense_delay, read_snm_low_supply), "
+        f"listed in {path}")
+    met = [row for row in known_rows() if row.met]
+    assert rerun.summary(met + [half], "case", path) == ("rerun case: met 1 of 1 binding rows (sa_offset_sigma), "
+                                                         "missed none")
+    assert rerun.summary(known_rows()[1:], "case", path).startswith("rerun case: met 0 of 2 binding rows (none), "
+                                                                     "missed 2")
+
+
 # command line
 
 @pytest.fixture
@@ -371,7 +385,10 @@ def reports(tmp_path, monkeypatch):
 def test_command_line_met(reports, calls, capsys, monkeypatch):
     monkeypatch.setattr(rerun, "simulate", fake_simulate([], half_sigma_mv=9.0))
     assert rerun.main([str(SIZES), "--name", "case"]) == 0
-    assert "| sense_delay |" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "| sense_delay |" in printed
+    assert printed.splitlines()[-1].startswith("rerun case: met 5 of 5 binding rows (") and printed.endswith(
+        ", missed none\n")
     assert "Every binding row is met." in (reports / "rerun-case.md").read_text()
 
 
@@ -380,9 +397,11 @@ def test_command_line_unmet_half_width_alone_passes(reports, calls):
     assert "no (informational)" in (reports / "rerun-case.md").read_text()
 
 
-def test_command_line_unmet_row_exits_non_zero(reports, monkeypatch):
+def test_command_line_unmet_row_exits_non_zero(reports, monkeypatch, capsys):
     monkeypatch.setattr(rerun, "simulate", fake_simulate([], delay=dict(DELAY_PS, fs_hot=250.5)))
     assert rerun.main([str(SIZES), "--name", "case"]) == 1
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last.endswith(f", missed 2 (sense_delay, delay_over_limit), listed in {reports / 'rerun-case.md'}")
     assert "- sense_delay is not met: 250.5 ps (fs_hot)" in (reports / "rerun-case.md").read_text()
 
 
