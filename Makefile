@@ -33,17 +33,21 @@ $(BUILD)/.installed: pyproject.toml
 test check: $(BUILD)/.installed
 	$(PYTHON) -m pytest -q tests
 
-# the main job on its embedded default: the hand model, a short search at tt, its re-run and the butterfly
+# the main job on its embedded default: hand model, a short search at tt, butterfly, and the re-run last, so that
+# its line of the rows met and missed ends the output
+# nothing is installed here, because a copy installed into the first python3 on PATH would shadow an edited checkout
 DEMO = $(BUILD)/demo
-demo: $(BUILD)/.installed
+demo:
+	@$(PYTHON) -c "import jinja2, numpy, scipy, matplotlib, optuna, klayout.db" 2>/dev/null || { \
+		echo "make demo: $(PYTHON) lacks the project's Python packages; install them as the README says" >&2; \
+		exit 2; }
 	$(PYTHON) -m samsize.cli model --sizes $(SIZES) --build $(BUILD)
 	rm -rf $(DEMO)/optimise
 	$(PYTHON) -m samsize.cli optimise --trials 2 --batch 2 --seed 1 --name demo --corners tt \
 		--start $(BUILD)/model/start.toml --sizes $(SIZES) --studies $(DEMO)/optimise --runs $(DEMO)
+	$(PYTHON) -m samsize.cli demo --sizes $(DEMO)/optimise/demo/best.toml --build $(DEMO)/netlists
 	$(PYTHON) -m samsize.cli rerun $(DEMO)/optimise/demo/best.toml --name demo --corners tt \
 		--optimiser $(DEMO)/optimise/demo/best.json --folder $(DEMO)/rerun --runs $(DEMO) || [ $$? -eq 1 ]
-	$(PYTHON) -m samsize.cli demo --sizes $(DEMO)/optimise/demo/best.toml --build $(DEMO)/netlists
-	@echo "reports: $(DEMO)/optimise-demo.md $(DEMO)/rerun-demo.md"
 
 # the default search: TPE and the random sampler, each for the same trials and seed
 OPTIMISE_TRIALS ?= 20
