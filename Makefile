@@ -39,7 +39,8 @@ test check: $(BUILD)/.installed
 DEMO = $(BUILD)/demo
 demo:
 	@$(PYTHON) -c "import jinja2, numpy, scipy, matplotlib, optuna, klayout.db" 2>/dev/null || { \
-		echo "make demo: $(PYTHON) lacks the project's Python packages; install them as the README says" >&2; \
+		echo "make demo: $(PYTHON) lacks the project's Python packages;" \
+			"install them as the README's Fresh machine section says" >&2; \
 		exit 2; }
 	$(PYTHON) -m samsize.cli model --sizes $(SIZES) --build $(BUILD)
 	rm -rf $(DEMO)/optimise

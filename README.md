@@ -8,16 +8,23 @@ The `samsize` command works on the project that holds the current directory (the
 
 ## Fresh machine
 
+The tools listed under Tools must be on the machine (ngspice, KLayout and the kit under `PDK_ROOT`). The package and its Python dependencies are installed once into a virtual environment, as an editable install, so that the `samsize` command always runs the code of the checkout. The first install downloads the dependencies from the Python package index (PyPI), so it needs access to it.
+
 ```
-make demo    # hand model, a two-trial search at tt, its re-run and the butterfly, in build/demo
+python3 -m venv ~/.venvs/samsize      # once
+. ~/.venvs/samsize/bin/activate       # in every new shell
+pip install -e .                      # in the checkout; the first install needs PyPI
+make demo    # hand model, a two-trial search at tt, the butterfly and a re-run, in build/demo
 make test    # the project's tests (pytest)
 ```
 
-`make demo` runs the main job on its embedded default in a few minutes. It evaluates the hand model, runs a search of two trials at tt (the hand model's start point and the signed-off sizes), re-runs the best of them from fresh netlists at tt and plots the butterfly of its bitcell with the largest square of each lobe. It prints the paths of both reports.
+The environment is placed outside the checkout, because the tests copy every untracked file of the checkout into their clones. `make demo` uses the first `python3` on `PATH`, which is the environment's once it is activated, and installs nothing. It stops at once, naming this section, when that `python3` lacks the project's packages. Note that `make test`, `make model` and `make optimise` install a copy of the package into the same environment once per build folder, which takes the place of the editable install, so `pip install -e .` must be run again after them.
+
+`make demo` runs the main job on its embedded default. It evaluates the hand model, runs a search of two trials at tt (the hand model's start point and the signed-off sizes), plots the butterfly of the best trial's bitcell with the largest square of each lobe, and re-runs the best trial from fresh netlists at tt. Its last line names the binding rows that the re-run met and those it missed, and the report that lists the missed ones with their values (`build/demo/rerun-demo.md`). A missed row does not fail `make demo`. On a fresh clone of commit 3722b65 in a new environment, limited to two cores with `taskset -c 6,7`, `make demo` took 7 min 42 s and its re-run met 8 of the 9 binding rows and missed sense_delay.
 
 `make` builds every netlist, bench and layout into `build/`, and `make signoff` runs the sign-off.
 
-`make guard-ring` runs the project's own layout rule, which checks the closed substrate-tie ring around the sense amplifier's input pair (doc/layout.rst).
+`make guard-ring` runs the project's own layout rule, which checks the closed substrate-tie ring around the sense amplifier's input pair (doc/layout.rst). On another layout it is run as `python3 -m layout.rules.guard_ring LAYOUT.gds`.
 
 `make model` (or `samsize model`) evaluates the hand model at the five corners: read current, bitline and data-line capacitance, the time from WL at 50 % to a 65 mV data-line differential, and the read and write budgets. It writes `build/model/start.toml` with a start size and search bounds for every device of the slice. The comparisons of the model with simulation are in `runs/model.md`.
 
@@ -29,7 +36,7 @@ make test    # the project's tests (pytest)
 
 To size to other targets, copy `design/optimise.toml`, change its `[targets]` (offset estimate, read SNM, bitline differential, sense delay, write time), its area budget or its counts, and pass the copy with `--config FILE`. The bounds and start point come from `samsize model`, and the cycle time and data-line load of every candidate from the sizes file given with `--sizes`.
 
-`samsize rerun SIZES --name NAME` renders fresh netlists from a sizes file and runs every binding row of the specification at the five corners in fresh processes, with 40 mismatch samples where the row asks for them. It prints a line as each bench and corner finishes. Its table goes to `build/reports/rerun-NAME.md`, or to `runs/` with `--runs runs`. A `best.json` of a study whose every trial was broken is refused with the study's reason.
+`samsize rerun SIZES --name NAME` renders fresh netlists from a sizes file and runs every binding row of the specification at the five corners in fresh processes, with 40 mismatch samples where the row asks for them. It prints a line as each bench and corner finishes and ends with one line of the binding rows met and missed. Its table goes to `build/reports/rerun-NAME.md`, or to `runs/` with `--runs runs`. A `best.json` of a study whose every trial was broken is refused with the study's reason.
 
 ## Command line
 
@@ -43,7 +50,7 @@ To size to other targets, copy `design/optimise.toml`, change its `[targets]` (o
 
 The sense amplifier's candidate topologies live beside the signed-off cell as their own templates (`templates/cells/sense_amp_*.spice.j2`) with their sizes in `design/candidates/`. `python3 -m samsize.model.amplifier` measures every candidate at the five corners on the schematic (sense delay plain and with the drawn cell's wiring, kickback, offset estimate and its input share, a Monte Carlo at the worst corner, area), and runs/sense_amp.md holds the study. With `--every-corner` it runs the Monte Carlo and both nominal thresholds at every corner, with `--hand-check` it sets the intermediate pair's referral factor beside its hand value, and with `--slice` it runs the slice's read and pattern benches with the candidate in place of the signed-off amplifier and the hand model's read budget beside them (runs/slice.md).
 
-`samsize -h` and `samsize COMMAND -h` describe every option. Runs use as many ngspice processes at once as the cores that the process may use (`taskset` limits them), or `--workers N`, one thread each. Every command exits 0 on success and 2 with a line starting `samsize:` on an error, such as a missing or garbled file, an unknown corner or a folder that is no samsize project. `samsize rerun` exits 1 when a row is not met.
+`samsize -h` and `samsize COMMAND -h` describe every option. Runs use as many ngspice processes at once as the cores that the process may use (`taskset` limits them), or `--workers N`, one thread each. Every command exits 0 on success and 2 with a line starting `samsize:` on an error, such as a missing or garbled file, an unknown corner or a folder that is no samsize project. `samsize rerun` exits 1 when a row is not met. Ctrl-C (SIGINT) kills every ngspice process that the command started, drops its queued benches and ends it with exit code 130, before any report is written. An interrupted study is continued with `--resume`.
 
 ## Sign-off
 
