@@ -778,6 +778,7 @@ def command(args, words):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(table(rows))
+    print(path)
     print(summary(rows, args.name, path))
     return 1 if any(row.error or (row.binding and not row.met) for row in rows) else 0
 
