@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from samsize import cli
+from samsize import cli, options, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -143,6 +143,21 @@ def test_usage_error_exits_2(capsys, words, message):
         cli.main(words)
     assert stop.value.code == 2
     assert message in capsys.readouterr().err.splitlines()[-1]
+
+
+def test_interrupt_exits_130_and_starts_no_more_ngspice(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sim, "_stopped", False)
+
+    def interrupted(args, words):
+        raise KeyboardInterrupt
+
+    parser = options.alone("stand-in", "a command that is interrupted", lambda found: found.set_defaults(
+        run=interrupted))
+    assert options.run(parser, ["--root", str(ROOT)]) == 130
+    assert capsys.readouterr().err == "samsize: interrupted\n"
+    (tmp_path / "run.sp").write_text("* never run\n")
+    with pytest.raises(sim.SimError, match="because the run was interrupted"):
+        sim.launch(tmp_path / "run.sp")
 
 
 # the pattern bench's own vectors
