@@ -20,7 +20,7 @@ make test    # the project's tests (pytest)
 
 The environment is placed outside the checkout, because the tests copy every untracked file of the checkout into their clones. `make demo` uses the first `python3` on `PATH`, which is the environment's once it is activated, and installs nothing. It stops at once, naming this section, when that `python3` lacks the project's packages. Note that `make test`, `make model` and `make optimise` install a copy of the package into the same environment once per build folder, which takes the place of the editable install, so `pip install -e .` must be run again after them.
 
-`make demo` runs the main job on its embedded default. It evaluates the hand model, runs a search of two trials at tt (the hand model's start point and the signed-off sizes), plots the butterfly of the best trial's bitcell with the largest square of each lobe, and re-runs the best trial from fresh netlists at tt. Its last line names the binding rows that the re-run met and those it missed, and the report that lists the missed ones with their values (`build/demo/rerun-demo.md`). A missed row does not fail `make demo`. On a fresh clone of commit 510ae84, with an empty home folder and limited to two cores with `taskset -c 6,7`, the five steps above up to `make demo` took 7 min 51 s, the install included, and the re-run met 8 of the 9 binding rows and missed sense_delay.
+`make demo` runs the main job on its embedded default. It evaluates the hand model, runs a search of two trials at tt (the hand model's start point and the signed-off sizes), plots the butterfly of the best trial's bitcell with the largest square of each lobe, and re-runs the best trial from fresh netlists at tt. Its last line names the binding rows that the re-run met and those it missed, and the report that lists the missed ones with their values (`build/demo/rerun-demo.md`). A missed row does not fail `make demo`. On a fresh clone of commit 510ae84, with an empty home folder and limited to two cores with `taskset -c 6,7`, the first four steps above took 7 min 51 s, the install included, and the re-run met 8 of the 9 binding rows and missed sense_delay.
 
 `make` builds every netlist, bench and layout into `build/`, and `make signoff` runs the sign-off.
 
