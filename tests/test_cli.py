@@ -1,10 +1,12 @@
 import argparse
+import ast
+import importlib
 import re
 from pathlib import Path
 
 import pytest
 
-from samsize import cli
+from samsize import cli, options, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -32,6 +34,35 @@ def test_every_option_of_every_command_has_help():
             assert action.help, f"{parser.prog}: {action.dest} has no help"
     for choice in commands._choices_actions:
         assert choice.help, f"samsize {choice.dest} has no help"
+
+
+def imported(path):
+    """Every module named by an import anywhere in a file, functions included."""
+    names = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            names.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            names.update([node.module, *(f"{node.module}.{alias.name}" for alias in node.names)])
+    return names
+
+
+def test_command_line_sits_on_top():
+    files = sorted([*(ROOT / "samsize").rglob("*.py"), *(ROOT / "layout").rglob("*.py")])
+    assert ROOT / "samsize" / "rerun.py" in files and ROOT / "samsize" / "optimise.py" in files
+    below = [path.relative_to(ROOT) for path in files if path.name != "cli.py" and "samsize.cli" in imported(path)]
+    assert not below
+
+
+@pytest.mark.parametrize("name", ["rerun", "optimise"])
+def test_module_run_alone_reads_the_options_of_its_command(capsys, name):
+    with pytest.raises(SystemExit) as stop:
+        importlib.import_module(f"samsize.{name}").main(["-h"])
+    assert stop.value.code == 0
+    alone = capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        cli.main([name, "-h"])
+    assert alone == capsys.readouterr().out
 
 
 def test_top_help_lists_every_command(capsys):
@@ -113,6 +144,21 @@ def test_usage_error_exits_2(capsys, words, message):
         cli.main(words)
     assert stop.value.code == 2
     assert message in capsys.readouterr().err.splitlines()[-1]
+
+
+def test_interrupt_exits_130_and_starts_no_more_ngspice(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sim, "_stopped", False)
+
+    def interrupted(args, words):
+        raise KeyboardInterrupt
+
+    parser = options.alone("stand-in", "a command that is interrupted", lambda found: found.set_defaults(
+        run=interrupted))
+    assert options.run(parser, ["--root", str(ROOT)]) == 130
+    assert capsys.readouterr().err == "samsize: interrupted\n"
+    (tmp_path / "run.sp").write_text("* never run\n")
+    with pytest.raises(sim.SimError, match="because the run was interrupted"):
+        sim.launch(tmp_path / "run.sp")
 
 
 # the pattern bench's own vectors
