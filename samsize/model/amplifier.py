@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from samsize import cli, measure, netlist, project, sim, sizes
+from samsize import measure, netlist, options, project, sim, sizes
 from samsize.model import budget, capacitance, hand, offset, pelgrom
 
 RUNS = Path("build") / "model" / "amplifier"
@@ -822,7 +822,7 @@ class Parser(argparse.ArgumentParser):
 
 
 def sample_count(text):
-    value = cli.count(text)
+    value = options.count(text)
     if value < 2:
         raise argparse.ArgumentTypeError(f"{value} is too few, a Monte Carlo set needs two samples or more")
     return value
@@ -867,7 +867,7 @@ def slice_command(names, corners, folder, workers, cycle_ps):
 def main(argv=None):
     parser = Parser(prog="python3 -m samsize.model.amplifier",
                     description="Topology study of the sense amplifier's candidates.")
-    parser.add_argument("--root", help=cli.ROOT)
+    parser.add_argument("--root", help=options.ROOT)
     parser.add_argument("--candidates", nargs="+", default=list(CANDIDATES),
                         help=f"candidates to run (default: {' '.join(CANDIDATES)})")
     parser.add_argument("--samples", type=sample_count,
@@ -876,7 +876,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+",
                         help=f"corners (default: every corner of the specification, {' and '.join(HAND_CORNERS)} "
                         f"with --hand-check)")
-    parser.add_argument("--workers", type=cli.count,
+    parser.add_argument("--workers", type=options.count,
                         help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--folder", help=f"run folder (default: {RUNS} of the project)")
     modes = parser.add_mutually_exclusive_group()
