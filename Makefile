@@ -25,9 +25,9 @@ $(BUILD)/gds/%.gds: layout/%.py layout/common.py $(SIZES) FORCE
 
 FORCE:
 
-# python packages, installed once per build folder
+# python packages, installed once per build folder; editable, so that the installed package is this checkout
 $(BUILD)/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet .
+	$(PYTHON) -m pip install --quiet -e .
 	@mkdir -p $(BUILD) && touch $@
 
 test check: $(BUILD)/.installed

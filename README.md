@@ -18,7 +18,7 @@ make demo    # hand model, a two-trial search at tt, the butterfly and a re-run,
 make test    # the project's tests (pytest)
 ```
 
-The environment is placed outside the checkout, because the tests copy every untracked file of the checkout into their clones. `make demo` uses the first `python3` on `PATH`, which is the environment's once it is activated, and installs nothing. It stops at once, naming this section, when that `python3` lacks the project's packages. Note that `make test`, `make model` and `make optimise` install a copy of the package into the same environment once per build folder, which takes the place of the editable install, so `pip install -e .` must be run again after them.
+The environment is placed outside the checkout, because the tests copy every untracked file of the checkout into their clones. `make demo` uses the first `python3` on `PATH`, which is the environment's once it is activated, and installs nothing. It stops at once, naming this section, when that `python3` lacks the project's packages. `make test`, `make model` and `make optimise` run the same editable install once per build folder.
 
 `make demo` runs the main job on its embedded default. It evaluates the hand model, runs a search of two trials at tt (the hand model's start point and the signed-off sizes), plots the butterfly of the best trial's bitcell with the largest square of each lobe, and re-runs the best trial from fresh netlists at tt. Its last line names the binding rows that the re-run met and those it missed, and the report that lists the missed ones with their values (`build/demo/rerun-demo.md`). A missed row does not fail `make demo`. On a fresh clone of commit 510ae84, with an empty home folder and limited to two cores with `taskset -c 6,7`, the first four steps above took 7 min 51 s, the install included, and the re-run met 8 of the 9 binding rows and missed sense_delay.
 
@@ -54,7 +54,7 @@ The sense amplifier's candidate topologies live beside the signed-off cell as th
 
 ## Sign-off
 
-The sign-off command is `signoff`, which must be installed on the machine. `signoff run signoff/slice.toml` runs the kit's DRC, Magic and Netgen LVS, parasitic extraction, and the project's benches on the extracted cells at every corner, with the Monte Carlo rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. The specification's rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+The sign-off command is `signoff`, which must be installed on the machine. `signoff run signoff/slice.toml` runs the kit's DRC, Magic and Netgen LVS, parasitic extraction, and the project's benches on the extracted cells at every corner, with the Monte Carlo rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `.ci/run` installs the packages, builds every netlist and layout from source, runs the originality check, and then runs `make test` beside `signoff run signoff/slice.toml`, each into its own log in `build/ci/`, and fails when either fails. Its times and CPU budget are in runs/ci.md. The specification's rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 `signoff/slice.limits.toml` is an unchanged copy of the locked specification, refreshed with `make lock`.
 
