@@ -269,3 +269,21 @@ Findings from the review of the amplifier redesign
      - low
      - None yet: the model leaves out the time from SAE to the input stage's current and charges each output gate at its saturated current with no allowance for its slow input edge (runs/slice.md). The read bench, not the model, decides the read rows.
      - ``python3 -m samsize.model.amplifier --slice --candidates double_tail``, listed as a miss in runs/slice.md; ``tests/test_budget.py`` checks the candidate's sense and output parts by hand.
+
+Findings from the review of the rewritten plan
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F3
+     - A clean clone's CI on 989d1d7 took 52.8 min on 8 shared cores and 58.6 min on 2. The faults group took 1933 s, because the half-width fault's 200 extracted offset samples run about two at a time and each costs 23 trials of 3.5 ns, and the same samples run again in the spec group.
+     - high
+     - The held-low search starts from 51.2 mV either side of zero, which covers the half-width cell's spread, and the held-high search from 12.8 mV either side of the held-low bracket. Each window widens only on a side whose end misses the flip, and an end is tried only when the halvings close in on it. A trial lasts 3.3 ns. pytest runs beside ``signoff run`` in ``.ci/run``.
+     - The bench writes each sample's trial count and widenings, and ``samsize.measure`` replays the search and fails a trial already proved (``tests/test_measure.py``). ``tests/test_offset.py`` runs the bench on a stand-in comparator with thresholds just inside and just past each start window, held low and high in both orders, and one that never flips, which fails. On the extracted cell the samples cost 18.00 to 18.53 trials on average at each corner (``signoff sim signoff/slice.toml sa_offset --samples 40`` on commit 75738b4, runs/sense_amp.md), and ``runs/offset_trial.py`` shows that an input 0.2 mV past each threshold decides inside the trial at ss_hot. CI times are in runs/ci.md.
