@@ -8,7 +8,7 @@ from samsize import netlist, sim, sizes, stimulus
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "sizes.toml"
 BENCHES = ["read", "write", "write_trip", "leakage"]
-SLICE_BENCHES = ["read", "write", "leakage"]
+TIMED_BENCHES = ["read", "write"]
 VDD = 1.2
 
 
@@ -75,11 +75,17 @@ def test_read_windows_follow_the_cycle(tmp_path):
         assert times(text, "to") == [5 * cycle + edge, 8 * cycle + edge, 9 * cycle]
 
 
-def test_leakage_stretch_follows_the_cycle(tmp_path):
-    for cycle in (3000, 4000):
-        text = render("leakage", sizes_copy(tmp_path, cycle_ps=cycle))
-        assert set(times(text, "at")) == {96 * cycle}
-        assert times(text, "from") == [96 * cycle] and times(text, "to") == [106 * cycle]
+def test_leakage_is_an_operating_point_whatever_the_cycle(tmp_path):
+    first = render("leakage", sizes_copy(tmp_path, cycle_ps=3000, t_sae_ps=150))
+    second = render("leakage", sizes_copy(tmp_path, cycle_ps=4000, t_sae_ps=200))
+    assert first == second
+    assert re.search(r"(?m)^op$", control(first)) and not re.search(r"(?m)^tran\b", control(first))
+
+
+def test_leakage_needs_no_timing():
+    sized = sizes.load(SIZES)
+    del sized["timing"]
+    assert "\nop\n" in render("leakage", sized)
 
 
 def test_sae_moves_with_t_sae_and_the_wordline_does_not(tmp_path):
@@ -90,13 +96,21 @@ def test_sae_moves_with_t_sae_and_the_wordline_does_not(tmp_path):
     assert len(edges(early, "vsae_src")) == 3
 
 
-@pytest.mark.parametrize("bench", SLICE_BENCHES)
-def test_every_cell_has_one_start_value(bench):
+@pytest.mark.parametrize("bench, card", [("read", ".ic"), ("write", ".ic"), ("leakage", ".nodeset")])
+def test_every_cell_has_one_start_value(bench, card):
     text = render(bench, sizes.load(SIZES))
     for row in range(8):
         for column in range(4):
-            found = re.findall(rf"v\(xslice\.q_{row}_{column}\)=(\S+) v\(xslice\.qb_{row}_{column}\)=(\S+)", text)
+            found = re.findall(rf"(?m)^{re.escape(card)} v\(xslice\.q_{row}_{column}\)=(\S+) "
+                               rf"v\(xslice\.qb_{row}_{column}\)=(\S+)$", text)
             assert len(found) == 1 and sorted(found[0]) == ["0", "{vdd}"]
+
+
+def test_leakage_state_is_a_mix_with_the_latch_set():
+    state = set_state()
+    cells = [level for net, level in state.items() if net.startswith("xslice.q_")]
+    assert len(cells) == 32 and cells.count(VDD) == 16 and cells.count(0.0) == 16
+    assert state["xslice.xsense.hold"] == VDD and state["xslice.xsense.holdb"] == 0.0 and state["dout"] == VDD
 
 
 def test_read_column_holds_the_opposite_of_the_last_read():
@@ -104,7 +118,7 @@ def test_read_column_holds_the_opposite_of_the_last_read():
     assert len(re.findall(r"v\(xslice\.q_\d_2\)=0 ", text)) == 8
 
 
-@pytest.mark.parametrize("bench", SLICE_BENCHES)
+@pytest.mark.parametrize("bench", TIMED_BENCHES)
 def test_sizes_without_timing_fail(bench):
     sized = sizes.load(SIZES)
     del sized["timing"]
@@ -112,7 +126,7 @@ def test_sizes_without_timing_fail(bench):
         render(bench, sized)
 
 
-@pytest.mark.parametrize("bench", SLICE_BENCHES)
+@pytest.mark.parametrize("bench", TIMED_BENCHES)
 def test_t_sae_past_the_wordline_fall_fails(tmp_path, bench):
     with pytest.raises(stimulus.StimulusError, match="does not fit"):
         render(bench, sizes_copy(tmp_path, t_sae_ps=1800))
@@ -303,10 +317,31 @@ def test_write_that_never_flips_has_no_figure(tmp_path):
     assert "write_ps" not in printed and "after the write of 1" in log
 
 
-def leakage_netlist(current=2e-9, levels=None):
+def set_state():
+    """{net: level} of every latch node as the leakage deck sets it."""
+    state = {}
+    for line in re.findall(r"(?m)^\.nodeset (.*)$", render("leakage", sizes.load(SIZES))):
+        for net, value in re.findall(r"v\((\S+?)\)=(\S+)", line):
+            state[net] = VDD if value == "{vdd}" else float(value)
+    return state
+
+
+def leakage_netlist(current=2e-9, levels=None, state=None):
+    """Idle inputs and every latch node at its set level, each overridden by levels or state; a node given as None
+    is left out."""
     levels = {"pre_n": VDD, **{f"wl{row}": 0.0 for row in range(8)}, "sae": 0.0, "we": 0.0, **(levels or {})}
+    nodes = {**set_state(), **(state or {})}
+    top, inner, latch = [], [], []
+    for net, value in nodes.items():
+        if value is None:
+            continue
+        path = net.split(".")
+        place = {1: top, 2: inner, 3: latch}[len(path)]
+        place.append(f"v{path[-1]} {path[-1]} {'0' if place is top else 'VSS'} dc {value}")
     sources = "\n".join(f"v{net} {net} 0 dc {value}" for net, value in levels.items())
-    return f"vsupply vdd 0 dc {{vdd}}\nidrain vdd 0 dc {current}\n{sources}"
+    return "\n".join([f"vsupply vdd 0 dc {{vdd}}\nidrain vdd 0 dc {current}", sources, *top,
+                      "xslice vdd 0 slice\n.subckt slice VDD VSS", *inner, "xsense VSS sense\n.ends slice",
+                      ".subckt sense VSS", *latch, ".ends sense"])
 
 
 def test_leakage_is_supply_current_times_vdd(tmp_path):
@@ -330,6 +365,37 @@ def test_leakage_just_inside_idle_is_measured(tmp_path):
 
 def test_leakage_without_pre_n_fails(tmp_path):
     netlist_text = leakage_netlist().replace("vpre_n pre_n", "vpre_n other")
+    with pytest.raises(sim.SimError):
+        outcome(stand_in("leakage", netlist_text, tmp_path), ["leakage_nw"])
+
+
+@pytest.mark.parametrize("net, level, side", [("xslice.q_0_0", 0.125, "low"), ("xslice.qb_0_1", 0.125, "low"),
+                                              ("xslice.qb_0_0", 1.075, "high"), ("xslice.q_0_1", 1.075, "high"),
+                                              ("xslice.xsense.holdb", 0.125, "low"),
+                                              ("xslice.xsense.hold", 1.075, "high"), ("dout", 1.075, "high")])
+def test_leakage_with_a_latch_node_just_past_its_set_level_has_no_figure(tmp_path, net, level, side):
+    _, printed, log = outcome(stand_in("leakage", leakage_netlist(state={net: level}), tmp_path))
+    assert "leakage_nw" not in printed and f"leakage: {net} is at {level} V, not {side} as it was set" in log
+
+
+def test_leakage_with_latch_nodes_just_inside_their_set_levels_is_measured(tmp_path):
+    state = {net: 0.115 if level == 0 else 1.085 for net, level in set_state().items()}
+    values, _, _ = outcome(stand_in("leakage", leakage_netlist(state=state), tmp_path), ["leakage_nw"])
+    assert values["leakage_nw"] == pytest.approx(2.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("q, qb", [(0.6, 0.6), (VDD, 0.0)])
+def test_leakage_with_a_cell_balanced_or_flipped_has_no_figure(tmp_path, q, qb):
+    """Cell 0,0 is set to hold 0: at its balanced point, or holding 1."""
+    state = {"xslice.q_0_0": q, "xslice.qb_0_0": qb}
+    _, printed, log = outcome(stand_in("leakage", leakage_netlist(state=state), tmp_path))
+    assert "leakage_nw" not in printed
+    assert f"leakage: xslice.q_0_0 is at {q:g} V, not low as it was set" in log
+    assert f"leakage: xslice.qb_0_0 is at {qb:g} V, not high as it was set" in log
+
+
+def test_leakage_without_a_latch_node_fails(tmp_path):
+    netlist_text = leakage_netlist(state={"xslice.xsense.holdb": None})
     with pytest.raises(sim.SimError):
         outcome(stand_in("leakage", netlist_text, tmp_path), ["leakage_nw"])
 
