@@ -22,4 +22,4 @@ python3 -c "from samsize.model import swing; swing.render_bench('build/model/sta
 python3 runs/harness.py build/harness_benchmark/swing/benches/swing.sp bitline_budget 8 12 time_65mv_ps tt
 ```
 
-The script now renders its deck by bench name and runs each single candidate as a batch of one, which loads the models in its own process as before. Run in that form on the commit that made the change (`PYTHONPATH=. python3 runs/harness.py read_current pass_gate_w 0.15 0.5 iread tt`, 8 cores), it took 9.60 s one process each against 0.55 s with one model load, a ratio of 17.4, and both ways printed the same figure for every candidate.
+The script now renders its deck by bench name and runs each single candidate as a batch of one, which loads the models in its own process as before. `PYTHONPATH=. python3 runs/harness.py read_current pass_gate_w 0.15 0.5 iread tt` on commit 36ff7ef, which made that change, took 6.60 s one process each against 0.33 s with one model load, a ratio of 19.8, on the same 8 cores shared with other runs. Both ways printed the same figure for every candidate.

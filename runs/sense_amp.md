@@ -86,9 +86,9 @@ At tt the simulated factor lies inside the hand bracket, and the gain it implies
 | sense_delay | at most 250 ps | 536 to 898 ps | 554 to 917 ps | ss_hot | missed |
 | kickback (stretch) | none | 174 to 257 mV | 173 to 253 mV | | printed |
 
-With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`--schematic --samples 0`). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22.
+With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`signoff sim signoff/slice.toml sa_offset --schematic --samples 0` on the same commit). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22.
 
-The thresholds of the extracted cell lie up to about 12 mV apart (ss_hot), so the search held high, which then began 1.5 mV either side of the threshold held low, fell back to the full range at tt, ss_hot and fs_hot, and a sample took 28 trials. The search now begins 12 mV either side, which its 8 halvings bring under 0.1 mV, and the same ss_hot sample takes 23 trials and 8.3 s against 10.6 s on one core. Its thresholds agree within the 0.1 mV of the search (31.83 against 31.88 mV held high, 38.82 mV held low both times). The runs of this report were made before the change. A cell whose thresholds lie closer together pays 3 trials more per sample than with the narrow start. They are printed by `signoff run` but gate nothing until the next issue replaces the cell, because the locked pending list admits no row of the project's own (design review A1 and A6).
+The thresholds of the extracted cell lie up to about 12 mV apart (ss_hot), so the search held high, which then began 1.5 mV either side of the threshold held low, fell back to the full range at tt, ss_hot and fs_hot, and a sample took 28 trials. The search now begins 12 mV either side, which its 8 halvings bring under 0.1 mV. `signoff sim signoff/slice.toml sa_offset --corner ss_hot --samples 2 -j 1` was run on commit 47df097, before the change, and on 814e075, which made it, and `PYTHONPATH=. python3 runs/offset_timing.py OUT` then ran each tree's three decks again one after the other. The nominal run and both samples take 23 trials against 28, and their thresholds agree within the 0.1 mV of the search (35.87 against 35.79 mV held high in the nominal run, and within 0.02 mV otherwise). The machine was shared with other runs, so the least of three ngspice times, 12.8 to 17.1 s against 12.9 to 15.7 s a run, does not show the saving of 5 trials. The runs of this report were made before the change. A cell whose thresholds lie closer together pays 3 trials more per sample than with the narrow start. They are printed by `signoff run` but gate nothing until the next issue replaces the cell, because the locked pending list admits no row of the project's own (design review A1 and A6).
 
 The sense-delay bench carries on each data line the hand model's budget less the cell's own input (design review A5). `python3 -m samsize.model.checks --decision` on commit 4a4cf44 runs the slice's read bench on the schematic and then the sense-delay bench at the differential that the read bench had at SAE, and sets the two decisions, SAE at 50 % to DOUT at 50 %, side by side (the read bench's is the slower read's access less its own time from WL to SAE):
 
