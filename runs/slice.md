@@ -21,7 +21,7 @@ The wordline reaches half supply 100 to 140 ps after its source edge under that 
 
 ### The cycle
 
-The cycle was 3000 ps, set for the signed-off amplifier, whose sense delay after extraction is up to 917 ps. Every slice bench runs a fixed number of cycles, so its length scales with the cycle (design review A3). The cycle is now 2000 ps, set for the amplifier study's chosen candidate (runs/sense_amp.md), whose slice read takes at most 386.8 ps from WL to DOUT on the schematic (below). At 2000 ps PRE_N is low for 500 ps, WL and COL are high from 550 to 1700 ps, and SAE's source edge comes at 730 ps, so the read is sampled at the next cycle's start 1270 ps after it, more than the signed-off cell's 917 ps after extraction.
+The cycle was 3000 ps, set for the signed-off amplifier, whose sense delay after extraction is up to 917 ps. Every timed slice bench runs a fixed number of cycles, so its length scales with the cycle (design review A3). The cycle is now 2000 ps, set for the amplifier study's chosen candidate (runs/sense_amp.md), whose slice read takes at most 386.8 ps from WL to DOUT on the schematic (below). At 2000 ps PRE_N is low for 500 ps, WL and COL are high from 550 to 1700 ps, and SAE's source edge comes at 730 ps, so the read is sampled at the next cycle's start 1270 ps after it, more than the signed-off cell's 917 ps after extraction.
 
 `signoff sim signoff/slice.toml read write pattern leakage` was run on the schematic with the signed-off amplifier on commit fc4186d with `cycle_ps` set to 2000 and, in a second tree, to 1500. Both met every slice row. Against the run at 3000 ps below it, the figures moved by less than 1 % except the smallest leakage.
 
@@ -34,11 +34,11 @@ The cycle was 3000 ps, set for the signed-off amplifier, whose sense delay after
 | read_energy (fJ, stretch) | | 205.5 to 213.8 | 204.8 to 211.1 | 194.8 to 208.6 |
 | leakage (nW, stretch) | | 0.82 to 127.1 | 1.19 to 127.6 | 1.52 to 127.6 |
 
-1500 ps was not taken: its precharge phase is 375 ps, its read energy falls by up to 5 %, which suggests lines that are not fully restored, and it would leave 670 ps from SAE to the fall of WL, too little for the signed-off cell once extracted. The leakage bench measures the last 10 of 100 idle cycles, so at 2000 ps its stretch ends 200 ns in rather than 300 ns and the slowest settling corner (sf_cold) reads 1.19 nW instead of 0.82 nW. The fs_hot figure, which dominates, does not move. Measuring leakage at an operating point instead, the review's other step for A3, is not done yet.
+1500 ps was not taken: its precharge phase is 375 ps, its read energy falls by up to 5 %, which suggests lines that are not fully restored, and it would leave 670 ps from SAE to the fall of WL, too little for the signed-off cell once extracted. The leakage bench measures the last 10 of 100 idle cycles, so at 2000 ps its stretch ends 200 ns in rather than 300 ns and the slowest settling corner (sf_cold) reads 1.19 nW instead of 0.82 nW. The fs_hot figure, which dominates, does not move. The leakage bench has since been replaced by an operating point, which has no cycle (below).
 
 ## Figures on the schematic
 
-From `signoff sim signoff/slice.toml read write pattern leakage` at the 2000 ps cycle (above), with the rows held on the schematic because the slice has no layout. The write margin is from `signoff run signoff/slice.toml` on the commit that first added this report; its bench holds the bitline at DC and does not depend on the cycle.
+From `signoff sim signoff/slice.toml read write pattern` at the 2000 ps cycle (above) and the leakage bench's operating point (below), with the rows held on the schematic because the slice has no layout. The write margin is from `signoff sim signoff/slice.toml write_trip --schematic` on commit e108d61; its bench holds the bitline at DC and does not depend on the cycle.
 
 | row | limit | least | greatest | worst corner |
 |---|---|---|---|---|
@@ -47,14 +47,36 @@ From `signoff sim signoff/slice.toml read write pattern leakage` at the 2000 ps 
 | bl_diff_at_sae (mV) | at least 50 | 82.5 | 386.8 | ss_hot |
 | pattern (words) | at least 32 | 32 | 32 | every corner |
 | read_energy (fJ, stretch) | | 204.8 | 211.1 | |
-| leakage (nW, stretch) | | 1.19 | 127.6 | fs_hot |
+| leakage (nW, stretch) | | 0.79 | 125.8 | fs_hot |
 | write_margin (mV, stretch) | | 304.6 | 465.7 | |
 
 The read bench reads a cell of row 5 in column 2 both ways. Each timed read follows a write of the opposite value to another cell of the same column, so the data lines start from the old value and their precharge is exercised (design review R1). Each timed read reads the value opposite to the one DOUT holds, and each timed edge checks its starting level first.
 
 The pattern bench writes all 32 words as a checkerboard and reads them back column by column in another order. It holds each column select from its access through the next cycle's precharge and write set-up, until the next access edge, which is how an ungated decoder would drive it (design review C1). Every corner reads back 32 of 32 words. In the held stretch the old column's bitline is pulled to between 0.76 V (ff_cold) and 0.97 V (ss_hot), and the cell written last never loses more than 6 mV. This overlap lasts only the 50 ps between the set-up and the access edge, so it is a mild form of the review's case.
 
-Leakage is 127.6 nW at fs_hot and under 10 nW elsewhere. The fast NMOS of the 32 bitcells dominate it at 125 C.
+Leakage is 125.8 nW at fs_hot and under 15 nW elsewhere. The fast NMOS of the 32 bitcells dominate it at 125 C.
+
+### Leakage
+
+The leakage bench takes an operating point of the slice with every input idle: every WL and COL low, PRE_N high, SAE, WE and DIN low. Nodesets place the array in a checkerboard and the amplifier's output latch at 1 (HOLD and DOUT high, HOLDB low). The nodesets are released as the operating point converges, so the bench then checks every storage node, every latch node and every input against the side it was set to, within a tenth of the supply, and prints no figure if one is off. The figure is the current drawn from the slice's own supply times VDD.
+
+With PRE_N high the bitlines, the data lines and the amplifier's input tail float, and at the operating point each stands where the leakage into it balances the leakage out.
+
+The bench it replaces ran a write in every column and a read as a transient, and averaged the supply current over the last 10 of 100 idle cycles that followed. Both were run with `signoff sim signoff/slice.toml leakage --schematic -j 2`, the transient on commit 989d1d7 and the operating point on commit 8d20493.
+
+| corner | transient (nW) | operating point (nW) | change |
+|---|---|---|---|
+| tt | 1.85 | 3.08 | +66.9 % |
+| ss_hot | 9.65 | 14.17 | +46.9 % |
+| ff_cold | 3.55 | 4.48 | +26.1 % |
+| sf_cold | 1.19 | 0.79 | -33.3 % |
+| fs_hot | 127.64 | 125.80 | -1.4 % |
+
+At fs_hot, which sets the row's greatest value, the two agree within 1.5 %. At sf_cold the operating point gives 0.79 nW, close to the 0.82 nW that the transient gave at the 3000 ps cycle, so the 1.19 nW at 2000 ps was settling that the shorter stretch had not finished, and the figure no longer depends on the cycle.
+
+At tt, ss_hot and ff_cold the operating point reads 26 to 67 % more than the transient. In the transient the last rise of PRE_N couples the floating bitlines and data lines above VDD, and while they stay there their precharge devices return current to the supply. `python3 runs/leakage_settling.py OUT tt`, with OUT the transient run's output folder above, runs that deck on to 2 us. BL0 stands at 1.32 V at 0.2 us, 1.28 V at 1 us and 1.26 V at 2 us, and the mean supply power rises from 1.82 nW (192 to 212 ns) to 2.32 nW (0.9 to 1 us) and 2.66 nW (1.9 to 2 us), towards the operating point's 3.08 nW. The transient would need many microseconds to reach it, far more than 100 cycles.
+
+Run again one corner at a time (`-j 1`) on the same commits, the five corners took 5.4 s against 191 s for the transient (real time, each run on one core).
 
 ## With the candidate amplifier
 
