@@ -19,11 +19,11 @@ Every point of the final code, listed below, ended `SIGNOFF PARTIAL` with drc (3
 | least drawable | | 0.15 / 0.13 | 0.15 / 0.13 | 0.15 / 0.13 | 2.740 x 3.430 | 5.480 x 6.860 | clean |
 | greatest drawable | | 2.00 / 0.50 | 2.00 / 0.50 | 1.00 / 0.50 | 6.420 x 6.230 | 12.840 x 12.460 | clean |
 
-The drawable box (pull-down and pass gate 0.15 to 2.00 um wide, pull-up 0.15 to 1.00 um, every length 0.13 to 0.50 um) was checked at all 64 of its corners and at 40 points drawn uniformly on the 10 nm grid inside it (Python's `random.Random(1)`), the other sizes at the design's. All 104 were clean. Their bitcells measured 2.620 to 6.480 um wide and 3.370 to 6.290 um high.
+The drawable box (pull-down and pass gate 0.15 to 2.00 um wide, pull-up 0.15 to 1.00 um, every length 0.13 to 0.50 um) was checked at all 64 of its corners and at 40 points drawn uniformly on the 10 nm grid inside it (Python's `random.Random(1)`), the other sizes at the design's, by `PYTHONPATH=. python3 runs/bounds_points.py bitcell` on commit e108d61. The script builds and judges each point with the two commands above. All 104 were clean. Their bitcells measured 2.620 to 6.480 um wide and 3.370 to 6.290 um high.
 
 At the design sizes the three GDS files are unchanged. `strmxor` against the files drawn before the change (kept in `build/area/baseline/gds`) printed "No differences found" for bitcell, bitcell_2x2 and sense_amp, and `strmcmp` found them identical.
 
-The tile covers the edges that mirror about the VDD rail and between columns, but not two cells that abut at their lower edge. A 4 by 4 array with every row and column mirrored, drawn by a script outside the repository, passed signoff's DRC (`--only drc`) at the design, between and greatest-of-the-search points, at 5 corners of the drawable box and at 10 of its random points.
+The tile covers the edges that mirror about the VDD rail and between columns, but not two cells that abut at their lower edge. `runs/bitcell_4x4.py` places four tiles in a 4 by 4 array, so that every row and column is mirrored and rows 1 and 2 abut at their lower edges. `PYTHONPATH=. python3 runs/bounds_points.py array` on commit e108d61 draws it at the design, between and greatest-of-the-search points, at the 64 corners of the drawable box and at the first 10 of its random points above, and judges each array with signoff's DRC alone (`--only drc`, from a configuration that the script writes in build/area, since the array has no schematic). All 77 were clean.
 
 ### Before the change
 
@@ -55,7 +55,9 @@ The other sizes were the design's. The box reached from the kit's least width (0
 | box greatest | twice the search's greatest | 1.00 | 37.060 x 39.370 | clean |
 | alternating, two points | least and greatest by turns, device by device | the other end | 28.900 x 39.370 and 32.340 x 39.370 | clean |
 
-30 more points drawn uniformly inside the box (`random.Random(2)`, widths on the grid of their pieces) were clean, from 26.290 to 32.420 um wide and 21.900 to 38.020 um high. No size in the box failed, so the box is the drawable range, and nothing past it was checked. The generator's bounds were later clipped to the kit's greatest width of one piece, 10 um (`nmos_maxW` and `pmos_maxW` of the kit's sg13g2_tech.json), so the box's widths above 10 um per piece are refused by the sizes file's check although they drew clean here.
+No size in the box failed, so the box is the drawable range, and nothing past it was checked. The generator's bounds were later clipped to the kit's greatest width of one piece, 10 um (`nmos_maxW` and `pmos_maxW` of the kit's sg13g2_tech.json), so the box's widths above 10 um per piece are refused by the sizes file's check although they drew clean here.
+
+30 more points were drawn uniformly inside the clipped box (`random.Random(2)`, widths on the grid of their pieces) by `PYTHONPATH=. python3 runs/bounds_points.py sense_amp` on commit e108d61. All were clean, from 26.410 to 31.600 um wide and 14.780 to 26.370 um high.
 
 ## Slice area
 
