@@ -86,7 +86,7 @@ At tt the simulated factor lies inside the hand bracket, and the gain it implies
 | sense_delay | at most 250 ps | 536 to 898 ps | 554 to 917 ps | ss_hot | missed |
 | kickback (stretch) | none | 174 to 257 mV | 173 to 253 mV | | printed |
 
-With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`--schematic --samples 0`). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22.
+With the offset bench of design review A1, which bisects each sample with DOUT held low and held high on data lines set through switches onto 9.8 fF and released before SAE, `signoff sim signoff/slice.toml sa_offset` on the extracted cell (R and C, commit 0a716be) gives a sigma of 6.07 to 6.36 mV (worst at fs_hot), within the limit, around means of 34.2 to 39.4 mV over its 40 samples per corner. Its nominal thresholds are 34.4 to 43.7 mV held low and 34.2 to 36.3 mV held high, against 0.05 to 0.15 mV and -0.18 to 0.00 mV on the schematic (`signoff sim signoff/slice.toml sa_offset --schematic --samples 0` on the same commit). The rows `sa_offset_held_low` and `sa_offset_held_high` miss their 2 mV by a factor of 17 to 22.
 
 The rows `sa_offset_held_low` and `sa_offset_held_high` are binding, and stand in `signoff/pending` with their figures until the drawn amplifier meets them (design review A1 and A6).
 
