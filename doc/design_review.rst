@@ -247,8 +247,8 @@ Findings from the review of the amplifier redesign
    * - A3
      - Extraction makes the benches slower, and CI approaches its 60 minutes.
      - medium
-     - The cycle time is sized again for the new amplifier, so every slice bench is shorter, and each CI run records the time of each check.
-     - The cycle is 2000 ps. ``signoff sim signoff/slice.toml read write pattern leakage`` at 2000 and at 1500 ps met every slice row on the schematic with the signed-off amplifier, with figures within 1 % of those at 3000 ps except the smallest leakage (runs/slice.md), and the candidate's read and pattern benches pass at 2000 ps. Leakage at an operating point is not done yet. The CI run of each issue gives its check times in the closing note.
+     - The cycle time is sized again for the new amplifier, so every slice bench is shorter, and each CI run records the time of each check. Leakage is taken at an operating point with every bitcell and the output latch set by nodesets and checked on their side after it converges, not over 100 idle cycles.
+     - The cycle is 2000 ps. ``signoff sim signoff/slice.toml read write pattern leakage`` at 2000 and at 1500 ps met every slice row on the schematic with the signed-off amplifier, with figures within 1 % of those at 3000 ps except the smallest leakage (runs/slice.md), and the candidate's read and pattern benches pass at 2000 ps. The operating point agrees with the transient within 1.5 % at fs_hot (125.8 against 127.6 nW), and at sf_cold it gives 0.79 nW in place of the transient's unsettled 1.19 nW (``signoff sim signoff/slice.toml leakage --schematic`` on commits 989d1d7 and 8d20493, runs/slice.md); the five corners take 5.4 s against 191 s. ``tests/test_slice_benches.py`` checks that a storage or latch node just past its set level, or an input just past idle, leaves no figure. CI times by group and a budget in CPU minutes are in runs/ci.md.
    * - A5
      - The sense-delay bench loaded each data line with the hand model's whole budget, which already counts the amplifier's input gates, and the amplifier cell brings them again.
      - medium
