@@ -593,7 +593,7 @@ def prepare(config_path, start_path, design_path, corners, workers, folder):
     knobs = space(start, config, slice_area.drawable_bounds(), start_path)
     design = sizes.load(design_path, slice_area.drawable_bounds())
     base = base_sizes(design, start)
-    return Setup(config, knobs, base, start, list(corners), offset.coefficients(), workers, Path(folder),
+    return Setup(config, knobs, base, start, list(corners), offset.coefficients(workers), workers, Path(folder),
                  slice_area, design)
 
 

@@ -1,19 +1,29 @@
 """Argument parsing and error handling shared by the samsize command and the modules that run on their own."""
 
 import argparse
+import signal
 import sys
 
-from samsize import measure, parametric, pattern, project, sim, sizes, stimulus
+from samsize import measure, netlist, parametric, pattern, project, sim, sizes, stimulus
 from samsize.model import budget, capacitance, current, hand, offset, start, swing
 
 # errors that stop a command, printed with their reason before it exits 2
-ERRORS = (project.ProjectError, sizes.SizesError, pattern.PatternError, stimulus.StimulusError, sim.SimError,
+ERRORS = (project.ProjectError, sizes.SizesError, netlist.RenderError, pattern.PatternError, stimulus.StimulusError, sim.SimError,
           measure.MeasureError, parametric.ParametricError, offset.OffsetError, hand.ModelError,
           budget.BudgetError, capacitance.CapacitanceError, current.CurrentError, start.StartError,
           swing.SwingError, OSError)
 
-# the exit code of a shell whose command ended on SIGINT
+# the exit codes of a shell whose command ended on SIGINT and on SIGTERM
 INTERRUPTED = 130
+TERMINATED = 143
+
+
+class Terminated(KeyboardInterrupt):
+    """SIGTERM, stopped as an interrupt is, so that the run's ngspice processes are ended with it."""
+
+
+def terminate(number, frame):
+    raise Terminated
 
 ROOT = "the samsize project (default: the one that holds the current directory)"
 
@@ -49,13 +59,20 @@ def run(parser, words, errors=(), command=()):
     """Parse the words and run the chosen command on its project. Returns the exit code: the command's own, 2 with a
     line starting samsize: on an error, and 130 on an interrupt, after every ngspice of the run is killed."""
     args = parser.parse_args(words)
+    previous = signal.signal(signal.SIGTERM, terminate)
     try:
         project.use(args.root)
         return args.run(args, [*command, *words])
     except (*ERRORS, *errors) as error:
         print(f"samsize: {error}", file=sys.stderr)
         return 2
+    except Terminated:
+        sim.stop()
+        print("samsize: terminated", file=sys.stderr)
+        return TERMINATED
     except KeyboardInterrupt:
         sim.stop()
         print("samsize: interrupted", file=sys.stderr)
         return INTERRUPTED
+    finally:
+        signal.signal(signal.SIGTERM, previous)

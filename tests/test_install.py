@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def run(command, cwd, **extra):
-    environment = dict(os.environ, OMP_NUM_THREADS="1", **extra)
+    # a PYTHONPATH of the caller would put its checkout ahead of the installed package
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
+    environment.update(OMP_NUM_THREADS="1", **extra)
     return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True)
 
 

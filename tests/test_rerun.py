@@ -571,9 +571,9 @@ def stand_in(tmp_path, monkeypatch=None):
     return dict(os.environ, **environment), pids
 
 
-def interrupt(command, cwd, tmp_path, running, cores=None):
-    """Run a command with the stand-in ngspice, send it SIGINT once that many stand-ins wait, and return its exit
-    code, its error output, every stand-in it started and those still alive when it ended."""
+def interrupt(command, cwd, tmp_path, running, cores=None, number=signal.SIGINT):
+    """Run a command with the stand-in ngspice, send it SIGINT (or the signal given) once that many stand-ins wait,
+    and return its exit code, its error output, every stand-in it started and those still alive when it ended."""
     environment, pids = stand_in(tmp_path)
 
     def begin():
@@ -587,7 +587,7 @@ def interrupt(command, cwd, tmp_path, running, cores=None):
     try:
         waiting = wait_for(lambda: child.poll() is not None or len(listed(pids)) >= running)
         assert waiting and child.poll() is None, f"no {running} stand-ins started: {child.stderr.read()}"
-        child.send_signal(signal.SIGINT)
+        child.send_signal(number)
         # the time-out only guards the test against a hang; the counts below decide it
         _, error = child.communicate(timeout=120)
         return child.returncode, error, listed(pids), [pid for pid in listed(pids) if alive(pid)]
@@ -605,6 +605,15 @@ def test_interrupted_rerun_kills_its_ngspice_and_writes_no_report(tmp_path):
                "--folder", str(tmp_path / "run"), "--runs", str(tmp_path / "reports"), "--root", str(ROOT)]
     code, error, started, left = interrupt(command, ROOT, tmp_path, 2)
     assert code == 130 and error == "samsize: interrupted\n"
+    assert len(started) == 2 and not left
+    assert not (tmp_path / "reports").exists()
+
+
+def test_terminated_rerun_kills_its_ngspice_and_writes_no_report(tmp_path):
+    command = [sys.executable, "-m", "samsize.rerun", str(SIZES), "--name", "stopped", "--workers", "2",
+               "--folder", str(tmp_path / "run"), "--runs", str(tmp_path / "reports"), "--root", str(ROOT)]
+    code, error, started, left = interrupt(command, ROOT, tmp_path, 2, number=signal.SIGTERM)
+    assert code == 143 and error == "samsize: terminated\n"
     assert len(started) == 2 and not left
     assert not (tmp_path / "reports").exists()
 

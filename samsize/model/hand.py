@@ -6,7 +6,7 @@ from pathlib import Path
 
 from samsize import netlist, project, sim
 from samsize.model import budget, capacitance, current, pelgrom, start, swing
-from samsize.model.devices import DEVICES, TIMING
+from samsize.model.devices import DEVICES
 
 RUNS = Path("build") / "model"
 UNIT_BENCH = "benches/unit_caps.sp.j2"

@@ -151,8 +151,8 @@ def half_pair(sized):
     return halved
 
 
-def coefficients():
-    return {kind: pelgrom.fit(kind) for kind in ("nmos", "pmos")}
+def coefficients(workers=None):
+    return {kind: pelgrom.fit(kind, workers=workers) for kind in ("nmos", "pmos")}
 
 
 def monte_carlo(sized, corner, seeds, folder=None, workers=None, amplifier=SIGNED_OFF):
@@ -247,7 +247,7 @@ def main(argv=None):
     try:
         loaded = netlist.load_sizes(project.folder(args.sizes, "design", "sizes.toml"))
         sized = {name: dict(table) for name, table in loaded.items()}
-        fitted = coefficients()
+        fitted = coefficients(args.workers)
         if args.monte_carlo:
             for corner in args.corners or ["tt"]:
                 clean = estimate(sized, corner, fitted, workers=args.workers)
