@@ -214,6 +214,15 @@ def test_garbled_or_missing_sizes_file_is_refused(tmp_path):
         amplifier.load(tmp_path / "nokit.toml")
 
 
+def test_folder_or_binary_sizes_file_is_refused(tmp_path):
+    with pytest.raises(sizes.SizesError, match="a folder, not a sizes file"):
+        amplifier.load(tmp_path)
+    binary = tmp_path / "strongarm.toml"
+    binary.write_bytes(bytes(range(128, 256)))
+    with pytest.raises(sizes.SizesError, match="not a text file"):
+        amplifier.load(binary)
+
+
 def test_unknown_candidate_is_refused():
     with pytest.raises(StudyError, match="unknown candidate 'nokit'"):
         amplifier.candidate("nokit")

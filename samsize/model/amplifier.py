@@ -147,6 +147,10 @@ def load(path, name=None):
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise sizes.SizesError(f"{path}: no such sizes file") from None
+    except IsADirectoryError:
+        raise sizes.SizesError(f"{path}: a folder, not a sizes file") from None
+    except UnicodeDecodeError:
+        raise sizes.SizesError(f"{path}: not a text file, so not a sizes file") from None
     except tomllib.TOMLDecodeError as error:
         raise sizes.SizesError(f"{path}: not readable as TOML: {error}") from None
 
