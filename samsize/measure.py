@@ -7,7 +7,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 # separations smaller than this (V, rotated frame) count as touching, so that
 # solver noise where both halves of a hold butterfly meet is not a crossing
@@ -146,6 +145,9 @@ def _metastable(u, gap):
 def butterfly_direct(q_to_qb, qb_to_q, split_u):
     """The same squares found in the plane itself: a lower-left corner on one curve, and the
     side s at which the upper-right corner meets the other curve, solved by root finding."""
+    # imported here because scipy takes longer to load than a sample's post step takes to run
+    from scipy.optimize import brentq
+
     q_a, qb_a = map(np.asarray, q_to_qb)
     qb_b, q_b = map(np.asarray, qb_to_q)
     order_a, order_b = np.argsort(q_a), np.argsort(qb_b)
