@@ -295,7 +295,7 @@ def fake(monkeypatch, tmp_path):
     monkeypatch.setattr(optimise, "evaluate", fake_evaluate)
     monkeypatch.setattr(optimise, "fit_snm", lambda sized, corners, folder, config, workers: {
         corner: {"nominal": 190.0, "shift": 8.0, "sigma": 10.0} for corner in corners})
-    monkeypatch.setattr(optimise.offset, "coefficients", lambda: {})
+    monkeypatch.setattr(optimise.offset, "coefficients", lambda workers=None: {})
     return tmp_path
 
 
