@@ -33,8 +33,10 @@ class Timing:
     """Edges inside one cycle, in ps from its start.
 
     PRE_N is low for the first quarter. WE and DIN are set as it rises, WL and COL rise 50 ps later, and SAE
-    rises t_sae after the wordline's source edge. WL and COL fall at 85 % of the cycle, WE at 90 % and SAE just
-    before the next cycle, so COL is low between accesses and rises only with WL."""
+    rises t_sae after the wordline's source edge. A read lowers WL and COL at SAE's source edge, so the amplifier
+    decides on data lines cut off from the bitlines. A write keeps them until 85 % of the cycle, because the cell
+    flips 150 to 220 ps after WL reaches half supply. WE falls at 90 % and SAE just before the next cycle, so COL
+    is low between accesses and rises only with WL."""
     cycle: int
     precharge_end: int
     access: int
@@ -48,8 +50,13 @@ class Timing:
         try:
             cycle = int(round(sizes["timing"]["cycle_ps"]))
             t_sae = int(round(sizes["timing"]["t_sae_ps"]))
-        except (KeyError, TypeError) as error:
-            raise StimulusError(f"the sizes have no timing.{error}") from None
+        except KeyError as error:
+            missing = "[timing] section" if error.args[0] == "timing" else f"timing.{error.args[0]}"
+            raise StimulusError(f"the sizes have no {missing}") from None
+        except TypeError:
+            raise StimulusError(f"timing {dict(sizes['timing'])} of the sizes is not a number of ps") from None
+        if t_sae <= EDGE_PS:
+            raise StimulusError(f"t_sae {t_sae} ps leaves a read's wordline no time to rise, which takes {EDGE_PS} ps")
         precharge_end = round(cycle * 0.25)
         access = precharge_end + 50
         timing = cls(cycle, precharge_end, access, access + t_sae, round(cycle * 0.85), round(cycle * 0.9),
@@ -59,26 +66,34 @@ class Timing:
             raise StimulusError(f"t_sae {t_sae} ps does not fit a cycle of {cycle} ps")
         return timing
 
+    def access_end(self, operation):
+        """Where WL and COL fall in a cycle of this operation."""
+        return self.sae if operation == "read" else self.wordline_end
+
 
 def levels(cycles, timing, signal, hold_column=False):
     """[(ps, 0 or 1)] of one slice input over the cycles, each level held until the next.
 
-    With hold_column, a column select stays high from its access through the next cycle's precharge and write
-    set-up, until that cycle's access edge, which is how a decoder without gating would drive it."""
+    With hold_column, a column select stays high until the next cycle's access edge, through that cycle's
+    precharge and write set-up, which is how a decoder gated only by SAE would drive it. A read's column still
+    falls at SAE's source edge and rises again as SAE falls."""
     result = [(0, 0)]
     for index, cycle in enumerate(cycles):
         base = index * timing.cycle
         active = cycle.operation != "idle"
+        end = base + timing.access_end(cycle.operation)
         if signal == "pre_n":
             result += [(base, 0), (base + timing.precharge_end, 1)]
         elif signal.startswith("wl"):
             on = active and signal == f"wl{cycle.row}"
-            result += [(base + timing.access, int(on)), (base + timing.wordline_end, 0)]
+            result += [(base + timing.access, int(on)), (end, 0)]
         elif signal.startswith("col"):
             on = active and signal == f"col{cycle.column}"
             result.append((base + timing.access, int(on)))
             if not hold_column:
-                result.append((base + timing.wordline_end, 0))
+                result.append((end, 0))
+            elif on and cycle.operation == "read":
+                result += [(end, 0), (base + timing.sae_end, 1)]
         elif signal == "we":
             result += [(base + timing.precharge_end, int(cycle.operation == "write")), (base + timing.enable_end, 0)]
         elif signal == "din":

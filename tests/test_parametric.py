@@ -247,7 +247,12 @@ def test_sense_enable_edges_follow_t_sae(rendered):
     line = re.search(r"(?m)^vsae_src \S+ 0 pwl\((.*)\)$", text_of(decks["read"]))[1]
     moving = re.findall(r"\{\((\d+)\+timing_t_sae_ps\)\*1p\}", line)
     assert [int(offset) for offset in moving] == [2550, 2570, 8550, 8570, 14550, 14570]
-    for signal in ("vpre_n_src", "vwl5_src", "vcol2_src", "vwe_src", "vdin_src"):
+
+    # a read's wordline and column fall with SAE's source edge
+    for signal in ("vwl5_src", "vcol2_src"):
+        wave = re.search(rf"(?m)^{signal} \S+ 0 pwl\((.*)\)$", text_of(decks["read"]))[1]
+        assert re.findall(r"\{\((\d+)\+timing_t_sae_ps\)\*1p\}", wave) == moving, signal
+    for signal in ("vpre_n_src", "vwe_src", "vdin_src"):
         wave = re.search(rf"(?m)^{signal} \S+ 0 pwl\((.*)\)$", text_of(decks["read"]))[1]
         assert "timing_t_sae_ps" not in wave, signal
 

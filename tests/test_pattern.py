@@ -106,6 +106,17 @@ def test_bench_holds_the_column_select(tmp_path):
         assert held[f"col{column}"] != gated[f"col{column}"]
 
 
+def test_bench_lowers_every_read_column_at_the_sense_edge():
+    vectors = pattern.load()
+    timing = stimulus.cycle_times(sizes.load(SIZES))
+    held = stimulus.waveforms(vectors.cycles, sizes.load(SIZES), hold_column=True)
+    for step, word, data in vectors.reads:
+        column = vectors.cycles[step].column
+        sae = step * timing.cycle + timing.sae
+        assert f"{sae}p {{vdd}} {sae + stimulus.EDGE_PS}p 0" in held[f"col{column}"]
+        assert f"{sae}p 0 {sae + stimulus.EDGE_PS}p {{vdd}}" in held["sae"]
+
+
 # the comparison in the deck
 
 def test_comparison_on_a_made_up_dout(tmp_path):

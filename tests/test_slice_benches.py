@@ -177,7 +177,7 @@ def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), curren
     lines = {"dl": [(0, VDD)], "dlb": [(0, VDD)], "bl2": [(0, VDD)], "blb2": [(0, VDD)]}
     for data, index in ((0, 4), (1, 7)):
         start = index * t.cycle
-        wordline += [(start + t.access, VDD), (start + t.wordline_end, wordline_low)]
+        wordline += [(start + t.access, VDD), (start + t.sae, wordline_low)]
         sae_edge = start + t.sae + sae_shift[data]
         if sae:
             strobe += [(sae_edge, VDD), (start + t.sae_end, sae_low)]
