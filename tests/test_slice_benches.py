@@ -168,12 +168,14 @@ def outcome(deck, figures=()):
 TIMING = stimulus.Timing.from_sizes(sizes.load(SIZES))
 
 
-def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), current=(50e-6, 70e-6),
-                 sae_shift=(0, 0), dout=(VDD, 0.0, VDD), wordline_low=0.0, sae_low=0.0, sae=True):
+def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), dl_kick=(0.5, 0.55),
+                 current=(50e-6, 70e-6), sae_shift=(0, 0), dout=(VDD, 0.0, VDD), wordline_low=0.0, sae_low=0.0,
+                 sae=True, select_low=0.0, select_n_high=VDD):
     """Reads of 0 and 1 in cycles 4 and 7, each value given per read in that order. dout holds DOUT before,
-    between and after the reads."""
+    between and after the reads. COL2 falls 60 ps before SAE's edge to select_low and its inverse rises to
+    select_n_high, each reaching its rail only 100 ps after that edge."""
     t = TIMING
-    wordline, strobe, dout_changes, supply = [], [], [], [(0, 1e-9)]
+    wordline, strobe, select, select_n, dout_changes, supply = [], [], [], [], [], [(0, 1e-9)]
     lines = {"dl": [(0, VDD)], "dlb": [(0, VDD)], "bl2": [(0, VDD)], "blb2": [(0, VDD)]}
     for data, index in ((0, 4), (1, 7)):
         start = index * t.cycle
@@ -181,6 +183,8 @@ def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), curren
         sae_edge = start + t.sae + sae_shift[data]
         if sae:
             strobe += [(sae_edge, VDD), (start + t.sae_end, sae_low)]
+        select += [(start + t.access, VDD), (sae_edge - 60, select_low), (sae_edge + 100, 0.0)]
+        select_n += [(start + t.access, 0.0), (sae_edge - 60, select_n_high), (sae_edge + 100, VDD)]
         if dout[data] != dout[data + 1]:
             dout_changes.append((start + t.access + access[data], dout[data + 1]))
         wordline_half, sae_half = start + t.access + 10, sae_edge + 10
@@ -188,6 +192,8 @@ def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), curren
         lines[low] += [(wordline_half, VDD), (sae_half, VDD - diff[data]), (start + t.cycle, VDD - diff[data]),
                        (start + t.cycle + 20, VDD)]
         lines[high] += [(sae_half, VDD), (sae_half + 100, VDD - kick[data]), (sae_half + 190, VDD)]
+        lines["dlb" if data == 0 else "dl"] += [(sae_half, VDD), (sae_half + 100, VDD - dl_kick[data]),
+                                                (sae_half + 190, VDD)]
         edge = start + t.precharge_end
         supply += [(edge + 100, 1e-9), (edge + 110, 1e-9 + current[data]), (edge + 1100, 1e-9 + current[data]),
                    (edge + 1110, 1e-9)]
@@ -195,15 +201,20 @@ def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), curren
     return f"""vsupply vdd 0 dc {{vdd}}
 vwl5 wl5 0 pwl({wave(wordline_low, *wordline)})
 vsae sae 0 pwl({wave(sae_low, *strobe)})
+vcol2 col2 0 pwl({wave(0.0, *select)})
 xslice dout vdd 0 slice
 .subckt slice DOUT VDD VSS
 vdout DOUT VSS pwl({wave(dout[0], *dout_changes)})
 {inner}
 isupply VDD VSS pwl({points(*supply)})
-.ends slice"""
+xmux2 VSS mux
+.ends slice
+.subckt mux VSS
+vcol_n COL_N VSS pwl({wave(VDD, *select_n)})
+.ends mux"""
 
 
-READ_FIGURES = ["dout_ok", "access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "energy_fj"]
+READ_FIGURES = ["dout_ok", "access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "dl_kickback_mv", "energy_fj"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -211,13 +222,15 @@ def test_read_takes_the_worst_of_both_reads(tmp_path, order):
     def pair(first, second):
         return (first, second)[::order]
     deck = stand_in("read", read_netlist(access=pair(300, 420), diff=pair(0.055, 0.08), kick=pair(0.03, 0.02),
-                                         current=pair(70e-6, 50e-6), sae_shift=pair(-20, 0)), tmp_path)
+                                         dl_kick=pair(0.55, 0.5), current=pair(70e-6, 50e-6),
+                                         sae_shift=pair(-20, 0)), tmp_path)
     values, _, _ = outcome(deck, READ_FIGURES)
     assert values["dout_ok"] == 1
     assert values["access_ps"] == pytest.approx(420, abs=1)
     assert values["bl_diff_mv"] == pytest.approx(55, abs=0.5)
     assert values["wl_to_sae_ps"] == pytest.approx(TIMING.sae - TIMING.access - 20, abs=1)
     assert values["kickback_mv"] == pytest.approx(30, abs=0.5)
+    assert values["dl_kickback_mv"] == pytest.approx(550, abs=0.5)
     assert values["energy_fj"] == pytest.approx(70e-6 * 1e-9 * VDD * 1e15, rel=1e-3)
 
 
@@ -257,6 +270,29 @@ def test_read_strobes_just_inside_low_are_read(tmp_path):
     deck = stand_in("read", read_netlist(wordline_low=0.115, sae_low=0.115), tmp_path)
     values, _, _ = outcome(deck, READ_FIGURES)
     assert values["dout_ok"] == 1 and values["bl_diff_mv"] == pytest.approx(60, abs=1)
+
+
+@pytest.mark.parametrize("level, says", [({"select_low": 0.125}, "COL2 at 0.125 V and its inverse at 1.2 V"),
+                                         ({"select_n_high": 1.075}, "COL2 at 0 V and its inverse at 1.075 V")])
+def test_read_with_the_mux_leg_just_past_off_has_no_figures(tmp_path, level, says):
+    values, printed, log = outcome(stand_in("read", read_netlist(**level), tmp_path), ["dout_ok"])
+    assert values["dout_ok"] == 1
+    assert not printed & {"access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "dl_kickback_mv", "energy_fj"}
+    for data in (0, 1):
+        assert f"read: the mux leg of column 2 is on when SAE reaches half in the read of {data}, {says}" in log
+
+
+def test_read_with_the_mux_leg_just_inside_off_is_read(tmp_path):
+    deck = stand_in("read", read_netlist(select_low=0.115, select_n_high=1.085), tmp_path)
+    values, _, log = outcome(deck, READ_FIGURES)
+    assert values["access_ps"] == pytest.approx(400, abs=2) and values["bl_diff_mv"] == pytest.approx(60, abs=1)
+    assert "mux leg" not in log
+
+
+def test_read_without_the_mux_inverse_fails(tmp_path):
+    netlist_text = read_netlist().replace("vcol_n COL_N", "vcol_n OTHER")
+    with pytest.raises(sim.SimError):
+        outcome(stand_in("read", netlist_text, tmp_path), ["dout_ok"])
 
 
 def test_read_without_sae_fails(tmp_path):
@@ -310,6 +346,25 @@ def test_write_with_wordline_just_past_low_has_no_figure(tmp_path):
 def test_write_with_wordline_just_inside_low_is_timed(tmp_path):
     values, _, _ = outcome(stand_in("write", write_netlist(wordline_low=0.115), tmp_path), ["write_ps"])
     assert values["write_ps"] == pytest.approx(180, abs=2)
+
+
+# the stand-in's flip and its wordline's fall each cross their level 10 ps into a 20 ps ramp
+LATEST_FLIP = TIMING.wordline_end - TIMING.access
+
+
+@pytest.mark.parametrize("late", [(LATEST_FLIP + 2, 150), (150, LATEST_FLIP + 2)])
+def test_write_that_flips_just_after_the_wordline_falls_has_no_figure(tmp_path, late):
+    values, printed, log = outcome(stand_in("write", write_netlist(delay=late), tmp_path))
+    data = late.index(LATEST_FLIP + 2)
+    assert "write_ps" not in printed
+    assert re.search(rf"write: cell 5,2 flips at \S+ ns, after WL5 falls through half at \S+ ns, in the write of "
+                     rf"{data}\n", log)
+
+
+def test_write_that_flips_just_before_the_wordline_falls_is_timed(tmp_path):
+    deck = stand_in("write", write_netlist(delay=(150, LATEST_FLIP - 2)), tmp_path)
+    values, _, log = outcome(deck, ["write_ps"])
+    assert values["write_ps"] == pytest.approx(LATEST_FLIP - 2, abs=2) and "flips at" not in log
 
 
 def test_write_that_never_flips_has_no_figure(tmp_path):

@@ -1,4 +1,4 @@
-* read: access time, data-line differential, energy and bitline kickback of one cell of the slice
+* read: access time, data-line differential, energy and kickback of one cell of the slice
 {%- from "benches/slice_drive.j2" import slice_bench with context %}
 {%- set t = timing(sizes) %}
 {%- set row, column, other_row = 5, 2, 2 %}
@@ -13,6 +13,9 @@
 {%- set idle = 8 * t.cycle %}
 {%- set wordline = "v(wl" ~ row ~ ")" %}
 {%- set lines = {0: "v(xslice.blb" ~ column ~ ")", 1: "v(xslice.bl" ~ column ~ ")"} %}
+{%- set data_lines = {0: "v(xslice.dlb)", 1: "v(xslice.dl)"} %}
+{%- set select = "v(col" ~ column ~ ")" %}
+{%- set select_n = "v(xslice.xmux" ~ column ~ ".col_n)" %}
 
 {{ run.header("slice") }}
 {{ slice_bench(cycles) }}
@@ -57,6 +60,11 @@ meas tran split_{{ data }} find split when v(sae)=half rise=1 td={{ start }}p
 let bl_diff_{{ data }} = {{ "" if data else "-" }}split_{{ data }}
 meas tran wl_to_sae_{{ data }} trig {{ wordline }} val=half rise=1 td={{ start }}p targ v(sae) val=half rise=1 td={{ start }}p
 
+* the selected mux leg is off when SAE reaches half, its NMOS gate low and its PMOS gate high
+meas tran select_at_{{ data }} find {{ select }} at=$&sae_at_{{ data }}
+meas tran select_n_at_{{ data }} find {{ select_n }} at=$&sae_at_{{ data }}
+let isolated_{{ data }} = select_at_{{ data }} lt low and select_n_at_{{ data }} gt high
+
 * access, measured only when DOUT has moved
 if read_{{ data }}
   meas tran access_{{ data }} trig {{ wordline }} val=half rise=1 td={{ start }}p targ v(dout) val=half {{ "rise" if data else "fall" }}=1 td={{ start }}p
@@ -68,6 +76,10 @@ let kick_stop_{{ data }} = sae_at_{{ data }} + 200p
 meas tran kick_most_{{ data }} max {{ lines[data] }} from=$&sae_at_{{ data }} to=$&kick_stop_{{ data }}
 meas tran kick_least_{{ data }} min {{ lines[data] }} from=$&sae_at_{{ data }} to=$&kick_stop_{{ data }}
 let kick_{{ data }} = max(kick_most_{{ data }} - kick_start_{{ data }}, kick_start_{{ data }} - kick_least_{{ data }})
+meas tran dl_kick_start_{{ data }} find {{ data_lines[data] }} at=$&sae_at_{{ data }}
+meas tran dl_kick_most_{{ data }} max {{ data_lines[data] }} from=$&sae_at_{{ data }} to=$&kick_stop_{{ data }}
+meas tran dl_kick_least_{{ data }} min {{ data_lines[data] }} from=$&sae_at_{{ data }} to=$&kick_stop_{{ data }}
+let dl_kick_{{ data }} = max(dl_kick_most_{{ data }} - dl_kick_start_{{ data }}, dl_kick_start_{{ data }} - dl_kick_least_{{ data }})
 
 * charge from the end of precharge to the end of the next cycle's precharge, which restores this read's lines
 meas tran charge_{{ data }} integ i(vsupply) from={{ start + t.precharge_end }}p to={{ start + t.cycle + t.precharge_end }}p
@@ -97,24 +109,32 @@ end
 if ready_{{ data }} and not read_{{ data }}
   echo "read: DOUT is at $&dout_after_{{ data }} V after the read of {{ data }}"
 end
+if not isolated_{{ data }}
+  echo "read: the mux leg of column {{ column }} is on when SAE reaches half in the read of {{ data }}, COL{{ column }} at $&select_at_{{ data }} V and its inverse at $&select_n_at_{{ data }} V"
+end
 {%- endfor %}
 
-* figures
+* figures, none of them from a read that decides with a bitline attached
 let dout_ok = read_0 and read_1
 print dout_ok
-if read_0 and read_1
+let isolated = isolated_0 and isolated_1
+if read_0 and read_1 and isolated
   let access_ps = max(access_0, access_1) * 1e12
   print access_ps
 end
-if quiet_0 and quiet_1
+if quiet_0 and quiet_1 and isolated
   let bl_diff_mv = min(bl_diff_0, bl_diff_1) * 1e3
   let wl_to_sae_ps = min(wl_to_sae_0, wl_to_sae_1) * 1e12
   let kickback_mv = max(kick_0, kick_1) * 1e3
+  let dl_kickback_mv = max(dl_kick_0, dl_kick_1) * 1e3
   print bl_diff_mv
   print wl_to_sae_ps
   print kickback_mv
+  print dl_kickback_mv
 end
-let energy_fj = (max(-charge_0, -charge_1) - leak_charge) * supply * 1e15
-print energy_fj
+if isolated
+  let energy_fj = (max(-charge_0, -charge_1) - leak_charge) * supply * 1e15
+  print energy_fj
+end
 {% endcall %}
 .end

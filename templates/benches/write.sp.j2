@@ -47,8 +47,14 @@ let written_{{ data }} = ready_{{ data }} and q_after_{{ data }} gt high and qb_
 let ready_{{ data }} = wl_before_{{ data }} lt low and q_before_{{ data }} gt high and qb_before_{{ data }} lt low
 let written_{{ data }} = ready_{{ data }} and q_after_{{ data }} lt low and qb_after_{{ data }} gt high
 {%- endif %}
+
+* a flip that comes after WL has fallen through half is no write of this access, so it gives no figure
+let timely_{{ data }} = 0
 if written_{{ data }}
   meas tran write_{{ data }} trig {{ wordline }} val=half rise=1 td={{ start }}p targ flip val=0 {{ "rise" if data else "fall" }}=1 td={{ start }}p
+  meas tran flip_at_{{ data }} when flip=0 {{ "rise" if data else "fall" }}=1 td={{ start }}p
+  meas tran wl_fall_{{ data }} when {{ wordline }}=half fall=1 td={{ start }}p
+  let timely_{{ data }} = flip_at_{{ data }} lt wl_fall_{{ data }}
 end
 {%- endfor %}
 
@@ -67,9 +73,14 @@ end
 if ready_{{ data }} and not written_{{ data }}
   echo "write: Q and QB of cell {{ row }},{{ column }} are at $&q_after_{{ data }} V and $&qb_after_{{ data }} V after the write of {{ data }}"
 end
+if written_{{ data }} and not timely_{{ data }}
+  let flip_ns = flip_at_{{ data }} * 1e9
+  let fall_ns = wl_fall_{{ data }} * 1e9
+  echo "write: cell {{ row }},{{ column }} flips at $&flip_ns ns, after WL{{ row }} falls through half at $&fall_ns ns, in the write of {{ data }}"
+end
 {%- endfor %}
 
-if written_0 and written_1
+if timely_0 and timely_1
   let write_ps = max(write_0, write_1) * 1e12
   print write_ps
 end
