@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -224,12 +225,14 @@ def test_a_sample_run_that_fails_gives_its_reason(monkeypatch, tmp_path):
 # slice with a candidate
 
 def test_slice_report_names_a_failed_run():
-    results = {"tt": {"read": {"access_ps": 340.0, "bl_diff_mv": 177.0, "dout_ok": 1.0, "wl_to_sae_ps": 108.0},
-                      "pattern": {"words_correct": 32.0}},
-               "ss_hot": {"read": "ngspice stopped", "pattern": {"words_correct": 31.0}}}
+    read = {"access_ps": 340.0, "bl_diff_mv": 177.0, "dout_ok": 1.0, "wl_to_sae_ps": 108.0, "dl_kickback_mv": 540.0,
+            "kickback_mv": 12.0, "energy_fj": 150.0}
+    results = {"tt": {"read": read, "write": {"write_ps": 180.0}, "pattern": {"words_correct": 32.0},
+                      "leakage": {"leakage_nw": 3.1}},
+               "ss_hot": {"read": "ngspice stopped", "write": {"write_ps": 220.0}, "pattern": {"words_correct": 31.0}}}
     text = amplifier.slice_report(results, 3000, "slice")
-    assert "| tt | 340.0 | 177.0 | 108.0 | 1 | 32 |" in text
-    assert "| ss_hot | failed | failed | failed | failed | 31 |" in text
+    assert "| tt | 340.0 | 177.0 | 108.0 | 1 | 540.0 | 12.0 | 150.0 | 180.0 | 32 | 3.10 |" in text
+    assert "| ss_hot | failed | failed | failed | failed | failed | failed | failed | 220.0 | 31 | not run |" in text
     assert amplifier.slice_failures(results) == ["ss_hot read: ngspice stopped"]
 
 
@@ -260,10 +263,17 @@ def test_slice_decks_simulate_the_candidate(tmp_path, name):
     unwanted = subcircuit(signed_off.read_text().splitlines(), "sense_amp")
     assert wanted != unwanted
     decks = amplifier.slice_decks(sized, tmp_path / "deck", found)
-    assert set(decks) == {"read", "pattern"}
+    assert set(decks) == {"read", "write", "pattern", "leakage"}
+    paths = {}
     for bench, deck in decks.items():
-        path = deck.write(tmp_path / "benches" / bench, deck.run())
-        assert subcircuit(expanded(path), "sense_amp") == wanted, bench
+        paths[bench] = deck.write(tmp_path / "benches" / bench, deck.run())
+        assert subcircuit(expanded(paths[bench]), "sense_amp") == wanted, bench
+
+    # the leakage deck sets and checks the candidate's keeper, whose nodes the signed-off cell does not have
+    leakage = paths["leakage"].read_text()
+    assert "v(xslice.xsense.doutb)=0" in leakage and "xsense.hold" not in leakage
+    assert re.search(r"(?m)^foreach net .* xslice\.xsense\.doutb$", leakage)
+    assert any(line.split()[1:2] == ["DOUTB"] for line in wanted[0])
 
 
 def test_slice_failures_of_clean_runs_are_none():

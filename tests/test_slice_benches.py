@@ -88,6 +88,24 @@ def test_leakage_needs_no_timing():
     assert "\nop\n" in render("leakage", sized)
 
 
+@pytest.mark.parametrize("bench", ["read", "write"])
+def test_sae_passes_six_inverters_and_every_other_input_two(bench):
+    text = render(bench, sizes.load(SIZES))
+    drivers = {}
+    for net, gate in re.findall(r"(?m)^x\w+ (\w+) (\w+) (?:vdrive vdrive|0 0) sg13_lv_[np]mos ", text):
+        drivers.setdefault(net, set()).add(gate)
+    sources = dict(re.findall(r"(?m)^v(\w+)_src (\w+) 0 pwl", text))
+
+    def stages(net, stop):
+        count = 0
+        while net != stop:
+            (net,) = drivers[net]
+            count += 1
+        return count
+    assert stages("sae", sources["sae"]) == 6
+    assert all(stages(signal, sources[signal]) == 2 for signal in ("pre_n", "col2", "we", "din"))
+
+
 def test_sae_moves_with_t_sae_and_the_wordline_does_not(tmp_path):
     early = render("read", sizes_copy(tmp_path, t_sae_ps=100))
     late = render("read", sizes_copy(tmp_path, t_sae_ps=150))

@@ -559,15 +559,20 @@ def every_corner_report(found, seeds, corners):
 # slice with a candidate
 
 SLICE_FIGURES = {
-    "read": ["access_ps", "bl_diff_mv", "dout_ok", "wl_to_sae_ps"],
+    "read": ["access_ps", "bl_diff_mv", "dout_ok", "wl_to_sae_ps", "dl_kickback_mv", "kickback_mv", "energy_fj"],
+    "write": ["write_ps"],
     "pattern": ["words_correct"],
+    "leakage": ["leakage_nw"],
 }
+
+# every candidate holds DOUT with a keeper, whose other side is DOUTB
+KEEPER_LATCH = {"high": ["dout"], "low": ["xslice.xsense.doutb"]}
 
 
 def slice_decks(sized, folder, found):
-    """The slice's read and pattern benches on its cells rendered from the sizes, with the candidate's cell
-    written over cells/sense_amp.spice."""
-    values = netlist.context(sized)
+    """The slice's benches on its cells rendered from the sizes, with the candidate's cell written over
+    cells/sense_amp.spice."""
+    values = netlist.context(sized, output_latch=KEEPER_LATCH)
     netlist.write_cells(values, Path(folder) / "cells")
     offset.write_cell(sized, folder, found.amplifier)
     return {bench: netlist.bench(bench, values, folder) for bench in SLICE_FIGURES}
@@ -603,8 +608,8 @@ def with_cycle(sized, cycle_ps):
 
 
 def slice_study(name, corners=None, folder=None, workers=None, cycle_ps=None, sizes_path=None, design_path=None):
-    """The slice's read and pattern benches at every corner with the candidate in place of the signed-off
-    amplifier, at the design's cycle or another. Returns (cycle in ps, results)."""
+    """The slice's benches at every corner with the candidate in place of the signed-off amplifier, at the
+    design's cycle or another. Returns (cycle in ps, results)."""
     found, table = load(sizes_path or candidate_path(name), name)
     sized = with_cycle(design(found, table, design_path), cycle_ps)
     cycle = sized["timing"]["cycle_ps"]
@@ -618,10 +623,24 @@ def slice_failures(results):
             for bench, values in figures.items() if isinstance(values, str)]
 
 
+SLICE_COLUMNS = (
+    ("access (ps)", "read", "access_ps", "{:.1f}"),
+    ("differential at SAE (mV)", "read", "bl_diff_mv", "{:.1f}"),
+    ("WL to SAE (ps)", "read", "wl_to_sae_ps", "{:.1f}"),
+    ("DOUT right", "read", "dout_ok", "{:.0f}"),
+    ("kickback on DL (mV)", "read", "dl_kickback_mv", "{:.1f}"),
+    ("kickback on the bitline (mV)", "read", "kickback_mv", "{:.1f}"),
+    ("read energy (fJ)", "read", "energy_fj", "{:.1f}"),
+    ("write (ps)", "write", "write_ps", "{:.1f}"),
+    ("words correct", "pattern", "words_correct", "{:.0f}"),
+    ("leakage (nW)", "leakage", "leakage_nw", "{:.2f}"),
+)
+
+
 def slice_report(results, cycle_ps, title):
     lines = [f"#### {title}, cycle {cycle_ps:g} ps", "",
-             "| corner | access (ps) | differential at SAE (mV) | WL to SAE (ps) | DOUT right | words correct |",
-             "|---|---|---|---|---|---|"]
+             "| corner | " + " | ".join(heading for heading, *_ in SLICE_COLUMNS) + " |",
+             "|---" * (len(SLICE_COLUMNS) + 1) + "|"]
 
     def cell(figures, bench, name, form):
         values = figures.get(bench)
@@ -632,11 +651,8 @@ def slice_report(results, cycle_ps, title):
         return form.format(values[name])
 
     for corner, figures in results.items():
-        lines.append(f"| {corner} | {cell(figures, 'read', 'access_ps', '{:.1f}')} | "
-                     f"{cell(figures, 'read', 'bl_diff_mv', '{:.1f}')} | "
-                     f"{cell(figures, 'read', 'wl_to_sae_ps', '{:.1f}')} | "
-                     f"{cell(figures, 'read', 'dout_ok', '{:.0f}')} | "
-                     f"{cell(figures, 'pattern', 'words_correct', '{:.0f}')} |")
+        lines.append(f"| {corner} | "
+                     + " | ".join(cell(figures, bench, name, form) for _, bench, name, form in SLICE_COLUMNS) + " |")
     failures = slice_failures(results)
     return "\n".join(lines + [""] + failures + ([""] if failures else []))
 
@@ -883,7 +899,7 @@ def main(argv=None):
     modes.add_argument("--every-corner", action="store_true",
                        help="whole-amplifier Monte Carlo and nominal thresholds at every corner")
     modes.add_argument("--slice", action="store_true",
-                       help="read and pattern benches of the slice with the candidate as its amplifier")
+                       help="read, write, pattern and leakage benches of the slice with the candidate as its amplifier")
     modes.add_argument("--hand-check", action="store_true",
                        help="the intermediate pair's referral factor by hand against the estimate's")
     parser.add_argument("--cycle", type=positive_cycle, help="with --slice, the cycle in ps instead of the design's")

@@ -13,8 +13,10 @@
 {%- endif %}
 {%- endfor %}
 {%- endfor %}
-{%- set latch_high = ["xslice.xsense.hold", "dout"] %}
-{%- set latch_low = ["xslice.xsense.holdb"] %}
+{#- the amplifier study's candidates hold DOUT with a keeper and name its nodes themselves #}
+{%- set latch = output_latch | default({"high": ["xslice.xsense.hold", "dout"], "low": ["xslice.xsense.holdb"]}) %}
+{%- set latch_high = latch.high %}
+{%- set latch_low = latch.low %}
 
 {{ run.header("slice") }}
 vsupply vdd 0 dc {vdd}

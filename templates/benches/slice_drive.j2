@@ -8,7 +8,19 @@ vdrive vdrive 0 dc {vdd}
 
 * every input through two inverters of kit devices
 {%- for signal in ["pre_n", "col0", "col1", "col2", "col3", "we", "din", "sae"] %}
+{%- if signal == "sae" %}
+
+* SAE's source edge lowers WL and COL on a read, and SAE itself passes four more inverters first, as the
+* sequencer's delay would, because the mux leg must be off before SAE reaches half supply
+vsae_src sae_delay0 0 pwl({{ waves[signal] }})
+{%- for stage in range(4) %}
+{%- set output = "sae_src" if loop.last else "sae_delay" ~ (stage + 1) %}
+xsae_delay_p{{ stage }} {{ output }} sae_delay{{ stage }} vdrive vdrive sg13_lv_pmos w=1.2u l=0.13u
+xsae_delay_n{{ stage }} {{ output }} sae_delay{{ stage }} 0 0 sg13_lv_nmos w=0.6u l=0.13u
+{%- endfor %}
+{%- else %}
 v{{ signal }}_src {{ signal }}_src 0 pwl({{ waves[signal] }})
+{%- endif %}
 x{{ signal }}_p1 {{ signal }}_n {{ signal }}_src vdrive vdrive sg13_lv_pmos w=1.2u l=0.13u
 x{{ signal }}_n1 {{ signal }}_n {{ signal }}_src 0 0 sg13_lv_nmos w=0.6u l=0.13u
 x{{ signal }}_p2 {{ signal }} {{ signal }}_n vdrive vdrive sg13_lv_pmos w=2.4u l=0.13u
