@@ -225,14 +225,14 @@ def test_a_sample_run_that_fails_gives_its_reason(monkeypatch, tmp_path):
 # slice with a candidate
 
 def test_slice_report_names_a_failed_run():
-    read = {"access_ps": 340.0, "bl_diff_mv": 177.0, "dout_ok": 1.0, "wl_to_sae_ps": 108.0, "dl_kickback_mv": 540.0,
-            "kickback_mv": 12.0, "energy_fj": 150.0}
+    read = {"access_ps": 340.0, "bl_diff_mv": 177.0, "dout_ok": 1.0, "wl_to_sae_ps": 108.0, "leg_off_ps": 45.0,
+            "dl_kickback_mv": 540.0, "kickback_mv": 12.0, "energy_fj": 150.0}
     results = {"tt": {"read": read, "write": {"write_ps": 180.0}, "pattern": {"words_correct": 32.0},
                       "leakage": {"leakage_nw": 3.1}},
                "ss_hot": {"read": "ngspice stopped", "write": {"write_ps": 220.0}, "pattern": {"words_correct": 31.0}}}
     text = amplifier.slice_report(results, 3000, "slice")
-    assert "| tt | 340.0 | 177.0 | 108.0 | 1 | 540.0 | 12.0 | 150.0 | 180.0 | 32 | 3.10 |" in text
-    assert "| ss_hot | failed | failed | failed | failed | failed | failed | failed | 220.0 | 31 | not run |" in text
+    assert "| tt | 340.0 | 177.0 | 108.0 | 1 | 45.0 | 540.0 | 12.0 | 150.0 | 180.0 | 32 | 3.10 |" in text
+    assert "| ss_hot |" + " failed |" * 8 + " 220.0 | 31 | not run |" in text
     assert amplifier.slice_failures(results) == ["ss_hot read: ngspice stopped"]
 
 

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 SLICE_FIGURES = {"access_ps": 300.0, "bl_diff_mv": 150.0, "dout_ok": 1.0, "wl_to_sae_ps": 100.0,
-                 "dl_kickback_mv": 500.0, "kickback_mv": 10.0, "energy_fj": 150.0, "write_ps": 200.0,
-                 "words_correct": 32.0, "leakage_nw": 3.0}
+                 "leg_off_ps": 50.0, "dl_kickback_mv": 500.0, "kickback_mv": 10.0, "energy_fj": 150.0,
+                 "write_ps": 200.0, "words_correct": 32.0, "leakage_nw": 3.0}
 UNIT_FIGURES = {"gate": {"nmos": 1.0, "pmos": 1.0}, "junction": {"nmos": 0.8, "pmos": 0.8},
                 "drive": {"nmos": 500.0, "pmos": 200.0}}
 HAND = offset.HandFactor(0.461, 0.466, 11.03, 11.36, 0.454, 0.267, 4.98, 18.67)
@@ -115,7 +115,7 @@ def test_root_names_the_project_from_elsewhere(capsys, tmp_path, slice_runs, mon
     code, out, err = command(capsys, "--root", ROOT, "--slice", "--corners", "tt", "--candidates", "double_tail",
                              "--folder", tmp_path / "runs")
     assert (code, err) == (0, [])
-    assert "| tt | 300.0 | 150.0 | 100.0 | 1 | 500.0 | 10.0 | 150.0 | 200.0 | 32 | 3.00 |" in out
+    assert "| tt | 300.0 | 150.0 | 100.0 | 1 | 50.0 | 500.0 | 10.0 | 150.0 | 200.0 | 32 | 3.00 |" in out
 
 
 # modes with the default candidates
@@ -142,7 +142,7 @@ def test_slice_runs_the_candidates_it_can_and_refuses_the_strongarm(capsys, tmp_
     assert code == 2
     assert len(err) == 1 and err[0].startswith("samsize: --slice: candidate strongarm has no read budget")
     assert "#### slice with the double-tail latch" in out and "StrongARM" not in out
-    assert "| ss_hot | 300.0 | 150.0 | 100.0 | 1 | 500.0 | 10.0 | 150.0 | 200.0 | 32 | 3.00 |" in out
+    assert "| ss_hot | 300.0 | 150.0 | 100.0 | 1 | 50.0 | 500.0 | 10.0 | 150.0 | 200.0 | 32 | 3.00 |" in out
     assert "| model access (ps) | bench access (ps) |" in out
     assert len(slice_runs) == 8
     assert all(folder.parent.parent.name.startswith("double_tail_") for folder in slice_runs)
@@ -164,5 +164,5 @@ def test_slice_with_a_failed_read_exits_1_without_a_budget(capsys, tmp_path, sli
     code, out, err = command(capsys, "--slice", "--corners", "tt", "ss_hot", "--candidates", "double_tail",
                              "--folder", tmp_path)
     assert (code, err) == (1, [])
-    assert "| ss_hot | failed | failed | failed | failed | failed | failed | failed | 200.0 | 32 | 3.00 |" in out
+    assert "| ss_hot |" + " failed |" * 8 + " 200.0 | 32 | 3.00 |" in out
     assert "Read budget not compared: the read bench failed at ss_hot." in out

@@ -188,10 +188,10 @@ TIMING = stimulus.Timing.from_sizes(sizes.load(SIZES))
 
 def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), dl_kick=(0.5, 0.55),
                  current=(50e-6, 70e-6), sae_shift=(0, 0), dout=(VDD, 0.0, VDD), wordline_low=0.0, sae_low=0.0,
-                 sae=True, select_low=0.0, select_n_high=VDD):
+                 sae=True, select_low=0.0, select_n_high=VDD, select_lead=(60, 60)):
     """Reads of 0 and 1 in cycles 4 and 7, each value given per read in that order. dout holds DOUT before,
-    between and after the reads. COL2 falls 60 ps before SAE's edge to select_low and its inverse rises to
-    select_n_high, each reaching its rail only 100 ps after that edge."""
+    between and after the reads. COL2 falls select_lead ps before SAE's edge to select_low and its inverse rises
+    to select_n_high, each reaching its rail only 100 ps after that edge."""
     t = TIMING
     wordline, strobe, select, select_n, dout_changes, supply = [], [], [], [], [], [(0, 1e-9)]
     lines = {"dl": [(0, VDD)], "dlb": [(0, VDD)], "bl2": [(0, VDD)], "blb2": [(0, VDD)]}
@@ -201,8 +201,8 @@ def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), dl_kic
         sae_edge = start + t.sae + sae_shift[data]
         if sae:
             strobe += [(sae_edge, VDD), (start + t.sae_end, sae_low)]
-        select += [(start + t.access, VDD), (sae_edge - 60, select_low), (sae_edge + 100, 0.0)]
-        select_n += [(start + t.access, 0.0), (sae_edge - 60, select_n_high), (sae_edge + 100, VDD)]
+        select += [(start + t.access, VDD), (sae_edge - select_lead[data], select_low), (sae_edge + 100, 0.0)]
+        select_n += [(start + t.access, 0.0), (sae_edge - select_lead[data], select_n_high), (sae_edge + 100, VDD)]
         if dout[data] != dout[data + 1]:
             dout_changes.append((start + t.access + access[data], dout[data + 1]))
         wordline_half, sae_half = start + t.access + 10, sae_edge + 10
@@ -232,7 +232,8 @@ vcol_n COL_N VSS pwl({wave(VDD, *select_n)})
 .ends mux"""
 
 
-READ_FIGURES = ["dout_ok", "access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "dl_kickback_mv", "energy_fj"]
+READ_FIGURES = ["dout_ok", "access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "dl_kickback_mv", "leg_off_ps",
+                "energy_fj"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -241,7 +242,7 @@ def test_read_takes_the_worst_of_both_reads(tmp_path, order):
         return (first, second)[::order]
     deck = stand_in("read", read_netlist(access=pair(300, 420), diff=pair(0.055, 0.08), kick=pair(0.03, 0.02),
                                          dl_kick=pair(0.55, 0.5), current=pair(70e-6, 50e-6),
-                                         sae_shift=pair(-20, 0)), tmp_path)
+                                         sae_shift=pair(-20, 0), select_lead=pair(40, 60)), tmp_path)
     values, _, _ = outcome(deck, READ_FIGURES)
     assert values["dout_ok"] == 1
     assert values["access_ps"] == pytest.approx(420, abs=1)
@@ -249,6 +250,8 @@ def test_read_takes_the_worst_of_both_reads(tmp_path, order):
     assert values["wl_to_sae_ps"] == pytest.approx(TIMING.sae - TIMING.access - 20, abs=1)
     assert values["kickback_mv"] == pytest.approx(30, abs=0.5)
     assert values["dl_kickback_mv"] == pytest.approx(550, abs=0.5)
+    # each line crosses its tenth 18 ps into its 20 ps ramp, and SAE reaches half 10 ps into its own
+    assert values["leg_off_ps"] == pytest.approx(40 - 18 + 10, abs=1)
     assert values["energy_fj"] == pytest.approx(70e-6 * 1e-9 * VDD * 1e15, rel=1e-3)
 
 
@@ -295,7 +298,8 @@ def test_read_strobes_just_inside_low_are_read(tmp_path):
 def test_read_with_the_mux_leg_just_past_off_has_no_figures(tmp_path, level, says):
     values, printed, log = outcome(stand_in("read", read_netlist(**level), tmp_path), ["dout_ok"])
     assert values["dout_ok"] == 1
-    assert not printed & {"access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "dl_kickback_mv", "energy_fj"}
+    assert not printed & {"access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "dl_kickback_mv", "leg_off_ps",
+                          "energy_fj"}
     for data in (0, 1):
         assert f"read: the mux leg of column 2 is on when SAE reaches half in the read of {data}, {says}" in log
 

@@ -559,7 +559,8 @@ def every_corner_report(found, seeds, corners):
 # slice with a candidate
 
 SLICE_FIGURES = {
-    "read": ["access_ps", "bl_diff_mv", "dout_ok", "wl_to_sae_ps", "dl_kickback_mv", "kickback_mv", "energy_fj"],
+    "read": ["access_ps", "bl_diff_mv", "dout_ok", "wl_to_sae_ps", "leg_off_ps", "dl_kickback_mv", "kickback_mv",
+             "energy_fj"],
     "write": ["write_ps"],
     "pattern": ["words_correct"],
     "leakage": ["leakage_nw"],
@@ -628,6 +629,7 @@ SLICE_COLUMNS = (
     ("differential at SAE (mV)", "read", "bl_diff_mv", "{:.1f}"),
     ("WL to SAE (ps)", "read", "wl_to_sae_ps", "{:.1f}"),
     ("DOUT right", "read", "dout_ok", "{:.0f}"),
+    ("mux leg off before SAE (ps)", "read", "leg_off_ps", "{:.1f}"),
     ("kickback on DL (mV)", "read", "dl_kickback_mv", "{:.1f}"),
     ("kickback on the bitline (mV)", "read", "kickback_mv", "{:.1f}"),
     ("read energy (fJ)", "read", "energy_fj", "{:.1f}"),

@@ -64,6 +64,9 @@ meas tran wl_to_sae_{{ data }} trig {{ wordline }} val=half rise=1 td={{ start }
 meas tran select_at_{{ data }} find {{ select }} at=$&sae_at_{{ data }}
 meas tran select_n_at_{{ data }} find {{ select_n }} at=$&sae_at_{{ data }}
 let isolated_{{ data }} = select_at_{{ data }} lt low and select_n_at_{{ data }} gt high
+meas tran select_low_{{ data }} when {{ select }}=low fall=1 td={{ start }}p
+meas tran select_n_high_{{ data }} when {{ select_n }}=high rise=1 td={{ start }}p
+let leg_off_{{ data }} = sae_at_{{ data }} - max(select_low_{{ data }}, select_n_high_{{ data }})
 
 * access, measured only when DOUT has moved
 if read_{{ data }}
@@ -127,10 +130,12 @@ if quiet_0 and quiet_1 and isolated
   let wl_to_sae_ps = min(wl_to_sae_0, wl_to_sae_1) * 1e12
   let kickback_mv = max(kick_0, kick_1) * 1e3
   let dl_kickback_mv = max(dl_kick_0, dl_kick_1) * 1e3
+  let leg_off_ps = min(leg_off_0, leg_off_1) * 1e12
   print bl_diff_mv
   print wl_to_sae_ps
   print kickback_mv
   print dl_kickback_mv
+  print leg_off_ps
 end
 if isolated
   let energy_fj = (max(-charge_0, -charge_1) - leak_charge) * supply * 1e15
