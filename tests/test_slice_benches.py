@@ -71,7 +71,8 @@ def test_read_windows_follow_the_cycle(tmp_path):
         edge = stimulus.Timing.from_sizes(sized).precharge_end
         text = render("read", sized)
         assert re.search(rf"(?m)^tran 2p {9 * cycle}p 0 1.97p$", text)
-        assert times(text, "from") == [4 * cycle + edge, 7 * cycle + edge, 8 * cycle + cycle * 3 // 4]
+        assert times(text, "from") == [4 * cycle] * 3 + [4 * cycle + edge] + [7 * cycle] * 3 + [
+            7 * cycle + edge, 8 * cycle + cycle * 3 // 4]
         assert times(text, "to") == [5 * cycle + edge, 8 * cycle + edge, 9 * cycle]
 
 
@@ -188,7 +189,8 @@ TIMING = stimulus.Timing.from_sizes(sizes.load(SIZES))
 
 def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), dl_kick=(0.5, 0.55),
                  current=(50e-6, 70e-6), sae_shift=(0, 0), dout=(VDD, 0.0, VDD), wordline_low=0.0, sae_low=0.0,
-                 sae=True, select_low=0.0, select_n_high=VDD, select_lead=(60, 60)):
+                 sae=True, select_low=0.0, select_n_high=VDD, select_lead=(60, 60), wordline_high=VDD,
+                 select_high=VDD, select_n_low=0.0):
     """Reads of 0 and 1 in cycles 4 and 7, each value given per read in that order. dout holds DOUT before,
     between and after the reads. COL2 falls select_lead ps before SAE's edge to select_low and its inverse rises
     to select_n_high, each reaching its rail only 100 ps after that edge."""
@@ -197,12 +199,13 @@ def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), dl_kic
     lines = {"dl": [(0, VDD)], "dlb": [(0, VDD)], "bl2": [(0, VDD)], "blb2": [(0, VDD)]}
     for data, index in ((0, 4), (1, 7)):
         start = index * t.cycle
-        wordline += [(start + t.access, VDD), (start + t.sae, wordline_low)]
+        wordline += [(start + t.access, wordline_high), (start + t.sae, wordline_low)]
         sae_edge = start + t.sae + sae_shift[data]
         if sae:
             strobe += [(sae_edge, VDD), (start + t.sae_end, sae_low)]
-        select += [(start + t.access, VDD), (sae_edge - select_lead[data], select_low), (sae_edge + 100, 0.0)]
-        select_n += [(start + t.access, 0.0), (sae_edge - select_lead[data], select_n_high), (sae_edge + 100, VDD)]
+        select += [(start + t.access, select_high), (sae_edge - select_lead[data], select_low), (sae_edge + 100, 0.0)]
+        select_n += [(start + t.access, select_n_low), (sae_edge - select_lead[data], select_n_high),
+                     (sae_edge + 100, VDD)]
         if dout[data] != dout[data + 1]:
             dout_changes.append((start + t.access + access[data], dout[data + 1]))
         wordline_half, sae_half = start + t.access + 10, sae_edge + 10
@@ -315,6 +318,29 @@ def test_read_without_the_mux_inverse_fails(tmp_path):
     netlist_text = read_netlist().replace("vcol_n COL_N", "vcol_n OTHER")
     with pytest.raises(sim.SimError):
         outcome(stand_in("read", netlist_text, tmp_path), ["dout_ok"])
+
+
+def test_read_whose_wordline_stays_just_under_half_is_judged_without_times(tmp_path):
+    values, printed, log = outcome(stand_in("read", read_netlist(wordline_high=0.595), tmp_path), ["bl_diff_mv"])
+    assert values["bl_diff_mv"] == pytest.approx(60, abs=1)
+    assert not printed & {"access_ps", "wl_to_sae_ps"} and "leg_off_ps" in printed
+
+
+def test_read_whose_wordline_just_reaches_half_is_timed(tmp_path):
+    values, _, _ = outcome(stand_in("read", read_netlist(wordline_high=0.605), tmp_path), READ_FIGURES)
+    assert values["wl_to_sae_ps"] > 0 and values["access_ps"] > 0
+
+
+@pytest.mark.parametrize("level", [{"select_high": 1.075}, {"select_n_low": 0.125}])
+def test_read_whose_mux_leg_was_never_quite_on_has_no_turn_off_time(tmp_path, level):
+    values, printed, _ = outcome(stand_in("read", read_netlist(**level), tmp_path), ["bl_diff_mv", "access_ps"])
+    assert "leg_off_ps" not in printed and values["access_ps"] == pytest.approx(400, abs=2)
+
+
+def test_read_whose_mux_leg_was_just_on_has_its_turn_off_time(tmp_path):
+    deck = stand_in("read", read_netlist(select_high=1.085, select_n_low=0.115), tmp_path)
+    values, _, _ = outcome(deck, ["leg_off_ps"])
+    assert values["leg_off_ps"] == pytest.approx(60 - 18 + 10, abs=1)
 
 
 def test_read_without_sae_fails(tmp_path):

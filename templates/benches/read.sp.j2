@@ -58,18 +58,30 @@ let read_{{ data }} = ready_{{ data }} and dout_after_{{ data }} lt low
 meas tran sae_at_{{ data }} when v(sae)=half rise=1 td={{ start }}p
 meas tran split_{{ data }} find split when v(sae)=half rise=1 td={{ start }}p
 let bl_diff_{{ data }} = {{ "" if data else "-" }}split_{{ data }}
-meas tran wl_to_sae_{{ data }} trig {{ wordline }} val=half rise=1 td={{ start }}p targ v(sae) val=half rise=1 td={{ start }}p
+
+* an access shorter than the wordline's rise (t_sae moved early) leaves no crossing to time, and a measure that
+* finds none would void the run before the differential is judged
+meas tran wl_peak_{{ data }} max {{ wordline }} from={{ start }}p to=$&sae_at_{{ data }}
+meas tran select_peak_{{ data }} max {{ select }} from={{ start }}p to=$&sae_at_{{ data }}
+meas tran select_n_dip_{{ data }} min {{ select_n }} from={{ start }}p to=$&sae_at_{{ data }}
+let rose_{{ data }} = wl_peak_{{ data }} gt half
+if rose_{{ data }}
+  meas tran wl_to_sae_{{ data }} trig {{ wordline }} val=half rise=1 td={{ start }}p targ v(sae) val=half rise=1 td={{ start }}p
+end
 
 * the selected mux leg is off when SAE reaches half, its NMOS gate low and its PMOS gate high
 meas tran select_at_{{ data }} find {{ select }} at=$&sae_at_{{ data }}
 meas tran select_n_at_{{ data }} find {{ select_n }} at=$&sae_at_{{ data }}
 let isolated_{{ data }} = select_at_{{ data }} lt low and select_n_at_{{ data }} gt high
-meas tran select_low_{{ data }} when {{ select }}=low fall=1 td={{ start }}p
-meas tran select_n_high_{{ data }} when {{ select_n }}=high rise=1 td={{ start }}p
-let leg_off_{{ data }} = sae_at_{{ data }} - max(select_low_{{ data }}, select_n_high_{{ data }})
+let leg_timed_{{ data }} = isolated_{{ data }} and select_peak_{{ data }} gt high and select_n_dip_{{ data }} lt low
+if leg_timed_{{ data }}
+  meas tran select_low_{{ data }} when {{ select }}=low fall=1 td={{ start }}p
+  meas tran select_n_high_{{ data }} when {{ select_n }}=high rise=1 td={{ start }}p
+  let leg_off_{{ data }} = sae_at_{{ data }} - max(select_low_{{ data }}, select_n_high_{{ data }})
+end
 
 * access, measured only when DOUT has moved
-if read_{{ data }}
+if read_{{ data }} and rose_{{ data }}
   meas tran access_{{ data }} trig {{ wordline }} val=half rise=1 td={{ start }}p targ v(dout) val=half {{ "rise" if data else "fall" }}=1 td={{ start }}p
 end
 
@@ -121,21 +133,25 @@ end
 let dout_ok = read_0 and read_1
 print dout_ok
 let isolated = isolated_0 and isolated_1
-if read_0 and read_1 and isolated
+if read_0 and read_1 and rose_0 and rose_1 and isolated
   let access_ps = max(access_0, access_1) * 1e12
   print access_ps
 end
 if quiet_0 and quiet_1 and isolated
   let bl_diff_mv = min(bl_diff_0, bl_diff_1) * 1e3
-  let wl_to_sae_ps = min(wl_to_sae_0, wl_to_sae_1) * 1e12
   let kickback_mv = max(kick_0, kick_1) * 1e3
   let dl_kickback_mv = max(dl_kick_0, dl_kick_1) * 1e3
-  let leg_off_ps = min(leg_off_0, leg_off_1) * 1e12
   print bl_diff_mv
-  print wl_to_sae_ps
   print kickback_mv
   print dl_kickback_mv
-  print leg_off_ps
+  if rose_0 and rose_1
+    let wl_to_sae_ps = min(wl_to_sae_0, wl_to_sae_1) * 1e12
+    print wl_to_sae_ps
+  end
+  if leg_timed_0 and leg_timed_1
+    let leg_off_ps = min(leg_off_0, leg_off_1) * 1e12
+    print leg_off_ps
+  end
 end
 if isolated
   let energy_fj = (max(-charge_0, -charge_1) - leak_charge) * supply * 1e15
