@@ -155,7 +155,7 @@ def test_every_searched_size_has_a_parameter():
     expected = {f"{device.section}_{key}" for device in devices.DEVICES for key in device.keys}
     assert set(names) == expected | {"timing_t_sae_ps"}
     assert names["bitcell_pull_down_w"] == 0.60 and names["sense_amp_input_l"] == 0.26
-    assert names["timing_t_sae_ps"] == 180
+    assert names["timing_t_sae_ps"] == 200
     assert not any("cycle" in name or "dataline" in name for name in names)
 
 
