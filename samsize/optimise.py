@@ -237,12 +237,20 @@ def conditions(corners, low_supply=True):
     return found
 
 
+# each bench's report of a read or write that did not complete: the line's start and a phrase it holds
+FAILURE_MARKS = {
+    "read": (("read: DOUT is at", "after the"), ("read: the mux leg", "is on when SAE")),
+    "write": (("write: Q and QB", "after the"), ("write: cell", "after WL")),
+    "sa_delay": (("sa_delay: DOUT is at", ""),),
+}
+
+
 def physical_failure(bench, lines):
     """The bench's own report of a read or write that did not complete, or None."""
-    marks = {"read": "read: DOUT is at", "write": "write: Q and QB", "sa_delay": "sa_delay: DOUT is at"}
     for line in lines:
-        if line.strip().startswith(marks[bench]) and ("after the" in line or bench == "sa_delay"):
-            return line.strip()
+        text = line.strip()
+        if any(text.startswith(start) and phrase in text for start, phrase in FAILURE_MARKS[bench]):
+            return text
     return None
 
 
@@ -254,6 +262,11 @@ def read_outcome(outcome, where, bench="read", names=("access_ps", "bl_diff_mv")
     if values["dout_ok"] < 0.5:
         return {}, physical_failure(bench, outcome.lines) or f"DOUT did not end at the data read in {where}", None
     values, error = sim.parse_figures(outcome.lines, list(names), where)
+
+    # a read that decided with its mux leg still on prints dout_ok and nothing else
+    failure = physical_failure(bench, outcome.lines)
+    if error and "not printed" in error and failure and not any(sim.ERROR.search(line) for line in outcome.lines):
+        return {}, f"{failure} in {where}", None
     return values, None, outcome.error if outcome.error and "not printed" not in outcome.error else error
 
 

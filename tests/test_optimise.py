@@ -236,6 +236,24 @@ def test_cell_that_never_flips_is_a_physical_failure():
     assert "after the write of 1" in physical and error is None
 
 
+def test_read_with_its_mux_leg_on_is_a_physical_failure():
+    lines = ["read: the mux leg of column 2 is on when SAE reaches half in the read of 1, COL2 at 0.45 V and its "
+             "inverse at -0.1 V", "dout_ok = 1"]
+    values, physical, error = optimise.read_outcome(outcome(lines), "candidate 0")
+    assert physical.startswith("read: the mux leg of column 2 is on") and error is None and values == {}
+
+
+def test_read_without_figures_or_a_report_is_an_error():
+    values, physical, error = optimise.read_outcome(outcome(["dout_ok = 1", "bl_diff_mv = 60"]), "candidate 0")
+    assert physical is None and "access_ps" in error
+
+
+def test_flip_after_the_wordline_falls_is_a_physical_failure():
+    lines = ["write: cell 5,2 flips at 5.712 ns, after WL5 falls through half at 5.71 ns, in the write of 0"]
+    values, physical, error = optimise.bench_outcome("write", outcome(lines), "write_ps", "candidate 0")
+    assert "after WL5 falls" in physical and error is None
+
+
 def test_amplifier_that_never_decides_is_a_physical_failure():
     lines = ["sa_delay: DOUT is at 1.2 V and 1.19 V after the rising and falling reads", "dout_ok = 0"]
     values, physical, error = optimise.read_outcome(outcome(lines), "candidate 0", "sa_delay", ["sense_delay_ps"])
