@@ -287,3 +287,18 @@ Findings from the review of the rewritten plan
      - high
      - The held-low search starts from 51.2 mV either side of zero, which covers the half-width cell's spread, and the held-high search from 12.8 mV either side of the held-low bracket. Each window widens only on a side whose end misses the flip, and an end is tried only when the halvings close in on it. A trial lasts 3.3 ns. pytest runs beside ``signoff run`` in ``.ci/run``.
      - The bench writes each sample's trial count and widenings, and ``samsize.measure`` replays the search and fails a trial already proved (``tests/test_measure.py``). ``tests/test_offset.py`` runs the bench on a stand-in comparator with thresholds just inside and just past each start window, held low and high in both orders, and one that never flips, which fails. On the extracted cell the samples cost 18.00 to 18.53 trials on average at each corner (``signoff sim signoff/slice.toml sa_offset --samples 40`` on commit 75738b4, runs/sense_amp.md), and ``runs/offset_trial.py`` shows that an input 0.2 mV past each threshold decides inside the trial at ss_hot. CI times are in runs/ci.md.
+   * - F2
+     - The read cycle kept COL high until 85 % of the cycle, so the amplifier decided with the selected bitline attached through the mux leg, where the StrongARM's offset at fs_hot grows from 8.78 mV on floating lines to 9.9 to 10.3 mV, so the offset bench would report a margin that the slice does not have.
+     - high
+     - On every read WL and COL fall at SAE's source edge (``samsize/stimulus.py``), and the benches drive SAE through four more inverters ahead of its two-inverter driver, so the leg is off before SAE reaches half supply. The read bench prints no figure but ``dout_ok`` from a read whose leg is still on (COL above a tenth of the supply or its inverse below nine tenths) when SAE crosses half supply, and prints the time by which the leg was off (``leg_off_ps``). t_sae is 200 ps, because a shorter wordline pulse left the StrongARM candidate 51.2 mV at ss_hot.
+     - ``tests/test_stimulus.py`` (a read, a write and a read after a write), ``tests/test_slice_benches.py`` (a leg just past and just inside off). The leg is off 54.7 to 86.9 ps before SAE with the signed-off amplifier and 58.7 to 94.0 ps with the StrongARM candidate, and every slice row stays met on the schematic (``signoff sim signoff/slice.toml read write pattern leakage --schematic`` and ``python3 -m samsize.model.amplifier --slice --candidates strongarm`` on commit 4433f44, runs/slice.md). The comparison of the slice's in-situ offset with the offset bench is the swing-against-offset study's (runs/swing_offset.md).
+   * - F6
+     - The pattern bench held the column select until the next access edge, so the binding pattern row decided with the bitline attached and the kick shared onto the bitline of the cell being read.
+     - medium
+     - Every read's column falls at SAE's source edge in every bench. The pattern bench's held column rises again as SAE falls and stays high through the next cycle's precharge and write set-up, so the held stretch of design review C1 follows reads as well as writes.
+     - ``test_held_column_of_a_read_is_low_while_sae_is_high`` in ``tests/test_stimulus.py`` and the pattern test that every read's column falls at SAE (``tests/test_pattern.py``); 32 of 32 words at every corner with either amplifier on the schematic (runs/slice.md).
+   * - F7
+     - Moved to SAE's source edge, a write's wordline would last 180 ps, while a write needs 153 to 218 ps after WL reaches half supply, so write_time and the pattern would fail at every corner.
+     - medium
+     - Only reads end WL and COL at SAE's source edge; writes keep them to 85 % of the cycle. The write bench prints no write time when Q and QB cross after WL falls through half supply.
+     - ``test_write_keeps_wordline_and_column_to_85_percent`` in ``tests/test_stimulus.py``, and writes that flip just before and just after WL falls in ``tests/test_slice_benches.py``. Every write flips at least 897 ps before WL falls (ss_hot, StrongARM candidate, runs/slice.md).
