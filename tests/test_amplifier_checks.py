@@ -390,8 +390,9 @@ def test_budget_needs_the_read_figures(results):
         amplifier.budget_rows("double_tail", results)
 
 
-def test_budget_of_an_amplifier_without_one_fails():
+def test_budget_of_an_amplifier_without_one_fails(monkeypatch):
     from samsize.model import hand
+    monkeypatch.delitem(hand.AMPLIFIERS, "strongarm")
     _, sized = loaded("strongarm")
     with pytest.raises(hand.ModelError, match="no read budget for amplifier 'strongarm'"):
         hand.amplifier_parts(sized, {"gate": {}, "junction": {}, "drive": {}}, 1.2, "strongarm")

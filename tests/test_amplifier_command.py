@@ -74,14 +74,24 @@ def command(capsys, *words):
     (["--corners", "tt", "nokit"], "samsize: unknown corner 'nokit'"),
     (["--hand-check", "--candidates", "strongarm"],
      "samsize: --hand-check: candidate strongarm has no intermediate pair"),
-    (["--slice", "--corners", "tt", "ss_hot", "--candidates", "strongarm"],
-     "samsize: --slice: candidate strongarm has no read budget in the hand model"),
 ])
 def test_bad_input_exits_2_and_runs_nothing(capsys, tmp_path, no_runs, words, message):
     folder = tmp_path / "runs"
     code, out, err = command(capsys, *words, "--folder", folder)
     assert code == 2 and out == ""
     assert err[-1].startswith("samsize: ") and message in err[-1]
+    assert not folder.exists()
+
+
+def test_slice_of_a_candidate_without_a_read_budget_exits_2_and_runs_nothing(capsys, tmp_path, no_runs,
+                                                                             monkeypatch):
+    monkeypatch.delitem(hand.AMPLIFIERS, "strongarm")
+    folder = tmp_path / "runs"
+    code, out, err = command(capsys, "--slice", "--corners", "tt", "ss_hot", "--candidates", "strongarm",
+                             "--folder", folder)
+    assert code == 2 and out == ""
+    assert err[-1] == ("samsize: --slice: candidate strongarm has no read budget in the hand model, which the "
+                       "slice compares with its read bench at tt and ss_hot")
     assert not folder.exists()
 
 
@@ -137,7 +147,8 @@ def test_hand_check_runs_the_candidates_it_can_and_refuses_the_strongarm(capsys,
     assert "| tt | 11.03 and 11.36 | 0.454 | 4.98 / 18.67 = 0.267 | 0.461 to 0.466 | 0.410 |" in out
 
 
-def test_slice_runs_the_candidates_it_can_and_refuses_the_strongarm(capsys, tmp_path, slice_runs):
+def test_slice_runs_the_candidates_it_can_and_refuses_the_strongarm(capsys, tmp_path, slice_runs, monkeypatch):
+    monkeypatch.delitem(hand.AMPLIFIERS, "strongarm")
     code, out, err = command(capsys, "--slice", "--corners", "tt", "ss_hot", "--workers", "2", "--folder", tmp_path)
     assert code == 2
     assert len(err) == 1 and err[0].startswith("samsize: --slice: candidate strongarm has no read budget")
@@ -146,6 +157,14 @@ def test_slice_runs_the_candidates_it_can_and_refuses_the_strongarm(capsys, tmp_
     assert "| model access (ps) | bench access (ps) |" in out
     assert len(slice_runs) == 8
     assert all(folder.parent.parent.name.startswith("double_tail_") for folder in slice_runs)
+
+
+def test_slice_runs_both_candidates_with_their_read_budgets(capsys, tmp_path, slice_runs):
+    code, out, err = command(capsys, "--slice", "--corners", "tt", "ss_hot", "--workers", "2", "--folder", tmp_path)
+    assert (code, err) == (0, [])
+    assert "#### slice with the double-tail latch" in out and "#### slice with the StrongARM latch" in out
+    assert out.count("| model access (ps) | bench access (ps) |") == 2
+    assert len(slice_runs) == 16
 
 
 def test_slice_without_both_budget_corners_runs_the_strongarm_and_says_so(capsys, tmp_path, slice_runs):

@@ -117,3 +117,50 @@ def test_a_keeper_that_outdrives_a_driver_fails():
     strong = {"double_tail": dict(DOUBLE_TAIL["double_tail"], keeper_pmos_w=6.0, keeper_pmos_l=0.13)}
     with pytest.raises(BudgetError, match="outdrives"):
         budget.driver_output_ps(strong, GATE, JUNCTION, DRIVE, 1.2)
+
+
+STRONGARM = {"strongarm": {
+    "input_w": 8.0, "input_l": 0.13, "tail_w": 4.0, "tail_l": 0.26, "latch_nmos_w": 2.0, "latch_nmos_l": 0.26,
+    "latch_pmos_w": 1.0, "latch_pmos_l": 0.13, "reset_w": 0.5, "reset_l": 0.13,
+    "inverter_nmos_w": 0.5, "inverter_nmos_l": 0.13, "inverter_pmos_w": 2.0, "inverter_pmos_l": 0.13,
+    "driver_nmos_w": 2.0, "driver_nmos_l": 0.13, "driver_pmos_w": 3.0, "driver_pmos_l": 0.13,
+    "keeper_nmos_w": 0.2, "keeper_nmos_l": 0.26, "keeper_pmos_w": 0.2, "keeper_pmos_l": 0.26,
+    "neutral_pmos_w": 1.5, "neutral_pmos_l": 0.13,
+}}
+
+
+def test_strongarm_sense_by_hand():
+    # input drain node: input and latch nmos junctions (8.0 + 2.0) x 0.5, reset drain 0.5 x 0.6
+    drain = 5.0 + 0.3
+    # latch output: nmos gate 2.0 at 0.26 (4.0 fF), pmos gate 1.0 x 1.2, junctions 2.0 x 0.5 and (1.0 + 0.5) x 0.6,
+    # inverter gates 0.5 x 1.0 + 2.0 x 1.2, pmos driver gate 3.0 x 1.2, neutraliser gate 1.5 x 1.2
+    output = 4.0 + 1.2 + 1.0 + 0.9 + 0.5 + 2.4 + 3.6 + 1.8
+    # tail 4.0 um at 0.26 gives 500 x 4.0 / 2 uA, half of it per side
+    assert budget.strongarm_sense_ps(STRONGARM, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(
+        (drain + output) * 0.6 / 500 * 1e3)
+
+
+def test_strongarm_output_by_hand():
+    # DOUT: 10 fF, driver and keeper junctions (2.0 + 0.2) x 0.5 and (3.0 + 0.2) x 0.6, keeper gates at 0.26
+    # (0.4 + 0.48 fF), neutraliser gate 1.5 x 1.2
+    dout_ff = 10 + 1.1 + 1.92 + 0.4 + 0.48 + 1.8
+    # rising: 200 x 3.0 uA less the keeper nmos, 500 x 0.2 x 0.13 / 0.26
+    rising = dout_ff * 0.6 / (600 - 50) * 1e3
+    # falling: the inverter's pmos, 200 x 2.0 uA, lifts its junctions 0.5 x 0.5 + 2.0 x 0.6 and the nmos driver's
+    # gate 2.0 x 1.0, then 500 x 2.0 less the keeper pmos, 200 x 0.2 / 2, pulls DOUT down
+    falling = (0.25 + 1.2 + 2.0) * 0.6 / 400 * 1e3 + dout_ff * 0.6 / (1000 - 20) * 1e3
+    assert rising > falling
+    assert budget.strongarm_output_ps(STRONGARM, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(rising)
+    # a wide pmos driver leaves the falling read, through the inverter, as the slower one
+    wide = {"strongarm": dict(STRONGARM["strongarm"], driver_pmos_w=12.0)}
+    dout_ff = 10 + 1.1 + (12.0 + 0.2) * 0.6 + 0.4 + 0.48 + 1.8
+    rising = dout_ff * 0.6 / (2400 - 50) * 1e3
+    falling = (0.25 + 1.2 + 2.0) * 0.6 / 400 * 1e3 + dout_ff * 0.6 / (1000 - 20) * 1e3
+    assert falling > rising
+    assert budget.strongarm_output_ps(wide, GATE, JUNCTION, DRIVE, 1.2) == pytest.approx(falling)
+
+
+def test_a_keeper_that_outdrives_a_strongarm_driver_fails():
+    strong = {"strongarm": dict(STRONGARM["strongarm"], keeper_nmos_w=7.0, keeper_nmos_l=0.13)}
+    with pytest.raises(BudgetError, match="outdrives"):
+        budget.strongarm_output_ps(strong, GATE, JUNCTION, DRIVE, 1.2)

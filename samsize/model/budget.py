@@ -115,6 +115,48 @@ def driver_output_ps(sizes, gate, junction, drive, vdd, section="double_tail"):
     return max(rising, falling)
 
 
+def strongarm_sense_ps(sizes, gate, junction, drive, vdd, section="strongarm"):
+    """Decision of a StrongARM candidate at a large input: half the tail current pulls one side's input drain node
+    and latch output together from VDD, where the resets left them, to half supply. The latch output drives the
+    opposite latch pair, its inverter, its pmos driver and its neutraliser's gate."""
+    amplifier = sizes[section]
+    drain_ff = (junction["nmos"] * (amplifier["input_w"] + amplifier["latch_nmos_w"])
+                + junction["pmos"] * amplifier["reset_w"])
+    output_ff = (gate_ff(gate, "nmos", amplifier["latch_nmos_w"], amplifier["latch_nmos_l"])
+                 + gate_ff(gate, "pmos", amplifier["latch_pmos_w"], amplifier["latch_pmos_l"])
+                 + junction["nmos"] * amplifier["latch_nmos_w"]
+                 + junction["pmos"] * (amplifier["latch_pmos_w"] + amplifier["reset_w"])
+                 + gate_pair_ff(gate, amplifier, "inverter")
+                 + gate_ff(gate, "pmos", amplifier["driver_pmos_w"], amplifier["driver_pmos_l"])
+                 + gate_ff(gate, "pmos", amplifier["neutral_pmos_w"], amplifier["neutral_pmos_l"]))
+    tail_ua = short_drive_ua(drive, "nmos", amplifier["tail_w"], amplifier["tail_l"])
+    return charge_time_ps(drain_ff + output_ff, vdd / 2, tail_ua / 2)
+
+
+def strongarm_output_ps(sizes, gate, junction, drive, vdd, section="strongarm"):
+    """The slower of the two reads from a falling latch output to DOUT at half supply. DOUT rises through the pmos
+    driver alone, whose gate is the latch output, and falls through the inverter and the nmos driver, each against
+    the keeper device that holds the old value. The neutraliser on DOUT adds its gate capacitance."""
+    amplifier = sizes[section]
+    dout_ff = (DOUT_LOAD_FF + junction["nmos"] * (amplifier["driver_nmos_w"] + amplifier["keeper_nmos_w"])
+               + junction["pmos"] * (amplifier["driver_pmos_w"] + amplifier["keeper_pmos_w"])
+               + gate_pair_ff(gate, amplifier, "keeper")
+               + gate_ff(gate, "pmos", amplifier["neutral_pmos_w"], amplifier["neutral_pmos_l"]))
+    inverter_ff = (junction["nmos"] * amplifier["inverter_nmos_w"] + junction["pmos"] * amplifier["inverter_pmos_w"]
+                   + gate_ff(gate, "nmos", amplifier["driver_nmos_w"], amplifier["driver_nmos_l"]))
+    inverter = stage_ps(inverter_ff, short_drive_ua(drive, "pmos", amplifier["inverter_pmos_w"],
+                                                    amplifier["inverter_pmos_l"]), vdd)
+    up_ua = (short_drive_ua(drive, "pmos", amplifier["driver_pmos_w"], amplifier["driver_pmos_l"])
+             - short_drive_ua(drive, "nmos", amplifier["keeper_nmos_w"], amplifier["keeper_nmos_l"]))
+    down_ua = (short_drive_ua(drive, "nmos", amplifier["driver_nmos_w"], amplifier["driver_nmos_l"])
+               - short_drive_ua(drive, "pmos", amplifier["keeper_pmos_w"], amplifier["keeper_pmos_l"]))
+    if up_ua <= 0 or down_ua <= 0:
+        raise BudgetError("the keeper outdrives a driver of DOUT, so DOUT never moves")
+    rising = stage_ps(dout_ff, up_ua, vdd)
+    falling = inverter + stage_ps(dout_ff, down_ua, vdd)
+    return max(rising, falling)
+
+
 def read_budget(wordline_ps, development_ps, sense, output):
     """Parts of a read in ps. Access (WL at 50 % to DOUT) is everything after the wordline rise."""
     parts = {"wordline": positive("wordline rise", wordline_ps), "development": positive("development", development_ps),

@@ -78,6 +78,7 @@ def wordline(corner, figures, bitcell):
 AMPLIFIERS = {
     "sense_amp": (budget.sense_ps, budget.output_ps),
     "double_tail": (budget.double_tail_sense_ps, budget.driver_output_ps),
+    "strongarm": (budget.strongarm_sense_ps, budget.strongarm_output_ps),
 }
 
 
