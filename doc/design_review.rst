@@ -265,10 +265,10 @@ Findings from the review of the amplifier redesign
      - The hand factor adds Cgd over the line's capacitance to 1 / (gm/Id fall), with Cgd from the input device's operating point and the line as the sizes file's load plus the cell's own input by AC. The offset estimate's factors are taken on the loaded, switched data lines, so they already hold the effect. A larger pair raises Cgd with the line fixed, so a wider input pair refers the later pairs more strongly on this bench than on ideal sources.
      - ``python3 -m samsize.model.amplifier --hand-check``: simulated over hand 0.89 at tt and 0.95 at fs_hot (runs/sense_amp.md). ``tests/test_amplifier_checks.py`` holds the hand factor at tt within 30 % of the simulated one and checks the formula with given figures.
    * - A8
-     - The hand model's access with the double-tail candidate is 0.68 to 0.71 of the slice's read bench, outside its 20 % goal.
+     - The hand model's access with the double-tail candidate is 0.68 to 0.71 of the slice's read bench, outside its 20 % goal, and with the re-sized StrongARM 0.59 to 0.61.
      - low
      - None yet: the model leaves out the time from SAE to the input stage's current and charges each output gate at its saturated current with no allowance for its slow input edge (runs/slice.md). The read bench, not the model, decides the read rows.
-     - ``python3 -m samsize.model.amplifier --slice --candidates double_tail``, listed as a miss in runs/slice.md; ``tests/test_budget.py`` checks the candidate's sense and output parts by hand.
+     - ``python3 -m samsize.model.amplifier --slice --candidates double_tail`` and ``--candidates strongarm``, listed as misses in runs/slice.md with the StrongARM's inner nets placed by ``runs/amplifier_nodes.py``; ``tests/test_budget.py`` checks each candidate's sense and output parts by hand.
 
 Findings from the review of the rewritten plan
 ----------------------------------------------

@@ -139,6 +139,25 @@ The same run sets the hand model's access beside the read bench at tt and ss_hot
 
 Both rows miss the 20 % goal, as the signed-off amplifier's did (0.641 and 0.616), and stay listed misses. The model gives 132 ps from SAE to DOUT at tt where the slice takes 231 ps. `PYTHONPATH=. python3 runs/amplifier_nodes.py double_tail tt plain` places the candidate's nets in its own bench at 100 mV: the tail node falls 28 ps after SAE, DIN crosses half supply at 116 ps, OUTN at 171 ps, NN at 209 ps and DOUT at 239 to 247 ps. The model's sense part leaves out the time that SAE and the tail node take before the input stage draws its current, and its output part (22 ps) is a third of the 68 to 76 ps from OUTN to DOUT, because each stage is charged at its saturated current with no allowance for the slow edge that drives it.
 
+### Read budget with the re-sized StrongARM
+
+The hand model's read budget now has the StrongARM's sense and output parts (`samsize.model.budget.strongarm_sense_ps` and `strongarm_output_ps`). The sense part charges one side's input drain node and latch output from VDD to half supply at half the tail current. The output part takes the slower read: DOUT rises through the pmos driver, whose gate is the falling latch output, and falls through the inverter and the nmos driver. `python3 -m samsize.model.amplifier --slice --candidates strongarm --workers 2` was run on commit 0492d01 with design/candidates/strongarm.toml of commit 8290f41 (the re-sized StrongARM, runs/sense_amp.md) in place of its own, on the schematic at the 2000 ps cycle and t_sae of 200 ps.
+
+| corner | access (ps) | differential at SAE (mV) | WL to SAE (ps) | mux leg off before SAE (ps) | kickback on DL (mV) | kickback on the bitline (mV) | read energy (fJ) | write (ps) | words correct | leakage (nW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 478.2 | 209.3 | 255.9 | 89.0 | 709.0 | 7.3 | 210.0 | 195.1 | 32 | 2.99 |
+| ss_hot | 541.5 | 89.3 | 269.5 | 117.1 | 714.6 | 4.8 | 201.9 | 252.8 | 32 | 18.65 |
+| ff_cold | 430.4 | 335.8 | 245.1 | 72.7 | 717.4 | 9.3 | 210.1 | 162.0 | 32 | 2.65 |
+| sf_cold | 529.7 | 217.7 | 257.7 | 92.0 | 705.3 | 9.2 | 208.6 | 226.8 | 32 | 0.51 |
+| fs_hot | 440.3 | 187.7 | 256.7 | 94.6 | 685.9 | 4.7 | 215.5 | 189.2 | 32 | 167.23 |
+
+| corner | sense (ps) | output (ps) | WL to SAE, bench (ps) | model access (ps) | bench access (ps) | model over bench | within 20 % |
+|---|---|---|---|---|---|---|---|
+| tt | 21.0 | 17.0 | 255.9 | 293.8 | 478.2 | 0.614 | missed |
+| ss_hot | 28.6 | 22.4 | 269.5 | 320.5 | 541.5 | 0.592 | missed |
+
+Every slice row is met with it, and it reads 71 to 208 ps faster than the signed-off amplifier. Its leakage at fs_hot, 167.2 nW, is 41 nW over the signed-off cell's, from its wider input pair and tail. The budget misses its 20 % goal, as it did for the double-tail candidate (design review A8), and stays a listed miss. `PYTHONPATH=. python3 runs/amplifier_nodes.py strongarm tt plain` on the same tree places the candidate's nets in its sense-delay bench at 100 mV: the tail node crosses half supply 13 ps after SAE, the input drain nodes at 35 and 42 ps, OUTN at 81 ps, NN at 123 ps and DOUT at 150 ps. The model's 21 ps of sense leaves out that the input drain nodes must fall before the latch NMOS conduct, and its 17 ps of output stands against 69 ps from OUTN to DOUT, because each stage is charged at its saturated current with no allowance for its slow input edge. From SAE to DOUT the slice takes 222 ps at tt, against 150 ps in the sense-delay bench, which the comparison of the decision inside the read bench with the sense-delay bench (design review A5) will have to account for once this amplifier is drawn.
+
 ## Planted fault
 
 `sae_150ps_early` sets t_sae to 50 ps, 150 ps under the design's 200 ps. A read's wordline and column now fall at SAE's source edge, so the wordline gets a 50 ps pulse and rises to only 0.01 to 0.14 V. The read bench then prints its differential without the wordline's crossings, which it cannot time, and the bl_diff_at_sae row is judged in the faulty run, not voided. With the patch applied to a clone of commit 4433f44, `python3 -m samsize.cli render --sizes design/sizes.toml --build build` (the netlists target of the Makefile) and `signoff sim signoff/slice.toml read --schematic -j 2` gave -0.44 to -0.01 mV at the five corners, so the fault is caught. Before the read cycle changed, with t_sae at 30 ps, it gave -0.04 to 0.001 mV.
