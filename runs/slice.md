@@ -156,7 +156,7 @@ The hand model's read budget now has the StrongARM's sense and output parts (`sa
 | tt | 21.0 | 17.0 | 255.9 | 293.8 | 478.2 | 0.614 | missed |
 | ss_hot | 28.6 | 22.4 | 269.5 | 320.5 | 541.5 | 0.592 | missed |
 
-Every slice row is met with it, and it reads 71 to 208 ps faster than the signed-off amplifier. Its leakage at fs_hot, 167.2 nW, is 41 nW over the signed-off cell's, from its wider input pair and tail. The budget misses its 20 % goal, as it did for the double-tail candidate (design review A8), and stays a listed miss. `PYTHONPATH=. python3 runs/amplifier_nodes.py strongarm tt plain` on the same tree places the candidate's nets in its sense-delay bench at 100 mV: the tail node crosses half supply 13 ps after SAE, the input drain nodes at 35 and 42 ps, OUTN at 81 ps, NN at 123 ps and DOUT at 150 ps. The model's 21 ps of sense leaves out that the input drain nodes must fall before the latch NMOS conduct, and its 17 ps of output stands against 69 ps from OUTN to DOUT, because each stage is charged at its saturated current with no allowance for its slow input edge. From SAE to DOUT the slice takes 222 ps at tt, against 150 ps in the sense-delay bench, which the comparison of the decision inside the read bench with the sense-delay bench (design review A5) will have to account for once this amplifier is drawn.
+Every slice row is met with it, and it reads 59 to 208 ps faster than the signed-off amplifier. Its leakage at fs_hot, 167.2 nW, is 41 nW over the signed-off cell's, from its wider input pair and tail. The budget misses its 20 % goal, as it did for the double-tail candidate (design review A8), and stays a listed miss. `PYTHONPATH=. python3 runs/amplifier_nodes.py strongarm tt plain` on the same tree places the candidate's nets in its sense-delay bench at 100 mV: the tail node crosses half supply 13 ps after SAE, the input drain nodes at 35 and 42 ps, OUTN at 81 ps, NN at 123 ps and DOUT at 150 ps. The model's 21 ps of sense leaves out that the input drain nodes must fall before the latch NMOS conduct, and its 17 ps of output stands against 69 ps from OUTN to DOUT, because each stage is charged at its saturated current with no allowance for its slow input edge. From SAE to DOUT the slice takes 222 ps at tt, against 150 ps in the sense-delay bench, which the comparison of the decision inside the read bench with the sense-delay bench (design review A5) will have to account for once this amplifier is drawn.
 
 ## Planted fault
 
