@@ -32,6 +32,13 @@ DRAWN_WIRING_FF = {
     "DOUT": 6.2, "DL": 4.2, "DLB": 3.6,
 }
 
+# wiring allowance of a cell not yet drawn, in fF on each inner net: more on the latch and first-stage outputs,
+# whose wiring crosses the cell
+ALLOWANCE_STAGE_FF = 6.0
+ALLOWANCE_OTHER_FF = 4.0
+STAGE_ROLES = ("OUTN", "OUTP", "DIN", "DIP")
+PORT_ROLES = ("DL", "DLB", "DOUT")
+
 # area rule of layout.area.estimate_um2
 FINGER_EXTRA = 0.38
 ENDS = 0.30
@@ -363,16 +370,26 @@ def wiring(found):
     return {net: DRAWN_WIRING_FF[role] for net, role in found.roles.items()}
 
 
-def delay_deck(found, sized, folder, loaded=False):
-    cells = offset.write_cell(sized, folder, found.amplifier, wiring=wiring(found) if loaded else None)
+def allowance(found):
+    """The wiring allowance on every inner net of a candidate; the ports carry the benches' own loads."""
+    return {net: ALLOWANCE_STAGE_FF if role in STAGE_ROLES else ALLOWANCE_OTHER_FF
+            for net, role in found.roles.items() if role not in PORT_ROLES}
+
+
+def delay_deck(found, sized, folder, loaded=False, allowed=False):
+    if loaded and allowed:
+        raise StudyError("a delay run takes the drawn cell's wiring or the allowance, not both")
+    load = wiring(found) if loaded else allowance(found) if allowed else None
+    cells = offset.write_cell(sized, folder, found.amplifier, wiring=load)
     return netlist.Deck("benches/sa_delay.sp.j2", netlist.context(sized), cells)
 
 
-def delay(found, sized, corner, folder, loaded=False):
-    """Sense delay and kickback of one corner; a run without a decision raises."""
+def delay(found, sized, corner, folder, loaded=False, allowed=False):
+    """Sense delay and kickback of one corner, plain, with the drawn cell's wiring (loaded) or with the wiring
+    allowance (allowed); a run without a decision raises."""
     at = sim.as_corner(corner)
-    base = Path(folder) / ("loaded" if loaded else "plain") / at.name
-    deck = delay_deck(found, sized, base / "deck", loaded)
+    base = Path(folder) / ("loaded" if loaded else "allowance" if allowed else "plain") / at.name
+    deck = delay_deck(found, sized, base / "deck", loaded, allowed)
     values = sim.run(deck, base / "run", at, figures=DELAY_FIGURES)
     if values["dout_ok"] != 1:
         raise StudyError(f"DOUT did not decide both ways at {at.name} (run folder {base / 'run'})")
@@ -554,6 +571,70 @@ def every_corner_report(found, seeds, corners):
         for item in compared:
             lines.append(f"| {item.corner} | {item.ratio:.3f} | {verdict(estimate_met(item.ratio))} |")
     return "\n".join(lines + [""])
+
+
+# variants of the offset bench
+
+def line_load(sized, dataline_ff):
+    """The sizes with another load in fF on each data line."""
+    if not number("data-line load", dataline_ff) > 0:
+        raise StudyError(f"data-line load {dataline_ff:g} fF: a load must be positive")
+    changed = {name: dict(table) for name, table in sized.items()}
+    changed["load"]["dataline_ff"] = dataline_ff
+    return changed
+
+
+def halved(sized, found):
+    """The sizes with the candidate's input pair at half width, as the half-width fault draws it."""
+    changed = {name: dict(table) for name, table in sized.items()}
+    changed[found.name]["input_w"] = round(sized[found.name]["input_w"] / 2, 4)
+    return changed
+
+
+def offset_with(sized, corner, folder, found, extra_ff=None, seed=None):
+    """Offset figures of one sa_offset run of the candidate, with extra capacitance in fF from named nets of the
+    cell to VSS."""
+    for net, farads in (extra_ff or {}).items():
+        if not number(f"extra load on {net}", farads) >= 0:
+            raise StudyError(f"extra load on {net}: {farads:g} fF is negative")
+    at = sim.as_corner(corner)
+    cells = offset.write_cell(sized, Path(folder) / "deck", found.amplifier, wiring=extra_ff or None)
+    deck = netlist.Deck("benches/sa_offset.sp.j2", netlist.context(sizes=sized), cells)
+    run = Path(folder) / "run"
+    sim.run(deck, run, at, mismatch=seed is not None, seed=seed)
+    try:
+        return measure.offset_folder(run)
+    except measure.MeasureError as error:
+        raise StudyError(f"{error} (run folder {run})") from None
+
+
+def slope(points):
+    """Least-squares slope of {x: y}, in y per unit of x."""
+    if len(points) < 2:
+        raise StudyError(f"{len(points)} points, a slope needs two or more")
+    xs = [number("load", x) for x in points]
+    ys = [number("threshold", y) for y in points.values()]
+    mean_x, mean_y = statistics.mean(xs), statistics.mean(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread <= 0:
+        raise StudyError("every point has the same load, so there is no slope")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+
+
+def variant_samples(sized, corners, seeds, folder, workers, found):
+    """Whole-amplifier samples of a variant at each corner: {corner: (decided figures, [(seed, reason)])}."""
+    corners = [sim.as_corner(corner) for corner in corners]
+    runs = [(at, seed) for at in corners for seed in seeds]
+    results = sim.parallel([lambda at=at, seed=seed: sample_figures(
+        sized, at, Path(folder) / at.name / f"sample_{seed}", seed, found.amplifier) for at, seed in runs], workers)
+    found_corners = {}
+    for at in corners:
+        mine = [(seed, values) for (where, seed), values in zip(runs, results) if where.name == at.name]
+        decided = [values for _, values in mine if not isinstance(values, str)]
+        if len(decided) >= 2:
+            sim.check_spread([values["offset_mv"] for values in decided], f"offset samples at {at.name}")
+        found_corners[at.name] = (decided, [(seed, values) for seed, values in mine if isinstance(values, str)])
+    return found_corners
 
 
 # slice with a candidate

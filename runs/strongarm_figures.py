@@ -1,0 +1,121 @@
+"""Figures of the StrongARM candidate that the amplifier study does not make: the sense delay with the wiring
+allowance, the offset with the pair at half width and at another data-line load, the threshold's shift with extra
+load on DLB alone, and DL's capacitance by AC.
+
+Usage: PYTHONPATH=. python3 runs/strongarm_figures.py MODE [--samples N] [--corners C ...] [--workers N]
+
+MODE is delay, half, line FF, imbalance or capacitance. Mismatch samples take the study's seeds, 12001 on, and the
+runs go to build/strongarm_figures.
+"""
+
+import argparse
+import statistics
+import sys
+
+from samsize import options, project, sim
+from samsize.model import amplifier, offset
+
+NAME = "strongarm"
+EXTRA_FF = (0.0, 0.2, 0.5, 1.0)
+
+
+def sized_candidate(path):
+    found, table = amplifier.load(path or amplifier.candidate_path(NAME), NAME)
+    return found, amplifier.design(found, table)
+
+
+def delay_rows(found, sized, corners, folder, workers):
+    modes = [("plain", {}), ("allowance", {"allowed": True}), ("drawn", {"loaded": True})]
+    runs = [(mode, at) for mode, _ in modes for at in corners]
+    keywords = dict(modes)
+    found_runs = sim.parallel([lambda mode=mode, at=at: amplifier.delay(found, sized, at, folder, **keywords[mode])
+                               for mode, at in runs], workers)
+    delays = {(mode, at): values for (mode, at), values in zip(runs, found_runs)}
+    lines = ["| corner | plain (ps) | with the allowance (ps) | allowance over plain | with the drawn cell's wiring "
+             "(ps) | kickback, plain (mV) |", "|---|---|---|---|---|---|"]
+    for at in corners:
+        plain, allowed, drawn = (delays[(mode, at)]["sense_delay_ps"] for mode, _ in modes)
+        lines.append(f"| {at} | {plain:.1f} | {allowed:.1f} | {allowed / plain:.2f} | {drawn:.1f} | "
+                     f"{delays[('plain', at)]['kickback_mv']:.1f} |")
+    return lines
+
+
+def sample_rows(found, sized, corners, seeds, folder, workers):
+    results = amplifier.variant_samples(sized, corners, seeds, folder, workers, found)
+    lines = ["| corner | samples decided | sigma (mV) | mean (mV) | mean lean towards the held value (mV) |",
+             "|---|---|---|---|---|"]
+    failed = []
+    for corner, (decided, failures) in results.items():
+        values = [item["offset_mv"] for item in decided]
+        if len(values) < 2:
+            raise amplifier.StudyError(f"{corner}: {len(values)} samples decided, too few for a sigma")
+        lean = statistics.mean((item["offset_low_mv"] - item["offset_high_mv"]) / 2 for item in decided)
+        lines.append(f"| {corner} | {len(values)} of {len(seeds)} | {statistics.stdev(values):.2f} | "
+                     f"{statistics.mean(values):.2f} | {lean:.2f} |")
+        failed += [f"- {corner}, seed {seed}: {reason}" for seed, reason in failures]
+    return lines + ([""] + failed if failed else [])
+
+
+def imbalance_rows(found, sized, corners, folder, workers):
+    runs = [(at, extra) for at in corners for extra in EXTRA_FF]
+    found_runs = sim.parallel([lambda at=at, extra=extra: amplifier.offset_with(
+        sized, at, folder / at / f"dlb_{extra:g}", found, {"DLB": extra} if extra else None) for at, extra in runs],
+        workers)
+    figures = dict(zip(runs, found_runs))
+    lines = ["| corner | " + " | ".join(f"{extra:g} fF on DLB, held low and high (mV)" for extra in EXTRA_FF)
+             + " | shift held low (mV/fF) | shift held high (mV/fF) |", "|---|" + "---|" * (len(EXTRA_FF) + 2)]
+    for at in corners:
+        held = {key: {extra: figures[(at, extra)][f"offset_{key}_mv"] for extra in EXTRA_FF}
+                for key in ("low", "high")}
+        cells = [f"{held['low'][extra]:.2f}, {held['high'][extra]:.2f}" for extra in EXTRA_FF]
+        lines.append(f"| {at} | " + " | ".join(cells) + f" | {amplifier.slope(held['low']):.2f} | "
+                     f"{amplifier.slope(held['high']):.2f} |")
+    return lines
+
+
+def capacitance_rows(found, sized, corners, folder, workers):
+    found_runs = sim.parallel([lambda at=at: offset.amplifier_input_ff(sized, at, folder / at, found.amplifier)
+                               for at in corners], workers)
+    lines = ["| corner | DL of the cell (fF) | with the bench's line (fF) |", "|---|---|---|"]
+    for at, value in zip(corners, found_runs):
+        lines.append(f"| {at} | {value:.2f} | {value + sized['load']['dataline_ff']:.2f} |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="runs/strongarm_figures.py", description=__doc__.splitlines()[0])
+    parser.add_argument("mode", choices=["delay", "half", "line", "imbalance", "capacitance"])
+    parser.add_argument("load_ff", nargs="?", type=float, help="with line, the load on each data line in fF")
+    parser.add_argument("--samples", type=options.count, default=40)
+    parser.add_argument("--corners", nargs="+")
+    parser.add_argument("--workers", type=options.count)
+    parser.add_argument("--sizes", help="candidate sizes file (default: design/candidates/strongarm.toml)")
+    args = parser.parse_args(argv)
+    if (args.mode == "line") != (args.load_ff is not None):
+        parser.error("a load in fF goes with line, and only with it")
+
+    try:
+        found, sized = sized_candidate(args.sizes)
+        corners = [sim.as_corner(corner).name for corner in (args.corners or sim.load_corners())]
+        folder = project.path("build", "strongarm_figures", args.mode)
+        seeds = range(amplifier.FIRST_SEED, amplifier.FIRST_SEED + args.samples)
+        if args.mode == "delay":
+            lines = delay_rows(found, sized, corners, folder, args.workers)
+        elif args.mode == "half":
+            lines = sample_rows(found, amplifier.halved(sized, found), corners, seeds, folder, args.workers)
+        elif args.mode == "line":
+            lines = sample_rows(found, amplifier.line_load(sized, args.load_ff), corners, seeds,
+                                folder / f"{args.load_ff:g}", args.workers)
+        elif args.mode == "imbalance":
+            lines = imbalance_rows(found, sized, corners, folder, args.workers)
+        else:
+            lines = capacitance_rows(found, sized, corners, folder, args.workers)
+    except amplifier.ERRORS as error:
+        print(f"strongarm_figures: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
