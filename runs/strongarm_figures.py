@@ -4,7 +4,8 @@ load on DLB alone, and DL's capacitance by AC.
 
 Usage: PYTHONPATH=. python3 runs/strongarm_figures.py MODE [--samples N] [--corners C ...] [--workers N]
 
-MODE is delay, half, line FF, imbalance or capacitance. Mismatch samples take the study's seeds, 12001 on, and the
+MODE is delay, half, line FF, imbalance, capacitance or sweep KEY VALUE... (the nominal thresholds with one size
+of the candidate set to each value in turn). Mismatch samples take the study's seeds, 12001 on, and the
 runs go to build/strongarm_figures.
 """
 
@@ -73,6 +74,27 @@ def imbalance_rows(found, sized, corners, folder, workers):
     return lines
 
 
+def sweep_rows(found, sized, key, values, corners, folder, workers):
+    if key not in found.keys:
+        raise amplifier.StudyError(f"{key} is not a size of the {found.title}")
+    variants = {}
+    for value in values:
+        table = dict(sized[found.name], **{key: value})
+        amplifier.check_size("sweep", found, key, value, *amplifier.sizes.kit_limits())
+        variants[value] = dict(sized, **{found.name: table})
+    runs = [(at, value) for at in corners for value in values]
+    found_runs = sim.parallel([lambda at=at, value=value: amplifier.offset_with(
+        variants[value], at, folder / key / at / f"{value:g}", found) for at, value in runs], workers)
+    figures = dict(zip(runs, found_runs))
+    lines = [f"| corner | " + " | ".join(f"{key} {value:g} um, held low and high (mV)" for value in values) + " |",
+             "|---|" + "---|" * len(values)]
+    for at in corners:
+        lines.append(f"| {at} | " + " | ".join(f"{figures[(at, value)]['offset_low_mv']:.2f}, "
+                                               f"{figures[(at, value)]['offset_high_mv']:.2f}" for value in values)
+                     + " |")
+    return lines
+
+
 def capacitance_rows(found, sized, corners, folder, workers):
     found_runs = sim.parallel([lambda at=at: offset.amplifier_input_ff(sized, at, folder / at, found.amplifier)
                                for at in corners], workers)
@@ -84,15 +106,24 @@ def capacitance_rows(found, sized, corners, folder, workers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="runs/strongarm_figures.py", description=__doc__.splitlines()[0])
-    parser.add_argument("mode", choices=["delay", "half", "line", "imbalance", "capacitance"])
-    parser.add_argument("load_ff", nargs="?", type=float, help="with line, the load on each data line in fF")
+    parser.add_argument("mode", choices=["delay", "half", "line", "imbalance", "capacitance", "sweep"])
+    parser.add_argument("values", nargs="*", help="with line, the load on each data line in fF; with sweep, the "
+                        "size's key and its values in um")
     parser.add_argument("--samples", type=options.count, default=40)
     parser.add_argument("--corners", nargs="+")
     parser.add_argument("--workers", type=options.count)
     parser.add_argument("--sizes", help="candidate sizes file (default: design/candidates/strongarm.toml)")
     args = parser.parse_args(argv)
-    if (args.mode == "line") != (args.load_ff is not None):
-        parser.error("a load in fF goes with line, and only with it")
+    if args.mode == "line" and len(args.values) != 1:
+        parser.error("line takes one load in fF")
+    if args.mode == "sweep" and len(args.values) < 2:
+        parser.error("sweep takes a size's key and one value or more")
+    if args.mode not in ("line", "sweep") and args.values:
+        parser.error(f"{args.mode} takes no values")
+    try:
+        numbers = [float(value) for value in args.values[1 if args.mode == "sweep" else 0:]]
+    except ValueError:
+        parser.error(f"{' '.join(args.values)}: not numbers")
 
     try:
         found, sized = sized_candidate(args.sizes)
@@ -104,8 +135,10 @@ def main(argv=None):
         elif args.mode == "half":
             lines = sample_rows(found, amplifier.halved(sized, found), corners, seeds, folder, args.workers)
         elif args.mode == "line":
-            lines = sample_rows(found, amplifier.line_load(sized, args.load_ff), corners, seeds,
-                                folder / f"{args.load_ff:g}", args.workers)
+            lines = sample_rows(found, amplifier.line_load(sized, numbers[0]), corners, seeds,
+                                folder / f"{numbers[0]:g}", args.workers)
+        elif args.mode == "sweep":
+            lines = sweep_rows(found, sized, args.values[0], numbers, corners, folder, args.workers)
         elif args.mode == "imbalance":
             lines = imbalance_rows(found, sized, corners, folder, args.workers)
         else:

@@ -170,3 +170,19 @@ def test_figures_script_refuses_a_load_without_line(capsys):
         figures_script().main(["half", "14"])
     with pytest.raises(SystemExit):
         figures_script().main(["line"])
+
+
+@pytest.mark.parametrize("argv", [["sweep", "neutral_pmos_w"], ["sweep", "neutral_pmos_w", "wide"], ["line", "14", "20"],
+                                  ["delay", "1.0"]])
+def test_figures_script_refuses_bad_values(argv):
+    with pytest.raises(SystemExit):
+        figures_script().main(argv)
+
+
+def test_sweep_refuses_an_unknown_key_or_a_size_outside_the_kit(tmp_path):
+    found, sized = loaded()
+    script = figures_script()
+    with pytest.raises(StudyError, match="tail is not a size"):
+        script.sweep_rows(found, sized, "tail", [1.0], ["tt"], tmp_path, 1)
+    with pytest.raises(amplifier.sizes.SizesError, match="outside the kit"):
+        script.sweep_rows(found, sized, "neutral_pmos_w", [1.0, 0.14], ["tt"], tmp_path, 1)
