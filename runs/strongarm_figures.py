@@ -4,7 +4,7 @@ load on DLB alone, and DL's capacitance by AC.
 
 Usage: PYTHONPATH=. python3 runs/strongarm_figures.py MODE [--samples N] [--corners C ...] [--workers N]
 
-MODE is delay, half, line FF, imbalance, capacitance or sweep KEY VALUE... (the nominal thresholds with one size
+MODE is delay, estimate, half, line FF, imbalance, capacitance or sweep KEY VALUE... (the nominal thresholds with one size
 of the candidate set to each value in turn). Mismatch samples take the study's seeds, 12001 on, and the
 runs go to build/strongarm_figures.
 """
@@ -38,6 +38,20 @@ def delay_rows(found, sized, corners, folder, workers):
         plain, allowed, drawn = (delays[(mode, at)]["sense_delay_ps"] for mode, _ in modes)
         lines.append(f"| {at} | {plain:.1f} | {allowed:.1f} | {allowed / plain:.2f} | {drawn:.1f} | "
                      f"{delays[('plain', at)]['kickback_mv']:.1f} |")
+    return lines
+
+
+def estimate_rows(found, sized, corners, folder, workers):
+    found_estimates = offset.estimates(sized, corners, amplifier.coefficients(workers), folder, workers,
+                                       found.amplifier)
+    pairs = list(found.pairs)
+    lines = ["| corner | " + " | ".join(pair.replace("_", " ") for pair in pairs) + " | estimate (mV) | input share |",
+             "|---|" + "---|" * (len(pairs) + 2)]
+    for item in found_estimates:
+        share = amplifier.input_share({pair: value.referred_mv for pair, value in item.shares.items()})
+        lines.append(f"| {item.corner} | " + " | ".join(f"{item.shares[pair].factor:.3f} x "
+                                                         f"{item.shares[pair].pair_sigma_mv:.2f}" for pair in pairs)
+                     + f" | {item.sigma_mv:.2f} | {share:.2f} |")
     return lines
 
 
@@ -106,7 +120,7 @@ def capacitance_rows(found, sized, corners, folder, workers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="runs/strongarm_figures.py", description=__doc__.splitlines()[0])
-    parser.add_argument("mode", choices=["delay", "half", "line", "imbalance", "capacitance", "sweep"])
+    parser.add_argument("mode", choices=["delay", "estimate", "half", "line", "imbalance", "capacitance", "sweep"])
     parser.add_argument("values", nargs="*", help="with line, the load on each data line in fF; with sweep, the "
                         "size's key and its values in um")
     parser.add_argument("--samples", type=options.count, default=40)
@@ -132,6 +146,8 @@ def main(argv=None):
         seeds = range(amplifier.FIRST_SEED, amplifier.FIRST_SEED + args.samples)
         if args.mode == "delay":
             lines = delay_rows(found, sized, corners, folder, args.workers)
+        elif args.mode == "estimate":
+            lines = estimate_rows(found, sized, corners, folder, args.workers)
         elif args.mode == "half":
             lines = sample_rows(found, amplifier.halved(sized, found), corners, seeds, folder, args.workers)
         elif args.mode == "line":

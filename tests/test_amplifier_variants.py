@@ -186,3 +186,15 @@ def test_sweep_refuses_an_unknown_key_or_a_size_outside_the_kit(tmp_path):
         script.sweep_rows(found, sized, "tail", [1.0], ["tt"], tmp_path, 1)
     with pytest.raises(amplifier.sizes.SizesError, match="outside the kit"):
         script.sweep_rows(found, sized, "neutral_pmos_w", [1.0, 0.14], ["tt"], tmp_path, 1)
+
+
+def test_estimate_rows_give_each_factor_and_the_share(monkeypatch, tmp_path):
+    found, sized = loaded()
+    factors = {"input": 1.0, "latch_nmos": 0.5}
+    shares = {pair: offset.Share(factors.get(pair, 0.0), 4.0) for pair in found.pairs}
+    monkeypatch.setattr(amplifier, "coefficients", lambda workers=None: {})
+    monkeypatch.setattr(offset, "estimates",
+                        lambda *args: [offset.Estimate("tt", 0.1, shares, (0.0, 0.2))])
+    lines = figures_script().estimate_rows(found, sized, ["tt"], tmp_path, 1)
+    assert lines[-1].startswith("| tt | 1.000 x 4.00 | 0.500 x 4.00 | 0.000 x 4.00 |")
+    assert lines[-1].endswith("| 4.47 | 0.80 |")
