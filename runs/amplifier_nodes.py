@@ -1,7 +1,7 @@
 """Times after SAE at which the inner nets of a sense-amplifier candidate first cross half supply in the sense-delay
 bench.
 
-Usage: PYTHONPATH=. python3 runs/amplifier_nodes.py CANDIDATE [CORNER] [plain|loaded]
+Usage: PYTHONPATH=. python3 runs/amplifier_nodes.py CANDIDATE [CORNER] [plain|loaded|allowance]
 
 The bench is rendered as the study renders it, and measures of the candidate's nets are added to its control
 block. Both reads are given: DL high (DOUT rises) and DLB high (DOUT falls).
@@ -20,11 +20,13 @@ HIGH_PS = 1000
 def main(argv):
     name = argv[0]
     corner = argv[1] if len(argv) > 1 else "ss_hot"
-    loaded = (argv[2] if len(argv) > 2 else "loaded") == "loaded"
+    mode = argv[2] if len(argv) > 2 else "loaded"
+    if mode not in ("plain", "loaded", "allowance"):
+        raise SystemExit(f"{mode}: the wiring is plain, loaded or allowance")
     found, table = amplifier.load(amplifier.candidate_path(name), name)
     sized = amplifier.design(found, table)
-    folder = project.path("build", "amplifier_nodes", name, corner, "loaded" if loaded else "plain")
-    deck = amplifier.delay_deck(found, sized, folder / "deck", loaded)
+    folder = project.path("build", "amplifier_nodes", name, corner, mode)
+    deck = amplifier.delay_deck(found, sized, folder / "deck", mode == "loaded", mode == "allowance")
     path = sim.prepare(deck, folder / "run", corner)
 
     nets = [net for net in found.roles if net not in ("DL", "DLB")]
@@ -43,7 +45,7 @@ def main(argv):
 
     _, log = sim.launch(path)
     found_times = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
-    print(f"{name} at {corner}, {'loaded' if loaded else 'plain'}: ps from SAE to the first crossing of half supply")
+    print(f"{name} at {corner}, {mode}: ps from SAE to the first crossing of half supply")
     print("| net | " + " | ".join(READS.values()) + " |")
     print("|---|" + "---|" * len(READS))
     for net in nets:
