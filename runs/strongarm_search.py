@@ -2,16 +2,19 @@
 sampler on a fixed seed.
 
 Usage: PYTHONPATH=. python3 runs/strongarm_search.py TRIALS SEED START.toml [START.toml ...]
+           [--goals PLAIN_PS ALLOWANCE_PS SIGMA_14_MV SHARE]
 
 Each trial runs the sense delay at ss_hot plain and with the wiring allowance, and at fs_hot the nominal offset
 and the latch pairs' shifts, once at the bench's data-line load and once at 14 fF per line. The input pair is
 referred with a factor of 1, which every estimate so far has given. The cost adds the natural logarithm of each
 figure's excess over its goal: 172 ps plain, 192 ps with the allowance, an estimated sigma of 7.9 mV at 14 fF, an
 input share of 0.70 at the bench's load (counted twice) and both nominal thresholds within 0.8 mV (counted half).
-The goals lie inside the study's targets, because the estimate leaves out the smaller pairs. The start files are
-tried first, and the trials go to build/strongarm_search/seed_SEED/trials.jsonl.
+The goals lie inside the study's targets, because the estimate leaves out the smaller pairs. --goals sets the
+first four, and a share of 0 leaves the share out. The start files are tried first, and the trials go to
+build/strongarm_search/seed_SEED/trials.jsonl (seed_SEED_goals with other goals).
 """
 
+import argparse
 import json
 import math
 import sys
@@ -83,19 +86,30 @@ def figures(found, sized, fitted, folder):
     return result
 
 
-def cost(result):
+GOALS = (172.0, 192.0, 7.9, 0.70)
+
+
+def cost(result, goals=GOALS):
     if "sigma" not in result:
         return 10.0
+    plain, allowed, sigma, share = goals
     lean = max(abs(value) for value in result["fs"] + result["fs14"])
-    return (excess(result["plain"], 172) + excess(result["allow"], 192) + excess(result["sigma14"], 7.9)
-            + 2 * excess(0.70, result["share"]) + 0.5 * excess(max(lean, 0.8), 0.8))
+    value = (excess(result["plain"], plain) + excess(result["allow"], allowed) + excess(result["sigma14"], sigma)
+             + 0.5 * excess(max(lean, 0.8), 0.8))
+    return value + (2 * excess(share, result["share"]) if share > 0 else 0.0)
 
 
 def main(argv):
-    trials, seed, starts = int(argv[0]), int(argv[1]), argv[2:]
+    parser = argparse.ArgumentParser(prog="runs/strongarm_search.py")
+    parser.add_argument("trials", type=int)
+    parser.add_argument("seed", type=int)
+    parser.add_argument("starts", nargs="+")
+    parser.add_argument("--goals", type=float, nargs=4, default=GOALS)
+    args = parser.parse_args(argv)
+    trials, seed, starts, goals = args.trials, args.seed, args.starts, tuple(args.goals)
     found, table = amplifier.load(starts[0], NAME)
     fitted = amplifier.coefficients(WORKERS)
-    folder = project.path("build", "strongarm_search", f"seed_{seed}")
+    folder = project.path("build", "strongarm_search", f"seed_{seed}" + ("_goals" if goals != GOALS else ""))
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "trials.jsonl"
     log.write_text("")
@@ -109,7 +123,7 @@ def main(argv):
             else:
                 sizes[key] = trial.suggest_categorical(key, choice)
         result = figures(found, amplifier.design(found, sizes), fitted, folder / f"t{trial.number}")
-        value = cost(result)
+        value = cost(result, goals)
         with log.open("a") as stream:
             stream.write(json.dumps({"trial": trial.number, **result, "cost": value, "sizes": sizes}) + "\n")
         print(f"trial {trial.number}: cost {value:.3f} {json.dumps(result)}", flush=True)
