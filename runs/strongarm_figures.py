@@ -3,10 +3,11 @@ allowance, the offset with the pair at half width and at another data-line load,
 load on DLB alone, and DL's capacitance by AC.
 
 Usage: PYTHONPATH=. python3 runs/strongarm_figures.py MODE [--samples N] [--corners C ...] [--workers N]
+       [--sizes FILE] [--candidate NAME]
 
 MODE is delay, estimate, half, line FF, imbalance, capacitance or sweep KEY VALUE... (the nominal thresholds with one size
 of the candidate set to each value in turn). Mismatch samples take the study's seeds, 12001 on, and the
-runs go to build/strongarm_figures.
+runs go to build/strongarm_figures. --candidate runs another candidate of the study the same way.
 """
 
 import argparse
@@ -20,8 +21,9 @@ NAME = "strongarm"
 EXTRA_FF = (0.0, 0.2, 0.5, 1.0)
 
 
-def sized_candidate(path):
-    found, table = amplifier.load(path or amplifier.candidate_path(NAME), NAME)
+def sized_candidate(path, name=NAME):
+    amplifier.candidate(name)
+    found, table = amplifier.load(path or amplifier.candidate_path(name), name)
     return found, amplifier.design(found, table)
 
 
@@ -126,7 +128,8 @@ def main(argv=None):
     parser.add_argument("--samples", type=options.count, default=40)
     parser.add_argument("--corners", nargs="+")
     parser.add_argument("--workers", type=options.count)
-    parser.add_argument("--sizes", help="candidate sizes file (default: design/candidates/strongarm.toml)")
+    parser.add_argument("--sizes", help="candidate sizes file (default: the candidate's in design/candidates)")
+    parser.add_argument("--candidate", default=NAME, help=f"candidate of the study (default: {NAME})")
     args = parser.parse_args(argv)
     if args.mode == "line" and len(args.values) != 1:
         parser.error("line takes one load in fF")
@@ -140,9 +143,10 @@ def main(argv=None):
         parser.error(f"{' '.join(args.values)}: not numbers")
 
     try:
-        found, sized = sized_candidate(args.sizes)
+        found, sized = sized_candidate(args.sizes, args.candidate)
         corners = [sim.as_corner(corner).name for corner in (args.corners or sim.load_corners())]
-        folder = project.path("build", "strongarm_figures", args.mode)
+        folder = project.path("build", "strongarm_figures", *([] if args.candidate == NAME else [args.candidate]),
+                              args.mode)
         seeds = range(amplifier.FIRST_SEED, amplifier.FIRST_SEED + args.samples)
         if args.mode == "delay":
             lines = delay_rows(found, sized, corners, folder, args.workers)

@@ -198,3 +198,8 @@ def test_estimate_rows_give_each_factor_and_the_share(monkeypatch, tmp_path):
     lines = figures_script().estimate_rows(found, sized, ["tt"], tmp_path, 1)
     assert lines[-1].startswith("| tt | 1.000 x 4.00 | 0.500 x 4.00 | 0.000 x 4.00 |")
     assert lines[-1].endswith("| 4.47 | 0.80 |")
+
+
+def test_figures_script_refuses_an_unknown_candidate(capsys):
+    assert figures_script().main(["delay", "--candidate", "folded"]) == 2
+    assert "unknown candidate 'folded'" in capsys.readouterr().err
