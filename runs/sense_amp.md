@@ -491,7 +491,7 @@ With the input pair at half width (two halves of 2.935 um per side), 40 samples:
 | sf_cold | 40 of 40 | 7.15 | -0.48 | -0.10 |
 | fs_hot | 40 of 40 | 8.35 | -0.82 | 0.04 |
 
-At 14 fF per line the sigma rises by 4 to 9 % to 5.91 to 6.65 mV and meets 8.5 mV at every corner, with every sample decided. The half-width fault is not caught. With the pair at half width the sigma rises by a factor of 1.25 to 1.36 to 7.15 to 8.35 mV, worst at fs_hot, 1.65 mV under the 10 mV limit, and this stays a listed miss. For the fault to fail the row at fs_hot the clean cell's sigma would have to be about 7.6 mV (10 mV over the square root of 1.71), and the design is not weakened to catch it.
+At 14 fF per line the sigma rises by 4 to 9 % to 5.91 to 6.65 mV and meets 8.5 mV at every corner, with every sample decided. The half-width fault is not caught. With the pair at half width the sigma rises by a factor of 1.25 to 1.36 to 7.15 to 8.35 mV over 40 samples, worst at fs_hot. 200 samples at fs_hot give 8.57 mV, 1.43 mV under the 10 mV limit (`PYTHONPATH=. python3 runs/strongarm_figures.py half --samples 200 --corners fs_hot --workers 3` on commit 4326da8), and this stays a listed miss. For the fault to fail the row at fs_hot at the ratio found there (1.40) the clean cell's sigma would have to be about 7.2 mV, and the design is not weakened to catch it.
 
 #### Lean towards the held value
 
@@ -539,7 +539,7 @@ The area estimate on the 10.72 um pitch is 302.3 um2 (28.20 um high) with every 
 | offset sigma, 200 samples, every corner | at most 8.5 mV | 5.70 to 6.13 mV (fs_hot) | met |
 | offset sigma at 14 fF per line, 200 samples, every corner | at most 8.5 mV | 5.91 to 6.65 mV (fs_hot) | met |
 | input share, every corner | at least 2/3 | 0.71 (fs_hot) to 0.83 | met |
-| sigma with the pair at half width, worst corner | above 10 mV | 8.35 mV (fs_hot, 40 samples) | missed |
+| sigma with the pair at half width, worst corner | above 10 mV | 8.57 mV (fs_hot, 200 samples) | missed |
 | nominal thresholds held low and high, every corner | within 2 mV | 0.05 to 0.15 mV, 0.10 mV apart | met |
 | estimate over the 200-sample sigma at tt and fs_hot | within 15 % | 1.044 and 1.043 | met |
 | kickback, worst corner | printed | 648.4 mV (ff_cold) | |
@@ -548,7 +548,7 @@ The area estimate on the 10.72 um pitch is 302.3 um2 (28.20 um high) with every 
 | gates from the latch to DOUT | at most 2 | 2 | met |
 | area estimate on the 10.72 um pitch | printed | 302.3 um2, every piece in one row | |
 
-The sense delay misses its targets at ss_hot alone, with a best figure of 184.8 ps plain and 217.6 ps with the allowance. The trade-off that holds it is the latch NMOS pair against the offset: the search's fast end (`fast.toml`, a 3.18/0.13 latch NMOS pair) takes 168.2 and 193.6 ps, but its estimate is 8.91 mV at 9.8 fF and 9.70 mV at 14 fF, past the sigma target, with an input share of 0.41. The second search found no sizing that meets both delay targets with an estimate under 8.9 mV at 14 fF. The half-width fault stays a listed miss, because the input pair's own mismatch is small enough that halving it leaves the sigma at 8.35 mV.
+The sense delay misses its targets at ss_hot alone, with a best figure of 184.8 ps plain and 217.6 ps with the allowance. The trade-off that holds it is the latch NMOS pair against the offset: the search's fast end (`fast.toml`, a 3.18/0.13 latch NMOS pair) takes 168.2 and 193.6 ps, but its estimate is 8.91 mV at 9.8 fF and 9.70 mV at 14 fF, past the sigma target, with an input share of 0.41. The second search found no sizing that meets both delay targets with an estimate under 8.9 mV at 14 fF. The half-width fault stays a listed miss, because the input pair's own mismatch is small enough that halving it leaves the sigma at 8.57 mV.
 
 ### Choice
 
@@ -566,7 +566,7 @@ The double-tail figures with the allowance are from `PYTHONPATH=. python3 runs/s
 | offset sigma, 200 samples, every corner | at most 8.5 mV | met, 7.12 to 7.57 mV | met, 5.70 to 6.13 mV |
 | offset sigma at 14 fF per line | at most 8.5 mV | not run | met, 5.91 to 6.65 mV |
 | input share, every corner | at least 2/3 | met, 0.73 (fs_hot) | met, 0.71 (fs_hot) |
-| sigma with the pair at half width, worst corner | above 10 mV | not run | missed, 8.35 mV (fs_hot) |
+| sigma with the pair at half width, worst corner | above 10 mV | not run | missed, 8.57 mV (fs_hot) |
 | nominal thresholds held low and high | within 2 mV | met, 0.33 mV apart at most | met, 0.10 mV apart at most |
 | estimate over 200-sample sigma at tt and fs_hot | within 15 % | met, 0.935 to 0.947 | met, 1.043 to 1.044 |
 | kickback, worst corner | printed | 499.0 mV (ff_cold) | 648.4 mV (ff_cold) |
@@ -584,4 +584,4 @@ The next issue draws the StrongARM candidate and proves these after R and C extr
 - Both nominal thresholds within 2 mV after extraction. On the schematic they lie within 0.15 mV. They follow the neutralisers' width, the resets' width and any difference between the two halves' loads, so the cell is drawn mirror-symmetric and the reset devices keep their 1.11 um.
 - DL and DLB within 0.12 fF of each other, which keeps the threshold within 2 mV at 16.2 to 16.6 mV per fF.
 - Kickback, printed with its worst corner: 648.4 mV at ff_cold on the 9.8 fF floating lines of the sense-delay bench.
-- The half-width fault: a listed miss, 8.35 mV at fs_hot on the schematic.
+- The half-width fault: a listed miss, 8.57 mV at fs_hot on the schematic.
