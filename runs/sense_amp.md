@@ -391,7 +391,7 @@ The wiring allowance is 6 fF on each latch output (OUTN, OUTP) and each first-st
 
 #### Start point and search
 
-The start point of issue 22 is a 9.00/0.13 input pair in two halves per side, a 9.45/0.13 tail, a 5.39/0.13 latch NMOS pair and a 1.14/0.13 latch PMOS pair. With the resets, output stage, neutralisers and keeper of the first sizes it is `runs/strongarm_starts/trial.toml`. At ss_hot it takes 184.3 ps plain and 228.2 ps with the allowance, and its estimate at fs_hot is 8.24 mV with an input share of 0.51 (`PYTHONPATH=. python3 runs/strongarm_figures.py delay --sizes runs/strongarm_starts/trial.toml --corners ss_hot` and `... estimate --sizes runs/strongarm_starts/trial.toml --corners fs_hot` on commit 8290f41). The latch NMOS pair is referred with 0.795 of its 7.09 mV (5.64 mV), nearly as much as the input pair's 5.91 mV. The strong tail pulls TAIL down at once, so the input pair runs in strong inversion with little gain ahead of the latch, and the short latch pair sets almost half of the variance.
+The start point of issue 22 is a 9.00/0.13 input pair in two halves per side, a 9.45/0.13 tail, a 5.39/0.13 latch NMOS pair and a 1.14/0.13 latch PMOS pair. With the resets, output stage, neutralisers and keeper of the first sizes it is `runs/strongarm_starts/trial.toml`. At ss_hot it takes 184.3 ps plain and 228.2 ps with the allowance, and its estimate at fs_hot is 8.24 mV with an input share of 0.51 (`PYTHONPATH=. python3 runs/strongarm_figures.py delay --sizes runs/strongarm_starts/trial.toml --corners ss_hot` and `PYTHONPATH=. python3 runs/strongarm_figures.py estimate --sizes runs/strongarm_starts/trial.toml --corners fs_hot` on commit 8290f41). The latch NMOS pair is referred with 0.795 of its 7.09 mV (5.64 mV), nearly as much as the input pair's 5.91 mV. The strong tail pulls TAIL down at once, so the input pair runs in strong inversion with little gain ahead of the latch, and the short latch pair sets almost half of the variance.
 
 The sizes were then searched with `runs/strongarm_search.py`, a TPE search on a fixed seed over 12 widths and lengths. Each trial runs the sense delay at ss_hot plain and with the allowance, and the nominal offset and the latch pairs' shifts at fs_hot at 9.8 and at 14 fF per line. Its cost adds the natural logarithm of each figure's excess over a goal inside the target: 172 ps plain, 192 ps with the allowance, an estimate of 7.9 mV at 14 fF, an input share of 0.70 (counted twice) and both nominal thresholds within 0.8 mV (counted half). The search `PYTHONPATH=. python3 runs/strongarm_search.py 120 13 runs/strongarm_starts/balanced.toml runs/strongarm_starts/fast.toml` ran from an uncommitted copy of the script, with the cost and the searched sizes committed in 1f295b4, and the second search below, run from the committed script, repeats its two start trials exactly. The two start files are the best trials of two earlier searches of the same kind, whose scripts were not kept.
 
@@ -428,7 +428,7 @@ A second search with the share left out of the cost and goals of 170 ps, 190 ps 
 | sf_cold | 166.7 | 196.3 | 1.18 | 205.3 | 618.6 |
 | fs_hot | 142.7 | 166.5 | 1.17 | 192.1 | 628.5 |
 
-ss_hot misses both delay targets, by 4.8 ps plain and 17.6 ps with the allowance, and every other corner meets them. At ss_hot with the allowance TAIL crosses half supply 16.9 ps after SAE, the first-stage outputs 50.6 ps, the latch outputs 119.1 to 119.3 ps, the inverter outputs 182.8 to 183.2 ps and DOUT 206.4 (rising) and 217.6 (falling) ps (`PYTHONPATH=. python3 runs/amplifier_nodes.py strongarm ss_hot allowance` on commit 8290f41). After the latch outputs cross half supply, the output stage takes 87 ps to the rising DOUT and 98 ps to the falling one, about as long as on the plain cell (86 and 84 ps after 98.4 to 99.0 ps, `... amplifier_nodes.py strongarm ss_hot plain`), so most of the allowance's cost (21 ps) lies ahead of the latch outputs, on SN, SP, OUTN and OUTP. The latch NMOS pair, which the input share needs at 7.45/0.20 um, holds the decision there. A shorter, narrower pair regenerates faster, but it is referred to the input with about 0.8 of a larger pair sigma.
+ss_hot misses both delay targets, by 4.8 ps plain and 17.6 ps with the allowance, and every other corner meets them. At ss_hot with the allowance TAIL crosses half supply 16.9 ps after SAE, the first-stage outputs 50.6 ps, the latch outputs 119.1 to 119.3 ps, the inverter outputs 182.8 to 183.2 ps and DOUT 206.4 (rising) and 217.6 (falling) ps (`PYTHONPATH=. python3 runs/amplifier_nodes.py strongarm ss_hot allowance` on commit 8290f41). After the latch outputs cross half supply, the output stage takes 87 ps to the rising DOUT and 98 ps to the falling one, about as long as on the plain cell (86 and 84 ps after 98.4 to 99.0 ps, `PYTHONPATH=. python3 runs/amplifier_nodes.py strongarm ss_hot plain`), so most of the allowance's cost (21 ps) lies ahead of the latch outputs, on SN, SP, OUTN and OUTP. The latch NMOS pair, which the input share needs at 7.45/0.20 um, holds the decision there. A shorter, narrower pair regenerates faster, but it is referred to the input with about 0.8 of a larger pair sigma.
 
 #### Offset
 
@@ -469,7 +469,7 @@ The other pairs (resets, output drivers, neutralisers, keeper) are referred with
 
 #### Offset at 14 fF per line and with the pair at half width
 
-`PYTHONPATH=. python3 runs/strongarm_figures.py line 14 --samples 200 --workers 3` and `... half --samples 40 --workers 3` on commit 5d22eea (line) and 8290f41 (half), seeds 12001 on. The lean is the mean of half the held-low threshold less the held-high one, positive towards the held value.
+`PYTHONPATH=. python3 runs/strongarm_figures.py line 14 --samples 200 --workers 3` and `PYTHONPATH=. python3 runs/strongarm_figures.py half --samples 40 --workers 3` on commit 5d22eea (line) and 8290f41 (half), seeds 12001 on. The lean is the mean of half the held-low threshold less the held-high one, positive towards the held value.
 
 At 14 fF per line:
 
@@ -491,7 +491,7 @@ With the input pair at half width (two halves of 2.935 um per side), 40 samples:
 | sf_cold | 40 of 40 | 7.15 | -0.48 | -0.10 |
 | fs_hot | 40 of 40 | 8.35 | -0.82 | 0.04 |
 
-At 14 fF per line the sigma rises by 4 to 9 % to 5.91 to 6.65 mV and meets 8.5 mV at every corner, with every sample decided. The half-width fault is not caught. With the pair at half width the sigma rises by a factor of 1.25 to 1.36 to 7.15 to 8.35 mV over 40 samples, worst at fs_hot. 200 samples at fs_hot give 8.57 mV, 1.43 mV under the 10 mV limit (`PYTHONPATH=. python3 runs/strongarm_figures.py half --samples 200 --corners fs_hot --workers 3` on commit 4326da8), and this stays a listed miss. For the fault to fail the row at fs_hot at the ratio found there (1.40) the clean cell's sigma would have to be about 7.2 mV, and the design is not weakened to catch it.
+At 14 fF per line the sigma rises by 4 to 9 % to 5.91 to 6.65 mV and meets 8.5 mV at every corner, with every sample decided. The half-width fault is not caught. With the pair at half width the sigma rises by a factor of 1.25 to 1.36 to 7.15 to 8.35 mV over 40 samples, worst at fs_hot. Over 200 samples at fs_hot it is 8.57 mV, 1.43 mV under the 10 mV limit (`PYTHONPATH=. python3 runs/strongarm_figures.py half --samples 200 --corners fs_hot --workers 3` on commit 4326da8), and this stays a listed miss. For the fault to fail the row at fs_hot at the ratio found there (1.40) the clean cell's sigma would have to be about 7.2 mV, and the design is not weakened to catch it.
 
 #### Lean towards the held value
 
