@@ -1,13 +1,14 @@
 """Figures of the StrongARM candidate that the amplifier study does not make: the sense delay with the wiring
-allowance, the offset with the pair at half width and at another data-line load, the threshold's shift with extra
-load on DLB alone, and DL's capacitance by AC.
+allowance, the offset estimate of any sizes file, the offset with the pair at half width and at another data-line
+load, the threshold's shift with extra load on DLB alone, the nominal thresholds against one size, and DL's
+capacitance by AC.
 
 Usage: PYTHONPATH=. python3 runs/strongarm_figures.py MODE [--samples N] [--corners C ...] [--workers N]
        [--sizes FILE] [--candidate NAME]
 
-MODE is delay, estimate, half, line FF, imbalance, capacitance or sweep KEY VALUE... (the nominal thresholds with one size
-of the candidate set to each value in turn). Mismatch samples take the study's seeds, 12001 on, and the
-runs go to build/strongarm_figures. --candidate runs another candidate of the study the same way.
+MODE is delay, estimate, half, line FF, imbalance, capacitance or sweep KEY VALUE... Mismatch samples take the
+study's seeds, 12001 on, and the runs go to build/strongarm_figures. --candidate runs another candidate of the
+study the same way.
 """
 
 import argparse
