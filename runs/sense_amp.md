@@ -578,7 +578,7 @@ The double-tail figures with the allowance are from `PYTHONPATH=. python3 runs/s
 
 The next issue draws the StrongARM candidate and proves these after R and C extraction. Their state on the schematic:
 
-- Sense delay at most 250 ps at every corner after extraction, with its schematic delay and their ratio. On the schematic it is 123.6 to 184.8 ps, 145.9 to 217.6 ps with the allowance and 158.7 to 244.2 ps with the first drawn cell's wiring, worst at ss_hot, where the 180 and 200 ps targets are missed. The trade-off that holds it is the latch NMOS pair against the offset (above). The cell is drawn compact, with short latch and output nets, because the first drawn cell's wiring leaves 5.8 ps of margin at ss_hot.
+- Sense delay at most 200 ps at every corner after extraction, with its schematic delay and their ratio (the specification's row is 250 ps). On the schematic it is 123.6 to 184.8 ps, 145.9 to 217.6 ps with the allowance and 158.7 to 244.2 ps with the first drawn cell's wiring, worst at ss_hot, where the 180 and 200 ps targets are missed. The trade-off that holds it is the latch NMOS pair against the offset (above). The cell is drawn compact, with short latch and output nets, because with the first drawn cell's wiring it would take 244.2 ps at ss_hot, 5.8 ps inside the row.
 - Offset sigma at most 8.5 mV from 200 samples at every corner on the schematic, on seeds other than signoff's: met, 5.70 to 6.13 mV, and 5.91 to 6.65 mV at 14 fF per line.
 - The input pair carrying at least two thirds of the offset variance at every corner: met, 0.71 to 0.83.
 - Both nominal thresholds within 2 mV after extraction. On the schematic they lie within 0.15 mV. They follow the neutralisers' width, the resets' width and any difference between the two halves' loads, so the cell is drawn mirror-symmetric and the reset devices keep their 1.11 um.
