@@ -302,3 +302,18 @@ Findings from the review of the rewritten plan
      - medium
      - Only reads end WL and COL at SAE's source edge; writes keep them to 85 % of the cycle. The write bench prints no write time when Q and QB cross after WL falls through half supply.
      - ``test_write_keeps_wordline_and_column_to_85_percent`` in ``tests/test_stimulus.py``, and writes that flip just before and just after WL falls in ``tests/test_slice_benches.py``. Every write flips at least 897 ps before WL falls (ss_hot, StrongARM candidate, runs/slice.md).
+   * - F1
+     - The chosen double-tail latch takes 304 ps at ss_hot on its schematic at its fastest sizing that meets the offset targets, and no double-tail reaches 250 ps at the first drawn cell's extraction factor. The study's StrongARM had been sized on the offset bench with ideal sources, so it got a long latch and a weak tail.
+     - high
+     - The StrongARM is sized again on the project's own offset and sense-delay benches (input pair 11.74/0.13 in two halves per side, tail 9.90/0.13, latch NMOS 7.45/0.20, latch PMOS 2.50/0.13) and is the choice. It takes 123.6 to 184.8 ps plain and 145.9 to 217.6 ps with the wiring allowance, against the double-tail's 198.8 to 316.4 and 232.7 to 369.0 ps. It misses the 180 and 200 ps targets at ss_hot alone, held by the latch NMOS length that keeps the input share above two thirds; the miss is written with its best figure.
+     - ``runs/strongarm_figures.py delay`` and ``python3 -m samsize.model.amplifier --every-corner --samples 200 --candidates strongarm`` on commit 4595b53 (5.70 to 6.13 mV over 200 samples at every corner, input share 0.71 to 0.83), runs/sense_amp.md; ``tests/test_amplifier_variants.py`` for the study's new modes.
+   * - F4
+     - The StrongARM's figures came from a bench with an ideal 20 ps SAE ramp; through two kit inverters the same sizes gave another sigma, a half-width sigma under 10 mV and a lean of 3.4 to 5.9 mV towards the held value.
+     - high
+     - Every figure of the re-sized StrongARM is from the project's own benches. Its two nominal thresholds lie within 0.15 mV of zero and 0.10 mV of each other at every corner, set by the neutraliser's width (1.60 um, from a sweep) and the resets' 1.11 um. With the pair at half width its sigma is 8.57 mV at fs_hot, so the fault sa_pair_half_width would escape the 10 mV row; it stays a listed miss and the design is not weakened to catch it. The start sizes gave 8.60 mV on seeds 12001 to 12040 in a scratch run, so the review's 6.65 mV over 40 samples was a low draw, and their lean was -0.3 mV with this template's output stage.
+     - ``runs/strongarm_figures.py sweep neutral_pmos_w`` and ``halfwidth`` (runs/sense_amp.md, "Lean towards the held value" and "Offset at 14 fF per line and with the pair at half width").
+   * - F5
+     - On floating lines the kick turns a difference between DL's and DLB's capacitance into offset, and the sigma grows with the lines' load.
+     - high
+     - The re-sized StrongARM kicks its lines by 617 to 648 mV, and load on DLB alone moves its threshold by 16.2 to 16.6 mV per fF, so DL and DLB must agree within 0.12 fF for 2 mV. Its sigma at 14 fF per line is 5.91 to 6.65 mV, inside 8.5 mV. The slice's lines are drawn as mirror images, and the swing-against-offset study measures the in-situ threshold on the slice's own lines.
+     - ``runs/strongarm_figures.py`` line-load and imbalance modes (runs/sense_amp.md, "Load on one line, data-line capacitance and area"); the in-situ comparison in runs/swing_offset.md.
