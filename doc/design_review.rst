@@ -311,9 +311,9 @@ Findings from the review of the rewritten plan
      - The StrongARM's figures came from a bench with an ideal 20 ps SAE ramp; through two kit inverters the same sizes gave another sigma, a half-width sigma under 10 mV and a lean of 3.4 to 5.9 mV towards the held value.
      - high
      - Every figure of the re-sized StrongARM is from the project's own benches. Its two nominal thresholds lie within 0.15 mV of zero and 0.10 mV of each other at every corner, set by the neutraliser's width (1.60 um, from a sweep) and the resets' 1.11 um. With the pair at half width its sigma is 8.57 mV at fs_hot, so the fault sa_pair_half_width would escape the 10 mV row; it stays a listed miss and the design is not weakened to catch it. The start sizes gave 8.60 mV on seeds 12001 to 12040 in a scratch run, so the review's 6.65 mV over 40 samples was a low draw, and their lean was -0.3 mV with this template's output stage.
-     - ``runs/strongarm_figures.py sweep neutral_pmos_w`` and ``halfwidth`` (runs/sense_amp.md, "Lean towards the held value" and "Offset at 14 fF per line and with the pair at half width").
+     - ``runs/strongarm_figures.py sweep neutral_pmos_w`` and ``half`` (runs/sense_amp.md, "Lean towards the held value" and "Offset at 14 fF per line and with the pair at half width").
    * - F5
      - On floating lines the kick turns a difference between DL's and DLB's capacitance into offset, and the sigma grows with the lines' load.
      - high
      - The re-sized StrongARM kicks its lines by 617 to 648 mV, and load on DLB alone moves its threshold by 16.2 to 16.6 mV per fF, so DL and DLB must agree within 0.12 fF for 2 mV. Its sigma at 14 fF per line is 5.91 to 6.65 mV, inside 8.5 mV. The slice's lines are drawn as mirror images, and the swing-against-offset study measures the in-situ threshold on the slice's own lines.
-     - ``runs/strongarm_figures.py`` line-load and imbalance modes (runs/sense_amp.md, "Load on one line, data-line capacitance and area"); the in-situ comparison in runs/swing_offset.md.
+     - ``runs/strongarm_figures.py line 14`` and ``imbalance`` (runs/sense_amp.md, "Load on one line, data-line capacitance and area"); the in-situ comparison in runs/swing_offset.md.
