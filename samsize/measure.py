@@ -1,4 +1,5 @@
-"""Figures taken from simulation output: the butterfly noise margins and the sense-amplifier offset."""
+"""Figures taken from simulation output: the butterfly noise margins, the sense-amplifier offset and the slice's
+in-situ threshold."""
 
 import math
 import os
@@ -380,6 +381,267 @@ def offset_folder(folder):
     return figures
 
 
+# in-situ threshold search of the swing_offset bench
+SWING_TRIALS = "swing_offset_trials.txt"
+SWING_HEADER = ["read", "t_sae_ps", "dout_before_v", "dout_after_v", "diff_mv", "isolated"]
+SWING_RESOLUTION_MV = 0.1
+READS = (0, 1)
+
+
+@dataclass
+class Trial:
+    """One timed read: t_sae in ps, DOUT before and after it in V, the differential at SAE in mV, positive when it
+    favours the data read, and 1 when the selected mux leg was off as SAE reached half supply."""
+    t_sae_ps: float
+    before_v: float
+    after_v: float
+    diff_mv: float
+    isolated: float
+
+    def right(self, read, supply):
+        return self.after_v > supply * 9 / 10 if read else self.after_v < supply / 10
+
+    def held(self, read, supply):
+        return self.before_v < supply / 10 if read else self.before_v > supply * 9 / 10
+
+
+@dataclass
+class SwingSearch:
+    """One read's search as the bench wrote it: its start window in ps, its trials, the windows it widened to, the
+    differential at which the read passed at the floor, the trial count and the end that it gave up on."""
+    read: int
+    window: tuple | None = None
+    trials: list = field(default_factory=list)
+    widened: list = field(default_factory=list)
+    floor_mv: float | None = None
+    count: int | None = None
+    unbracketed: float | None = None
+
+
+@dataclass
+class Needed:
+    """The least differential at SAE in mV that one read needs: found to the resolution, or only known to lie below
+    the differential at which the read passed at the floor."""
+    read: int
+    value_mv: float
+    below: bool = False
+
+
+def read_swing(path, attached_ok=False):
+    """Supply and the trials of each read of a swing_offset trial file: {read: SwingSearch}. A sweep writes trial
+    lines only; a search opens each read with a window line and closes it with a trials line, or ends the file with
+    an unbracketed line. A trial whose mux leg was still on when SAE reached half fails the file unless attached_ok,
+    which a study of the read cycle itself may set."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "supply_v" or lines[1] != SWING_HEADER:
+        raise MeasureError(f"{path}: not a swing_offset trial file (no supply and header lines)")
+    try:
+        supply = float(lines[0][1])
+    except ValueError:
+        raise MeasureError(f"{path}: supply {lines[0][1]!r} is not a number") from None
+    if not (math.isfinite(supply) and supply > 0):
+        raise MeasureError(f"{path}: supply {supply!r} V is not positive")
+
+    counts = {"window": 3, "widened": 3, "floor": 2, "trials": 2, "unbracketed": 2}
+    searches = {}
+    for number, words in enumerate(lines[2:], 3):
+        kind = words[0]
+        if kind in counts:
+            values = _numbers(path, number, words[1:], counts[kind])
+            read = _read(path, number, words[1])
+        elif kind in ("0", "1"):
+            values = _numbers(path, number, words, 6)
+            read = int(kind)
+            kind = "trial"
+            if values[-1] not in (0, 1):
+                raise MeasureError(f"{path}:{number}: isolated is {values[-1]:g}, neither 0 nor 1")
+            if not (values[-1] or attached_ok):
+                raise MeasureError(f"{path}:{number}: the mux leg is on when SAE reaches half in the read of {read} at "
+                                   f"{values[0]:g} ps, so the amplifier decides with a bitline attached")
+        else:
+            raise MeasureError(f"{path}:{number}: unknown line {' '.join(words)[:60]!r}")
+        search = searches.get(read)
+        if kind == "window":
+            if search is not None:
+                raise MeasureError(f"{path}:{number}: a second window for the read of {read}")
+            if any(other.count is None and other.unbracketed is None for other in searches.values()):
+                raise MeasureError(f"{path}:{number}: a window opens before the last search closed")
+            if not 0 < values[0] < values[1]:
+                raise MeasureError(f"{path}:{number}: the window runs from {values[0]:g} to {values[1]:g} ps")
+            searches[read] = SwingSearch(read, (values[0], values[1]))
+            continue
+        if search is None:
+            if kind != "trial" or any(other.window is not None for other in searches.values()):
+                raise MeasureError(f"{path}:{number}: a line of the read of {read} outside its search")
+            search = searches[read] = SwingSearch(read)
+        if search.count is not None or search.unbracketed is not None:
+            raise MeasureError(f"{path}:{number}: a line after the search of the read of {read} closed")
+        if kind == "trial":
+            search.trials.append(Trial(*values))
+        elif kind == "widened":
+            search.widened.append((len(search.trials), values[0], values[1]))
+        elif kind == "floor":
+            search.floor_mv = values[0]
+        elif kind == "trials":
+            if values[0] != int(values[0]) or values[0] < 0:
+                raise MeasureError(f"{path}:{number}: trial count {values[0]:g} is not a count")
+            search.count = int(values[0])
+        else:
+            search.unbracketed = values[0]
+    if not searches:
+        raise MeasureError(f"{path}: no trials")
+    for read in READS:
+        search = searches.get(read)
+        if search is None:
+            raise MeasureError(f"{path}: no trials of the read of {read}")
+        if search.unbracketed is not None:
+            raise MeasureError(f"{path}: the read of {read} fails even with t_sae at {search.unbracketed:g} ps")
+        if search.window is not None and search.count is None:
+            raise MeasureError(f"{path}: the search of the read of {read} has no trial count")
+    return supply, searches
+
+
+def _read(path, number, word):
+    if word not in ("0", "1"):
+        raise MeasureError(f"{path}:{number}: read {word!r} is neither 0 nor 1")
+    return int(word)
+
+
+def needed_from_search(supply, search, resolution_mv=SWING_RESOLUTION_MV, where="swing search"):
+    """The least differential at SAE that one read needs, replayed from its trials: the first trial is the floor of
+    the window, and a read that passes there needs less than the floor gives; otherwise every later trial lies
+    strictly inside the bracket that the earlier trials prove or is the window's upper end not tried yet, an end
+    that fails widens the window, and the search ends with both ends tried and their differentials no further
+    apart than the resolution. Every failed trial must have a smaller differential than every passed one, and DOUT
+    must hold the other value before each trial."""
+    read = search.read
+    where = f"{where}, read of {read}"
+    if search.window is None:
+        raise MeasureError(f"{where}: a sweep, not a search")
+    if search.count != len(search.trials):
+        raise MeasureError(f"{where}: {len(search.trials)} trials written, where the search counts {search.count}")
+    if not search.trials:
+        raise MeasureError(f"{where}: no trials")
+    for trial in search.trials:
+        if not trial.held(read, supply):
+            raise MeasureError(f"{where}: DOUT is at {trial.before_v:.3f} V before the trial at {trial.t_sae_ps:g} ps, "
+                               f"not at {1 - read}")
+
+    def same(a, b):
+        return abs(a - b) <= 1e-5 * max(abs(a), abs(b)) + 1e-9
+
+    low, high = search.window
+    first = search.trials[0]
+    if not same(first.t_sae_ps, low):
+        raise MeasureError(f"{where}: the first trial at {first.t_sae_ps:g} ps is not the floor {low:g} ps")
+    if first.right(read, supply):
+        if len(search.trials) != 1 or search.widened or search.floor_mv is None:
+            raise MeasureError(f"{where}: the read passes at the floor and the search goes on")
+        if not same(search.floor_mv, first.diff_mv):
+            raise MeasureError(f"{where}: the floor line gives {search.floor_mv:g} mV, the trial {first.diff_mv:g} mV")
+        return Needed(read, first.diff_mv, below=True)
+    if search.floor_mv is not None:
+        raise MeasureError(f"{where}: a floor line, but the read fails at the floor")
+
+    low_diff, high_diff, high_tried = first.diff_mv, None, False
+    widened = list(search.widened)
+    for index, trial in enumerate(search.trials[1:], 2):
+        time = trial.t_sae_ps
+        if same(time, high) and not high_tried:
+            end = True
+        elif low < time < high and not same(time, low) and not same(time, high):
+            end = False
+        else:
+            raise MeasureError(f"{where}: the trial at {time:g} ps is already proved by the bracket {low:g} to "
+                               f"{high:g} ps")
+        passed = trial.right(read, supply)
+        grows = bool(widened) and widened[0][0] == index
+        if (end and not passed) != grows:
+            raise MeasureError(f"{where}: the window end at {time:g} ps "
+                               + ("fails and the window does not widen" if end and not passed
+                                  else "is not an end that failed, yet the window widens"))
+        if grows:
+            _, new_low, new_high = widened.pop(0)
+            if not (same(new_low, time) and new_high > time):
+                raise MeasureError(f"{where}: the window widens to {new_low:g} to {new_high:g} ps above a failed "
+                                   f"end at {time:g} ps")
+            low, low_diff, high = new_low, trial.diff_mv, new_high
+        elif passed:
+            high, high_diff, high_tried = time, trial.diff_mv, True
+        else:
+            low, low_diff = time, trial.diff_mv
+    if widened:
+        raise MeasureError(f"{where}: the window widens without an end trial that failed")
+    if not high_tried:
+        raise MeasureError(f"{where}: the search stops with the window end at {high:g} ps never tried")
+
+    failed = [trial.diff_mv for trial in search.trials if not trial.right(read, supply)]
+    passed = [trial.diff_mv for trial in search.trials if trial.right(read, supply)]
+    if max(failed) >= min(passed):
+        raise MeasureError(f"{where}: a read fails at {max(failed):.4f} mV and passes at {min(passed):.4f} mV, so the "
+                           "differential at SAE does not decide it")
+    if high_diff - low_diff > resolution_mv * (1 + 1e-6):
+        raise MeasureError(f"{where}: the search stops at {high_diff - low_diff:.4f} mV, wider than "
+                           f"{resolution_mv:g} mV")
+    return Needed(read, (low_diff + high_diff) / 2)
+
+
+def least_both_ways(zero, one, resolution_mv=SWING_RESOLUTION_MV):
+    """The least differential at SAE that reads both ways, signed as a threshold on v(DL) - v(DLB): the read of 1
+    needs DL above DLB by its own figure and the read of 0 needs DLB above DL by its own, so the greater of the two
+    binds, positive when it is the read of 1. When both reads pass at the floor, the threshold lies between the
+    floors' differentials and is taken at their middle, which must be within the resolution."""
+    if zero.below and one.below:
+        if zero.value_mv + one.value_mv > resolution_mv * (1 + 1e-6):
+            raise MeasureError(f"both reads pass at the floor, with {zero.value_mv:.4f} and {one.value_mv:.4f} mV, "
+                               "which does not bound the threshold to the resolution")
+        return (one.value_mv - zero.value_mv) / 2
+    binding, other = (one, zero) if one.value_mv >= zero.value_mv else (zero, one)
+    if binding.below or (other.below and other.value_mv > binding.value_mv):
+        raise MeasureError(f"the read of {binding.read} needs {binding.value_mv:.4f} mV and the read of "
+                           f"{other.read} passes below {other.value_mv:.4f} mV, so neither is known to bind")
+    return binding.value_mv if binding.read else -binding.value_mv
+
+
+def swing_folder(folder, attached_ok=False):
+    """The in-situ threshold of a swing_offset search run, with each read's need, the trial count and the trials
+    whose mux leg was still on when SAE reached half (none unless attached_ok)."""
+    path = Path(folder) / SWING_TRIALS
+    supply, searches = read_swing(path, attached_ok)
+    needed = {read: needed_from_search(supply, searches[read], where=str(path)) for read in READS}
+    try:
+        threshold = least_both_ways(needed[0], needed[1])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return {"insitu_offset_mv": threshold, "needed_0_mv": needed[0].value_mv, "needed_1_mv": needed[1].value_mv,
+            "floor_0": float(needed[0].below), "floor_1": float(needed[1].below),
+            "trials": sum(searches[read].count for read in READS),
+            "attached": sum(not trial.isolated for read in READS for trial in searches[read].trials)}
+
+
+def swing_sweep(folder, attached_ok=False):
+    """{read: [Trial]} of a swing_offset sweep run, each read's trials in rising t_sae."""
+    path = Path(folder) / SWING_TRIALS
+    supply, searches = read_swing(path, attached_ok)
+    found = {}
+    for read in READS:
+        search = searches[read]
+        if search.window is not None:
+            raise MeasureError(f"{path}: a search, not a sweep")
+        times = [trial.t_sae_ps for trial in search.trials]
+        if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise MeasureError(f"{path}: the sweep of the read of {read} does not rise in t_sae over two trials or more")
+        for trial in search.trials:
+            if not trial.held(read, supply):
+                raise MeasureError(f"{path}: DOUT is at {trial.before_v:.3f} V before the read of {read} at "
+                                   f"{trial.t_sae_ps:g} ps, not at {1 - read}")
+        found[read] = search.trials
+    return supply, found
+
+
 SENSES = ("max", "min")
 
 
@@ -407,13 +669,13 @@ def worst(figure, values, sense, valid=None):
     return found
 
 
-MEASURES = {"snm": snm_folder, "offset": offset_folder}
+MEASURES = {"snm": snm_folder, "offset": offset_folder, "swing": swing_folder}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or len(argv) > 2 or argv[0] not in MEASURES:
-        print("usage: python3 -m samsize.measure snm|offset [FOLDER]", file=sys.stderr)
+        print("usage: python3 -m samsize.measure snm|offset|swing [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
     if not folder:

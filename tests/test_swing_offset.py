@@ -1,0 +1,275 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from samsize import measure, netlist, sim, sizes
+from samsize.model import amplifier, offset, swing_offset
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SUPPLY = 1.2
+FLOOR, REACH, LIMIT = 30.0, 120.0, 400.0
+
+
+# trial files written as the bench's search writes them
+
+def trial(read, time, diff, right=True, held=True, isolated=1):
+    before = (0.0 if read else SUPPLY) if held else SUPPLY / 2
+    after = (SUPPLY if read else 0.0) if right else (0.0 if read else SUPPLY)
+    return f"{read} {time:.6g} {before:g} {after:g} {diff:.6g} {isolated}"
+
+
+def search(read, needed, slope=0.5, start=-0.5, resolution=0.1, reach=REACH):
+    """Lines of one read's search, with the differential rising by slope mV per ps from start at the floor and the
+    read passing above needed."""
+    diff = lambda time: start + slope * (time - FLOOR)
+    lines = [f"window {read} {FLOOR:g} {reach:g}"]
+    low, high, high_tried, growth, count = FLOOR, reach, False, reach - FLOOR, 1
+    lines.append(trial(read, low, diff(low), diff(low) > needed))
+    if diff(low) > needed:
+        return lines + [f"floor {read} {diff(low):.6g}", f"trials {read} 1"]
+    while True:
+        if not high_tried:
+            end = high - low <= 1
+            time = high if end else (low + high) / 2
+        elif diff(high) - diff(low) > resolution and high - low > 0.01:
+            end, time = False, (low + high) / 2
+        else:
+            break
+        passed = diff(time) > needed
+        lines.append(trial(read, time, diff(time), passed))
+        count += 1
+        if end and not passed:
+            low, high, growth = high, min(high + growth, LIMIT), growth * 2
+            lines.append(f"widened {read} {low:.6g} {high:.6g}")
+        elif passed:
+            high, high_tried = time, True
+        else:
+            low = time
+    return lines + [f"trials {read} {count}"]
+
+
+def write(tmp_path, *lines, header=True):
+    head = [f"supply_v {SUPPLY}", " ".join(measure.SWING_HEADER)] if header else []
+    (tmp_path / measure.SWING_TRIALS).write_text("\n".join(head + list(lines)) + "\n")
+    return tmp_path
+
+
+def figures(tmp_path, *lines):
+    return measure.swing_folder(write(tmp_path, *lines))
+
+
+# the search's figures
+
+@pytest.mark.parametrize("zero, one, expected", [(-1.0, 6.3, 6.3), (6.3, -1.0, -6.3), (2.0, 4.0, 4.0),
+                                                 (4.0, 2.0, -4.0)])
+def test_the_read_that_needs_more_binds_in_both_orders(tmp_path, zero, one, expected):
+    found = figures(tmp_path, *search(0, zero), *search(1, one))
+    assert found["insitu_offset_mv"] == pytest.approx(expected, abs=0.1)
+    assert found["floor_0"] == float(zero < -0.5) and found["floor_1"] == float(one < -0.5)
+
+
+def test_a_read_that_needs_more_than_the_first_window_widens_it(tmp_path):
+    lines = search(1, 60.0)
+    assert any(line.startswith("widened") for line in lines)
+    assert figures(tmp_path, *search(0, -2.0), *lines)["insitu_offset_mv"] == pytest.approx(60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("gap, fails", [(0.1, False), (0.1002, True)])
+def test_a_bracket_just_inside_and_just_past_the_resolution(tmp_path, gap, fails):
+    lines = search(0, -2.0) + ["window 1 30 120", trial(1, 30, -0.5, False), trial(1, 75, 3.0, False),
+                               trial(1, 76, 3.0 + gap), "trials 1 3"]
+    if fails:
+        with pytest.raises(measure.MeasureError, match="wider than 0.1 mV"):
+            figures(tmp_path, *lines)
+    else:
+        assert figures(tmp_path, *lines)["insitu_offset_mv"] == pytest.approx(3.0 + gap / 2)
+
+
+@pytest.mark.parametrize("floors, fails", [((0.05, 0.05), False), ((0.05, 0.0502), True)])
+def test_both_reads_passing_at_the_floor_just_inside_and_just_past_the_resolution(tmp_path, floors, fails):
+    lines = []
+    for read, value in zip((0, 1), floors):
+        lines += [f"window {read} 30 120", trial(read, 30, value), f"floor {read} {value}", f"trials {read} 1"]
+    if fails:
+        with pytest.raises(measure.MeasureError, match="both reads pass at the floor"):
+            figures(tmp_path, *lines)
+    else:
+        assert figures(tmp_path, *lines)["insitu_offset_mv"] == pytest.approx(0.0)
+
+
+def test_a_bound_above_the_other_reads_need_fails(tmp_path):
+    lines = ["window 0 30 120", trial(0, 30, 1.0), "floor 0 1.0", "trials 0 1",
+             "window 1 30 120", trial(1, 30, 0.5, False), trial(1, 75, 0.6), trial(1, 52.5, 0.55, False),
+             "trials 1 3"]
+    with pytest.raises(measure.MeasureError, match="neither is known to bind"):
+        figures(tmp_path, *lines)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda lines: lines[:-1], "no trial count"),
+    (lambda lines: [line.replace("1 75 ", "1 x ") for line in lines], "not a row of numbers"),
+    (lambda lines: lines + ["read 1 2"], "unknown line"),
+    (lambda lines: [line.replace("trials 1 3", "trials 1 4") for line in lines], "counts 4"),
+    (lambda lines: [lines[0], trial(1, 30, -0.5, False, held=False), *lines[2:]], "not at 0"),
+    (lambda lines: [lines[0], trial(1, 30, -0.5, False, isolated=0), *lines[2:]], "mux leg is on"),
+    (lambda lines: [lines[0], trial(1, 30, -0.5, False), trial(1, 75, 3.0), trial(1, 52.5, 3.05, False),
+                    "trials 1 3"], "does not decide it"),
+    (lambda lines: [lines[0], trial(1, 30, -0.5, False), trial(1, 130, 50.0), "trials 1 2"], "already proved"),
+    (lambda lines: [lines[0], trial(1, 30, -0.5, False), trial(1, 120, 4.0, False), "unbracketed 1 120"],
+     "fails even with t_sae at 120 ps"),
+])
+def test_a_garbled_or_broken_search_fails(tmp_path, change, says):
+    good = ["window 1 30 120", trial(1, 30, -0.5, False), trial(1, 75, 3.1), trial(1, 74.9, 3.05, False), "trials 1 3"]
+    with pytest.raises(measure.MeasureError, match=says):
+        figures(tmp_path, *search(0, -2.0), *change(good))
+
+
+def test_a_trial_with_the_mux_leg_on_is_counted_only_when_asked(tmp_path):
+    lines = search(0, -2.0) + ["window 1 30 120", trial(1, 30, -0.5, False), trial(1, 75, 3.1, isolated=0),
+                               trial(1, 74.9, 3.05, False, isolated=0), "trials 1 3"]
+    write(tmp_path, *lines)
+    with pytest.raises(measure.MeasureError, match="75 ps, so the amplifier decides with a bitline attached"):
+        measure.swing_folder(tmp_path)
+    assert measure.swing_folder(tmp_path, attached_ok=True)["attached"] == 2
+
+
+def test_a_missing_or_headless_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.swing_folder(tmp_path)
+    with pytest.raises(measure.MeasureError, match="not a swing_offset trial file"):
+        measure.swing_folder(write(tmp_path, *search(0, 1.0), *search(1, 1.0), header=False))
+
+
+def test_a_search_without_one_read_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no trials of the read of 1"):
+        figures(tmp_path, *search(0, 1.0))
+
+
+def test_the_command_prints_the_figures_and_fails_on_a_broken_file(tmp_path, capsys):
+    write(tmp_path, *search(0, -2.0), *search(1, 5.0))
+    assert measure.main(["swing", str(tmp_path)]) == 0
+    printed = re.search(r"(?m)^insitu_offset_mv = (\S+)$", capsys.readouterr().out)
+    assert float(printed[1]) == pytest.approx(5.0, abs=0.1)
+    write(tmp_path, *search(0, -2.0))
+    assert measure.main(["swing", str(tmp_path)]) == 1
+
+
+# the sweep
+
+def test_a_sweep_gives_each_reads_differential(tmp_path):
+    lines = [trial(read, time, time / 10) for read in (0, 1) for time in (30, 60, 90)]
+    _, found = measure.swing_sweep(write(tmp_path, *lines))
+    assert [item.diff_mv for item in found[1]] == [3.0, 6.0, 9.0]
+
+
+def test_a_sweep_that_does_not_rise_in_t_sae_fails(tmp_path):
+    lines = [trial(read, time, 1.0) for read in (0, 1) for time in (30, 90, 60)]
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        measure.swing_sweep(write(tmp_path, *lines))
+
+
+# comparison with the offset bench
+
+@pytest.mark.parametrize("insitu, met", [(8.05, True), (8.0501, False), (5.95, True), (5.9499, False)])
+def test_sigmas_just_inside_and_just_past_15_percent(insitu, met):
+    assert swing_offset.sigma_agrees(insitu, 7.0) is met
+
+
+@pytest.mark.parametrize("mean, met", [(2.0, True), (-2.0, True), (2.001, False), (-2.001, False)])
+def test_mean_just_inside_and_just_past_2_mv(mean, met):
+    assert swing_offset.mean_met(mean) is met
+
+
+@pytest.mark.parametrize("low, high, expected", [(5.0, 3.0, 5.0), (-3.0, -5.0, -5.0), (1.0, -0.5, 1.0),
+                                                 (0.5, -1.0, -1.0)])
+def test_the_offset_bench_binds_as_the_slice_does_in_both_orders(low, high, expected):
+    assert swing_offset.bench_both_ways({"offset_low_mv": low, "offset_high_mv": high}) == expected
+
+
+def test_an_offset_bench_figure_that_is_missing_fails():
+    with pytest.raises(amplifier.StudyError):
+        swing_offset.bench_both_ways({"offset_low_mv": 1.0})
+
+
+def test_a_sigma_of_nothing_fails():
+    with pytest.raises(swing_offset.SwingOffsetError):
+        swing_offset.sigma([3.0], "in-situ threshold")
+    with pytest.raises(amplifier.StudyError):
+        swing_offset.sigma_agrees(float("nan"), 7.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_differential_at_t_sae_in_both_orders(order):
+    curves = dict(list({"tt": [(180, 80.0, True)], "ss_hot": [(180, 60.0, True)]}.items())[::order])
+    assert swing_offset.least_at(curves, 180) == ("ss_hot", 60.0)
+    with pytest.raises(swing_offset.SwingOffsetError, match="no point at 200"):
+        swing_offset.least_at(curves, 200)
+
+
+# the deck
+
+def test_only_kit_devices_lose_their_mismatch():
+    text = "XPD Q QB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1\nXCELL BL BLB WL Q QB VDD VSS bitcell\n"
+    assert swing_offset.fixed(text).splitlines() == ["XPD Q QB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 mm_ok=0",
+                                                     "XCELL BL BLB WL Q QB VDD VSS bitcell"]
+
+
+def design():
+    found, table = amplifier.load(amplifier.candidate_path("strongarm"), "strongarm")
+    return found, amplifier.design(found, table)
+
+
+def test_only_sae_drivers_and_the_amplifier_keep_mismatch(tmp_path):
+    found, sized = design()
+    deck = swing_offset.render(sized, tmp_path, found, reach_ps=REACH)
+    text = deck.text(deck.run())
+    devices = [line for line in text.splitlines() if re.match(r"x\S+ .* sg13_lv_[np]mos ", line)]
+    assert {line.split()[0] for line in devices if "mm_ok=0" not in line} == {
+        "xsae_p1", "xsae_n1", "xsae_p2", "xsae_n2"}
+    for name in swing_offset.CELLS:
+        lines = [line for line in (tmp_path / "cells" / f"{name}.spice").read_text().splitlines()
+                 if line.startswith("X")]
+        assert lines and all(line.endswith("mm_ok=0") for line in lines)
+    assert "mm_ok" not in (tmp_path / "cells" / "sense_amp.spice").read_text()
+
+
+@pytest.mark.parametrize("reach", [FLOOR, LIMIT + 1, None])
+def test_a_window_outside_floor_and_limit_fails(tmp_path, reach):
+    found, sized = design()
+    with pytest.raises(swing_offset.SwingOffsetError, match="does not fit"):
+        swing_offset.render(sized, tmp_path, found, reach_ps=reach)
+
+
+def amplifier_devices():
+    """(instance, kind) of every transistor of the StrongARM cell."""
+    cell = (ROOT / "templates" / "cells" / "sense_amp_strongarm.spice.j2").read_text()
+    return re.findall(r"(?m)^(X\w+) .* sg13_lv_(nmos|pmos) ", cell)
+
+
+def draws(text, prefix):
+    """The deck with its control block replaced by an operating point that prints the amplifier's draws."""
+    prints = "\n".join(f"print @n.{prefix}.{name.lower()}.nsg13_lv_{kind}[{what}]"
+                       for name, kind in amplifier_devices() for what in ("delvto", "factuo"))
+    return text.split("\n.control", 1)[0] + f"\n.control\nop\n{prints}\n.endc\n.end\n"
+
+
+def test_the_amplifier_draws_the_same_mismatch_in_both_benches(tmp_path):
+    found, sized = design()
+    values = {}
+    for name, deck, prefix in [
+            ("slice", swing_offset.render(sized, tmp_path / "slice", found, reach_ps=REACH), "xslice.xsense"),
+            ("offset", offset.render(sized, tmp_path / "offset", amplifier=found.amplifier), "xsa")]:
+        run = deck.run(process="fs", mismatch=True, seed=swing_offset.FIRST_SEED)
+        folder = tmp_path / name / "run"
+        folder.mkdir()
+        (folder / ".spiceinit").write_text((sim.kit_models() / ".spiceinit").read_text())
+        path = folder / deck.name
+        path.write_text(draws(deck.text(run), prefix))
+        _, log = sim.launch(path)
+        values[name] = [(device.removeprefix(prefix + "."), what, value) for device, what, value
+                        in re.findall(r"(?m)^@n\.(\S+)\[(\w+)\] = (\S+)$", log)]
+    assert len(values["slice"]) == 2 * len(amplifier_devices()) > 40
+    assert values["slice"] == values["offset"]
+    assert len({value for _, what, value in values["slice"] if what == "delvto"}) == len(amplifier_devices())
