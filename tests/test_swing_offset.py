@@ -273,3 +273,53 @@ def test_the_amplifier_draws_the_same_mismatch_in_both_benches(tmp_path):
     assert len(values["slice"]) == 2 * len(amplifier_devices()) > 40
     assert values["slice"] == values["offset"]
     assert len({value for _, what, value in values["slice"] if what == "delvto"}) == len(amplifier_devices())
+
+
+# the deck's own search, on ideal sources that read right above a set differential
+
+STAND_IN = """.param slope=0.5 start=-0.5 need0={need0} need1={need1}
+.param diffv={{start+slope*(timing_t_sae_ps-30)}}
+.param passes={{read_one > 0.5 ? diffv > need1 : diffv > need0}}
+.param held={{vdd*(1-read_one)}}
+.param final={{passes > 0.5 ? vdd*read_one : held}}
+vsupply vdd 0 dc {{vdd}}
+vsae sae 0 pwl(0 0 {{(2550+timing_t_sae_ps)*1p}} 0 {{(2570+timing_t_sae_ps)*1p}} {{vdd}})
+vcol col2 0 dc 0
+xslice dout vdd 0 slice
+.subckt mux VDD VSS
+vinverse COL_N VSS dc {{vdd}}
+.ends mux
+.subckt slice DOUT VDD VSS
+vdl DL VSS dc {{vdd-(read_one > 0.5 ? 0 : diffv*1e-3)}}
+vdlb DLB VSS dc {{vdd-(read_one > 0.5 ? diffv*1e-3 : 0)}}
+xmux2 VDD VSS mux
+vdout DOUT VSS pwl(0 {{held}} 3000p {{held}} 3020p {{final}})
+.ends slice"""
+
+
+def stand_in(tmp_path, need0, need1):
+    found, sized = design()
+    deck = swing_offset.render(sized, tmp_path / "deck", found, reach_ps=140)
+    text = deck.text(deck.run())
+    title, rest = text.split("\n", 1)
+    body = "\n.control" + rest.split("\n.control", 1)[1]
+    folder = tmp_path / "run"
+    folder.mkdir()
+    netlist_text = STAND_IN.format(need0=need0, need1=need1)
+    path = folder / "stand_in.sp"
+    path.write_text(f"{title}\n.param vdd=1.2\n.param timing_t_sae_ps=180\n.param read_one=0\n{netlist_text}{body}")
+    code, log = sim.launch(path)
+    assert code == 0 and not sim.ERROR.search(log), log[-2000:]
+    return folder
+
+
+@pytest.mark.parametrize("need0, need1, expected", [(-1.0, 6.3, 6.3), (6.3, -1.0, -6.3), (-1.0, 80.0, 80.0)])
+def test_the_decks_search_finds_the_binding_read(tmp_path, need0, need1, expected):
+    found = measure.swing_folder(stand_in(tmp_path, need0, need1))
+    assert found["insitu_offset_mv"] == pytest.approx(expected, abs=measure.SWING_RESOLUTION_MV / 2)
+    assert found["trials"] <= 20 and found["attached"] == 0
+
+
+def test_the_decks_search_past_its_limit_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="fails even with t_sae at 400 ps"):
+        measure.swing_folder(stand_in(tmp_path, -1.0, 300.0))

@@ -66,8 +66,8 @@ let close_ps = 1
 let failed = 0
 foreach read_value 0 1
   alterparam read_one = $read_value
-  let low = floor_ps
-  let high = reach_ps
+  let lower = floor_ps
+  let upper = reach_ps
   let low_tried = 0
   let high_tried = 0
   let low_diff = 0
@@ -76,24 +76,24 @@ foreach read_value 0 1
   let count = 0
   let searching = 1 - failed
   if failed = 0
-    echo window $read_value $&low $&high >> swing_offset_trials.txt
+    echo window $read_value $&lower $&upper >> swing_offset_trials.txt
   end
   while searching = 1
     let side = 0
     if low_tried = 0
-      let trial = low
+      let trial = lower
       let side = -1
     else
       if high_tried = 0
-        if high - low > close_ps
-          let trial = (low + high) / 2
+        if upper - lower > close_ps
+          let trial = (lower + upper) / 2
         else
-          let trial = high
+          let trial = upper
           let side = 1
         end
       else
-        if high_diff - low_diff > resolution_mv and high - low > 0.01
-          let trial = (low + high) / 2
+        if high_diff - low_diff > resolution_mv and upper - lower > 0.01
+          let trial = (lower + upper) / 2
         else
           let searching = 0
         end
@@ -136,11 +136,11 @@ foreach read_value 0 1
       end
       if side = 0
         if passed
-          let high = trial
+          let upper = trial
           let high_tried = 1
           let high_diff = $reached
         else
-          let low = trial
+          let lower = trial
           let low_diff = $reached
         end
       end
@@ -150,19 +150,19 @@ foreach read_value 0 1
           let high_tried = 1
           let high_diff = $reached
         else
-          if high ge limit_ps
-            echo unbracketed $read_value $&high >> swing_offset_trials.txt
+          if upper ge limit_ps
+            echo unbracketed $read_value $&upper >> swing_offset_trials.txt
             let searching = 0
             let failed = 1
           else
-            let low = high
+            let lower = upper
             let low_diff = $reached
-            let high = high + growth
-            if high gt limit_ps
-              let high = limit_ps
+            let upper = upper + growth
+            if upper gt limit_ps
+              let upper = limit_ps
             end
             let growth = growth * 2
-            echo widened $read_value $&low $&high >> swing_offset_trials.txt
+            echo widened $read_value $&lower $&upper >> swing_offset_trials.txt
           end
         end
       end
