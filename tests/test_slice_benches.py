@@ -71,7 +71,8 @@ def test_read_windows_follow_the_cycle(tmp_path):
         edge = stimulus.Timing.from_sizes(sized).precharge_end
         text = render("read", sized)
         assert re.search(rf"(?m)^tran 2p {9 * cycle}p 0 1.97p$", text)
-        assert times(text, "from") == [4 * cycle + edge, 7 * cycle + edge, 8 * cycle + cycle * 3 // 4]
+        assert times(text, "from") == [4 * cycle] * 3 + [4 * cycle + edge] + [7 * cycle] * 3 + [
+            7 * cycle + edge, 8 * cycle + cycle * 3 // 4]
         assert times(text, "to") == [5 * cycle + edge, 8 * cycle + edge, 9 * cycle]
 
 
@@ -86,6 +87,24 @@ def test_leakage_needs_no_timing():
     sized = sizes.load(SIZES)
     del sized["timing"]
     assert "\nop\n" in render("leakage", sized)
+
+
+@pytest.mark.parametrize("bench", ["read", "write"])
+def test_sae_passes_six_inverters_and_every_other_input_two(bench):
+    text = render(bench, sizes.load(SIZES))
+    drivers = {}
+    for net, gate in re.findall(r"(?m)^x\w+ (\w+) (\w+) (?:vdrive vdrive|0 0) sg13_lv_[np]mos ", text):
+        drivers.setdefault(net, set()).add(gate)
+    sources = dict(re.findall(r"(?m)^v(\w+)_src (\w+) 0 pwl", text))
+
+    def stages(net, stop):
+        count = 0
+        while net != stop:
+            (net,) = drivers[net]
+            count += 1
+        return count
+    assert stages("sae", sources["sae"]) == 6
+    assert all(stages(signal, sources[signal]) == 2 for signal in ("pre_n", "col2", "we", "din"))
 
 
 def test_sae_moves_with_t_sae_and_the_wordline_does_not(tmp_path):
@@ -170,21 +189,23 @@ TIMING = stimulus.Timing.from_sizes(sizes.load(SIZES))
 
 def read_netlist(access=(300, 400), diff=(0.08, 0.06), kick=(0.02, 0.03), dl_kick=(0.5, 0.55),
                  current=(50e-6, 70e-6), sae_shift=(0, 0), dout=(VDD, 0.0, VDD), wordline_low=0.0, sae_low=0.0,
-                 sae=True, select_low=0.0, select_n_high=VDD):
+                 sae=True, select_low=0.0, select_n_high=VDD, select_lead=(60, 60), wordline_high=VDD,
+                 select_high=VDD, select_n_low=0.0):
     """Reads of 0 and 1 in cycles 4 and 7, each value given per read in that order. dout holds DOUT before,
-    between and after the reads. COL2 falls 60 ps before SAE's edge to select_low and its inverse rises to
-    select_n_high, each reaching its rail only 100 ps after that edge."""
+    between and after the reads. COL2 falls select_lead ps before SAE's edge to select_low and its inverse rises
+    to select_n_high, each reaching its rail only 100 ps after that edge."""
     t = TIMING
     wordline, strobe, select, select_n, dout_changes, supply = [], [], [], [], [], [(0, 1e-9)]
     lines = {"dl": [(0, VDD)], "dlb": [(0, VDD)], "bl2": [(0, VDD)], "blb2": [(0, VDD)]}
     for data, index in ((0, 4), (1, 7)):
         start = index * t.cycle
-        wordline += [(start + t.access, VDD), (start + t.sae, wordline_low)]
+        wordline += [(start + t.access, wordline_high), (start + t.sae, wordline_low)]
         sae_edge = start + t.sae + sae_shift[data]
         if sae:
             strobe += [(sae_edge, VDD), (start + t.sae_end, sae_low)]
-        select += [(start + t.access, VDD), (sae_edge - 60, select_low), (sae_edge + 100, 0.0)]
-        select_n += [(start + t.access, 0.0), (sae_edge - 60, select_n_high), (sae_edge + 100, VDD)]
+        select += [(start + t.access, select_high), (sae_edge - select_lead[data], select_low), (sae_edge + 100, 0.0)]
+        select_n += [(start + t.access, select_n_low), (sae_edge - select_lead[data], select_n_high),
+                     (sae_edge + 100, VDD)]
         if dout[data] != dout[data + 1]:
             dout_changes.append((start + t.access + access[data], dout[data + 1]))
         wordline_half, sae_half = start + t.access + 10, sae_edge + 10
@@ -214,7 +235,8 @@ vcol_n COL_N VSS pwl({wave(VDD, *select_n)})
 .ends mux"""
 
 
-READ_FIGURES = ["dout_ok", "access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "dl_kickback_mv", "energy_fj"]
+READ_FIGURES = ["dout_ok", "access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "dl_kickback_mv", "leg_off_ps",
+                "energy_fj"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -223,7 +245,7 @@ def test_read_takes_the_worst_of_both_reads(tmp_path, order):
         return (first, second)[::order]
     deck = stand_in("read", read_netlist(access=pair(300, 420), diff=pair(0.055, 0.08), kick=pair(0.03, 0.02),
                                          dl_kick=pair(0.55, 0.5), current=pair(70e-6, 50e-6),
-                                         sae_shift=pair(-20, 0)), tmp_path)
+                                         sae_shift=pair(-20, 0), select_lead=pair(40, 60)), tmp_path)
     values, _, _ = outcome(deck, READ_FIGURES)
     assert values["dout_ok"] == 1
     assert values["access_ps"] == pytest.approx(420, abs=1)
@@ -231,6 +253,8 @@ def test_read_takes_the_worst_of_both_reads(tmp_path, order):
     assert values["wl_to_sae_ps"] == pytest.approx(TIMING.sae - TIMING.access - 20, abs=1)
     assert values["kickback_mv"] == pytest.approx(30, abs=0.5)
     assert values["dl_kickback_mv"] == pytest.approx(550, abs=0.5)
+    # each line crosses its tenth 18 ps into its 20 ps ramp, and SAE reaches half 10 ps into its own
+    assert values["leg_off_ps"] == pytest.approx(40 - 18 + 10, abs=1)
     assert values["energy_fj"] == pytest.approx(70e-6 * 1e-9 * VDD * 1e15, rel=1e-3)
 
 
@@ -277,7 +301,8 @@ def test_read_strobes_just_inside_low_are_read(tmp_path):
 def test_read_with_the_mux_leg_just_past_off_has_no_figures(tmp_path, level, says):
     values, printed, log = outcome(stand_in("read", read_netlist(**level), tmp_path), ["dout_ok"])
     assert values["dout_ok"] == 1
-    assert not printed & {"access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "dl_kickback_mv", "energy_fj"}
+    assert not printed & {"access_ps", "bl_diff_mv", "wl_to_sae_ps", "kickback_mv", "dl_kickback_mv", "leg_off_ps",
+                          "energy_fj"}
     for data in (0, 1):
         assert f"read: the mux leg of column 2 is on when SAE reaches half in the read of {data}, {says}" in log
 
@@ -293,6 +318,29 @@ def test_read_without_the_mux_inverse_fails(tmp_path):
     netlist_text = read_netlist().replace("vcol_n COL_N", "vcol_n OTHER")
     with pytest.raises(sim.SimError):
         outcome(stand_in("read", netlist_text, tmp_path), ["dout_ok"])
+
+
+def test_read_whose_wordline_stays_just_under_half_is_judged_without_times(tmp_path):
+    values, printed, log = outcome(stand_in("read", read_netlist(wordline_high=0.595), tmp_path), ["bl_diff_mv"])
+    assert values["bl_diff_mv"] == pytest.approx(60, abs=1)
+    assert not printed & {"access_ps", "wl_to_sae_ps"} and "leg_off_ps" in printed
+
+
+def test_read_whose_wordline_just_reaches_half_is_timed(tmp_path):
+    values, _, _ = outcome(stand_in("read", read_netlist(wordline_high=0.605), tmp_path), READ_FIGURES)
+    assert values["wl_to_sae_ps"] > 0 and values["access_ps"] > 0
+
+
+@pytest.mark.parametrize("level", [{"select_high": 1.075}, {"select_n_low": 0.125}])
+def test_read_whose_mux_leg_was_never_quite_on_has_no_turn_off_time(tmp_path, level):
+    values, printed, _ = outcome(stand_in("read", read_netlist(**level), tmp_path), ["bl_diff_mv", "access_ps"])
+    assert "leg_off_ps" not in printed and values["access_ps"] == pytest.approx(400, abs=2)
+
+
+def test_read_whose_mux_leg_was_just_on_has_its_turn_off_time(tmp_path):
+    deck = stand_in("read", read_netlist(select_high=1.085, select_n_low=0.115), tmp_path)
+    values, _, _ = outcome(deck, ["leg_off_ps"])
+    assert values["leg_off_ps"] == pytest.approx(60 - 18 + 10, abs=1)
 
 
 def test_read_without_sae_fails(tmp_path):

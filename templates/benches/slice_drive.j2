@@ -9,12 +9,24 @@ vdrive vdrive 0 dc {vdd}
 
 * every input through two inverters of kit devices
 {%- if amplifier_mismatch %}
-* Only SAE's drivers and the amplifier take the kit's mismatch (mm_ok=0 on every other device). They draw in the
-* offset bench's order (SAE's four drivers, then the amplifier), so one seed gives the amplifier the same devices
-* in both benches.
+* Only SAE's last two inverters and the amplifier take the kit's mismatch (mm_ok=0 on every other device). They
+* draw in the offset bench's order (SAE's four driver devices, then the amplifier), so one seed gives the
+* amplifier the same devices in both benches.
 {%- endif %}
 {%- for signal in ["pre_n", "col0", "col1", "col2", "col3", "we", "din", "sae"] %}
+{%- if signal == "sae" %}
+
+* SAE's source edge lowers WL and COL on a read, and SAE itself passes four more inverters first, as the
+* sequencer's delay would, because the mux leg must be off before SAE reaches half supply
+vsae_src sae_delay0 0 pwl({{ waves[signal] }})
+{%- for stage in range(4) %}
+{%- set output = "sae_src" if loop.last else "sae_delay" ~ (stage + 1) %}
+xsae_delay_p{{ stage }} {{ output }} sae_delay{{ stage }} vdrive vdrive sg13_lv_pmos w=1.2u l=0.13u{{ fixed }}
+xsae_delay_n{{ stage }} {{ output }} sae_delay{{ stage }} 0 0 sg13_lv_nmos w=0.6u l=0.13u{{ fixed }}
+{%- endfor %}
+{%- else %}
 v{{ signal }}_src {{ signal }}_src 0 pwl({{ waves[signal] }})
+{%- endif %}
 {%- set own = "" if signal == "sae" else fixed %}
 x{{ signal }}_p1 {{ signal }}_n {{ signal }}_src vdrive vdrive sg13_lv_pmos w=1.2u l=0.13u{{ own }}
 x{{ signal }}_n1 {{ signal }}_n {{ signal }}_src 0 0 sg13_lv_nmos w=0.6u l=0.13u{{ own }}
