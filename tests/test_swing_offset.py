@@ -323,3 +323,38 @@ def test_the_decks_search_finds_the_binding_read(tmp_path, need0, need1, expecte
 def test_the_decks_search_past_its_limit_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="fails even with t_sae at 400 ps"):
         measure.swing_folder(stand_in(tmp_path, -1.0, 300.0))
+
+
+# the study's verdict
+
+def sample(seed, insitu, low, high, attached=0):
+    figures = {"insitu_offset_mv": insitu, "needed_0_mv": -insitu, "needed_1_mv": insitu, "floor_0": 0.0,
+               "floor_1": 0.0, "trials": 12.0, "attached": float(attached)}
+    return swing_offset.Sample(seed, figures, {"offset_low_mv": low, "offset_high_mv": high,
+                                               "offset_mv": (low + high) / 2})
+
+
+def result(samples):
+    curves = {"fs_hot": [(100, 3.5, True), (180, 150.0, True)]}
+    return swing_offset.Result("strongarm", ["fs_hot"], curves, 140.0, samples, range(1, len(samples) + 1), 180.0)
+
+
+def test_the_study_meets_only_with_every_sample_isolated_and_decided(tmp_path):
+    values = [(-6.0, -6.2), (3.0, 2.8), (8.0, 8.1), (-1.0, -1.1), (0.5, 0.4)]
+    good = [sample(seed, insitu, bench, bench) for seed, (insitu, bench) in enumerate(values, 1)]
+    assert swing_offset.met(result(good))
+    text = swing_offset.report(result(good), tmp_path / "plot.png")
+    assert "| in-situ over offset bench |" in text and (tmp_path / "plot.png").stat().st_size > 1000
+    assert not swing_offset.met(result(good[:-1] + [sample(5, 0.5, 0.4, 0.4, attached=1)]))
+    assert not swing_offset.met(result(good[:-1] + [swing_offset.Sample(5, "ngspice failed", good[-1].bench)]))
+
+
+def test_the_sweep_reach_and_its_failures():
+    swept = {read: [measure.Trial(time, 0.0 if read else SUPPLY, SUPPLY if read else 0.0, diff, 1)
+                    for time, diff in ((100, 3.5), (120, 21.4), (140, 56.0))] for read in (0, 1)}
+    assert swing_offset.reach_ps(swept) == 140
+    with pytest.raises(swing_offset.SwingOffsetError, match="no swept t_sae gives 60 mV"):
+        swing_offset.reach_ps(swept, 60.0)
+    swept[1] = swept[1][:2]
+    with pytest.raises(swing_offset.SwingOffsetError, match="different t_sae"):
+        swing_offset.least_diff(swept)
