@@ -589,37 +589,36 @@ def needed_from_search(supply, search, resolution_mv=SWING_RESOLUTION_MV, where=
     return Needed(read, (low_diff + high_diff) / 2)
 
 
-def least_both_ways(zero, one, resolution_mv=SWING_RESOLUTION_MV):
-    """The least differential at SAE that reads both ways, signed as a threshold on v(DL) - v(DLB): the read of 1
-    needs DL above DLB by its own figure and the read of 0 needs DLB above DL by its own, so the greater of the two
-    binds, positive when it is the read of 1. When both reads pass at the floor, the threshold lies between the
-    floors' differentials and is taken at their middle, which must be within the resolution."""
-    if zero.below and one.below:
-        if zero.value_mv + one.value_mv > resolution_mv * (1 + 1e-6):
-            raise MeasureError(f"both reads pass at the floor, with {zero.value_mv:.4f} and {one.value_mv:.4f} mV, "
-                               "which does not bound the threshold to the resolution")
-        return (one.value_mv - zero.value_mv) / 2
+def least_both_ways(zero, one):
+    """The least differential at SAE that reads both ways, and the same as a threshold on v(DL) - v(DLB) or None.
+
+    The read of 1 needs DL above DLB by its own figure and the read of 0 needs DLB above DL by its own, so the
+    greater of the two binds. As a threshold it is the held-low one (the read of 1's need) when the read of 1
+    binds and the held-high one (minus the read of 0's need) otherwise. A need that passed at the floor is only
+    known to lie below it, so when it may be the greater one, the threshold is not resolved and the least
+    differential is the bound."""
     binding, other = (one, zero) if one.value_mv >= zero.value_mv else (zero, one)
-    if binding.below or (other.below and other.value_mv > binding.value_mv):
-        raise MeasureError(f"the read of {binding.read} needs {binding.value_mv:.4f} mV and the read of "
-                           f"{other.read} passes below {other.value_mv:.4f} mV, so neither is known to bind")
-    return binding.value_mv if binding.read else -binding.value_mv
+    if binding.below or (other.below and other.value_mv >= binding.value_mv):
+        return max(zero.value_mv, one.value_mv), None
+    return binding.value_mv, binding.value_mv if binding.read else -binding.value_mv
 
 
 def swing_folder(folder, attached_ok=False):
-    """The in-situ threshold of a swing_offset search run, with each read's need, the trial count and the trials
-    whose mux leg was still on when SAE reached half (none unless attached_ok)."""
+    """The figures of a swing_offset search run: the least differential at SAE that reads both ways, the in-situ
+    threshold when it is resolved, each read's need, the trial count and the trials whose mux leg was still on
+    when SAE reached half (none unless attached_ok)."""
     path = Path(folder) / SWING_TRIALS
     supply, searches = read_swing(path, attached_ok)
     needed = {read: needed_from_search(supply, searches[read], where=str(path)) for read in READS}
-    try:
-        threshold = least_both_ways(needed[0], needed[1])
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    return {"insitu_offset_mv": threshold, "needed_0_mv": needed[0].value_mv, "needed_1_mv": needed[1].value_mv,
-            "floor_0": float(needed[0].below), "floor_1": float(needed[1].below),
-            "trials": sum(searches[read].count for read in READS),
-            "attached": sum(not trial.isolated for read in READS for trial in searches[read].trials)}
+    least, threshold = least_both_ways(needed[0], needed[1])
+    figures = {"least_mv": least, "resolved": float(threshold is not None)}
+    if threshold is not None:
+        figures["insitu_offset_mv"] = threshold
+    figures.update({"needed_0_mv": needed[0].value_mv, "needed_1_mv": needed[1].value_mv,
+                    "floor_0": float(needed[0].below), "floor_1": float(needed[1].below),
+                    "trials": sum(searches[read].count for read in READS),
+                    "attached": sum(not trial.isolated for read in READS for trial in searches[read].trials)})
+    return figures
 
 
 def swing_sweep(folder, attached_ok=False):

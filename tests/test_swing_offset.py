@@ -87,24 +87,21 @@ def test_a_bracket_just_inside_and_just_past_the_resolution(tmp_path, gap, fails
         assert figures(tmp_path, *lines)["insitu_offset_mv"] == pytest.approx(3.0 + gap / 2)
 
 
-@pytest.mark.parametrize("floors, fails", [((0.05, 0.05), False), ((0.05, 0.0502), True)])
-def test_both_reads_passing_at_the_floor_just_inside_and_just_past_the_resolution(tmp_path, floors, fails):
+def test_both_reads_passing_at_the_floor_leave_the_threshold_unresolved(tmp_path):
     lines = []
-    for read, value in zip((0, 1), floors):
+    for read, value in ((0, -0.3), (1, -0.2)):
         lines += [f"window {read} 30 120", trial(read, 30, value), f"floor {read} {value}", f"trials {read} 1"]
-    if fails:
-        with pytest.raises(measure.MeasureError, match="both reads pass at the floor"):
-            figures(tmp_path, *lines)
-    else:
-        assert figures(tmp_path, *lines)["insitu_offset_mv"] == pytest.approx(0.0)
+    found = figures(tmp_path, *lines)
+    assert found["resolved"] == 0 and "insitu_offset_mv" not in found and found["least_mv"] == -0.2
 
 
-def test_a_bound_above_the_other_reads_need_fails(tmp_path):
-    lines = ["window 0 30 120", trial(0, 30, 1.0), "floor 0 1.0", "trials 0 1",
-             "window 1 30 120", trial(1, 30, 0.5, False), trial(1, 75, 0.6), trial(1, 52.5, 0.55, False),
+@pytest.mark.parametrize("bound, resolved", [(0.55, 0), (0.5499, 1)])
+def test_a_bound_just_past_and_just_inside_the_other_reads_need(tmp_path, bound, resolved):
+    lines = ["window 0 30 120", trial(0, 30, bound), f"floor 0 {bound}", "trials 0 1",
+             "window 1 30 120", trial(1, 30, 0.5, False), trial(1, 75, 0.6), trial(1, 52.5, 0.5, False),
              "trials 1 3"]
-    with pytest.raises(measure.MeasureError, match="neither is known to bind"):
-        figures(tmp_path, *lines)
+    found = figures(tmp_path, *lines)
+    assert found["resolved"] == resolved and found["least_mv"] == pytest.approx(max(bound, 0.55))
 
 
 @pytest.mark.parametrize("change, says", [
@@ -328,8 +325,8 @@ def test_the_decks_search_past_its_limit_fails(tmp_path):
 # the study's verdict
 
 def sample(seed, insitu, low, high, attached=0):
-    figures = {"insitu_offset_mv": insitu, "needed_0_mv": -insitu, "needed_1_mv": insitu, "floor_0": 0.0,
-               "floor_1": 0.0, "trials": 12.0, "attached": float(attached)}
+    figures = {"least_mv": abs(insitu), "resolved": 1.0, "insitu_offset_mv": insitu, "needed_0_mv": -insitu,
+               "needed_1_mv": insitu, "floor_0": 0.0, "floor_1": 0.0, "trials": 12.0, "attached": float(attached)}
     return swing_offset.Sample(seed, figures, {"offset_low_mv": low, "offset_high_mv": high,
                                                "offset_mv": (low + high) / 2})
 
@@ -339,14 +336,20 @@ def result(samples):
     return swing_offset.Result("strongarm", ["fs_hot"], curves, 140.0, samples, range(1, len(samples) + 1), 180.0)
 
 
-def test_the_study_meets_only_with_every_sample_isolated_and_decided(tmp_path):
-    values = [(-6.0, -6.2), (3.0, 2.8), (8.0, 8.1), (-1.0, -1.1), (0.5, 0.4)]
+def test_the_study_meets_only_with_40_samples_resolved_isolated_and_decided(tmp_path):
+    values = [(-6.0, -6.2), (3.0, 2.8), (8.0, 8.1), (-1.0, -1.1), (0.5, 0.4)] * 8
     good = [sample(seed, insitu, bench, bench) for seed, (insitu, bench) in enumerate(values, 1)]
     assert swing_offset.met(result(good))
     text = swing_offset.report(result(good), tmp_path / "plot.png")
     assert "| in-situ over offset bench |" in text and (tmp_path / "plot.png").stat().st_size > 1000
-    assert not swing_offset.met(result(good[:-1] + [sample(5, 0.5, 0.4, 0.4, attached=1)]))
-    assert not swing_offset.met(result(good[:-1] + [swing_offset.Sample(5, "ngspice failed", good[-1].bench)]))
+    unresolved = sample(40, 0.5, 0.4, 0.4)
+    unresolved.insitu = dict(unresolved.insitu, resolved=0.0)
+    del unresolved.insitu["insitu_offset_mv"]
+    assert not swing_offset.met(result(good[:-1] + [unresolved]))
+    assert swing_offset.met(result(good + [unresolved]))
+    assert "| 40 | not resolved |" in swing_offset.report(result(good[:-1] + [unresolved]))
+    assert not swing_offset.met(result(good[:-1] + [sample(40, 0.5, 0.4, 0.4, attached=1)]))
+    assert not swing_offset.met(result(good + [swing_offset.Sample(41, "ngspice failed", good[-1].bench)]))
 
 
 def test_the_sweep_reach_and_its_failures():

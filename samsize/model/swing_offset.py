@@ -13,7 +13,10 @@ from samsize.model import amplifier, offset
 
 RUNS = Path("build") / "model" / "swing_offset"
 FIRST_SEED = 22001
-SAMPLES = 40
+# a sample that reads both ways at the floor has no resolved threshold, so more seeds are run than the comparison
+# needs
+SAMPLES = 48
+LEAST_RESOLVED = 40
 SAMPLE_CORNER = "fs_hot"
 
 # t_sae in ps: the sweep, the search's floor and its limit
@@ -157,6 +160,10 @@ class Sample:
     def decided(self):
         return isinstance(self.insitu, dict) and isinstance(self.bench, dict)
 
+    @property
+    def resolved(self):
+        return self.decided and self.insitu["resolved"] == 1
+
 
 def sigma(values, name):
     values = [amplifier.number(name, value) for value in values]
@@ -209,16 +216,20 @@ class Result:
         return [sample for sample in self.samples if sample.decided]
 
     @property
+    def resolved(self):
+        return [sample for sample in self.samples if sample.resolved]
+
+    @property
     def insitu(self):
-        return [sample.insitu["insitu_offset_mv"] for sample in self.decided]
+        return [sample.insitu["insitu_offset_mv"] for sample in self.resolved]
 
     @property
     def bench(self):
-        return [bench_both_ways(sample.bench) for sample in self.decided]
+        return [bench_both_ways(sample.bench) for sample in self.resolved]
 
     @property
     def bench_mean(self):
-        return [sample.bench["offset_mv"] for sample in self.decided]
+        return [sample.bench["offset_mv"] for sample in self.resolved]
 
 
 def study(name, samples=SAMPLES, corners=None, folder=None, workers=None, sizes_path=None, design_path=None,
@@ -308,6 +319,8 @@ def report(result, plot_path=None):
     lines += ["", "| figure | value | limit | status |", "|---|---|---|---|",
               f"| samples decided on both benches | {len(decided)} of {len(result.samples)} | all | "
               f"{verdict(len(decided) == len(result.samples))} |",
+              f"| samples with an in-situ threshold, compared below | {len(result.resolved)} | at least "
+              f"{LEAST_RESOLVED} | {verdict(len(result.resolved) >= LEAST_RESOLVED)} |",
               f"| search trials with the mux leg on when SAE reaches half | {on} of {trials} | none | "
               f"{verdict(on == 0)} |",
               f"| in-situ sigma | {insitu_sigma:.2f} mV | | |",
@@ -329,7 +342,8 @@ def report(result, plot_path=None):
         insitu, bench = sample.insitu, sample.bench
         needs = [f"{insitu[f'needed_{read}_mv']:.2f}" + (" or less" if insitu[f"floor_{read}"] else "")
                  for read in measure.READS]
-        lines.append(f"| {sample.seed} | {insitu['insitu_offset_mv']:.2f} | {needs[0]} | {needs[1]} | "
+        threshold = f"{insitu['insitu_offset_mv']:.2f}" if sample.resolved else "not resolved"
+        lines.append(f"| {sample.seed} | {threshold} | {needs[0]} | {needs[1]} | "
                      f"{insitu['trials']:.0f}, {insitu['attached']:.0f} | {bench['offset_low_mv']:.2f}, "
                      f"{bench['offset_high_mv']:.2f} | {bench_both_ways(bench):.2f} |")
     failed = [f"seed {sample.seed}: " + "; ".join(reason for reason in (sample.insitu, sample.bench)
@@ -342,8 +356,9 @@ def report(result, plot_path=None):
 
 def met(result):
     insitu_sigma, bench_sigma = sigma(result.insitu, "in-situ threshold"), sigma(result.bench, "offset bench")
-    return (len(result.decided) == len(result.samples) and attached(result)[0] == 0
-            and sigma_agrees(insitu_sigma, bench_sigma) and mean_met(statistics.mean(result.insitu)))
+    return (len(result.decided) == len(result.samples) and len(result.resolved) >= LEAST_RESOLVED
+            and attached(result)[0] == 0 and sigma_agrees(insitu_sigma, bench_sigma)
+            and mean_met(statistics.mean(result.insitu)))
 
 
 ERRORS = (SwingOffsetError, amplifier.StudyError, offset.OffsetError, sim.SimError, sizes.SizesError,
