@@ -267,11 +267,13 @@ def plot(result, path, sigma_mv):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    ringed = False
     for corner, points in result.curves.items():
         line, = axes.plot([time for time, _, _ in points], [least for _, least, _ in points], marker="o",
                           markersize=3, linewidth=1, label=corner)
         attached = [(time, least) for time, least, isolated in points if not isolated]
         if attached:
+            ringed = True
             axes.plot(*zip(*attached), linestyle="none", marker="o", markersize=6, markerfacecolor="none",
                       color=line.get_color())
     axes.axhline(SIGMA_TIMES * sigma_mv, color="black", linestyle="--",
@@ -281,7 +283,8 @@ def plot(result, path, sigma_mv):
     axes.axvline(result.t_sae, color="grey", linewidth=0.8)
     axes.set_xlabel("t_sae (ps)")
     axes.set_ylabel("differential at SAE, lesser of both reads (mV)")
-    axes.set_title("ringed: mux leg still on when SAE reaches half", fontsize=8)
+    if ringed:
+        axes.set_title("ringed: mux leg still on when SAE reaches half", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -302,7 +305,7 @@ def report(result, plot_path=None):
     mean_sigma = sigma(result.bench_mean, "offset bench mean")
     insitu_mean = statistics.mean(result.insitu)
     if plot_path is not None:
-        plot(result, plot_path, bench_sigma)
+        plot(result, plot_path, mean_sigma)
 
     lines = ["| t_sae (ps) | " + " | ".join(result.curves) + " |", "|---|" + "---|" * len(result.curves)]
     times = [time for time, _, _ in next(iter(result.curves.values()))]
