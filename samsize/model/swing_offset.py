@@ -60,7 +60,7 @@ def waveforms(cycles, sized, hold_column=False):
     return waves
 
 
-def render(sized, folder, found, sweep=None, floor_ps=FLOOR_PS, reach_ps=None, limit_ps=LIMIT_PS):
+def render(sized, folder, found, sweep=None, floor_ps=FLOOR_PS, reach_ps=None, limit_ps=LIMIT_PS, step=STEP):
     """The slice's cells with the candidate as its amplifier and every other cell without mismatch, and the bench on
     them: a sweep over the given t_sae, or a search in the window from floor_ps to reach_ps."""
     if sweep is None and not (reach_ps is not None and floor_ps < reach_ps <= limit_ps):
@@ -73,7 +73,7 @@ def render(sized, folder, found, sweep=None, floor_ps=FLOOR_PS, reach_ps=None, l
         path = cells / f"{name}.spice"
         path.write_text(fixed(path.read_text()))
     offset.write_cell(sized, folder, found.amplifier)
-    context = netlist.context(sized, waveforms=waveforms, t_sae=parametric.T_SAE, step=STEP,
+    context = netlist.context(sized, waveforms=waveforms, t_sae=parametric.T_SAE, step=step,
                               sweep=list(sweep) if sweep is not None else None, floor_ps=floor_ps,
                               reach_ps=reach_ps, limit_ps=limit_ps, resolution_mv=measure.SWING_RESOLUTION_MV)
     t_sae = float(sized["timing"]["t_sae_ps"])
@@ -120,12 +120,12 @@ def reach_ps(trials, target_mv=REACH_MV):
 
 # mismatch samples
 
-def search_run(sized, found, corner, folder, seed, reach):
+def search_run(sized, found, corner, folder, seed, reach, step=STEP):
     """The in-situ figures of one mismatch sample, or the reason it has none."""
     at = sim.as_corner(corner)
     base = Path(folder) / f"sample_{seed}"
     try:
-        deck = render(sized, base / "deck", found, reach_ps=reach)
+        deck = render(sized, base / "deck", found, reach_ps=reach, step=step)
         run = base / "run"
         sim.run(deck, run, at, mismatch=True, seed=seed)
         return measure.swing_folder(run, attached_ok=True)
