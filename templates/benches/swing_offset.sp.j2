@@ -3,7 +3,7 @@
 {%- set t = timing(sizes) %}
 {%- set row, column, other_row = 5, 2, 2 %}
 {#- one write of the opposite data to another cell of the column leaves the data lines leaning against the read,
-    then the timed read; read_one picks the data, so one deck serves both reads #}
+    then the timed read comes, and read_one picks the data, so one deck serves both reads #}
 {%- set cycles = [("write", other_row, column, 1), ("read", row, column, 0)] %}
 {%- set start = t.cycle %}
 {%- set sweep = sweep | default(none) %}
@@ -56,8 +56,8 @@ foreach read_value 0 1
   end
 end
 {%- else %}
-* t_sae in ps; the search stops once the differentials of its bracket lie within the resolution, and an end of
-* the window is tried only when the halvings have closed in on it
+* t_sae in ps. The search stops once the differentials of its bracket lie within the resolution, and an end of
+* the window is tried only when the halvings have closed in on it.
 let resolution_mv = {{ resolution_mv }}
 let floor_ps = {{ floor_ps }}
 let reach_ps = {{ reach_ps }}

@@ -16,7 +16,7 @@ The read that needs the greater differential binds. As a threshold on v(DL) - v(
 
 Only SAE's last two inverters and the amplifier carry the kit's mismatch. Every other device of the bench and the slice has `mm_ok=0`, which draws nothing. The kit draws in netlist order, so SAE's four driver devices and then the amplifier take the same numbers as the SAE driver and the amplifier of the offset bench with the same seed. A test prints the threshold and mobility draws of all 27 devices of the StrongARM in both benches and requires them to be equal. The seeds run from 22001, and signoff's are 1 to 40.
 
-The transient step limit is 4.97 ps, where the read bench has 1.97 ps. Four samples searched again with 1.97 ps moved by 0.004 to 0.056 mV.
+The transient step limit is 4.97 ps, where the read bench has 1.97 ps. Four samples searched again with 1.97 ps (`PYTHONPATH=. python3 runs/swing_offset_step.py 1.97p 22002 22006 22009 22038` on commit ab47da1) moved by 0.016 to 0.056 mV.
 
 ## Run
 
