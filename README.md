@@ -48,9 +48,9 @@ To size to other targets, copy `design/optimise.toml`, change its `[targets]` (o
 | `samsize rerun` | every binding row of a sizes file from fresh netlists |
 | `samsize demo` | the butterfly of the bitcell at one corner |
 
-The sense amplifier's candidate topologies live beside the signed-off cell as their own templates (`templates/cells/sense_amp_*.spice.j2`) with their sizes in `design/candidates/`. `python3 -m samsize.model.amplifier` measures every candidate at the five corners on the schematic (sense delay plain and with the drawn cell's wiring, kickback, offset estimate and its input share, a Monte Carlo at the worst corner, area), and runs/sense_amp.md holds the study. With `--every-corner` it runs the Monte Carlo and both nominal thresholds at every corner, with `--hand-check` it sets the intermediate pair's referral factor beside its hand value, and with `--slice` it runs the slice's read and pattern benches with the candidate in place of the signed-off amplifier and the hand model's read budget beside them (runs/slice.md).
+The sense amplifier's candidate topologies live beside the signed-off cell as their own templates (`templates/cells/sense_amp_*.spice.j2`) with their sizes in `design/candidates/`. `python3 -m samsize.model.amplifier` measures every candidate at the five corners on the schematic (sense delay plain and with the drawn cell's wiring, kickback, offset estimate and its input share, a Monte Carlo at the worst corner, area), and runs/sense_amp.md holds the study. With `--every-corner` it runs the Monte Carlo and both nominal thresholds at every corner, with `--hand-check` it sets the intermediate pair's referral factor beside its hand value, and with `--slice` it runs the slice's read, write, pattern and leakage benches with the candidate in place of the signed-off amplifier and the hand model's read budget beside them (runs/slice.md). `python3 -m samsize.model.swing_offset` runs the swing-against-offset study on the slice with a candidate: the data-line differential at SAE against t_sae at every corner, and each mismatch sample's least differential that reads correctly both ways against the offset bench on the same draws (runs/swing_offset.md).
 
-`samsize -h` and `samsize COMMAND -h` describe every option. Runs use as many ngspice processes at once as the cores that the process may use (`taskset` limits them), or `--workers N`, one thread each. Every command exits 0 on success and 2 with a line starting `samsize:` on an error, such as a missing or garbled file, an unknown corner or a folder that is no samsize project. `samsize rerun` exits 1 when a row is not met. Ctrl-C (SIGINT) kills every ngspice process that the command started, drops its queued benches and ends it with exit code 130, before any report is written. An interrupted study is continued with `--resume`.
+`samsize -h` and `samsize COMMAND -h` describe every option. Runs use as many ngspice processes at once as the cores that the process may use (`taskset` limits them), or `--workers N`, one thread each. Every command exits 0 on success and 2 with a line starting `samsize:` on an error, such as a missing or garbled file, an unknown corner or a folder that is no samsize project. `samsize rerun` exits 1 when a row is not met. Ctrl-C (SIGINT) kills every ngspice process that the command started, drops its queued benches and ends it with exit code 130, before any report is written. SIGTERM does the same with exit code 143. An interrupted study is continued with `--resume`.
 
 ## Sign-off
 
