@@ -20,7 +20,9 @@ The transient step limit is 4.97 ps, where the read bench has 1.97 ps. Four samp
 
 ## Run
 
-`PYTHONPATH=$PWD taskset -c 7 python3 -m samsize.model.swing_offset --workers 1 --plot runs/swing_offset.png` was run on commit 7009421. That commit has the isolated read cycle (WL and COL fall at SAE's source edge, SAE passes four more inverters, t_sae 200 ps) and the StrongARM candidate of design/candidates/strongarm.toml (input pair 12.90/0.13, tail 1.77/0.13, latch NMOS 8.57/0.26), not the resized StrongARM of design review F1. The candidate is an argument of the command (`--candidate`, `--sizes`), so the run can be repeated with the chosen sizes. The sweep at five corners and the 48 samples at fs_hot, with 514 search trials, took about 55 minutes on one core. The tables below are the command's output, and the plot was written by the same run.
+`PYTHONPATH=$PWD taskset -c 2-7 python3 -m samsize.model.swing_offset --workers 6 --plot runs/swing_offset.png` was run on commit 2b91623 (with the folder and plot path given elsewhere, and the plot copied here). That commit has the isolated read cycle (WL and COL fall at SAE's source edge, SAE passes four more inverters, t_sae 200 ps) and the chosen StrongARM of design/candidates/strongarm.toml (input pair 11.74/0.13, tail 9.90/0.13, latch NMOS 7.45/0.20, design review F1). The sweep at five corners and the 48 samples at fs_hot, with 500 search trials, took about 13 minutes on six cores. The tables below are the command's output, and the plot was written by the same run.
+
+The first run of the bench, `PYTHONPATH=$PWD taskset -c 7 python3 -m samsize.model.swing_offset --workers 1` on commit 7009421, had the StrongARM's first sizes (input pair 12.90/0.13, tail 1.77/0.13, latch NMOS 8.57/0.26). It gave an in-situ sigma of 5.75 mV over 47 samples against 5.93 mV on the offset bench (0.970), an in-situ mean of -0.73 mV, no trial with the mux leg on in 514, and 84.1 mV at ss_hot at the design's t_sae.
 
 ## Differential at SAE against t_sae
 
@@ -28,21 +30,21 @@ The differential at SAE is the lesser of the reads of 0 and 1, in mV. It stays a
 
 | t_sae (ps) | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| 30 | -0.2 | -1.2 | -0.0 | -0.1 | -0.7 |
-| 40 | -0.2 | -1.2 | -0.0 | -0.1 | -0.7 |
-| 50 | -0.2 | -1.2 | -0.0 | -0.1 | -0.7 |
-| 60 | -0.2 | -1.2 | -0.0 | -0.0 | -0.6 |
-| 70 | -0.2 | -1.1 | 0.5 | -0.0 | -0.5 |
-| 80 | -0.1 | -1.1 | 4.4 | -0.0 | 0.0 |
-| 100 | 3.5 | -1.0 | 33.1 | 1.4 | 6.1 |
-| 120 | 21.4 | 0.3 | 85.8 | 18.0 | 23.5 |
-| 140 | 56.1 | 7.7 | 147.8 | 56.2 | 52.9 |
-| 160 | 101.2 | 24.8 | 209.4 | 105.6 | 91.2 |
-| 180 | 150.1 | 51.2 | 266.8 | 156.9 | 134.1 |
-| 200 | 198.6 | 84.1 | 318.1 | 206.4 | 178.5 |
-| 240 | 287.6 | 157.2 | 408.1 | 296.7 | 263.6 |
+| 30 | -0.0 | -0.3 | -0.0 | -0.0 | -0.2 |
+| 40 | -0.0 | -0.3 | -0.0 | -0.0 | -0.2 |
+| 50 | -0.0 | -0.3 | -0.0 | -0.0 | -0.2 |
+| 60 | -0.0 | -0.3 | 0.0 | -0.0 | -0.2 |
+| 70 | -0.0 | -0.3 | 0.5 | -0.0 | -0.1 |
+| 80 | 0.0 | -0.3 | 4.7 | -0.0 | 0.5 |
+| 100 | 3.9 | -0.2 | 35.1 | 1.5 | 6.9 |
+| 120 | 22.7 | 1.2 | 90.9 | 19.1 | 25.2 |
+| 140 | 59.4 | 8.9 | 156.7 | 59.6 | 56.3 |
+| 160 | 107.1 | 27.0 | 222.0 | 112.0 | 96.6 |
+| 180 | 158.8 | 54.9 | 282.7 | 166.4 | 141.7 |
+| 200 | 210.1 | 89.6 | 336.9 | 218.8 | 188.4 |
+| 240 | 304.1 | 166.8 | 431.9 | 314.2 | 278.1 |
 
-The plot draws five times the offset bench's sigma of the mean of both thresholds over the compared samples at fs_hot (6.15 mV, so 30.7 mV) and the 50 mV of the bl_diff_at_sae row, which is five times the 10 mV limit on the sigma. The grey vertical line is the design's t_sae of 200 ps. There the least differential is 84.1 mV (ss_hot), 2.7 times the line, and at 180 ps it was 51.2 mV, 1.2 mV above the row.
+The plot draws five times the offset bench's sigma of the mean of both thresholds over the compared samples at fs_hot (7.06 mV, so 35.3 mV) and the 50 mV of the bl_diff_at_sae row, which is five times the 10 mV limit on the sigma. The grey vertical line is the design's t_sae of 200 ps. There the least differential is 89.6 mV (ss_hot), 2.5 times the line, and at 180 ps it is 54.9 mV.
 
 ![Differential at SAE against t_sae](swing_offset.png)
 
@@ -51,71 +53,71 @@ The plot draws five times the offset bench's sigma of the mean of both threshold
 | figure | value | limit | status |
 |---|---|---|---|
 | samples decided on both benches | 48 of 48 | all | met |
-| samples with an in-situ threshold, compared below | 47 | at least 40 | met |
-| search trials with the mux leg on when SAE reaches half | 0 of 514 | none | met |
-| in-situ sigma | 5.75 mV | | |
-| offset bench sigma, threshold of the binding read | 5.93 mV | | |
-| in-situ over offset bench | 0.970 | within 15 % | met |
-| in-situ mean (in-situ nominal offset) | -0.73 mV | within 2 mV | met |
-| offset bench mean and sigma of the mean of both thresholds | -1.01 and 6.15 mV | | |
-| in-situ less offset bench, mean and sigma | 0.24 and 1.22 mV | | |
-| search window at fs_hot | 30 to 140 ps | | |
+| samples with an in-situ threshold, compared below | 45 | at least 40 | met |
+| search trials with the mux leg on when SAE reaches half | 0 of 500 | none | met |
+| in-situ sigma | 6.72 mV | | |
+| offset bench sigma, threshold of the binding read | 7.09 mV | | |
+| in-situ over offset bench | 0.948 | within 15 % | met |
+| in-situ mean (in-situ nominal offset) | -0.99 mV | within 2 mV | met |
+| offset bench mean and sigma of the mean of both thresholds | -1.10 and 7.06 mV | | |
+| in-situ less offset bench, mean and sigma | 0.13 and 1.59 mV | | |
+| search window at fs_hot | 30 to 120 ps | | |
 
 | seed | in-situ (mV) | read of 0 needs (mV) | read of 1 needs (mV) | trials, leg on | offset bench, held low and high (mV) | offset bench, binding read (mV) |
 |---|---|---|---|---|---|---|
-| 22001 | -0.17 | 0.17 | -0.48 or less | 10, 0 | -1.55, -0.95 | -0.95 |
-| 22002 | 15.34 | -0.54 or less | 15.34 | 13, 0 | 16.65, 17.15 | 16.65 |
-| 22003 | -3.83 | 3.83 | -0.78 or less | 11, 0 | -4.05, -3.55 | -3.55 |
-| 22004 | 2.29 | -0.76 or less | 2.29 | 11, 0 | 1.85, 2.35 | 1.85 |
-| 22005 | 0.15 | -0.79 or less | 0.15 | 9, 0 | -0.25, 0.35 | -0.25 |
-| 22006 | -8.90 | 8.90 | -0.52 or less | 12, 0 | -11.85, -11.05 | -11.05 |
-| 22007 | 0.38 | -0.70 or less | 0.38 | 10, 0 | -0.95, -0.45 | -0.45 |
-| 22008 | 1.08 | -0.94 or less | 1.08 | 10, 0 | -0.75, 0.05 | 0.05 |
-| 22009 | -11.05 | 11.05 | -0.94 or less | 12, 0 | -11.55, -10.85 | -10.85 |
-| 22010 | 0.23 | -0.55 or less | 0.23 | 10, 0 | 1.45, 2.55 | 1.45 |
-| 22011 | 3.13 | -0.66 or less | 3.13 | 11, 0 | 1.35, 1.55 | 1.35 |
-| 22012 | -3.09 | 3.09 | -1.02 or less | 11, 0 | -4.05, -3.55 | -3.55 |
-| 22013 | 1.89 | -1.18 or less | 1.89 | 10, 0 | 0.65, 1.45 | 0.65 |
-| 22014 | -2.85 | 2.85 | -0.89 or less | 11, 0 | -3.75, -3.55 | -3.55 |
-| 22015 | 2.70 | -0.75 or less | 2.70 | 11, 0 | 1.25, 1.65 | 1.25 |
-| 22016 | -8.30 | 8.30 | -1.12 or less | 12, 0 | -7.15, -6.45 | -6.45 |
-| 22017 | 9.12 | -0.90 or less | 9.12 | 12, 0 | 6.65, 7.45 | 6.65 |
-| 22018 | 4.64 | -0.60 or less | 4.64 | 11, 0 | 6.15, 6.75 | 6.15 |
-| 22019 | -7.44 | 7.44 | -0.82 or less | 12, 0 | -6.85, -6.25 | -6.25 |
-| 22020 | 10.16 | -0.75 or less | 10.16 | 12, 0 | 10.25, 10.85 | 10.25 |
-| 22021 | 0.05 | -0.05 | -0.57 or less | 9, 0 | -3.65, -2.75 | -2.75 |
-| 22022 | -3.18 | 3.18 | -0.65 or less | 11, 0 | -5.95, -5.45 | -5.45 |
-| 22023 | -2.13 | 2.13 | -0.60 or less | 11, 0 | -3.55, -2.95 | -2.95 |
-| 22024 | -3.59 | 3.59 | -0.87 or less | 11, 0 | -3.45, -2.55 | -2.55 |
-| 22025 | -2.42 | 2.42 | -0.77 or less | 11, 0 | -3.65, -2.95 | -2.95 |
-| 22026 | not resolved | -0.72 | -0.63 or less | 4, 0 | -0.05, 0.55 | -0.05 |
-| 22027 | -9.87 | 9.87 | -0.82 or less | 12, 0 | -11.65, -11.05 | -11.05 |
-| 22028 | 0.37 | -0.44 or less | 0.37 | 10, 0 | -0.55, 0.05 | 0.05 |
-| 22029 | 6.50 | -0.61 or less | 6.50 | 12, 0 | 7.75, 7.95 | 7.75 |
-| 22030 | -3.11 | 3.11 | -0.38 or less | 11, 0 | -5.85, -5.45 | -5.45 |
-| 22031 | 0.73 | -0.83 or less | 0.73 | 10, 0 | -1.05, -0.65 | -0.65 |
-| 22032 | -2.09 | 2.09 | -0.77 or less | 11, 0 | -2.65, -2.55 | -2.55 |
-| 22033 | 0.10 | -0.50 or less | 0.10 | 10, 0 | 2.55, 3.15 | 2.55 |
-| 22034 | -4.36 | 4.36 | -0.93 or less | 11, 0 | -3.25, -3.05 | -3.05 |
-| 22035 | 2.09 | -0.47 or less | 2.09 | 11, 0 | 2.75, 2.85 | 2.75 |
-| 22036 | 3.99 | -0.70 or less | 3.99 | 11, 0 | 4.65, 4.95 | 4.65 |
-| 22037 | -0.28 | -0.61 or less | -0.28 | 9, 0 | 1.15, 1.75 | 1.15 |
-| 22038 | -16.79 | 16.79 | -0.86 or less | 13, 0 | -18.15, -17.25 | -17.25 |
-| 22039 | 8.12 | -0.84 or less | 8.12 | 12, 0 | 8.05, 8.75 | 8.05 |
-| 22040 | 1.47 | -0.66 or less | 1.47 | 11, 0 | 1.25, 1.65 | 1.25 |
-| 22041 | -4.61 | 4.61 | -0.72 or less | 12, 0 | -5.05, -4.65 | -4.65 |
-| 22042 | -0.92 | 0.92 | -0.91 or less | 10, 0 | -0.35, 0.15 | 0.15 |
-| 22043 | -10.50 | 10.50 | -0.89 or less | 12, 0 | -11.25, -10.15 | -10.15 |
-| 22044 | 0.26 | -0.26 | -0.58 or less | 9, 0 | 0.05, 0.55 | 0.05 |
-| 22045 | 0.77 | -0.70 or less | 0.77 | 10, 0 | 0.85, 1.65 | 0.85 |
-| 22046 | 1.81 | -0.79 or less | 1.81 | 11, 0 | 1.35, 2.05 | 1.35 |
-| 22047 | -2.40 | 2.40 | -0.97 or less | 11, 0 | -3.25, -3.15 | -3.15 |
-| 22048 | 0.32 | -0.32 | -0.85 or less | 7, 0 | -1.15, -0.75 | -0.75 |
+| 22001 | -1.17 | 1.17 | 0.20 or less | 10, 0 | -0.95, -1.05 | -1.05 |
+| 22002 | 17.38 | 0.37 or less | 17.38 | 12, 0 | 20.55, 20.45 | 20.55 |
+| 22003 | -4.47 | 4.47 | -0.27 or less | 11, 0 | -3.45, -3.65 | -3.65 |
+| 22004 | 2.13 | -0.15 or less | 2.13 | 10, 0 | 1.35, 1.15 | 1.35 |
+| 22005 | 0.69 | -0.26 or less | 0.69 | 9, 0 | -0.15, -0.35 | -0.35 |
+| 22006 | -12.00 | 12.00 | 0.16 or less | 12, 0 | -14.15, -14.15 | -14.15 |
+| 22007 | -1.23 | 1.23 | -0.40 or less | 10, 0 | -2.65, -2.85 | -2.85 |
+| 22008 | 1.30 | -0.52 or less | 1.30 | 10, 0 | -0.95, -0.95 | -0.95 |
+| 22009 | -12.90 | 12.90 | -0.50 or less | 12, 0 | -12.65, -12.75 | -12.75 |
+| 22010 | 1.72 | -0.26 or less | 1.72 | 10, 0 | 2.85, 2.85 | 2.85 |
+| 22011 | 2.15 | 0.08 or less | 2.15 | 11, 0 | -0.25, -0.45 | -0.45 |
+| 22012 | -4.38 | 4.38 | -0.71 or less | 11, 0 | -4.25, -4.25 | -4.25 |
+| 22013 | 2.69 | -0.91 or less | 2.69 | 10, 0 | 1.15, 1.15 | 1.15 |
+| 22014 | -5.49 | 5.49 | -0.66 or less | 11, 0 | -5.85, -6.05 | -6.05 |
+| 22015 | 1.79 | -0.17 or less | 1.79 | 10, 0 | -0.05, -0.25 | -0.25 |
+| 22016 | -7.49 | 7.49 | -0.32 or less | 12, 0 | -4.75, -4.85 | -4.85 |
+| 22017 | 8.43 | -0.48 or less | 8.43 | 12, 0 | 5.15, 5.15 | 5.15 |
+| 22018 | 6.70 | -0.32 or less | 6.70 | 11, 0 | 8.25, 8.25 | 8.25 |
+| 22019 | -6.42 | 6.42 | 0.07 or less | 11, 0 | -4.45, -4.55 | -4.55 |
+| 22020 | 11.51 | -0.33 or less | 11.51 | 12, 0 | 12.15, 12.05 | 12.15 |
+| 22021 | -1.91 | 1.91 | -0.33 or less | 10, 0 | -4.55, -4.55 | -4.55 |
+| 22022 | -5.59 | 5.59 | -0.06 or less | 11, 0 | -7.25, -7.25 | -7.25 |
+| 22023 | -2.66 | 2.66 | -0.04 or less | 11, 0 | -2.75, -2.95 | -2.95 |
+| 22024 | -4.01 | 4.01 | -0.32 or less | 11, 0 | -2.45, -2.55 | -2.55 |
+| 22025 | -4.26 | 4.26 | -0.25 or less | 11, 0 | -4.45, -4.45 | -4.45 |
+| 22026 | not resolved | -0.69 | 0.36 or less | 4, 0 | 1.15, 1.15 | 1.15 |
+| 22027 | -12.00 | 12.00 | -0.39 or less | 12, 0 | -12.75, -12.85 | -12.85 |
+| 22028 | 1.26 | 0.31 or less | 1.26 | 10, 0 | 0.05, -0.25 | -0.25 |
+| 22029 | 8.34 | -0.08 or less | 8.34 | 12, 0 | 10.15, 10.05 | 10.15 |
+| 22030 | -5.87 | 5.87 | 0.07 or less | 11, 0 | -7.95, -8.05 | -8.05 |
+| 22031 | -1.48 | 1.48 | -0.49 or less | 10, 0 | -3.65, -3.75 | -3.75 |
+| 22032 | -2.07 | 2.07 | 0.00 or less | 11, 0 | -1.25, -1.55 | -1.55 |
+| 22033 | 1.81 | 0.07 or less | 1.81 | 10, 0 | 4.65, 4.65 | 4.65 |
+| 22034 | -2.54 | 2.54 | -0.10 or less | 11, 0 | 0.25, -0.05 | 0.25 |
+| 22035 | 2.75 | 0.02 or less | 2.75 | 11, 0 | 3.05, 2.85 | 3.05 |
+| 22036 | 4.69 | -0.30 or less | 4.69 | 11, 0 | 5.05, 4.85 | 5.05 |
+| 22037 | 1.48 | -0.19 or less | 1.48 | 10, 0 | 2.85, 2.75 | 2.85 |
+| 22038 | -18.30 | 18.30 | -0.33 or less | 12, 0 | -18.35, -18.35 | -18.35 |
+| 22039 | 9.16 | -0.17 or less | 9.16 | 12, 0 | 9.25, 9.05 | 9.25 |
+| 22040 | 2.72 | -0.32 or less | 2.72 | 11, 0 | 2.45, 2.25 | 2.45 |
+| 22041 | -4.87 | 4.87 | 0.01 or less | 11, 0 | -3.85, -4.05 | -4.05 |
+| 22042 | not resolved | -0.03 or less | -0.31 or less | 2, 0 | 2.95, 2.85 | 2.95 |
+| 22043 | -11.41 | 11.41 | -0.44 or less | 12, 0 | -10.75, -10.75 | -10.75 |
+| 22044 | not resolved | -0.53 | 0.26 or less | 6, 0 | 1.85, 1.65 | 1.85 |
+| 22045 | 1.38 | -0.10 or less | 1.38 | 10, 0 | 1.45, 1.45 | 1.45 |
+| 22046 | 2.34 | -0.42 or less | 2.34 | 10, 0 | 1.85, 1.75 | 1.85 |
+| 22047 | -3.86 | 3.86 | -0.30 or less | 11, 0 | -4.05, -4.25 | -4.25 |
+| 22048 | -0.53 | 0.53 | -0.31 or less | 9, 0 | -0.75, -1.05 | -1.05 |
 
-The in-situ sigma is 5.75 mV over 47 samples, against 5.93 mV from the offset bench on the same amplifier draws, so it reads 3.0 % low, within the 15 % of design review F2. The offset bench's floating lines therefore stand for the slice's isolated data lines. Their mean, the in-situ nominal offset, is -0.73 mV, within 2 mV, so the slice's own lines add no offset that this bench can see on the schematic (F5). Sample by sample the in-situ threshold lies 0.24 mV above the offset bench's, with a sigma of 1.22 mV. The two benches differ in the lines' load (9.8 fF on each line beside the amplifier in the offset bench, the slice's mux legs, data-line precharge and write driver here), in the lean that the write leaves on the lines, and in how long SAE stays high (1 ns in the offset bench, to the end of the cycle here).
+The in-situ sigma is 6.72 mV over 45 samples, against 7.09 mV from the offset bench on the same amplifier draws, so it reads 5.2 % low, within the 15 % of design review F2. The offset bench's floating lines therefore stand for the slice's isolated data lines. Their mean, the in-situ nominal offset, is -0.99 mV, within 2 mV, so the slice's own lines add no offset that this bench can see on the schematic (F5). Sample by sample the in-situ threshold lies 0.13 mV above the offset bench's, with a sigma of 1.59 mV. The two benches differ in the lines' load (9.8 fF on each line beside the amplifier in the offset bench, the slice's mux legs, data-line precharge and write driver here), in the lean that the write leaves on the lines, and in how long SAE stays high (1 ns in the offset bench, to the end of the cycle here).
 
-Seed 22026 has no in-situ threshold. Its read of 1 is correct at the floor with -0.63 mV, and its read of 0 needs -0.72 mV, so either may bind. The offset bench gives -0.05 and 0.55 mV for it, held low and held high.
+Seeds 22026, 22042 and 22044 have no in-situ threshold. In 22026 and 22044 the read of 1 is correct at the floor, with 0.36 and 0.26 mV or less, and the read of 0 needs -0.69 and -0.53 mV, so either read may bind. In 22042 both reads are correct at the floor. The offset bench gives 1.15 and 1.15 mV, 2.95 and 2.85 mV, and 1.85 and 1.65 mV for them, held low and held high, so they lie near the middle of the spread and their omission narrows neither sigma.
 
-Near its threshold the StrongARM can leave DOUT between the levels at the end of the cycle. In the nominal sweep at tt the read of 1 with -0.2 to -0.1 mV at SAE ended at 0.17 to 0.38 V, and in the search of seed 22001 the read of 0 ended at 0.20 V with 0.14 mV. The bench counts such a read as wrong, as the read bench does.
+Near its threshold the StrongARM can leave DOUT between the levels at the end of the cycle. In the first run's nominal sweep at tt the read of 1 with -0.2 to -0.1 mV at SAE ended at 0.17 to 0.38 V, and in its search of seed 22001 the read of 0 ended at 0.20 V with 0.14 mV. The bench counts such a read as wrong, as the read bench does.
 
 The extracted slice will give its data lines their real capacitance and their difference, so the same bench run on it checks F5 on the layout.
