@@ -16,7 +16,7 @@ The read that needs the greater differential binds. As a threshold on v(DL) - v(
 
 Only SAE's last two inverters and the amplifier carry the kit's mismatch. Every other device of the bench and the slice has `mm_ok=0`, which draws nothing. The kit draws in netlist order, so SAE's four driver devices and then the amplifier take the same numbers as the SAE driver and the amplifier of the offset bench with the same seed. A test prints the threshold and mobility draws of all 27 devices of the StrongARM in both benches and requires them to be equal. The seeds run from 22001, and signoff's are 1 to 40.
 
-The transient step limit is 4.97 ps, where the read bench has 1.97 ps. Four samples searched again with 1.97 ps (`PYTHONPATH=. python3 runs/swing_offset_step.py 1.97p 22002 22006 22009 22038` on commit ab47da1) moved by 0.016 to 0.056 mV.
+The transient step limit is 4.97 ps, where the read bench has 1.97 ps. Four samples of the StrongARM's first sizes searched again with 1.97 ps (`PYTHONPATH=. python3 runs/swing_offset_step.py 1.97p 22002 22006 22009 22038` on commit ab47da1) moved by 0.016 to 0.056 mV.
 
 ## Run
 
@@ -116,7 +116,7 @@ The plot draws five times the offset bench's sigma of the mean of both threshold
 
 The in-situ sigma is 6.72 mV over 45 samples, against 7.09 mV from the offset bench on the same amplifier draws, so it reads 5.2 % low, within the 15 % of design review F2. The offset bench's floating lines therefore stand for the slice's isolated data lines. Their mean, the in-situ nominal offset, is -0.99 mV, within 2 mV, so the slice's own lines add no offset that this bench can see on the schematic (F5). Sample by sample the in-situ threshold lies 0.13 mV above the offset bench's, with a sigma of 1.59 mV. The two benches differ in the lines' load (9.8 fF on each line beside the amplifier in the offset bench, the slice's mux legs, data-line precharge and write driver here), in the lean that the write leaves on the lines, and in how long SAE stays high (1 ns in the offset bench, to the end of the cycle here).
 
-Seeds 22026, 22042 and 22044 have no in-situ threshold. In 22026 and 22044 the read of 1 is correct at the floor, with 0.36 and 0.26 mV or less, and the read of 0 needs -0.69 and -0.53 mV, so either read may bind. In 22042 both reads are correct at the floor. The offset bench gives 1.15 and 1.15 mV, 2.95 and 2.85 mV, and 1.85 and 1.65 mV for them, held low and held high, so they lie near the middle of the spread and their omission narrows neither sigma.
+Seeds 22026, 22042 and 22044 have no in-situ threshold. In 22026 and 22044 the read of 1 is correct at the floor, with 0.36 and 0.26 mV or less, and the read of 0 needs -0.69 and -0.53 mV, so either read may bind. In 22042 both reads are correct at the floor. The offset bench gives 1.15 and 1.15 mV, 2.95 and 2.85 mV, and 1.85 and 1.65 mV for them, held low and held high, so they lie near the middle of the spread, and leaving them out hides neither tail.
 
 Near its threshold the StrongARM can leave DOUT between the levels at the end of the cycle. In the first run's nominal sweep at tt the read of 1 with -0.2 to -0.1 mV at SAE ended at 0.17 to 0.38 V, and in its search of seed 22001 the read of 0 ended at 0.20 V with 0.14 mV. The bench counts such a read as wrong, as the read bench does.
 
