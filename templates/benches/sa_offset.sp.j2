@@ -1,7 +1,8 @@
 * sa_offset: input offset of the sense amplifier with DOUT held low and held high, found by bisection inside one run
 
 {{ run.header("sense_amp") }}
-{%- set first, second, preset = 100, 1700, 0.1 %}
+.param vdiff_uv=0
+.param held_high=0
 .param common={vdd-0.05}
 * the same data-line load as the sense-delay bench
 .param dataline={{ sizes.load.dataline_ff }}f
@@ -10,14 +11,13 @@
 * the other way to flip. SAE stays high for 1 ns in the trial, because an input 0.2 mV past the threshold takes
 * that long to decide at ss_hot after extraction, and DOUT is read 520 ps after SAE falls. SAE is low for 1 ns
 * between the two decisions, because a shorter reset moves the extracted cell's thresholds towards the held value.
-.param first={{ first }}p second={{ second }}p
+.param preset=0.1 direction={2*held_high-1}
+.param first=100p second=1700p
 vsupply vdd 0 dc {vdd}
 
-* data lines set through switches onto their loads and released 50 ps before SAE rises; each trial alters the
-* levels about the common level, which needs no reset and keeps them on the 50 uV grid in six printed digits
-vcommon common 0 dc {common}
-vset_dl set_dl common pwl(0 0 {{ first + 800 }}p 0 {{ first + 820 }}p 0)
-vset_dlb set_dlb common pwl(0 0 {{ first + 800 }}p 0 {{ first + 820 }}p 0)
+* data lines set through switches onto their loads and released 50 ps before SAE rises
+vset_dl set_dl 0 pwl(0 {common+direction*preset/2} {first+800p} {common+direction*preset/2} {first+820p} {common+vdiff_uv*0.5e-6})
+vset_dlb set_dlb 0 pwl(0 {common-direction*preset/2} {first+800p} {common-direction*preset/2} {first+820p} {common-vdiff_uv*0.5e-6})
 vrelease release 0 pwl(0 {vdd} {first-50p} {vdd} {first-40p} 0 {first+700p} 0 {first+710p} {vdd} {second-50p} {vdd} {second-40p} 0)
 sset_dl set_dl dl release 0 line_switch
 sset_dlb set_dlb dlb release 0 line_switch
@@ -51,7 +51,7 @@ echo "held vdiff_uv preset_dout_v dout_v" >> sa_offset_trials.txt
 let centre_uv = 0
 let failed = 0
 foreach held_value 0 1
-  let preset_v = (2 * $held_value - 1) * {{ preset / 2 }}
+  alterparam held_high = $held_value
   if $held_value = 1
     set held = high
     let reach = reach_high_uv
@@ -88,12 +88,8 @@ foreach held_value 0 1
       end
     end
     if searching = 1
-      let level_v = trial * 0.5e-6
-      alter @vset_dl[pwl] = [ 0 $&preset_v {{ first + 800 }}p $&preset_v {{ first + 820 }}p $&level_v ]
-      let preset_v = -preset_v
-      let level_v = -level_v
-      alter @vset_dlb[pwl] = [ 0 $&preset_v {{ first + 800 }}p $&preset_v {{ first + 820 }}p $&level_v ]
-      let preset_v = -preset_v
+      alterparam vdiff_uv = $&trial
+      reset
       * the regenerating latch sets its own time step, so the print step can be coarse
       tran 20p 3300p
       meas tran preset_dout find v(dout) at=1600p
