@@ -44,12 +44,12 @@ On 5f3fd8e the half-width fault ran its samples from 21:38 to 22:15, 37.2 min, a
 | offset search with windows and widening (design review F3) | 18.00 to 18.53 trials a sample against 23 | yes |
 | trial of 3.3 ns instead of 3.5 ns | 6 % of a trial | yes |
 | post step without scipy at load | 1.2 s to 0.45 s of CPU a sample | yes |
-| trial levels altered on the data lines' sources, no circuit reset | 10.6 s to 9.3 s of CPU for the nominal sample at ss_hot, thresholds unchanged at five corners | yes |
+| trial levels altered on the data lines' sources, no circuit reset | 10.6 s to 9.3 s of CPU for the nominal sample at ss_hot, thresholds unchanged at five corners; but each trial's operating point then starts from the last trial's end, and in signoff's sample 10 at ss_hot every other trial's fell back to ngspice's transient operating point, which signoff notes as a node that may float | no, reverted after the run on 45e89b2 |
 | print step 30 ps instead of 20 ps | 13 % less CPU; thresholds move by 0.1 mV at ss_hot and fs_hot | no |
 | print step 50 ps and 100 ps | 21 % and 23 % less CPU; thresholds move by 0.3 and 0.4 mV at ss_hot | no |
 | SAE low for about 750 ps between the preset and the trial | thresholds move by up to 10 mV towards the held value (runs/sense_amp.md) | no |
 
-The print step sets ngspice's largest internal step. At 10 ps and 5 ps the nominal thresholds at ss_hot are those at 20 ps (43.75 and 35.85 mV), so 20 ps is the largest step that leaves the search's result alone. The step and reset figures come from `signoff sim signoff/slice.toml sa_offset --corner ss_hot --samples 0` (and fs_hot) on a copy of commit f66a490 with the bench's print step or its trial levels changed, one run on one core while other runs shared the machine. The run on 580f13f below carries the two kept changes.
+The print step sets ngspice's largest internal step. At 10 ps and 5 ps the nominal thresholds at ss_hot are those at 20 ps (43.75 and 35.85 mV), so 20 ps is the largest step that leaves the search's result alone. The step and reset figures come from `signoff sim signoff/slice.toml sa_offset --corner ss_hot --samples 0` (and fs_hot) on a copy of commit f66a490 with the bench's print step or its trial levels changed, one run on one core while other runs shared the machine. The run on 45e89b2 carries the post step's change and the altered trial levels, which were reverted after it, so its offset runs read about 12 % under today's bench.
 
 ## Budget in CPU minutes
 
