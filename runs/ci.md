@@ -79,7 +79,7 @@ The offset bench's trial is 3.3 ns because the signed-off double-tail latch deci
 
 | target | figure | run | status |
 |---|---|---|---|
-| 2-core run within 40 minutes | 53.7 min | 45e89b2 | missed |
-| total under 75 CPU minutes | 84.0 CPU min | 45e89b2 | missed |
+| 2-core run within 40 minutes | 53.7 min, with the trial change since reverted | 45e89b2 | missed |
+| total under 75 CPU minutes | 84.0 CPU min, with the trial change since reverted | 45e89b2 | missed |
 | within the 60 minutes of CI on 2 cores | 53.7 min | 45e89b2 | met |
 | offset trials per sample of the signed-off cell at most 19 at every corner | 18.00 to 18.52 | 45e89b2 | met |
