@@ -12,8 +12,9 @@ Each run below is a clean clone of main with an empty home folder, `HOME=$(mktem
 | 989d1d7 | 2 | 58.6 | | | | | | |
 | 5f3fd8e | 2 | 75.0 | 120.8 | 1029 | 4480 | 2238 | 2241 | green |
 | 45e89b2 | 2 | 53.7 | 84.0 | 677 | 3210 | 1448 | 1761 | green |
+| 0e21a7e | 8 | 47.5 | 108.6 | 521 | 2830 | 468 | 2362 | green |
 
-The 989d1d7 figures are those of the review of the plan (design review F3 and F8). The run on 5f3fd8e had cores 0 and 1 to itself, but the other six cores ran three studies' ngspice at the same time (load average 4.5 to 6.5), which shared the memory and caches with it. It missed both targets of the repair, 40 minutes on 2 cores and 75 CPU minutes, and the 60 minutes that CI is allowed. The run on 45e89b2 carries the changes below and had the same neighbours on the other cores, with a load average of about 4. It ends within the 60 minutes but still misses both targets, by 13.7 minutes and 9.0 CPU minutes.
+The 989d1d7 figures are those of the review of the plan (design review F3 and F8). The run on 5f3fd8e had cores 0 and 1 to itself, but the other six cores ran three studies' ngspice at the same time (load average 4.5 to 6.5), which shared the memory and caches with it. It missed both targets of the repair, 40 minutes on 2 cores and 75 CPU minutes, and the 60 minutes that CI is allowed. The run on 45e89b2 carries the changes below and had the same neighbours on the other cores, with a load average of about 4. It ends within the 60 minutes but still misses both targets, by 13.7 minutes and 9.0 CPU minutes. The run on 0e21a7e had all 8 cores and nothing else on the machine. It carries the merged amplifier, read-cycle and swing-against-offset work (123 more tests) and the offset bench with its reset restored. Its spec group took 468 s, but the half-width fault ran its 200 samples one at a time, from 00:30 to 01:09, 39.2 min, where on 2 cores signoff had run two of them at once, so the run ended only 6 minutes sooner than on 2 cores. Its CPU time is 24.6 minutes over the 2-core run's. About 6 of them are the restored reset (12 % of the offset runs), and the rest was not traced.
 
 ## Where the time goes
 
@@ -82,4 +83,5 @@ The offset bench's trial is 3.3 ns because the signed-off double-tail latch deci
 | 2-core run within 40 minutes | 53.7 min, with the trial change since reverted | 45e89b2 | missed |
 | total under 75 CPU minutes | 84.0 CPU min, with the trial change since reverted | 45e89b2 | missed |
 | within the 60 minutes of CI on 2 cores | 53.7 min | 45e89b2 | met |
+| within the 60 minutes of CI on all cores | 47.5 min | 0e21a7e | met |
 | offset trials per sample of the signed-off cell at most 19 at every corner | 18.00 to 18.52 | 45e89b2 | met |
