@@ -221,22 +221,28 @@ def _numbers(path, number, words, count):
     return values
 
 
-def read_trials(path):
-    """Supply and the searches of an offset search file, DOUT held low and then held high. The file gives
-    input differences in uV: a window line opens each search, trial lines follow with widened lines among
-    them, and a trials line with the search's count closes it, or an unbracketed line ends the file."""
-    path = Path(path)
+def _trial_file(path, header, what):
+    """Supply in V and the split lines of a trial file that opens with a supply line and its header line."""
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "supply_v" or lines[1] != TRIAL_HEADER:
-        raise MeasureError(f"{path}: not an offset search (no supply and header lines)")
+    if len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "supply_v" or lines[1] != header:
+        raise MeasureError(f"{path}: not {what} (no supply and header lines)")
     try:
         supply = float(lines[0][1])
     except ValueError:
         raise MeasureError(f"{path}: supply {lines[0][1]!r} is not a number") from None
     if not (math.isfinite(supply) and supply > 0):
         raise MeasureError(f"{path}: supply {supply!r} V is not positive")
+    return supply, lines
+
+
+def read_trials(path):
+    """Supply and the searches of an offset search file, DOUT held low and then held high. The file gives
+    input differences in uV: a window line opens each search, trial lines follow with widened lines among
+    them, and a trials line with the search's count closes it, or an unbracketed line ends the file."""
+    path = Path(path)
+    supply, lines = _trial_file(path, TRIAL_HEADER, "an offset search")
 
     searches = {}
     search = None
@@ -435,17 +441,7 @@ def read_swing(path, attached_ok=False):
     an unbracketed line. A trial whose mux leg was still on when SAE reached half fails the file unless attached_ok,
     which a study of the read cycle itself may set."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 2 or len(lines[0]) != 2 or lines[0][0] != "supply_v" or lines[1] != SWING_HEADER:
-        raise MeasureError(f"{path}: not a swing_offset trial file (no supply and header lines)")
-    try:
-        supply = float(lines[0][1])
-    except ValueError:
-        raise MeasureError(f"{path}: supply {lines[0][1]!r} is not a number") from None
-    if not (math.isfinite(supply) and supply > 0):
-        raise MeasureError(f"{path}: supply {supply!r} V is not positive")
+    supply, lines = _trial_file(path, SWING_HEADER, "a swing_offset trial file")
 
     counts = {"window": 3, "widened": 3, "floor": 2, "trials": 2, "unbracketed": 2}
     searches = {}

@@ -601,15 +601,11 @@ def offset_with(sized, corner, folder, found, extra_ff=None, seed=None):
     for net, farads in (extra_ff or {}).items():
         if not number(f"extra load on {net}", farads) >= 0:
             raise StudyError(f"extra load on {net}: {farads:g} fF is negative")
-    at = sim.as_corner(corner)
-    cells = offset.write_cell(sized, Path(folder) / "deck", found.amplifier, wiring=extra_ff or None)
-    deck = netlist.Deck("benches/sa_offset.sp.j2", netlist.context(sizes=sized), cells)
-    run = Path(folder) / "run"
-    sim.run(deck, run, at, mismatch=seed is not None, seed=seed)
     try:
-        return measure.offset_folder(run)
-    except measure.MeasureError as error:
-        raise StudyError(f"{error} (run folder {run})") from None
+        return offset.offset_figures(sized, sim.as_corner(corner), folder, seed=seed, amplifier=found.amplifier,
+                                     wiring=extra_ff or None)
+    except offset.OffsetError as error:
+        raise StudyError(str(error)) from None
 
 
 def slope(points):

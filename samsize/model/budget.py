@@ -83,6 +83,25 @@ def short_drive_ua(drive, kind, width_um, length_um):
     return drive[kind] * width_um * 0.13 / length_um
 
 
+def dout_driver_ff(gate, junction, amplifier):
+    """DOUT's load with a push-pull driver and a keeper on it: the bench's load, the drivers' and the keeper's
+    junctions and the keeper's gates."""
+    return (DOUT_LOAD_FF + junction["nmos"] * (amplifier["driver_nmos_w"] + amplifier["keeper_nmos_w"])
+            + junction["pmos"] * (amplifier["driver_pmos_w"] + amplifier["keeper_pmos_w"])
+            + gate_pair_ff(gate, amplifier, "keeper"))
+
+
+def driver_currents_ua(drive, amplifier):
+    """(up, down) in uA: each driver of DOUT less the keeper device that holds the old value against it."""
+    up_ua = (short_drive_ua(drive, "pmos", amplifier["driver_pmos_w"], amplifier["driver_pmos_l"])
+             - short_drive_ua(drive, "nmos", amplifier["keeper_nmos_w"], amplifier["keeper_nmos_l"]))
+    down_ua = (short_drive_ua(drive, "nmos", amplifier["driver_nmos_w"], amplifier["driver_nmos_l"])
+               - short_drive_ua(drive, "pmos", amplifier["keeper_pmos_w"], amplifier["keeper_pmos_l"]))
+    if up_ua <= 0 or down_ua <= 0:
+        raise BudgetError("the keeper outdrives a driver of DOUT, so DOUT never moves")
+    return up_ua, down_ua
+
+
 def double_tail_sense_ps(sizes, gate, junction, drive, vdd, section="double_tail"):
     """Decision of a double-tail candidate, whose latch output drives its inverter and the pull-down driver of the
     opposite output."""
@@ -97,19 +116,12 @@ def driver_output_ps(sizes, gate, junction, drive, vdd, section="double_tail"):
     and the pmos driver, and falls through the nmos driver alone, each against the keeper device that holds the
     old value."""
     amplifier = sizes[section]
-    dout_ff = (DOUT_LOAD_FF + junction["nmos"] * (amplifier["driver_nmos_w"] + amplifier["keeper_nmos_w"])
-               + junction["pmos"] * (amplifier["driver_pmos_w"] + amplifier["keeper_pmos_w"])
-               + gate_pair_ff(gate, amplifier, "keeper"))
+    dout_ff = dout_driver_ff(gate, junction, amplifier)
     inverter_ff = (junction["nmos"] * amplifier["inverter_nmos_w"] + junction["pmos"] * amplifier["inverter_pmos_w"]
                    + gate_ff(gate, "pmos", amplifier["driver_pmos_w"], amplifier["driver_pmos_l"]))
     inverter = stage_ps(inverter_ff, short_drive_ua(drive, "nmos", amplifier["inverter_nmos_w"],
                                                     amplifier["inverter_nmos_l"]), vdd)
-    up_ua = (short_drive_ua(drive, "pmos", amplifier["driver_pmos_w"], amplifier["driver_pmos_l"])
-             - short_drive_ua(drive, "nmos", amplifier["keeper_nmos_w"], amplifier["keeper_nmos_l"]))
-    down_ua = (short_drive_ua(drive, "nmos", amplifier["driver_nmos_w"], amplifier["driver_nmos_l"])
-               - short_drive_ua(drive, "pmos", amplifier["keeper_pmos_w"], amplifier["keeper_pmos_l"]))
-    if up_ua <= 0 or down_ua <= 0:
-        raise BudgetError("the keeper outdrives a driver of DOUT, so DOUT never moves")
+    up_ua, down_ua = driver_currents_ua(drive, amplifier)
     rising = inverter + stage_ps(dout_ff, up_ua, vdd)
     falling = stage_ps(dout_ff, down_ua, vdd)
     return max(rising, falling)
@@ -138,20 +150,13 @@ def strongarm_output_ps(sizes, gate, junction, drive, vdd, section="strongarm"):
     driver alone, whose gate is the latch output, and falls through the inverter and the nmos driver, each against
     the keeper device that holds the old value. The neutraliser on DOUT adds its gate capacitance."""
     amplifier = sizes[section]
-    dout_ff = (DOUT_LOAD_FF + junction["nmos"] * (amplifier["driver_nmos_w"] + amplifier["keeper_nmos_w"])
-               + junction["pmos"] * (amplifier["driver_pmos_w"] + amplifier["keeper_pmos_w"])
-               + gate_pair_ff(gate, amplifier, "keeper")
+    dout_ff = (dout_driver_ff(gate, junction, amplifier)
                + gate_ff(gate, "pmos", amplifier["neutral_pmos_w"], amplifier["neutral_pmos_l"]))
     inverter_ff = (junction["nmos"] * amplifier["inverter_nmos_w"] + junction["pmos"] * amplifier["inverter_pmos_w"]
                    + gate_ff(gate, "nmos", amplifier["driver_nmos_w"], amplifier["driver_nmos_l"]))
     inverter = stage_ps(inverter_ff, short_drive_ua(drive, "pmos", amplifier["inverter_pmos_w"],
                                                     amplifier["inverter_pmos_l"]), vdd)
-    up_ua = (short_drive_ua(drive, "pmos", amplifier["driver_pmos_w"], amplifier["driver_pmos_l"])
-             - short_drive_ua(drive, "nmos", amplifier["keeper_nmos_w"], amplifier["keeper_nmos_l"]))
-    down_ua = (short_drive_ua(drive, "nmos", amplifier["driver_nmos_w"], amplifier["driver_nmos_l"])
-               - short_drive_ua(drive, "pmos", amplifier["keeper_pmos_w"], amplifier["keeper_pmos_l"]))
-    if up_ua <= 0 or down_ua <= 0:
-        raise BudgetError("the keeper outdrives a driver of DOUT, so DOUT never moves")
+    up_ua, down_ua = driver_currents_ua(drive, amplifier)
     rising = stage_ps(dout_ff, up_ua, vdd)
     falling = inverter + stage_ps(dout_ff, down_ua, vdd)
     return max(rising, falling)

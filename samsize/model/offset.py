@@ -81,16 +81,17 @@ def write_cell(sized, folder, amplifier=SIGNED_OFF, shifted=None, shift_v=0.0, *
     return cells
 
 
-def render(sized, folder, shifted=None, shift_v=0.0, amplifier=SIGNED_OFF):
-    """The amplifier, with a shift on one pair if named, and the offset bench beside it. Returns the bench."""
-    cells = write_cell(sized, folder, amplifier, shifted, shift_v)
+def render(sized, folder, shifted=None, shift_v=0.0, amplifier=SIGNED_OFF, wiring=None):
+    """The amplifier, with a shift on one pair if named and wiring load in fF on named nets if given, and the offset
+    bench beside it. Returns the bench."""
+    cells = write_cell(sized, folder, amplifier, shifted, shift_v, **({"wiring": wiring} if wiring else {}))
     return netlist.Deck("benches/sa_offset.sp.j2", netlist.context(sizes=sized), cells)
 
 
-def offset_figures(sized, corner, folder, shifted=None, shift_v=0.0, seed=None, amplifier=SIGNED_OFF):
+def offset_figures(sized, corner, folder, shifted=None, shift_v=0.0, seed=None, amplifier=SIGNED_OFF, wiring=None):
     """The offset figures in mV of one run (samsize.measure.offset_folder): nominal devices, or one mismatch
     sample when a seed is given."""
-    deck = render(sized, Path(folder) / "deck", shifted, shift_v, amplifier)
+    deck = render(sized, Path(folder) / "deck", shifted, shift_v, amplifier, wiring)
     run = Path(folder) / "run"
     sim.run(deck, run, corner, mismatch=seed is not None, seed=seed)
     try:
