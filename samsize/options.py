@@ -57,7 +57,7 @@ def alone(name, text, arguments):
 
 def run(parser, words, errors=(), command=()):
     """Parse the words and run the chosen command on its project. Returns the exit code: the command's own, 2 with a
-    line starting samsize: on an error, and 130 on an interrupt, after every ngspice of the run is killed."""
+    line starting samsize: on an error, 130 on an interrupt and 143 on SIGTERM, after every ngspice of the run is killed."""
     args = parser.parse_args(words)
     previous = signal.signal(signal.SIGTERM, terminate)
     try:
