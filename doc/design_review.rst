@@ -322,3 +322,8 @@ Findings from the review of the rewritten plan
      - medium
      - Post steps no longer load scipy (1.2 to 0.45 s of CPU a sample), and leakage is an operating point. Altering each offset trial's levels instead of resetting the circuit saved 12 % of a sample but let a trial's operating point start from the last trial's end, so it was reverted. runs/ci.md keeps a budget in CPU minutes by group and bench and projects the extracted slice's share. The targets of 40 minutes on 2 cores and 75 CPU minutes are not met (53.7 min and 84.0 CPU min on 2 cores with the reverted change, 47.5 min and 108.6 CPU min on 8 cores after it); the offset bench carries 57.1 of the 84.0 minutes, and its trial waits for the drawn StrongARM's extracted delay to be shortened.
      - Clean-clone runs of ``.ci/run`` on 2 cores on commits 5f3fd8e (75.0 min, 120.8 CPU min) and 45e89b2 (53.7 min, 84.0 CPU min) and on 8 cores on 0e21a7e (47.5 min, 108.6 CPU min), runs/ci.md; ``tests/test_offset.py`` runs the changed bench on the stand-in comparator, and its thresholds are unchanged at five corners on the extracted cell.
+   * - F9
+     - With the extracted sense amplifier and bitcell in the slice, a read of 1 takes over 1.2 ns at ss_hot and fails at ss and 1.08 V.
+     - high
+     - None yet.
+     - No project run yet; named in ``signoff/pending``.
